@@ -1,0 +1,40 @@
+"""Size tables of the delay line, one per kit.
+
+Every MOS entry gives the width of one finger, the length and the number of
+fingers, in micrometres. The layout generators and the netlist mapping both
+read this table, so the two views cannot drift apart.
+"""
+
+SIZES = {
+    "sky130": {
+        # stage
+        "inv_n": {"w": 1.0, "l": 0.15, "nf": 1},
+        "inv_p": {"w": 2.0, "l": 0.15, "nf": 1},
+        "starve_n": {"w": 2.0, "l": 0.3, "nf": 4},
+        "starve_p": {"w": 4.0, "l": 0.3, "nf": 4},
+        "buf_n": {"w": 0.42, "l": 0.15, "nf": 1},
+        "buf_p": {"w": 0.84, "l": 0.15, "nf": 1},
+        # bias
+        "ctrl_n": {"w": 2.0, "l": 0.5, "nf": 2},
+        "diode_p": {"w": 4.0, "l": 0.3, "nf": 1},
+        "mirror_p": {"w": 4.0, "l": 0.3, "nf": 1},
+        "diode_n": {"w": 2.0, "l": 0.3, "nf": 1},
+        "floor_res": {"w": 0.35, "l": 20.0},
+    },
+}
+
+
+def sizes(kit):
+    from bandspread.kits import KitError, KITS
+    if kit not in SIZES:
+        raise KitError(f"no delay line sizes for kit {kit!r}; known kits: {', '.join(KITS)}")
+    return SIZES[kit]
+
+
+def params(kit):
+    """The size table flattened to parameter names, as the schematics use them (inv_n_w, floor_res_l, ...)."""
+    flat = {}
+    for device, values in sizes(kit).items():
+        for key, value in values.items():
+            flat[f"{device}_{key}"] = value
+    return flat

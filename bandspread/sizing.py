@@ -1,0 +1,270 @@
+"""Schematic sizing study of the delay line at the specification's corners.
+
+python -m bandspread.sizing --kit sky130 [--corners NAME,...] [--jobs N]
+
+Each corner runs two ngspice processes: a sweep of the control voltage, from
+which the lock point is interpolated, and one run at that lock point. Every
+stage node carries the wiring allowance, every tap its load.
+"""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+from bandspread.delay_line import sizes
+
+ROOT = Path(__file__).resolve().parent.parent
+STAGES = 16
+ALLOWANCE = 1e-15
+SWEEP_POINTS = 13
+
+MODELS = {
+    "sky130": '.lib "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice" {process}',
+}
+DEVICES = {
+    "sky130": {"nch": "sky130_fd_pr__nfet_01v8", "pch": "sky130_fd_pr__pfet_01v8",
+               "rpoly": "sky130_fd_pr__res_xhigh_po"},
+}
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+def corners(kit):
+    limits = tomllib.loads((ROOT / "signoff" / f"delay_line_{kit}.limits.toml").read_text())
+    return limits["corner"]
+
+
+def mos_line(name, d, g, s, b, model, size):
+    w = size["w"] * size["nf"]
+    diff = 0.29
+    area = diff * w
+    perimeter = 2 * (w + diff * size["nf"])
+    return (f"X{name} {d} {g} {s} {b} {model} w={w:g} l={size['l']:g} nf={size['nf']} "
+            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+
+
+def cells_netlist(kit):
+    table = sizes(kit)
+    dev = DEVICES[kit]
+    stage = [
+        ".subckt delay_stage in out tap vbn vbp vdd vss",
+        mos_line("starve_p", "np", "vbp", "vdd", "vdd", dev["pch"], table["starve_p"]),
+        mos_line("inv_p", "out", "in", "np", "vdd", dev["pch"], table["inv_p"]),
+        mos_line("inv_n", "out", "in", "nn", "vss", dev["nch"], table["inv_n"]),
+        mos_line("starve_n", "nn", "vbn", "vss", "vss", dev["nch"], table["starve_n"]),
+        mos_line("buf_p", "tap", "out", "vdd", "vdd", dev["pch"], table["buf_p"]),
+        mos_line("buf_n", "tap", "out", "vss", "vss", dev["nch"], table["buf_n"]),
+        ".ends",
+    ]
+    res = table["floor_res"]
+    bias = [
+        ".subckt delay_bias vctrl vbn vbp vdd vss",
+        mos_line("ctrl_n", "vbp", "vctrl", "vss", "vss", dev["nch"], table["ctrl_n"]),
+        mos_line("diode_p", "vbp", "vbp", "vdd", "vdd", dev["pch"], table["diode_p"]),
+        mos_line("mirror_p", "vbn", "vbp", "vdd", "vdd", dev["pch"], table["mirror_p"]),
+        mos_line("diode_n", "vbn", "vbn", "vss", "vss", dev["nch"], table["diode_n"]),
+        f"Xfloor_res vbp vss vss {dev['rpoly']} w={res['w']:g} l={res['l']:g}",
+        ".ends",
+    ]
+    return "\n".join(stage + bias) + "\n"
+
+
+def line_netlist():
+    lines = ["Xbias vctrl vbn vbp vdd 0 delay_bias",
+             "Xfront clk n0 tap0 vbn vbp vdd 0 delay_stage"]
+    for k in range(1, STAGES + 1):
+        lines.append(f"X{k} n{k - 1} n{k} tap{k} vbn vbp vdd 0 delay_stage")
+    lines.append(f"Xload n{STAGES} nload tapload vbn vbp vdd 0 delay_stage")
+    for k in range(STAGES + 1):
+        lines.append(f"Cw{k} n{k} 0 {ALLOWANCE:g}")
+        lines.append(f"Ct{k} tap{k} 0 {{tap_load}}")
+    lines.append(f"Cwload nload 0 {ALLOWANCE:g}")
+    return "\n".join(lines) + "\n"
+
+
+def deck(kit, corner, body, control):
+    params = corner.get("params", {})
+    period = 1 / params["fclk"]
+    vdd = corner["vdd"]
+    head = [
+        f"* delay line sizing, {kit}, {corner['name']}",
+        MODELS[kit].format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk"), process=corner["process"]),
+        cells_netlist(kit),
+        f".param vdd={vdd} fclk={params['fclk']} tap_load={params['tap_load']} ctrl={params['ctrl_margin']}",
+        f".temp {corner['temp']}",
+        ".option method=gear",
+        "Vdd vdd 0 {vdd}",
+        "Vctrl vctrl 0 {ctrl}",
+        f"Vclk clk 0 pulse(0 {vdd} 0.2n 20p 20p {period / 2 - 20e-12:g} {period:g})",
+        body,
+        ".control",
+        "set num_threads=1",
+        control,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(head) + "\n"
+
+
+def run_ngspice(text, workdir):
+    path = Path(workdir) / "deck.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, capture_output=True,
+                            text=True, timeout=1800)
+    out = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise SizingError(f"ngspice failed in {workdir}:\n{out[-2000:]}")
+    return out
+
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def figures(text):
+    found = {}
+    for name, value in FIGURE.findall(text):
+        found.setdefault(name.lower(), []).append(float(value))
+    return found
+
+
+def sweep_control(corner, points):
+    period = 1 / corner["params"]["fclk"]
+    vmid = corner["vdd"] / 2
+    stop = 7 * period + 6e-9
+    body = []
+    for index, value in enumerate(points):
+        body += [
+            f"alterparam ctrl = {value:.5f}",
+            "reset",
+            f"tran 2p {stop:g} 0 5p",
+            f"meas tran r0 when v(tap0)={vmid} rise=4",
+            f"meas tran r16 when v(tap16)={vmid} rise=4",
+            f"let d = r16 - r0",
+            f"echo sweep{index} = $&d",
+        ]
+    return "\n".join(body)
+
+
+def lock_control(corner):
+    period = 1 / corner["params"]["fclk"]
+    vdd = corner["vdd"]
+    vmid = vdd / 2
+    start = 10 * period
+    stop = start + 4 * period
+    body = [
+        f"tran 2p {stop:g} 0 5p",
+        f"meas tran r0 when v(tap0)={vmid} rise=6",
+        f"meas tran r16 when v(tap16)={vmid} rise=6",
+        "let d = r16 - r0",
+        "echo delay = $&d",
+        f"meas tran a8 when v(n8)={vmid} rise=6",
+        f"meas tran b9 when v(n9)={vmid} fall=6",
+        f"meas tran c8 when v(n8)={vmid} fall=6",
+        f"meas tran e9 when v(n9)={vmid} rise=7",
+        "let tfall = b9 - a8",
+        "let trise = e9 - c8",
+        "echo stage_fall = $&tfall",
+        "echo stage_rise = $&trise",
+        f"meas tran idd avg i(vdd) from={start:g} to={stop:g}",
+        "let iddp = -idd",
+        "echo supply = $&iddp",
+    ]
+    for k in (0, 1, 8, 15, 16):
+        body += [
+            f"meas tran hu{k} when v(tap{k})={vmid} rise=6",
+            f"meas tran hd{k} when v(tap{k})={vmid} fall=6",
+            f"meas tran hn{k} when v(tap{k})={vmid} rise=7",
+            f"let duty = (hd{k} - hu{k}) / (hn{k} - hu{k})",
+            f"echo duty{k} = $&duty",
+        ]
+    return "\n".join(body)
+
+
+def bottom_control(corner):
+    period = 1 / corner["params"]["fclk"]
+    vdd = corner["vdd"]
+    start = 10 * period
+    stop = start + 4 * period
+    return "\n".join([
+        f"tran 2p {stop:g} 0 5p",
+        f"meas tran lo16 min v(n16) from={start:g} to={stop:g}",
+        f"meas tran hi16 max v(n16) from={start:g} to={stop:g}",
+        f"meas tran lot min v(tap16) from={start:g} to={stop:g}",
+        f"meas tran hit max v(tap16) from={start:g} to={stop:g}",
+        "echo swing_n16 = $&lo16",
+        "echo swing_n16 = $&hi16",
+        "echo swing_tap16 = $&lot",
+        "echo swing_tap16 = $&hit",
+    ])
+
+
+def study(kit, corner, keep=None):
+    vdd = corner["vdd"]
+    margin = corner["params"]["ctrl_margin"]
+    low, high = margin, vdd - margin
+    points = [low + (high - low) * i / (SWEEP_POINTS - 1) for i in range(SWEEP_POINTS)]
+    body = line_netlist()
+    with tempfile.TemporaryDirectory(dir=keep) as workdir:
+        found = figures(run_ngspice(deck(kit, corner, body, sweep_control(corner, points)), workdir))
+        delays = [found.get(f"sweep{i}", [math.nan])[0] for i in range(len(points))]
+        period = 1 / corner["params"]["fclk"]
+        result = {"corner": corner["name"], "delay_fast": delays[-1], "delay_slow": delays[0],
+                  "sweep": list(zip(points, delays))}
+        lock = None
+        for (v0, d0), (v1, d1) in zip(result["sweep"], result["sweep"][1:]):
+            if d0 >= period >= d1:
+                lock = v0 + (v1 - v0) * (d0 - period) / (d0 - d1)
+                break
+        result["vctrl_lock"] = lock
+        if lock is not None:
+            text = deck(kit, corner, body.replace("{ctrl}", f"{lock:.5f}"), lock_control(corner))
+            text = text.replace(f"ctrl={margin}", f"ctrl={lock:.5f}")
+            found = figures(run_ngspice(text, workdir))
+            for key in ("delay", "stage_fall", "stage_rise", "supply"):
+                result[key] = found.get(key, [math.nan])[0]
+            result["duty"] = [found.get(f"duty{k}", [math.nan])[0] for k in (0, 1, 8, 15, 16)]
+        found = figures(run_ngspice(deck(kit, corner, body, bottom_control(corner)), workdir))
+        result["swing_n16"] = found.get("swing_n16", [math.nan, math.nan])
+        result["swing_tap16"] = found.get("swing_tap16", [math.nan, math.nan])
+    return result
+
+
+def report(results, kit):
+    rows = ["| corner | fast (ns) | slow (ns) | lock vctrl (V) | rise - fall (ps) | supply (mA) | duty (%) | tap 16 swing at bottom (V) |",
+            "|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        imbalance = (r.get("stage_rise", math.nan) - r.get("stage_fall", math.nan)) * 1e12
+        duty = r.get("duty") or [math.nan]
+        lock = r["vctrl_lock"]
+        rows.append(
+            f"| {r['corner']} | {r['delay_fast'] * 1e9:.3f} | {r['delay_slow'] * 1e9:.3f} | "
+            f"{lock if lock is None else f'{lock:.3f}'} | {imbalance:.1f} | {r.get('supply', math.nan) * 1e3:.3f} | "
+            f"{min(duty) * 100:.1f} to {max(duty) * 100:.1f} | "
+            f"{r['swing_tap16'][0]:.2f} to {r['swing_tap16'][1]:.2f} |")
+    return "\n".join(rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bandspread.sizing")
+    parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--corners", default="")
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+    chosen = [c for c in corners(args.kit) if not args.corners or c["name"] in args.corners.split(",")]
+    with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(study, [args.kit] * len(chosen), chosen))
+    print(report(results, args.kit))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
