@@ -25,9 +25,7 @@ STAGES = 16
 ALLOWANCE = 1e-15
 SWEEP_POINTS = 13
 
-MODELS = {
-    "sky130": '.lib "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice" {process}',
-}
+LIBRARIES = {"sky130": "sky130A/libs.tech/combined/sky130.lib.spice"}
 DEVICES = {
     "sky130": {"nch": "sky130_fd_pr__nfet_01v8", "pch": "sky130_fd_pr__pfet_01v8",
                "rpoly": "sky130_fd_pr__res_xhigh_po"},
@@ -43,6 +41,21 @@ def corners(kit):
     return limits["corner"]
 
 
+def model_lines(kit, corner):
+    """The kit's section for the corner's process, with its resistor and capacitor corners put in."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LIBRARIES[kit]
+    text = library.read_text()
+    process = corner["process"]
+    match = re.search(rf"^\.lib {process}\n(.*?)^\.endl {process}", text, re.M | re.S)
+    if not match:
+        raise SizingError(f"no section {process} in {library}")
+    section = match.group(1)
+    for kind in ("res", "cap"):
+        level = {"high": "high", "low": "low"}.get(corner.get(kind, ""), "nom")
+        section = section.replace(f"parameters_{kind}_nom", f"parameters_{kind}_{level}")
+    return re.sub(r"^\.include (\S+)", lambda m: f'.include "{library.parent / m.group(1)}"', section, flags=re.M)
+
+
 def mos_line(name, d, g, s, b, model, size):
     w = size["w"] * size["nf"]
     diff = 0.29
@@ -52,8 +65,8 @@ def mos_line(name, d, g, s, b, model, size):
             f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
 
 
-def cells_netlist(kit):
-    table = sizes(kit)
+def cells_netlist(kit, table=None):
+    table = table or sizes(kit)
     dev = DEVICES[kit]
     stage = [
         ".subckt delay_stage in out tap vbn vbp vdd vss",
@@ -91,14 +104,14 @@ def line_netlist():
     return "\n".join(lines) + "\n"
 
 
-def deck(kit, corner, body, control):
+def deck(kit, corner, body, control, table=None):
     params = corner.get("params", {})
     period = 1 / params["fclk"]
     vdd = corner["vdd"]
     head = [
         f"* delay line sizing, {kit}, {corner['name']}",
-        MODELS[kit].format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk"), process=corner["process"]),
-        cells_netlist(kit),
+        model_lines(kit, corner),
+        cells_netlist(kit, table),
         f".param vdd={vdd} fclk={params['fclk']} tap_load={params['tap_load']} ctrl={params['ctrl_margin']}",
         f".temp {corner['temp']}",
         ".option method=gear",
@@ -169,7 +182,7 @@ def lock_control(corner):
         f"meas tran a8 when v(n8)={vmid} rise=6",
         f"meas tran b9 when v(n9)={vmid} fall=6",
         f"meas tran c8 when v(n8)={vmid} fall=6",
-        f"meas tran e9 when v(n9)={vmid} rise=7",
+        f"meas tran e9 when v(n9)={vmid} rise=6",
         "let tfall = b9 - a8",
         "let trise = e9 - c8",
         "echo stage_fall = $&tfall",
@@ -182,9 +195,8 @@ def lock_control(corner):
         body += [
             f"meas tran hu{k} when v(tap{k})={vmid} rise=6",
             f"meas tran hd{k} when v(tap{k})={vmid} fall=6",
-            f"meas tran hn{k} when v(tap{k})={vmid} rise=7",
-            f"let duty = (hd{k} - hu{k}) / (hn{k} - hu{k})",
-            f"echo duty{k} = $&duty",
+            f"echo high{k} = $&hu{k}",
+            f"echo low{k} = $&hd{k}",
         ]
     return "\n".join(body)
 
@@ -192,10 +204,15 @@ def lock_control(corner):
 def bottom_control(corner):
     period = 1 / corner["params"]["fclk"]
     vdd = corner["vdd"]
+    vmid = vdd / 2
     start = 10 * period
     stop = start + 4 * period
     return "\n".join([
         f"tran 2p {stop:g} 0 5p",
+        f"meas tran r0 when v(tap0)={vmid} rise=9",
+        f"meas tran r16 when v(tap16)={vmid} rise=9",
+        "let d = r16 - r0",
+        "echo late_delay = $&d",
         f"meas tran lo16 min v(n16) from={start:g} to={stop:g}",
         f"meas tran hi16 max v(n16) from={start:g} to={stop:g}",
         f"meas tran lot min v(tap16) from={start:g} to={stop:g}",
@@ -207,14 +224,14 @@ def bottom_control(corner):
     ])
 
 
-def study(kit, corner, keep=None):
+def study(kit, corner, table=None, keep=None):
     vdd = corner["vdd"]
     margin = corner["params"]["ctrl_margin"]
     low, high = margin, vdd - margin
     points = [low + (high - low) * i / (SWEEP_POINTS - 1) for i in range(SWEEP_POINTS)]
     body = line_netlist()
     with tempfile.TemporaryDirectory(dir=keep) as workdir:
-        found = figures(run_ngspice(deck(kit, corner, body, sweep_control(corner, points)), workdir))
+        found = figures(run_ngspice(deck(kit, corner, body, sweep_control(corner, points), table), workdir))
         delays = [found.get(f"sweep{i}", [math.nan])[0] for i in range(len(points))]
         period = 1 / corner["params"]["fclk"]
         result = {"corner": corner["name"], "delay_fast": delays[-1], "delay_slow": delays[0],
@@ -226,21 +243,24 @@ def study(kit, corner, keep=None):
                 break
         result["vctrl_lock"] = lock
         if lock is not None:
-            text = deck(kit, corner, body.replace("{ctrl}", f"{lock:.5f}"), lock_control(corner))
+            text = deck(kit, corner, body.replace("{ctrl}", f"{lock:.5f}"), lock_control(corner), table)
             text = text.replace(f"ctrl={margin}", f"ctrl={lock:.5f}")
             found = figures(run_ngspice(text, workdir))
             for key in ("delay", "stage_fall", "stage_rise", "supply"):
                 result[key] = found.get(key, [math.nan])[0]
-            result["duty"] = [found.get(f"duty{k}", [math.nan])[0] for k in (0, 1, 8, 15, 16)]
-        found = figures(run_ngspice(deck(kit, corner, body, bottom_control(corner)), workdir))
+            result["duty"] = [((found[f"low{k}"][0] - found[f"high{k}"][0]) % period) / period
+                              if f"low{k}" in found and f"high{k}" in found else math.nan
+                              for k in (0, 1, 8, 15, 16)]
+        found = figures(run_ngspice(deck(kit, corner, body, bottom_control(corner), table), workdir))
         result["swing_n16"] = found.get("swing_n16", [math.nan, math.nan])
+        result["late_delay"] = found.get("late_delay", [math.nan])[0]
         result["swing_tap16"] = found.get("swing_tap16", [math.nan, math.nan])
     return result
 
 
 def report(results, kit):
-    rows = ["| corner | fast (ns) | slow (ns) | lock vctrl (V) | rise - fall (ps) | supply (mA) | duty (%) | tap 16 swing at bottom (V) |",
-            "|---|---|---|---|---|---|---|---|"]
+    rows = ["| corner | fast (ns) | slow (ns) | lock vctrl (V) | rise - fall (ps) | supply (mA) | duty (%) | tap 16 swing at bottom (V) | bottom, ninth edge (ns) |",
+            "|---|---|---|---|---|---|---|---|---|"]
     for r in results:
         imbalance = (r.get("stage_rise", math.nan) - r.get("stage_fall", math.nan)) * 1e12
         duty = r.get("duty") or [math.nan]
@@ -249,7 +269,7 @@ def report(results, kit):
             f"| {r['corner']} | {r['delay_fast'] * 1e9:.3f} | {r['delay_slow'] * 1e9:.3f} | "
             f"{lock if lock is None else f'{lock:.3f}'} | {imbalance:.1f} | {r.get('supply', math.nan) * 1e3:.3f} | "
             f"{min(duty) * 100:.1f} to {max(duty) * 100:.1f} | "
-            f"{r['swing_tap16'][0]:.2f} to {r['swing_tap16'][1]:.2f} |")
+            f"{r['swing_tap16'][0]:.2f} to {r['swing_tap16'][1]:.2f} | {r['late_delay'] * 1e9:.3f} |")
     return "\n".join(rows)
 
 
@@ -258,10 +278,19 @@ def main(argv=None):
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--corners", default="")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--set", action="append", default=[], metavar="DEVICE.KEY=VALUE",
+                        help="try a size other than the table's, e.g. starve_n.l=0.6")
     args = parser.parse_args(argv)
+    table = {device: dict(values) for device, values in sizes(args.kit).items()}
+    for item in args.set:
+        name, value = item.split("=")
+        device, key = name.split(".")
+        if device not in table or key not in table[device]:
+            parser.error(f"no size {name} in the {args.kit} table")
+        table[device][key] = int(value) if key == "nf" else float(value)
     chosen = [c for c in corners(args.kit) if not args.corners or c["name"] in args.corners.split(",")]
     with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(study, [args.kit] * len(chosen), chosen))
+        results = list(pool.map(study, [args.kit] * len(chosen), chosen, [table] * len(chosen)))
     print(report(results, args.kit))
     return 0
 
