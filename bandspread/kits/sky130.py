@@ -1,0 +1,193 @@
+"""SkyWater SKY130 (sky130A): layers, rule values, devices and units.
+
+Values are taken from the kit's Magic technology file and KLayout DRC deck under
+$PDK_ROOT/sky130A/libs.tech, keyed by the names of the SkyWater periphery rules.
+The module states them only. DRC is the kit's own decks, run by sign-off.
+"""
+
+NAME = "sky130"
+
+# database unit and manufacturing grid, um
+DBU = 0.001
+GRID = 0.005
+
+# W and L in the models
+UNIT = "um"
+UNIT_SCALE = 1.0
+
+DEVICES = {
+    "nch": "sky130_fd_pr__nfet_01v8",
+    "pch": "sky130_fd_pr__pfet_01v8",
+    "rpoly": "sky130_fd_pr__res_xhigh_po",
+}
+
+# GDS layer, datatype
+LAYERS = {
+    "dnwell": (64, 18),
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "poly_rs": (66, 13),
+    "licon1": (66, 44),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "hvtp": (78, 44),
+    "rpm": (86, 20),
+    "urpm": (79, 20),
+}
+
+# text and pin purposes of the routing layers
+LABELS = {
+    "li1": (67, 5),
+    "met1": (68, 5),
+    "met2": (69, 5),
+    "met3": (70, 5),
+}
+PINS = {
+    "li1": (67, 16),
+    "met1": (68, 16),
+    "met2": (69, 16),
+    "met3": (70, 16),
+}
+
+# conductors from substrate up, each with the cut that joins it to the next
+STACK = ("li1", "met1", "met2", "met3")
+CUTS = {
+    ("li1", "met1"): "mcon",
+    ("met1", "met2"): "via",
+    ("met2", "met3"): "via2",
+}
+
+# um, except areas in um^2
+RULES = {
+    # wells
+    "nwell.1": 0.84,
+    "nwell.2a": 1.27,
+    "nwell.5": 0.40,
+    "nwell.6": 1.03,
+    "nwell.7": 4.50,
+    # the KLayout deck prints these two as dnwell.1 and dnwell.2
+    "dnwell.2": 3.00,
+    "dnwell.3": 6.30,
+    # diffusion and tap
+    "difftap.1": 0.15,
+    "difftap.2": 0.42,
+    "difftap.3": 0.27,
+    "difftap.8": 0.18,
+    "difftap.9": 0.34,
+    "difftap.10": 0.18,
+    "difftap.11": 0.13,
+    # implants
+    "nsd.1": 0.38,
+    "nsd.2": 0.38,
+    "nsd.5a": 0.125,
+    "nsd.5b": 0.125,
+    "nsd.7": 0.13,
+    "psd.1": 0.38,
+    "psd.2": 0.38,
+    "psd.5a": 0.125,
+    "psd.5b": 0.125,
+    "psd.7": 0.13,
+    # poly
+    "poly.1a": 0.15,
+    "poly.2": 0.21,
+    "poly.4": 0.075,
+    "poly.5": 0.055,
+    "poly.7": 0.25,
+    "poly.8": 0.13,
+    "poly.9": 0.48,
+    # precision resistor; urpm, used by xhigh_po, takes the rpm values
+    "rpm.1a": 1.27,
+    "rpm.2": 0.84,
+    "rpm.3": 0.20,
+    "rpm.4": 0.11,
+    "rpm.5": 0.095,
+    "rpm.6": 0.20,
+    "rpm.7": 0.20,
+    "npc.1": 0.27,
+    "npc.2": 0.27,
+    "npc.4": 0.09,
+    # licon
+    "licon.1": 0.17,
+    "licon.1b": 0.19,
+    "licon.1c": 2.00,
+    "licon.2": 0.17,
+    "licon.2b": 0.35,
+    "licon.5a": 0.04,
+    "licon.5c": 0.06,
+    "licon.7": 0.12,
+    "licon.8": 0.05,
+    "licon.8a": 0.08,
+    "licon.9": 0.11,
+    "licon.11": 0.055,
+    "licon.13": 0.09,
+    "licon.14": 0.19,
+    "licon.15": 0.10,
+    # local interconnect
+    "li.1": 0.17,
+    "li.3": 0.17,
+    "li.5": 0.08,
+    "li.6": 0.0561,
+    "ct.1": 0.17,
+    "ct.2": 0.19,
+    "ct.4": 0.0,
+    # metal 1
+    "m1.1": 0.14,
+    "m1.2": 0.14,
+    "m1.4": 0.03,
+    "m1.5": 0.06,
+    "m1.6": 0.083,
+    "via.1a": 0.15,
+    "via.2": 0.17,
+    "via.4a": 0.055,
+    "via.5a": 0.085,
+    # metal 2
+    "m2.1": 0.14,
+    "m2.2": 0.14,
+    "m2.4": 0.055,
+    "m2.5": 0.085,
+    "m2.6": 0.0676,
+    "via2.1a": 0.20,
+    "via2.2": 0.20,
+    "via2.4": 0.04,
+    "via2.5": 0.085,
+    # metal 3
+    "m3.1": 0.30,
+    "m3.2": 0.30,
+    "m3.4": 0.065,
+    "m3.6": 0.24,
+}
+
+# per conductor: width, spacing, min area; and per cut: size, spacing, enclosure
+# below and above (all round, one of two adjacent sides)
+ROUTING = {
+    "li1": {"width": "li.1", "space": "li.3", "area": "li.6"},
+    "met1": {"width": "m1.1", "space": "m1.2", "area": "m1.6"},
+    "met2": {"width": "m2.1", "space": "m2.2", "area": "m2.6"},
+    "met3": {"width": "m3.1", "space": "m3.2", "area": "m3.6"},
+}
+VIAS = {
+    "mcon": {"size": "ct.1", "space": "ct.2", "below": ("ct.4", "ct.4"), "above": ("m1.4", "m1.5")},
+    "via": {"size": "via.1a", "space": "via.2", "below": ("via.4a", "via.5a"), "above": ("m2.4", "m2.5")},
+    "via2": {"size": "via2.1a", "space": "via2.2", "below": ("via2.4", "via2.5"), "above": ("m3.4", "m3.4")},
+}
+
+# xhigh_po: sheet resistance in ohm per square, and the body widths the models accept
+RESISTOR = {
+    "sheet": 2000.0,
+    "widths": (0.35, 0.69, 1.41, 2.85, 5.73),
+    "implant": "urpm",
+}
+
+
+def rule(name):
+    return RULES[name]

@@ -1,0 +1,261 @@
+"""Netlists of the block schematics, mapped from xschem's placeholders to a kit's devices.
+
+python -m bandspread netlist --kit sky130 delay_line
+"""
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from bandspread.delay_line import params, sizes
+from bandspread.kits import load
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATICS = ROOT / "xschem"
+RCFILE = SCHEMATICS / "xschemrc"
+XSCHEM_TIMEOUT = 120
+
+UNITS = {"um": 1.0, "m": 1e-6}
+
+# placeholder models: element letter, pins, size keys
+PLACEHOLDERS = {
+    "nch": ("M", 4, ("w", "l", "nf")),
+    "pch": ("M", 4, ("w", "l", "nf")),
+    "rpoly": ("R", 3, ("w", "l")),
+}
+
+PARAMETER = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+@dataclass
+class Element:
+    name: str
+    nodes: list
+    model: str
+    values: dict
+    line: int
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    elements: list = field(default_factory=list)
+
+
+def kit_devices(kit):
+    """Placeholder to device names, and the factor from the table's micrometres to the model unit."""
+    module = load(kit)
+    devices = getattr(module, "DEVICES", None)
+    unit = getattr(module, "UNIT", None)
+    scale = getattr(module, "UNIT_SCALE", None)
+    if devices is None or unit is None or scale is None:
+        raise NetlistError(f"kit {kit} states no DEVICES, UNIT or UNIT_SCALE")
+    if unit not in UNITS:
+        raise NetlistError(f"kit {kit} gives W and L in {unit!r}; known units: {', '.join(UNITS)}")
+
+    # UNIT_SCALE does not say which way it converts, so it must agree with the unit's name
+    if abs(scale - UNITS[unit]) > 1e-9 * UNITS[unit]:
+        raise NetlistError(f"kit {kit} scales micrometres by {scale} for {unit!r}, expected {UNITS[unit]}")
+    missing = sorted(set(PLACEHOLDERS) - set(devices))
+    if missing:
+        raise NetlistError(f"kit {kit} has no device for placeholder {', '.join(missing)}")
+    return devices, scale
+
+
+def run_xschem(cell, directory):
+    schematic = SCHEMATICS / f"{cell}.sch"
+    if not schematic.is_file():
+        raise NetlistError(f"no schematic {schematic}")
+    if shutil.which("xschem") is None:
+        raise NetlistError("xschem is not on PATH")
+
+    # xschem exits without a netlist when $HOME/.xschem is missing
+    home = Path(os.environ.get("HOME") or Path.home())
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+
+    directory = directory.resolve()
+    directory.mkdir(parents=True, exist_ok=True)
+    target = directory / f"{cell}.spice"
+    target.unlink(missing_ok=True)
+    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(RCFILE), "--tcl", "set undo_type memory",
+               "-o", str(directory), "-N", target.name, str(schematic)]
+    try:
+        result = subprocess.run(command, cwd=directory, stdin=subprocess.DEVNULL, capture_output=True,
+                                text=True, timeout=XSCHEM_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise NetlistError(f"xschem did not finish {cell} within {XSCHEM_TIMEOUT} s") from None
+    log = (result.stdout + result.stderr).strip()
+    if result.returncode != 0:
+        raise NetlistError(f"xschem exited with {result.returncode} on {schematic}:\n{log[-2000:]}")
+    if not target.is_file() or not target.read_text().strip():
+        raise NetlistError(f"xschem wrote no netlist for {schematic}:\n{log[-2000:]}")
+    return target
+
+
+def logical_lines(text):
+    """Numbered lines with comments dropped and '+' continuations joined."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if "IS MISSING" in line:
+            # xschem leaves an unresolved symbol out of the netlist and only says so in a comment
+            raise NetlistError(f"line {number}: xschem found no symbol: {line}")
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"line {number}: continuation with nothing before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+            continue
+        lines.append((number, line))
+    return lines
+
+
+def parse(text):
+    """The subcircuits of an xschem netlist, in the order written."""
+    subcircuits = {}
+    current = None
+    for number, line in logical_lines(text):
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f"line {number}: .subckt inside {current.name}")
+            if len(tokens) < 2:
+                raise NetlistError(f"line {number}: .subckt without a name")
+            name = tokens[1]
+            if name in subcircuits:
+                raise NetlistError(f"line {number}: {name} is defined twice")
+            if any("=" in token for token in tokens[2:]):
+                raise NetlistError(f"line {number}: parameters on .subckt {name}")
+            current = Subcircuit(name, tokens[2:])
+            subcircuits[name] = current
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(f"line {number}: .ends without .subckt")
+            current = None
+        elif keyword == ".end":
+            break
+        elif tokens[0][0].upper() in "MRX" and len(tokens[0]) > 1:
+            if current is None:
+                raise NetlistError(f"line {number}: {tokens[0]} outside any subcircuit "
+                                   f"(top_is_subckt not set in {RCFILE.name}?)")
+            current.elements.append(element(number, tokens))
+        else:
+            raise NetlistError(f"line {number}: cannot parse {line!r}")
+    if current is not None:
+        raise NetlistError(f"{current.name} has no .ends")
+    if not subcircuits:
+        raise NetlistError("no subcircuit in the netlist")
+    return subcircuits
+
+
+def element(number, tokens):
+    positional = []
+    values = {}
+    for token in tokens[1:]:
+        match = PARAMETER.match(token)
+        if match:
+            if match.group(1) in values:
+                raise NetlistError(f"line {number}: {match.group(1)} given twice on {tokens[0]}")
+            values[match.group(1)] = match.group(2)
+        elif "=" in token or values:
+            raise NetlistError(f"line {number}: cannot parse {token!r} on {tokens[0]}")
+        else:
+            positional.append(token)
+    if len(positional) < 2:
+        raise NetlistError(f"line {number}: {tokens[0]} has no nodes or no model")
+    return Element(tokens[0], positional[:-1], positional[-1], values, number)
+
+
+def format_number(value):
+    return f"{value:.6g}"
+
+
+def map_device(item, table, devices, factor):
+    if item.model not in PLACEHOLDERS:
+        raise NetlistError(f"line {item.line}: unknown placeholder model {item.model!r} on {item.name}")
+    letter, pins, keys = PLACEHOLDERS[item.model]
+    if item.name[0].upper() != letter:
+        raise NetlistError(f"line {item.line}: {item.model} on {item.name}, which is no {letter} element")
+    if len(item.nodes) != pins:
+        raise NetlistError(f"line {item.line}: {item.name} has {len(item.nodes)} nodes, {item.model} takes {pins}")
+    if set(item.values) != set(keys):
+        raise NetlistError(f"line {item.line}: {item.name} gives {' '.join(sorted(item.values)) or 'nothing'}, "
+                           f"{item.model} takes {' '.join(keys)}")
+
+    device = item.name[1:]
+    size = {}
+    for key in keys:
+        placeholder = item.values[key]
+        if placeholder not in table:
+            raise NetlistError(f"line {item.line}: unknown size parameter {placeholder!r} on {item.name}")
+        if placeholder != f"{device}_{key}":
+            raise NetlistError(f"line {item.line}: {item.name} takes {key} from {placeholder}, "
+                               f"not from its own entry {device}_{key}")
+        size[key] = table[placeholder]
+
+    nodes = " ".join(item.nodes)
+    model = devices[item.model]
+    if letter == "R":
+        return f"X{device} {nodes} {model} w={format_number(size['w'] * factor)} l={format_number(size['l'] * factor)}"
+    fingers = size["nf"]
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise NetlistError(f"{device}_nf is {fingers!r}, not a whole number of fingers")
+    width = size["w"] * fingers * factor
+    return f"X{device} {nodes} {model} w={format_number(width)} l={format_number(size['l'] * factor)} nf={fingers}"
+
+
+def map_netlist(text, kit, cell):
+    """The kit's netlist of CELL from xschem's text: .param lines, then the subcircuits, CELL last."""
+    devices, factor = kit_devices(kit)
+    table = params(kit)
+    subcircuits = parse(text)
+    if cell not in subcircuits:
+        raise NetlistError(f"the netlist defines no .subckt {cell} "
+                           f"(xschem writes the top cell as a comment unless top_is_subckt is set)")
+
+    body = []
+    for subcircuit in sorted(subcircuits.values(), key=lambda item: item.name == cell):
+        if not subcircuit.elements:
+            raise NetlistError(f"{subcircuit.name} contains no device or instance")
+        body.append(f".subckt {subcircuit.name} {' '.join(subcircuit.ports)}")
+        for item in subcircuit.elements:
+            if item.name[0].upper() == "X":
+                callee = subcircuits.get(item.model)
+                if callee is None:
+                    raise NetlistError(f"line {item.line}: {item.name} calls {item.model}, which is not defined")
+                if item.values:
+                    raise NetlistError(f"line {item.line}: parameters on subcircuit call {item.name}")
+                if len(item.nodes) != len(callee.ports):
+                    raise NetlistError(f"line {item.line}: {item.name} has {len(item.nodes)} nodes, "
+                                       f"{callee.name} has {len(callee.ports)} ports")
+                body.append(f"{item.name} {' '.join(item.nodes)} {item.model}")
+            else:
+                body.append(map_device(item, table, devices, factor))
+        body.append(".ends")
+        body.append("")
+
+    head = [f"* {cell} for {kit}, mapped from the xschem netlist of xschem/{cell}.sch",
+            "* size table (finger width, length, fingers, um)"]
+    for device, values in sizes(kit).items():
+        head.append(".param " + " ".join(f"{device}_{key}={format_number(value)}" for key, value in values.items()))
+    return "\n".join(head + [""] + body)
+
+
+def write(kit, cell, out="build"):
+    out = Path(out)
+    raw = run_xschem(cell, out / kit / "xschem")
+    text = map_netlist(raw.read_text(), kit, cell)
+    target = out / kit / "netlist" / f"{cell}.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    return target

@@ -1,0 +1,221 @@
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from bandspread import netlist
+from bandspread.delay_line import params
+from bandspread.kits import sky130
+from bandspread.sizing import cells_netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+KIT = "sky130"
+CELLS = ("delay_stage", "delay_bias", "delay_line")
+LINE_PORTS = ["clk", "vctrl"] + [f"tap{k}" for k in range(17)] + ["vdd", "vss"]
+
+
+def case(name):
+    return (CASES / f"netlist_{name}.spice").read_text()
+
+
+def expected_ports():
+    config = tomllib.loads((ROOT / "signoff" / f"delay_line_{KIT}.toml").read_text())
+    ports = {cell["name"]: cell["ports"].split() for cell in config["cell"]}
+    ports["delay_line"] = LINE_PORTS
+    return ports
+
+
+def devices(text):
+    """Subcircuit name to {instance: (nodes, model, w, l, nf)} from a mapped netlist."""
+    found, current = {}, None
+    for line in text.splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        if tokens[0] == ".subckt":
+            current = found.setdefault(tokens[1], {})
+        elif tokens[0] == ".ends":
+            current = None
+        elif current is not None:
+            values = dict(token.split("=", 1) for token in tokens if "=" in token)
+            positional = [token for token in tokens[1:] if "=" not in token]
+            size = tuple(float(values[key]) if key in values else None for key in ("w", "l", "nf"))
+            current[tokens[0]] = (tuple(positional[:-1]), positional[-1]) + size
+    return found
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    return {cell: netlist.write(KIT, cell, out).read_text() for cell in CELLS}
+
+
+# refused inputs
+
+@pytest.mark.parametrize("name, message", [
+    ("unknown_model", r"unknown placeholder model 'nch_lvt'"),
+    ("unknown_parameter", r"unknown size parameter 'starve_n_width'"),
+    ("other_entry", r"Minv_p takes w from buf_p_w"),
+    ("garbled", r"cannot parse 'w='"),
+    ("three_pins", r"Mbuf_n has 3 nodes"),
+    ("ideal_source", r"cannot parse 'Vsupply"),
+    ("no_ends", r"delay_stage has no \.ends"),
+    ("missing_symbol", r"xschem found no symbol"),
+    ("top_comment", r"outside any subcircuit"),
+])
+def test_refused(name, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.map_netlist(case(name), KIT, "delay_stage")
+
+
+def test_missing_top_cell():
+    with pytest.raises(netlist.NetlistError, match=r"no \.subckt delay_bias"):
+        netlist.map_netlist(case("stage"), KIT, "delay_bias")
+
+
+def test_unknown_kit():
+    with pytest.raises(ValueError, match="nokit"):
+        netlist.map_netlist(case("stage"), "nokit", "delay_stage")
+
+
+def test_cli_relative_out(tmp_path):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    result = subprocess.run([sys.executable, "-m", "bandspread", "netlist", "--kit", KIT, "--out", "build",
+                             "delay_stage"], cwd=tmp_path, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "build" / KIT / "netlist" / "delay_stage.spice").is_file()
+
+
+def test_cli_exit(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "bandspread", "netlist", "--kit", "nokit",
+                             "--out", str(tmp_path), "delay_stage"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "nokit" in result.stderr
+
+
+def test_xschem_exit(tmp_path, monkeypatch):
+    rcfile = tmp_path / "xschemrc"
+    rcfile.write_text("set netlist_type [\n")
+    monkeypatch.setattr(netlist, "RCFILE", rcfile)
+    with pytest.raises(netlist.NetlistError, match="xschem exited with"):
+        netlist.write(KIT, "delay_stage", tmp_path)
+
+
+def test_garbled_schematic(tmp_path, monkeypatch):
+    (tmp_path / "delay_stage.sch").write_text("not a schematic\n")
+    monkeypatch.setattr(netlist, "SCHEMATICS", tmp_path)
+    with pytest.raises(netlist.NetlistError, match="delay_stage contains no device"):
+        netlist.write(KIT, "delay_stage", tmp_path / "build")
+
+
+def test_missing_schematic(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="no schematic"):
+        netlist.write(KIT, "delay_ring", tmp_path)
+
+
+def test_zero_fingers(monkeypatch):
+    table = dict(params(KIT), starve_n_nf=0)
+    monkeypatch.setattr(netlist, "params", lambda kit: table)
+    with pytest.raises(netlist.NetlistError, match="starve_n_nf"):
+        netlist.map_netlist(case("stage"), KIT, "delay_stage")
+
+
+# units and fingers
+
+def test_total_width():
+    table = params(KIT)
+    device = devices(netlist.map_netlist(case("stage"), KIT, "delay_stage"))["delay_stage"]["Xstarve_n"]
+    assert device[:2] == (("nn", "vbn", "vss", "vss"), "sky130_fd_pr__nfet_01v8")
+    assert device[2] == pytest.approx(table["starve_n_w"] * table["starve_n_nf"])
+    assert device[3] == pytest.approx(table["starve_n_l"])
+    assert device[4] == table["starve_n_nf"]
+
+
+def test_metre_kit(monkeypatch):
+    monkeypatch.setattr(sky130, "UNIT", "m")
+    monkeypatch.setattr(sky130, "UNIT_SCALE", 1e-6)
+    table = params(KIT)
+    device = devices(netlist.map_netlist(case("stage"), KIT, "delay_stage"))["delay_stage"]["Xinv_p"]
+    assert device[2] == pytest.approx(table["inv_p_w"] * table["inv_p_nf"] * 1e-6)
+    assert device[3] == pytest.approx(table["inv_p_l"] * 1e-6)
+    assert device[4] == table["inv_p_nf"]
+
+
+def test_unit_disagrees(monkeypatch):
+    monkeypatch.setattr(sky130, "UNIT", "m")
+    with pytest.raises(netlist.NetlistError, match="scales micrometres by 1.0"):
+        netlist.map_netlist(case("stage"), KIT, "delay_stage")
+
+
+# xschem netlists
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_top_cell_ports(built, cell):
+    ports = expected_ports()
+    defined = re.findall(r"^\.subckt (\S+) (.*)$", built[cell], re.M)
+    assert (cell, " ".join(ports[cell])) in defined
+    for name, pins in defined:
+        assert pins.split() == ports[name]
+
+
+def test_size_table_params(built):
+    for key, value in params(KIT).items():
+        assert re.search(rf"^\.param .*\b{key}={value:g}\b", built["delay_line"], re.M), key
+
+
+@pytest.mark.parametrize("cell", ["delay_stage", "delay_bias"])
+def test_matches_hand_netlist(built, cell):
+    mapped = devices(built[cell])[cell]
+    hand = devices(cells_netlist(KIT))[cell]
+    assert mapped == hand
+
+
+def test_line_structure(built):
+    line = devices(built["delay_line"])["delay_line"]
+    assert line["Xbias"][:2] == (("vctrl", "vbn", "vbp", "vdd", "vss"), "delay_bias")
+    assert line["Xfront"][0][:3] == ("clk", "n0", "tap0")
+    for k in range(1, 17):
+        assert line[f"X{k}"][0][:3] == (f"n{k - 1}", f"n{k}", f"tap{k}")
+    assert line["Xload"][0][:3] == ("n16", "nload", "tapload")
+    assert len(line) == 19
+
+
+def test_ngspice_operating_point(built, tmp_path):
+    vdd = 1.8
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    (tmp_path / "delay_line.spice").write_text(built["delay_line"])
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    taps = " ".join(f"tap{k}" for k in range(17))
+    deck = "\n".join([
+        "* delay line netlist load check",
+        f'.lib "{library}" tt',
+        ".include delay_line.spice",
+        f"Vdd vdd 0 {vdd}",
+        f"Vctrl vctrl 0 {vdd / 2}",
+        "Vclk clk 0 0",
+        f"Xline clk vctrl {taps} vdd 0 delay_line",
+        ".control",
+        "set num_threads=1",
+        "op",
+        *[f"echo tap{k} = $&v(tap{k})" for k in range(17)],
+        ".endc",
+        ".end",
+    ])
+    (tmp_path / "deck.sp").write_text(deck + "\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-2000:]
+    assert not re.search(r"^\s*error", log, re.M | re.I), log[-2000:]
+    levels = {int(k): float(v) for k, v in re.findall(r"^tap(\d+) = (\S+)$", log, re.M)}
+    assert sorted(levels) == list(range(17)), log[-2000:]
+
+    # with clk low, even taps sit low and odd taps high
+    for k, level in levels.items():
+        assert level == pytest.approx(vdd if k % 2 else 0.0, abs=0.1), (k, level)
