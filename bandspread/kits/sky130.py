@@ -187,7 +187,3 @@ RESISTOR = {
     "widths": (0.35, 0.69, 1.41, 2.85, 5.73),
     "implant": "urpm",
 }
-
-
-def rule(name):
-    return RULES[name]

@@ -1,0 +1,43 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+KITS := sky130
+CELLS_sky130 := delay_stage delay_bias
+NETLISTS_sky130 := delay_stage delay_bias delay_line
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TIMEFORMAT := cpu %U user %S sys, wall %R s
+
+.PHONY: all gds netlist test pytest signoff sizing clean
+
+all: gds netlist
+
+gds:
+	$(foreach kit,$(KITS),$(PYTHON) -m bandspread build --kit $(kit) $(CELLS_$(kit)) &&) true
+
+netlist:
+	$(foreach kit,$(KITS),$(PYTHON) -m bandspread netlist --kit $(kit) $(NETLISTS_$(kit)) &&) true
+
+test: pytest signoff
+
+pytest:
+	@echo "== pytest"
+	@time $(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		time signoff run $$config > build/signoff-$$(basename $$config .toml).txt 2>&1; \
+		tail -n 40 build/signoff-$$(basename $$config .toml).txt; \
+		verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).txt); \
+		case "$$verdict" in \
+			"SIGNOFF PASS"|"SIGNOFF OPEN") ;; \
+			*) echo "$$config: $$verdict"; status=1 ;; \
+		esac; \
+	done; \
+	exit $$status
+
+sizing:
+	$(PYTHON) -m bandspread.sizing --kit sky130 --jobs 4
+
+clean:
+	rm -rf build

@@ -1,0 +1,510 @@
+"""Layouts of the delay line's cells: delay_stage and delay_bias.
+
+Both cells share one vertical plan, so their rails meet when the cells are abutted:
+the p-row sits over the n-row, vdd runs along the top, vss along the bottom, and the
+vbn, in/out, vctrl and vbp tracks run across the middle, bottom to top. The stage's
+inverter and buffer step in towards the in/out track, which keeps the out node short.
+"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from bandspread import kits
+from bandspread.delay_line import sizes
+from bandspread.primitives import (Drawing, Finger, LayoutError, draw_guard_ring, draw_poly_resistor, draw_row,
+                                   gate_poly, island_width, mcon, merge_npc, nm, pad_offset, pad_x, poly_pad,
+                                   snap, stack_to_met2, via1)
+
+CELLS = ("delay_stage", "delay_bias")
+
+P_DEVICES = ("starve_p", "inv_p", "buf_p", "diode_p", "mirror_p")
+N_DEVICES = ("starve_n", "inv_n", "buf_n", "ctrl_n", "diode_n")
+
+# ring tap, rail and signal track widths, um
+RING_TAP = 0.29
+RAIL = 0.34
+
+
+@dataclass
+class Plan:
+    base: int
+    n_bottom: int
+    n_top: int
+    n_pads: int
+    vbn: int
+    vctrl: int
+    io: int
+    vbp: int
+    p_pads: int
+    p_bottom: int
+    p_top: int
+    tap_bottom: int
+    tap_top: int
+    well_bottom: int
+    well_top: int
+    top: int
+
+
+def plan(d, table, base=0):
+    """Vertical positions in nanometres; row heights come from the widest device of each type in either cell."""
+    r = d.r
+    size = r("licon.1")
+    wp = max(nm(table[name]["w"]) for name in P_DEVICES)
+    wn = max(nm(table[name]["w"]) for name in N_DEVICES)
+    rail, track = nm(RAIL), size + 2 * r("m1.5")
+    pad = size + 2 * r("licon.15")
+    clear = pad + r("npc.2")
+
+    n_bottom = base + r("difftap.3")
+    n_top = n_bottom + wn
+    n_pads = n_top + pad_offset(d) + size // 2
+    vbn = n_pads
+    io = vbn + max(clear, rail // 2 + r("m1.2") + track // 2)
+    vctrl = io + max(clear, track // 2 + r("m1.2") + rail // 2)
+    vbp = vctrl + rail + r("m1.2")
+    p_pads = vbp
+    p_bottom = p_pads + size // 2 + pad_offset(d)
+    p_top = p_bottom + wp
+    tap_bottom = p_top + r("difftap.3")
+    tap_top = tap_bottom + size + 2 * r("licon.5c")
+    well_bottom = p_bottom - r("difftap.8")
+    well_top = tap_top + r("difftap.10")
+    top = well_top + r("difftap.11")
+    return Plan(base, n_bottom, n_top, n_pads, vbn, vctrl, io, vbp, p_pads, p_bottom, p_top,
+                tap_bottom, tap_top, well_bottom, well_top, top)
+
+
+def dummy(net, size, kind, pad):
+    return Finger(net, net, net, size["w"], size["l"], kind=kind, pad=pad)
+
+
+def fingers(device, size, kind, gate, rail, other, rail_side, pad):
+    """Fingers of one device, with its source on the rail at the side named (left or right)."""
+    count = size["nf"]
+    sides = []
+    for k in range(count):
+        sides.append((rail, other) if k % 2 == 0 else (other, rail))
+    if rail_side == "right":
+        sides = [(right, left) for left, right in reversed(sides)]
+    return [Finger(gate, left, right, size["w"], size["l"], device=device, kind=kind, pad=pad)
+            for left, right in sides]
+
+
+def one_finger(table, *names):
+    for name in names:
+        if table[name]["nf"] != 1:
+            raise LayoutError(f"{name} has nf={table[name]['nf']}; the stage layout draws it with one finger")
+
+
+class Cell:
+    """Shared drawing steps of the two cells."""
+
+    def __init__(self, kit, name, table, base=0):
+        self.d = Drawing(kit, name)
+        self.table = table
+        self.p = plan(self.d, table, base)
+        self.tw = nm(RING_TAP)
+        self.npc = []
+        self.met2_lines = []
+
+    def r(self, name):
+        return self.d.r(name)
+
+    def pad_at(self, gate, y_center, x=None, net=None):
+        size = self.r("licon.1")
+        x = pad_x(self.d, gate) if x is None else x
+        poly, li, npc = poly_pad(self.d, x, y_center - size // 2)
+        self.npc.append(npc)
+        return poly, li
+
+    def row_pads(self, row, side, y_center, skip=()):
+        """Gate pads of one row on a pad track; neighbours on one net share poly and li1 bars."""
+        pads = []
+        for gate in row.gates:
+            if gate.finger.pad != side or gate in skip:
+                continue
+            poly, li = self.pad_at(gate, y_center)
+            if side == "below":
+                gate_poly(self.d, gate, poly.bottom, gate.y2)
+            else:
+                gate_poly(self.d, gate, gate.y1, poly.top)
+            pads.append((gate, poly, li))
+        for first, second in zip(pads, pads[1:]):
+            if first[0].finger.gate == second[0].finger.gate:
+                self.d.box("poly", first[1].right, first[1].bottom, second[1].left, first[1].top)
+                self.d.box("li1", first[2].right, first[2].bottom, second[2].left, first[2].top)
+        return pads
+
+    def dummy_links(self, row, pads, rail, y_center):
+        """Joins each dummy's pad to the rail column at its outer side."""
+        for gate, poly, li in pads:
+            if not gate.finger.dummy:
+                continue
+            island = sorted((t for t in row.terminals if t.island == self.island_of(row, gate)), key=lambda t: t.x1)
+            outer = island[0] if island[0].x2 < gate.x1 and island[1].x1 > gate.x2 else island[-1]
+            if outer.net != rail:
+                raise LayoutError(f"dummy at x={gate.x1} sits next to {outer.net}, not {rail}")
+            left, right = min(outer.x1, li.left), max(outer.x2, li.right)
+            self.d.box("li1", left, li.bottom, right, li.top)
+            self.d.box("li1", outer.x1, min(outer.y1, li.bottom), outer.x2, max(outer.y2, li.top))
+
+    @staticmethod
+    def island_of(row, gate):
+        for index, box in enumerate(row.islands):
+            if box.left <= gate.x1 and gate.x2 <= box.right and box.bottom <= gate.y1 and gate.y2 <= box.top:
+                return index
+        raise LayoutError(f"gate at x={gate.x1} lies in no island")
+
+    def rail_mcons(self, pads, net):
+        size = self.r("licon.1")
+        for gate, poly, li in pads:
+            if gate.finger.gate == net:
+                self.d.box("mcon", li.left, li.center().y - size // 2, li.left + size, li.center().y + size // 2)
+
+    def hrail(self, y_center, height, right, net=None):
+        box = self.d.box("met1", -self.tw, y_center - height // 2, right + self.tw, y_center + height // 2)
+        if net:
+            self.d.label("met1", net, -self.tw // 2, y_center)
+        return box
+
+    def track(self, terminals, layer="met1"):
+        """A met1 track joining li1 columns of one net inside a row."""
+        size = self.r("licon.1")
+        y = max(t.cuts[0] for t in terminals)
+        if y + size > min(t.cuts[-1] + size for t in terminals):
+            raise LayoutError(f"columns of {terminals[0].net} share no contact height")
+        for t in terminals:
+            self.d.box("mcon", t.x1, y, t.x2, y + size)
+        e, f = self.r("m1.4"), self.r("m1.5")
+        xs = [t.x1 for t in terminals]
+        return self.d.box("met1", min(xs) - e, y - f, max(xs) + size + e, y + size + f)
+
+    def ntap(self, x1, x2, right):
+        """The n-well tap along the top, tied to the vdd rail."""
+        p, r, d = self.p, self.r, self.d
+        size = r("licon.1")
+        d.box("tap", x1, p.tap_bottom, x2, p.tap_top)
+        grow = r("nsd.5b")
+        d.box("nsdm", x1 - grow, p.tap_bottom - grow, x2 + grow, p.tap_top + grow)
+        y = p.tap_bottom + r("licon.5c")
+        start, stop = x1 + r("licon.7"), x2 - r("licon.7")
+        pitch = size + r("licon.2")
+        count = (stop - start + r("licon.2")) // pitch
+        first = start + snap((stop - start - (count * pitch - r("licon.2"))) // 2)
+        for k in range(count):
+            d.box("licon1", first + k * pitch, y, first + k * pitch + size, y + size)
+        d.box("li1", x1, y, x2, y + size)
+        mpitch = size + r("ct.2")
+        mstart, mstop = x1 + r("m1.5"), x2 - r("m1.5")
+        mcount = (mstop - mstart + r("ct.2")) // mpitch
+        mfirst = mstart + snap((mstop - mstart - (mcount * mpitch - r("ct.2"))) // 2)
+        for k in range(mcount):
+            d.box("mcon", mfirst + k * mpitch, y, mfirst + k * mpitch + size, y + size)
+        self.hrail(y + size // 2, nm(RAIL), right, "vdd")
+        return y, y + size
+
+    def wells_and_implants(self, rows, right):
+        p, r, d = self.p, self.r, self.d
+        prow, nrow = rows
+        implant_boxes(d, prow, "psdm", r("psd.5a"), r("psd.2"), 0, right)
+        implant_boxes(d, nrow, "nsdm", r("nsd.5a"), r("nsd.2"))
+        bottom = min(box.bottom for box in prow.islands) - r("difftap.8")
+        d.box("nwell", r("difftap.11"), bottom, right - r("difftap.11"), p.well_top)
+
+    def vertical_met2(self, x1, y1, x2, y2, net):
+        for other in self.met2_lines:
+            box, other_net = other
+            if other_net != net and not (x2 + self.r("m2.2") <= box.left or box.right + self.r("m2.2") <= x1):
+                if not (y2 + self.r("m2.2") <= box.bottom or box.top + self.r("m2.2") <= y1):
+                    raise LayoutError(f"met2 lines of {net} and {other_net} come too close at x={x1}")
+        box = self.d.box("met2", x1, y1, x2, y2)
+        self.met2_lines.append((box, net))
+        return box
+
+    def finish(self, right, rows):
+        self.wells_and_implants(rows, right)
+        merge_npc(self.d, self.npc)
+        draw_guard_ring(self.d, db.Box(0, 0, right, self.p.top), self.tw, metal=("bottom",))
+        self.d.label("met1", "vss", -self.tw // 2, -self.tw // 2)
+
+
+def implant_boxes(d, row, name, grow, space, left=None, right=None):
+    """An implant box round every island, bridged to its neighbour where the gap is under the spacing rule.
+
+    The outermost boxes run out to `left` and `right` when given, so they meet the ring's implant.
+    """
+    boxes = sorted((island.enlarged(grow, grow) for island in row.islands), key=lambda box: box.left)
+    if left is not None:
+        boxes[0] = db.Box(left, boxes[0].bottom, boxes[0].right, boxes[0].top)
+    if right is not None:
+        boxes[-1] = db.Box(boxes[-1].left, boxes[-1].bottom, right, boxes[-1].top)
+    for box in boxes:
+        d.box(name, box.left, box.bottom, box.right, box.top)
+    for first, second in zip(boxes, boxes[1:]):
+        low, high = max(first.bottom, second.bottom), min(first.top, second.top)
+        if 0 < second.left - first.right < space and high > low:
+            d.box(name, first.right, low, second.left, high)
+
+
+def column_straps(cell, row, rail, rail_to):
+    """li1 over every contact column; rail columns run on to the rail's li1 at y=rail_to."""
+    d = cell.d
+    for t in row.terminals:
+        if t.net == rail:
+            d.box("li1", t.x1, min(t.y1, rail_to), t.x2, max(t.y2, rail_to))
+        else:
+            d.box("li1", t.x1, t.y1, t.x2, t.y2)
+
+
+def delay_stage(kit, table=None):
+    table = table or sizes(kit.NAME)
+    one_finger(table, "inv_p", "inv_n", "buf_p", "buf_n")
+    cell = Cell(kit, "delay_stage", table)
+    d, p, r = cell.d, cell.p, cell.r
+    size = r("licon.1")
+    sp, ip, bp = table["starve_p"], table["inv_p"], table["buf_p"]
+    sn, iN, bn = table["starve_n"], table["inv_n"], table["buf_n"]
+
+    p_islands = [
+        [dummy("vdd", sp, "pch", "below")] + fingers("starve_p", sp, "pch", "vbp", "vdd", "np", "left", "below"),
+        [Finger("in", "np", "out", ip["w"], ip["l"], device="inv_p", kind="pch", pad="io")],
+        [Finger("out", "tap", "vdd", bp["w"], bp["l"], device="buf_p", kind="pch", pad="io"),
+         dummy("vdd", bp, "pch", "above")],
+    ]
+    n_islands = [
+        [dummy("vss", sn, "nch", "above")] + fingers("starve_n", sn, "nch", "vbn", "vss", "nn", "left", "above"),
+        [Finger("in", "nn", "out", iN["w"], iN["l"], device="inv_n", kind="nch", pad="io")],
+        [Finger("out", "tap", "vss", bn["w"], bn["l"], device="buf_n", kind="nch", pad="io"),
+         dummy("vss", bn, "nch", "below")],
+    ]
+
+    # columns: the inverters' drains line up, and so do the buffers' drains
+    brk = r("difftap.3")
+    xp0 = r("difftap.11") + r("difftap.8")
+    xn0 = r("difftap.3")
+    widths_p = [island_width(d, island) for island in p_islands]
+    widths_n = [island_width(d, island) for island in n_islands]
+    inverter_right = max(xp0 + widths_p[0] + brk + widths_p[1], xn0 + widths_n[0] + brk + widths_n[1])
+    buffer_left = inverter_right + brk
+    starts_p = [xp0, inverter_right - widths_p[1], buffer_left]
+    starts_n = [xn0, inverter_right - widths_n[1], buffer_left]
+    right = max(buffer_left + widths_p[2] + xp0, buffer_left + widths_n[2] + xn0)
+
+    # the inverter and buffer islands step in to one pad's clearance from the in/out track
+    step = pad_offset(d) + size // 2
+    prow = draw_row(d, "pch", p_islands, starts_p, [p.p_bottom, p.io + step, p.io + step], "bottom")
+    nrow = draw_row(d, "nch", n_islands, starts_n, [p.n_top, p.io - step, p.io - step], "top")
+    tap_y = cell.ntap(xp0, right - xp0, right)
+    column_straps(cell, prow, "vdd", tap_y[1])
+    column_straps(cell, nrow, "vss", -cell.tw // 2)
+
+    # starving gates and dummies on the pad tracks, the buffers' dummies beyond their islands, then the rails
+    p_pads = cell.row_pads(prow, "below", p.p_pads)
+    n_pads = cell.row_pads(nrow, "above", p.n_pads)
+    p_far = cell.row_pads(prow, "above", prow.islands[2].top + step)
+    n_far = cell.row_pads(nrow, "below", nrow.islands[2].bottom - step)
+    cell.dummy_links(prow, p_pads + p_far, "vdd", p.p_pads)
+    cell.dummy_links(nrow, n_pads + n_far, "vss", p.n_pads)
+    cell.rail_mcons(p_pads, "vbp")
+    cell.rail_mcons(n_pads, "vbn")
+    cell.hrail(p.vbp, nm(RAIL), right, "vbp")
+    cell.hrail(p.vbn, nm(RAIL), right, "vbn")
+
+    # internal nodes of the starving stacks
+    cell.track([t for t in prow.terminals if t.net == "np"])
+    cell.track([t for t in nrow.terminals if t.net == "nn"])
+
+    # inverter and buffer gates run through the middle as one poly column each
+    inv_p, inv_n = (g for g in prow.gates + nrow.gates if g.finger.device in ("inv_p", "inv_n"))
+    buf_p, buf_n = (g for g in prow.gates + nrow.gates if g.finger.device in ("buf_p", "buf_n"))
+    out_p = next(t for t in prow.terminals if t.net == "out")
+    out_n = next(t for t in nrow.terminals if t.net == "out")
+    if (out_p.x1, out_p.x2) != (out_n.x1, out_n.x2):
+        raise LayoutError("the inverter drains do not line up")
+
+    x_in = min(pad_x(d, inv_p), out_p.x1 - r("li.3") - size)
+    in_poly, in_li = cell.pad_at(inv_p, p.io, x=x_in)
+    gate_poly(d, inv_p, in_poly.bottom, inv_p.y2)
+    gate_poly(d, inv_n, inv_n.y1, in_poly.top)
+    buf_poly, buf_li = cell.pad_at(buf_p, p.io)
+    gate_poly(d, buf_p, buf_poly.bottom, buf_p.y2)
+    gate_poly(d, buf_n, buf_n.y1, buf_poly.top)
+
+    # out: one li1 column from drain to drain, a li1 link to the buffer gate, met1 to the right edge
+    d.box("li1", out_p.x1, out_n.y1, out_p.x2, out_p.y2)
+    d.box("li1", out_p.x1, p.io - size // 2, buf_li.right, p.io + size // 2)
+    m_in = mcon(d, in_li.left, p.io - size // 2)
+    m_out = mcon(d, buf_li.left, p.io - size // 2)
+    d.box("met1", -cell.tw, m_in.bottom, m_in.right, m_in.top)
+    d.box("met1", m_out.left, m_out.bottom, right + cell.tw, m_out.top)
+    d.label("met1", "in", -cell.tw // 2, p.io)
+    d.label("met1", "out", right + cell.tw // 2, p.io)
+
+    # tap: both buffer drains up to met2, which leaves at the top edge
+    tap_p = next(t for t in prow.terminals if t.net == "tap")
+    tap_n = next(t for t in nrow.terminals if t.net == "tap")
+    if (tap_p.x1, tap_p.x2) != (tap_n.x1, tap_n.x2):
+        raise LayoutError("the buffer drains do not line up")
+    # the stacks sit clear of the vbp and vbn rails, on li1 run out from the drains
+    clear = r("m1.2") + r("via.5a") - (size - r("via.1a")) // 2 + nm(RAIL) // 2
+    y_p = p.vbp + clear
+    y_n = p.vbn - clear - size
+    d.box("li1", tap_p.x1, tap_p.y1, tap_p.x2, max(tap_p.y2, y_p + size))
+    d.box("li1", tap_n.x1, min(tap_n.y1, y_n), tap_n.x2, tap_n.y2)
+    stack_p = stack_to_met2(d, tap_p.x1, y_p)
+    stack_n = stack_to_met2(d, tap_n.x1, y_n)
+    top_edge = p.top + cell.tw
+    cell.vertical_met2(stack_n.left, stack_n.bottom, stack_n.right, top_edge, "tap")
+    d.label("met2", "tap", stack_p.center().x, top_edge - cell.tw // 2)
+
+    cell.finish(right, (prow, nrow))
+    d.netlist = stage_lines(kit, table)
+    return d
+
+
+def stage_lines(kit, table):
+    dev = kit.DEVICES
+    rows = [("starve_p", "np", "vbp", "vdd", "vdd", "pch"), ("inv_p", "out", "in", "np", "vdd", "pch"),
+            ("inv_n", "out", "in", "nn", "vss", "nch"), ("starve_n", "nn", "vbn", "vss", "vss", "nch"),
+            ("buf_p", "tap", "out", "vdd", "vdd", "pch"), ("buf_n", "tap", "out", "vss", "vss", "nch")]
+    return [f"X{name} {dn} {g} {s} {b} {dev[kind]} w={table[name]['w'] * table[name]['nf']:g} "
+            f"l={table[name]['l']:g} nf={table[name]['nf']}" for name, dn, g, s, b, kind in rows]
+
+
+def delay_bias(kit, table=None):
+    table = table or sizes(kit.NAME)
+    probe = Drawing(kit, "probe")
+    r = probe.r
+    res = table["floor_res"]
+    wr = nm(res["w"])
+
+    # the resistor along the bottom, a vss li1 bar over it, then the rows of the stage's plan
+    tail = r("licon.1c") + (wr - r("licon.1b")) // 2
+    poly_bottom = r("poly.9")
+    poly_top = poly_bottom + wr
+    urpm_top = poly_bottom + wr // 2 + max(wr + 2 * r("rpm.3"), r("rpm.1a")) // 2
+    bar_bottom = poly_top + r("li.3")
+    bar_top = bar_bottom + nm(RAIL)
+    n_bottom = max(bar_top + r("li.3") + r("li.5") - r("licon.5c"),
+                   urpm_top + r("rpm.6") + r("nsd.5a"),
+                   urpm_top + r("rpm.7") + r("poly.8"),
+                   poly_top + r("rpm.3") + r("rpm.6") + r("nsd.5a"))
+    cell = Cell(kit, "delay_bias", table, base=n_bottom - r("difftap.3"))
+    d, p = cell.d, cell.p
+    size = r("licon.1")
+
+    dp, mp = table["diode_p"], table["mirror_p"]
+    cn, dn = table["ctrl_n"], table["diode_n"]
+    p_islands = [
+        [dummy("vdd", dp, "pch", "below")] + fingers("diode_p", dp, "pch", "vbp", "vdd", "vbp", "left", "below"),
+        fingers("mirror_p", mp, "pch", "vbp", "vdd", "vbn", "right", "below") + [dummy("vdd", mp, "pch", "below")],
+    ]
+    n_islands = [
+        [dummy("vss", cn, "nch", "above")] + fingers("ctrl_n", cn, "nch", "vctrl", "vss", "vbp", "left", "above"),
+        fingers("diode_n", dn, "nch", "vbn", "vss", "vbn", "right", "above") + [dummy("vss", dn, "nch", "above")],
+    ]
+    brk = r("difftap.3")
+    xp0 = r("difftap.11") + r("difftap.8")
+    xn0 = r("difftap.3")
+    widths_p = [island_width(d, island) for island in p_islands]
+    widths_n = [island_width(d, island) for island in n_islands]
+    second = max(xp0 + widths_p[0], xn0 + widths_n[0]) + brk
+    starts_p, starts_n = [xp0, second], [xn0, second]
+    rows_right = max(second + widths_p[1] + xp0, second + widths_n[1] + xn0)
+
+    x_body = poly_bottom + tail
+    right = max(rows_right, x_body + nm(res["l"]) + tail + poly_bottom)
+    resistor = draw_poly_resistor(d, x_body, poly_bottom, res["w"], res["l"])
+    d.box("psdm", 0, 0, right, resistor.poly.top + r("rpm.4"))
+    d.box("li1", 0, bar_bottom, right, bar_top)
+
+    prow = draw_row(d, "pch", p_islands, starts_p, p.p_bottom, "bottom")
+    nrow = draw_row(d, "nch", n_islands, starts_n, p.n_top, "top")
+    tap_y = cell.ntap(xp0, right - xp0, right)
+    column_straps(cell, prow, "vdd", tap_y[1])
+    column_straps(cell, nrow, "vss", bar_bottom)
+
+    p_pads = cell.row_pads(prow, "below", p.p_pads)
+    n_pads = cell.row_pads(nrow, "above", p.n_pads)
+    cell.dummy_links(prow, p_pads, "vdd", p.p_pads)
+    cell.dummy_links(nrow, n_pads, "vss", p.n_pads)
+
+    # diode connections: drains run on li1 to their own gate pads
+    for row, pads, device, net in ((prow, p_pads, "diode_p", "vbp"), (nrow, n_pads, "diode_n", "vbn")):
+        mine = [(g, poly, li) for g, poly, li in pads if g.finger.device == device]
+        island = cell.island_of(row, mine[0][0])
+        drains = [t for t in row.terminals if t.island == island and t.net == net]
+        li_y1, li_y2 = mine[0][2].bottom, mine[0][2].top
+        for t in drains:
+            d.box("li1", t.x1, min(t.y1, li_y1), t.x2, max(t.y2, li_y2))
+        xs = [t.x1 for t in drains] + [li.left for _, _, li in mine]
+        xe = [t.x2 for t in drains] + [li.right for _, _, li in mine]
+        d.box("li1", min(xs), li_y1, max(xe), li_y2)
+
+    cell.rail_mcons(p_pads, "vbp")
+    cell.rail_mcons(n_pads, "vbn")
+    cell.hrail(p.vbp, nm(RAIL), right, "vbp")
+    cell.hrail(p.vbn, nm(RAIL), right, "vbn")
+    cell.hrail(p.vctrl, nm(RAIL), right, "vctrl")
+
+    # control gates: their li1 bar steps up to the vctrl rail
+    ctrl = [li for g, _, li in n_pads if g.finger.device == "ctrl_n"]
+    stub = ctrl[0]
+    d.box("li1", stub.left, stub.top - size, stub.left + size, p.vctrl + size // 2)
+    d.box("mcon", stub.left, p.vctrl - size // 2, stub.left + size, p.vctrl + size // 2)
+
+    # the mirror's drains down to vbn and the control drains up to vbp, on met2
+    offset = (size - r("via.1a")) // 2
+    for t in (t for t in prow.terminals if t.net == "vbn"):
+        stack = stack_to_met2(d, t.x1, t.cuts[0])
+        land = via1(d, t.x1 + offset, p.vbn - r("via.1a") // 2)
+        cell.vertical_met2(stack.left, land.bottom, stack.right, stack.top, "vbn")
+    for t in (t for t in nrow.terminals if t.net == "vbp"):
+        stack = stack_to_met2(d, t.x1, t.cuts[-1])
+        land = via1(d, t.x1 + offset, p.vbp - r("via.1a") // 2)
+        cell.vertical_met2(stack.left, stack.bottom, stack.right, land.top, "vbp")
+
+    # resistor heads: r0 up to vbp on met2, r1 onto the vss bar
+    r0, r1 = resistor.heads
+    x0 = r0.left + size
+    stack = stack_to_met2(d, x0, r0.center().y - size // 2)
+    land = via1(d, x0 + offset, p.vbp - r("via.1a") // 2)
+    cell.vertical_met2(stack.left, stack.bottom, stack.right, land.top, "vbp")
+    d.box("li1", r1.right - size, r1.top - size, r1.right, bar_bottom + size)
+
+    cell.finish(right, (prow, nrow))
+    d.netlist = bias_lines(kit, table)
+    return d
+
+
+def bias_lines(kit, table):
+    dev = kit.DEVICES
+    rows = [("ctrl_n", "vbp", "vctrl", "vss", "vss", "nch"), ("diode_p", "vbp", "vbp", "vdd", "vdd", "pch"),
+            ("mirror_p", "vbn", "vbp", "vdd", "vdd", "pch"), ("diode_n", "vbn", "vbn", "vss", "vss", "nch")]
+    lines = [f"X{name} {dn} {g} {s} {b} {dev[kind]} w={table[name]['w'] * table[name]['nf']:g} "
+             f"l={table[name]['l']:g} nf={table[name]['nf']}" for name, dn, g, s, b, kind in rows]
+    res = table["floor_res"]
+    lines.append(f"Xfloor_res vbp vss vss {dev['rpoly']} w={res['w']:g} l={res['l']:g}")
+    return lines
+
+
+BUILDERS = {"delay_stage": delay_stage, "delay_bias": delay_bias}
+PORTS = {"delay_stage": ("in", "out", "tap", "vbn", "vbp", "vdd", "vss"),
+         "delay_bias": ("vctrl", "vbn", "vbp", "vdd", "vss")}
+
+
+def draw(kit_name, cell):
+    kit = kits.load(kit_name)
+    if cell not in BUILDERS:
+        raise LayoutError(f"unknown cell {cell!r}; cells: {', '.join(CELLS)}")
+    return BUILDERS[cell](kit)
+
+
+def build(kit, cell, out="build"):
+    drawing = draw(kit, cell)
+    path = Path(out) / kit / "gds" / f"{cell}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    drawing.write(path)
+    return path

@@ -1,0 +1,135 @@
+import re
+
+import klayout.db as db
+import pytest
+
+from bandspread import cells, layout_check, primitives
+from bandspread.delay_line import sizes
+from bandspread.kits import KitError, load
+from bandspread.layout_check import CheckError
+from bandspread.primitives import LayoutError
+from bandspread.sizing import cells_netlist
+
+KIT = "sky130"
+UNIT = {"type": "nch", "w": 1.0, "l": 0.3}
+MIRROR = {"A": {"d": "da", "g": "ga", "s": "vss"}, "B": {"d": "db", "g": "gb", "s": "vss"}}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    return {cell: cells.build(KIT, cell, out) for cell in cells.CELLS}
+
+
+@pytest.fixture
+def row_gds(tmp_path):
+    cell, _ = primitives.device_array(load(KIT), "DABBAD", UNIT, nets=MIRROR)
+    path = tmp_path / "row.gds"
+    cell.layout().write(str(path))
+    return path
+
+
+def without_end_gate(source, target, side):
+    """A copy of a one-row layout with the gate poly at one end taken out."""
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    kit = load(KIT)
+    poly, diff = layout.layer(*kit.LAYERS["poly"]), layout.layer(*kit.LAYERS["diff"])
+    gates = (db.Region(top.begin_shapes_rec(diff)) & db.Region(top.begin_shapes_rec(poly))).merged()
+    boxes = sorted((polygon.bbox() for polygon in gates.each()), key=lambda box: box.left)
+    end = boxes[0] if side == "left" else boxes[-1]
+    for shape in list(top.shapes(poly).each()):
+        if shape.bbox().overlaps(end):
+            top.shapes(poly).erase(shape)
+    layout.write(str(target))
+    return target
+
+
+def test_clean_row_has_a_dummy_at_each_end(row_gds):
+    assert layout_check.dummy_faults(row_gds, KIT) == []
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_row_without_an_end_dummy_is_caught(row_gds, tmp_path, side):
+    faults = layout_check.dummy_faults(without_end_gate(row_gds, tmp_path / f"no_{side}.gds", side), KIT)
+    assert len(faults) == 1 and f"no dummy at its {side} end" in faults[0]
+    with pytest.raises(CheckError, match=side):
+        layout_check.check_dummies(tmp_path / f"no_{side}.gds", KIT)
+
+
+def test_garbled_or_missing_layout_fails(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58 not a stream")
+    with pytest.raises(CheckError):
+        layout_check.dummy_faults(garbled, KIT)
+    with pytest.raises(CheckError, match="no layout file"):
+        layout_check.dummy_faults(tmp_path / "absent.gds", KIT)
+
+
+def test_unknown_kit_fails(row_gds):
+    with pytest.raises(KitError):
+        layout_check.dummy_faults(row_gds, "nokit")
+
+
+def test_layout_without_gates_fails(tmp_path):
+    cell, _ = primitives.guard_ring(load(KIT), (0, 0, 3, 3), 0.29)
+    path = tmp_path / "ring.gds"
+    cell.layout().write(str(path))
+    with pytest.raises(CheckError, match="no transistor gate"):
+        layout_check.dummy_faults(path, KIT)
+
+
+@pytest.mark.parametrize("cell", cells.CELLS)
+def test_cells_end_every_row_in_dummies(built, cell):
+    assert layout_check.dummy_faults(built[cell], KIT) == []
+
+
+@pytest.mark.parametrize("cell", cells.CELLS)
+def test_build_labels_every_port_on_metal(built, cell):
+    layout = db.Layout()
+    layout.read(str(built[cell]))
+    top = layout.top_cell()
+    kit = load(KIT)
+    found = set()
+    for metal, (number, purpose) in kit.LABELS.items():
+        drawn = db.Region(top.shapes(layout.layer(*kit.LAYERS[metal])))
+        for shape in top.shapes(layout.layer(number, purpose)).each():
+            if shape.is_text():
+                point = shape.text.trans.disp
+                assert drawn.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count(), shape.text.string
+                found.add(shape.text.string)
+    assert found == set(cells.PORTS[cell])
+
+
+def devices(lines):
+    parsed = set()
+    for line in lines:
+        if line.startswith("X"):
+            words = [word for word in line.split() if "=" not in word]
+            params = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
+            parsed.add((tuple(words), float(params["w"]), float(params["l"]), int(params.get("nf", 1))))
+    return parsed
+
+
+def test_drawn_devices_are_the_reference_netlist():
+    reference = devices(cells_netlist(KIT).splitlines())
+    drawn = devices(cells.draw(KIT, "delay_stage").netlist + cells.draw(KIT, "delay_bias").netlist)
+    assert drawn == reference
+
+
+def test_stage_refuses_an_inverter_of_two_fingers():
+    table = {name: dict(values) for name, values in sizes(KIT).items()}
+    table["inv_p"]["nf"] = 2
+    with pytest.raises(LayoutError, match="inv_p"):
+        cells.delay_stage(load(KIT), table)
+
+
+def test_isolated_guard_ring_is_not_drawn_yet():
+    with pytest.raises(NotImplementedError):
+        primitives.guard_ring(load(KIT), (0, 0, 5, 5), 0.29, isolation=True)
+
+
+def test_resistor_width_the_models_lack_fails():
+    with pytest.raises(LayoutError, match="0.5"):
+        primitives.poly_resistor(load(KIT), 0.5, 10)

@@ -1,0 +1,49 @@
+# bandspread-cells
+
+A Python library of transistor-level layout primitives for SKY130 and IHP SG13G2, and the blocks built from
+them. The first block is the controllable delay line of a dithered-timing spread-spectrum clock generator,
+after Kim, Kim and Jun, "Dithered Timing Spread Spectrum Clock Generation for Reduction of Electromagnetic
+Radiated Emission from High-speed Digital System". A charge pump and a behavioural EMI model follow.
+
+Every device is drawn by the library with `klayout.db`. Schematics are drawn in xschem with the project's own
+`nch`, `pch` and `rpoly` symbols and mapped to the kit's devices by `python -m bandspread netlist`. Sizes live in
+one table per kit in `bandspread/delay_line.py`, which both the layout and the netlist read.
+
+## Setup and use
+
+On a machine with the tools below and `PDK_ROOT` pointing at the process kits:
+
+    make        # every layout (build/KIT/gds) and netlist (build/KIT/netlist)
+    make test   # pytest, then signoff run on every configuration in signoff/
+
+`.ci/run` does the same from a fresh checkout and an empty `HOME`, after installing the Python packages
+(numpy, scipy, gdstk, pytest, klayout).
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification benches |
+| xschem 3.4.7 | schematics and their netlists |
+| Magic, Netgen, KLayout | run by `signoff` for DRC, LVS and extraction |
+| ngspice 45 | the sizing study and the benches |
+
+`signoff` is required. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything still failing is listed, with its reason, in `signoff/pending`, which CI prints.
+
+The package `gdstk` named by the plan is installed but not used yet, because every layout is drawn with
+`klayout.db`, which also reads the GDS in the tests.
+
+## Contents
+
+| path | contents |
+|---|---|
+| `bandspread/kits/` | one module per kit: layers, rule values keyed by rule name, devices, units |
+| `bandspread/primitives.py` | `mos`, `device_array`, `guard_ring`, `poly_resistor` |
+| `bandspread/cells.py` | layouts of the delay stage and the bias |
+| `bandspread/delay_line.py` | the size table |
+| `bandspread/sizing.py` | the schematic sizing study over the specification's corners |
+| `bandspread/netlist.py` | xschem netlist to kit netlist |
+| `xschem/` | symbols, schematics and `xschemrc` |
+| `signoff/` | configurations, locked limits and the pending list |
+| `docs/` | datasheets, studies and the review table |
