@@ -22,13 +22,14 @@ CELLS = ("delay_stage", "delay_bias")
 P_DEVICES = ("starve_p", "inv_p", "buf_p", "diode_p", "mirror_p")
 N_DEVICES = ("starve_n", "inv_n", "buf_n", "ctrl_n", "diode_n")
 
-# ring tap, rail and signal track widths, um
+# ring tap and rail widths, and the met1 gap each side of the in/out track, um
 RING_TAP = 0.29
 RAIL = 0.34
+IO_GAP = 0.625
 
 
 @dataclass
-class Plan:
+class Heights:
     base: int
     n_bottom: int
     n_top: int
@@ -47,7 +48,7 @@ class Plan:
     top: int
 
 
-def plan(d, table, base=0):
+def heights(d, table, base=0):
     """Vertical positions in nanometres; row heights come from the widest device of each type in either cell."""
     r = d.r
     size = r("licon.1")
@@ -61,8 +62,8 @@ def plan(d, table, base=0):
     n_top = n_bottom + wn
     n_pads = n_top + pad_offset(d) + size // 2
     vbn = n_pads
-    io = vbn + max(clear, rail // 2 + r("m1.2") + track // 2)
-    vctrl = io + max(clear, track // 2 + r("m1.2") + rail // 2)
+    io = vbn + max(clear, rail // 2 + nm(IO_GAP) + track // 2)
+    vctrl = io + max(clear, track // 2 + nm(IO_GAP) + rail // 2)
     vbp = vctrl + rail + r("m1.2")
     p_pads = vbp
     p_bottom = p_pads + size // 2 + pad_offset(d)
@@ -72,7 +73,7 @@ def plan(d, table, base=0):
     well_bottom = p_bottom - r("difftap.8")
     well_top = tap_top + r("difftap.10")
     top = well_top + r("difftap.11")
-    return Plan(base, n_bottom, n_top, n_pads, vbn, vctrl, io, vbp, p_pads, p_bottom, p_top,
+    return Heights(base, n_bottom, n_top, n_pads, vbn, vctrl, io, vbp, p_pads, p_bottom, p_top,
                 tap_bottom, tap_top, well_bottom, well_top, top)
 
 
@@ -104,7 +105,7 @@ class Cell:
     def __init__(self, kit, name, table, base=0):
         self.d = Drawing(kit, name)
         self.table = table
-        self.p = plan(self.d, table, base)
+        self.level = heights(self.d, table, base)
         self.tw = nm(RING_TAP)
         self.npc = []
         self.met2_lines = []
@@ -112,18 +113,18 @@ class Cell:
     def r(self, name):
         return self.d.r(name)
 
-    def pad_at(self, gate, y_center, x=None, net=None):
+    def pad_at(self, gate, y_center, x=None):
         size = self.r("licon.1")
         x = pad_x(self.d, gate) if x is None else x
         poly, li, npc = poly_pad(self.d, x, y_center - size // 2)
         self.npc.append(npc)
         return poly, li
 
-    def row_pads(self, row, side, y_center, skip=()):
+    def row_pads(self, row, side, y_center):
         """Gate pads of one row on a pad track; neighbours on one net share poly and li1 bars."""
         pads = []
         for gate in row.gates:
-            if gate.finger.pad != side or gate in skip:
+            if gate.finger.pad != side:
                 continue
             poly, li = self.pad_at(gate, y_center)
             if side == "below":
@@ -137,18 +138,25 @@ class Cell:
                 self.d.box("li1", first[2].right, first[2].bottom, second[2].left, first[2].top)
         return pads
 
-    def dummy_links(self, row, pads, rail, y_center):
-        """Joins each dummy's pad to the rail column at its outer side."""
+    def dummy_links(self, row, pads, rail, rail_side):
+        """Joins each dummy's pad to the rail column at its outer side.
+
+        A pad on the rail's side of its island also meets the inner column, whose strap runs past it
+        to the rail; joining the two leaves no gap under li.3 between shapes of one net.
+        """
         for gate, poly, li in pads:
             if not gate.finger.dummy:
                 continue
             island = sorted((t for t in row.terminals if t.island == self.island_of(row, gate)), key=lambda t: t.x1)
-            outer = island[0] if island[0].x2 < gate.x1 and island[1].x1 > gate.x2 else island[-1]
-            if outer.net != rail:
-                raise LayoutError(f"dummy at x={gate.x1} sits next to {outer.net}, not {rail}")
-            left, right = min(outer.x1, li.left), max(outer.x2, li.right)
-            self.d.box("li1", left, li.bottom, right, li.top)
-            self.d.box("li1", outer.x1, min(outer.y1, li.bottom), outer.x2, max(outer.y2, li.top))
+            left = max((t for t in island if t.x2 < gate.x1), key=lambda t: t.x1)
+            right = min((t for t in island if t.x1 > gate.x2), key=lambda t: t.x1)
+            outer = left if left is island[0] else right
+            columns = [left, right] if gate.finger.pad == rail_side else [outer]
+            for column in columns:
+                if column.net != rail:
+                    raise LayoutError(f"dummy at x={gate.x1} sits next to {column.net}, not {rail}")
+                self.d.box("li1", min(column.x1, li.left), li.bottom, max(column.x2, li.right), li.top)
+                self.d.box("li1", column.x1, min(column.y1, li.bottom), column.x2, max(column.y2, li.top))
 
     @staticmethod
     def island_of(row, gate):
@@ -169,12 +177,26 @@ class Cell:
             self.d.label("met1", net, -self.tw // 2, y_center)
         return box
 
-    def track(self, terminals, layer="met1"):
-        """A met1 track joining li1 columns of one net inside a row."""
+    def track(self, terminals):
+        """A met1 track joining li1 columns of one net inside a row.
+
+        It runs at the contact height of the island with the most columns that lies nearest the
+        others; the other columns' li1 is run out to it where their islands stop short.
+        """
         size = self.r("licon.1")
-        y = max(t.cuts[0] for t in terminals)
-        if y + size > min(t.cuts[-1] + size for t in terminals):
-            raise LayoutError(f"columns of {terminals[0].net} share no contact height")
+        islands = {}
+        for t in terminals:
+            islands.setdefault(t.island, []).append(t)
+        anchor = max(islands.values(), key=len)
+        others = [t for t in terminals if t not in anchor]
+
+        def reach(y):
+            return sum(max(0, t.y1 - y, y + size - t.y2) for t in others)
+
+        y = min(anchor[0].cuts, key=reach)
+        for t in others:
+            if t.y1 > y or t.y2 < y + size:
+                self.d.box("li1", t.x1, min(t.y1, y), t.x2, max(t.y2, y + size))
         for t in terminals:
             self.d.box("mcon", t.x1, y, t.x2, y + size)
         e, f = self.r("m1.4"), self.r("m1.5")
@@ -183,12 +205,12 @@ class Cell:
 
     def ntap(self, x1, x2, right):
         """The n-well tap along the top, tied to the vdd rail."""
-        p, r, d = self.p, self.r, self.d
+        level, r, d = self.level, self.r, self.d
         size = r("licon.1")
-        d.box("tap", x1, p.tap_bottom, x2, p.tap_top)
+        d.box("tap", x1, level.tap_bottom, x2, level.tap_top)
         grow = r("nsd.5b")
-        d.box("nsdm", x1 - grow, p.tap_bottom - grow, x2 + grow, p.tap_top + grow)
-        y = p.tap_bottom + r("licon.5c")
+        d.box("nsdm", x1 - grow, level.tap_bottom - grow, x2 + grow, level.tap_top + grow)
+        y = level.tap_bottom + r("licon.5c")
         start, stop = x1 + r("licon.7"), x2 - r("licon.7")
         pitch = size + r("licon.2")
         count = (stop - start + r("licon.2")) // pitch
@@ -206,12 +228,12 @@ class Cell:
         return y, y + size
 
     def wells_and_implants(self, rows, right):
-        p, r, d = self.p, self.r, self.d
+        level, r, d = self.level, self.r, self.d
         prow, nrow = rows
         implant_boxes(d, prow, "psdm", r("psd.5a"), r("psd.2"), 0, right)
         implant_boxes(d, nrow, "nsdm", r("nsd.5a"), r("nsd.2"))
         bottom = min(box.bottom for box in prow.islands) - r("difftap.8")
-        d.box("nwell", r("difftap.11"), bottom, right - r("difftap.11"), p.well_top)
+        d.box("nwell", r("difftap.11"), bottom, right - r("difftap.11"), level.well_top)
 
     def vertical_met2(self, x1, y1, x2, y2, net):
         for other in self.met2_lines:
@@ -226,26 +248,35 @@ class Cell:
     def finish(self, right, rows):
         self.wells_and_implants(rows, right)
         merge_npc(self.d, self.npc)
-        draw_guard_ring(self.d, db.Box(0, 0, right, self.p.top), self.tw, metal=("bottom",))
+        draw_guard_ring(self.d, db.Box(0, 0, right, self.level.top), self.tw, metal=("bottom",))
         self.d.label("met1", "vss", -self.tw // 2, -self.tw // 2)
 
 
 def implant_boxes(d, row, name, grow, space, left=None, right=None):
-    """An implant box round every island, bridged to its neighbour where the gap is under the spacing rule.
+    """An implant box round every island, joined to its neighbour where the gap is under the spacing rule.
 
-    The outermost boxes run out to `left` and `right` when given, so they meet the ring's implant.
+    Joined neighbours share at least `space` of height, so the join leaves no neck under the
+    width rule. The outermost boxes run out to `left` and `right` when given, to meet the ring's implant.
     """
     boxes = sorted((island.enlarged(grow, grow) for island in row.islands), key=lambda box: box.left)
     if left is not None:
         boxes[0] = db.Box(left, boxes[0].bottom, boxes[0].right, boxes[0].top)
     if right is not None:
         boxes[-1] = db.Box(boxes[-1].left, boxes[-1].bottom, right, boxes[-1].top)
-    for box in boxes:
+    bridges = []
+    for k in range(len(boxes) - 1):
+        first, second = boxes[k], boxes[k + 1]
+        if not 0 < second.left - first.right < space:
+            continue
+        if min(first.top, second.top) - max(first.bottom, second.bottom) < space:
+            if second.bottom > first.bottom:
+                second = db.Box(second.left, min(second.bottom, first.top - space), second.right, second.top)
+            else:
+                second = db.Box(second.left, second.bottom, second.right, max(second.top, first.bottom + space))
+            boxes[k + 1] = second
+        bridges.append(db.Box(first.right, max(first.bottom, second.bottom), second.left, min(first.top, second.top)))
+    for box in boxes + bridges:
         d.box(name, box.left, box.bottom, box.right, box.top)
-    for first, second in zip(boxes, boxes[1:]):
-        low, high = max(first.bottom, second.bottom), min(first.top, second.top)
-        if 0 < second.left - first.right < space and high > low:
-            d.box(name, first.right, low, second.left, high)
 
 
 def column_straps(cell, row, rail, rail_to):
@@ -262,85 +293,85 @@ def delay_stage(kit, table=None):
     table = table or sizes(kit.NAME)
     one_finger(table, "inv_p", "inv_n", "buf_p", "buf_n")
     cell = Cell(kit, "delay_stage", table)
-    d, p, r = cell.d, cell.p, cell.r
+    d, level, r = cell.d, cell.level, cell.r
     size = r("licon.1")
-    sp, ip, bp = table["starve_p"], table["inv_p"], table["buf_p"]
-    sn, iN, bn = table["starve_n"], table["inv_n"], table["buf_n"]
+    starve_p, inv_p, buf_p = table["starve_p"], table["inv_p"], table["buf_p"]
+    starve_n, inv_n, buf_n = table["starve_n"], table["inv_n"], table["buf_n"]
 
     p_islands = [
-        [dummy("vdd", sp, "pch", "below")] + fingers("starve_p", sp, "pch", "vbp", "vdd", "np", "left", "below"),
-        [Finger("in", "np", "out", ip["w"], ip["l"], device="inv_p", kind="pch", pad="io")],
-        [Finger("out", "tap", "vdd", bp["w"], bp["l"], device="buf_p", kind="pch", pad="io"),
-         dummy("vdd", bp, "pch", "above")],
+        [dummy("vdd", starve_p, "pch", "below")] + fingers("starve_p", starve_p, "pch", "vbp", "vdd", "np", "left", "below"),
+        [Finger("in", "np", "out", inv_p["w"], inv_p["l"], device="inv_p", kind="pch", pad="io")],
+        [Finger("out", "tap", "vdd", buf_p["w"], buf_p["l"], device="buf_p", kind="pch", pad="io"),
+         dummy("vdd", buf_p, "pch", "above")],
     ]
     n_islands = [
-        [dummy("vss", sn, "nch", "above")] + fingers("starve_n", sn, "nch", "vbn", "vss", "nn", "left", "above"),
-        [Finger("in", "nn", "out", iN["w"], iN["l"], device="inv_n", kind="nch", pad="io")],
-        [Finger("out", "tap", "vss", bn["w"], bn["l"], device="buf_n", kind="nch", pad="io"),
-         dummy("vss", bn, "nch", "below")],
+        [dummy("vss", starve_n, "nch", "above")] + fingers("starve_n", starve_n, "nch", "vbn", "vss", "nn", "left", "above"),
+        [Finger("in", "nn", "out", inv_n["w"], inv_n["l"], device="inv_n", kind="nch", pad="io")],
+        [Finger("out", "tap", "vss", buf_n["w"], buf_n["l"], device="buf_n", kind="nch", pad="io"),
+         dummy("vss", buf_n, "nch", "below")],
     ]
 
     # columns: the inverters' drains line up, and so do the buffers' drains
-    brk = r("difftap.3")
-    xp0 = r("difftap.11") + r("difftap.8")
-    xn0 = r("difftap.3")
+    gap = r("difftap.3")
+    p_left = r("difftap.11") + r("difftap.8")
+    n_left = r("difftap.3")
     widths_p = [island_width(d, island) for island in p_islands]
     widths_n = [island_width(d, island) for island in n_islands]
-    inverter_right = max(xp0 + widths_p[0] + brk + widths_p[1], xn0 + widths_n[0] + brk + widths_n[1])
-    buffer_left = inverter_right + brk
-    starts_p = [xp0, inverter_right - widths_p[1], buffer_left]
-    starts_n = [xn0, inverter_right - widths_n[1], buffer_left]
-    right = max(buffer_left + widths_p[2] + xp0, buffer_left + widths_n[2] + xn0)
+    inverter_right = max(p_left + widths_p[0] + gap + widths_p[1], n_left + widths_n[0] + gap + widths_n[1])
+    buffer_left = inverter_right + gap
+    starts_p = [p_left, inverter_right - widths_p[1], buffer_left]
+    starts_n = [n_left, inverter_right - widths_n[1], buffer_left]
+    right = max(buffer_left + widths_p[2] + p_left, buffer_left + widths_n[2] + n_left)
 
     # the inverter and buffer islands step in to one pad's clearance from the in/out track
     step = pad_offset(d) + size // 2
-    prow = draw_row(d, "pch", p_islands, starts_p, [p.p_bottom, p.io + step, p.io + step], "bottom")
-    nrow = draw_row(d, "nch", n_islands, starts_n, [p.n_top, p.io - step, p.io - step], "top")
-    tap_y = cell.ntap(xp0, right - xp0, right)
+    prow = draw_row(d, "pch", p_islands, starts_p, [level.p_bottom, level.io + step, level.io + step], "bottom")
+    nrow = draw_row(d, "nch", n_islands, starts_n, [level.n_top, level.io - step, level.io - step], "top")
+    tap_y = cell.ntap(p_left, right - p_left, right)
     column_straps(cell, prow, "vdd", tap_y[1])
     column_straps(cell, nrow, "vss", -cell.tw // 2)
 
     # starving gates and dummies on the pad tracks, the buffers' dummies beyond their islands, then the rails
-    p_pads = cell.row_pads(prow, "below", p.p_pads)
-    n_pads = cell.row_pads(nrow, "above", p.n_pads)
+    p_pads = cell.row_pads(prow, "below", level.p_pads)
+    n_pads = cell.row_pads(nrow, "above", level.n_pads)
     p_far = cell.row_pads(prow, "above", prow.islands[2].top + step)
     n_far = cell.row_pads(nrow, "below", nrow.islands[2].bottom - step)
-    cell.dummy_links(prow, p_pads + p_far, "vdd", p.p_pads)
-    cell.dummy_links(nrow, n_pads + n_far, "vss", p.n_pads)
+    cell.dummy_links(prow, p_pads + p_far, "vdd", "above")
+    cell.dummy_links(nrow, n_pads + n_far, "vss", "below")
     cell.rail_mcons(p_pads, "vbp")
     cell.rail_mcons(n_pads, "vbn")
-    cell.hrail(p.vbp, nm(RAIL), right, "vbp")
-    cell.hrail(p.vbn, nm(RAIL), right, "vbn")
+    cell.hrail(level.vbp, nm(RAIL), right, "vbp")
+    cell.hrail(level.vbn, nm(RAIL), right, "vbn")
 
     # internal nodes of the starving stacks
     cell.track([t for t in prow.terminals if t.net == "np"])
     cell.track([t for t in nrow.terminals if t.net == "nn"])
 
     # inverter and buffer gates run through the middle as one poly column each
-    inv_p, inv_n = (g for g in prow.gates + nrow.gates if g.finger.device in ("inv_p", "inv_n"))
-    buf_p, buf_n = (g for g in prow.gates + nrow.gates if g.finger.device in ("buf_p", "buf_n"))
+    in_p, in_n = (g for g in prow.gates + nrow.gates if g.finger.device in ("inv_p", "inv_n"))
+    out_gate_p, out_gate_n = (g for g in prow.gates + nrow.gates if g.finger.device in ("buf_p", "buf_n"))
     out_p = next(t for t in prow.terminals if t.net == "out")
     out_n = next(t for t in nrow.terminals if t.net == "out")
     if (out_p.x1, out_p.x2) != (out_n.x1, out_n.x2):
         raise LayoutError("the inverter drains do not line up")
 
-    x_in = min(pad_x(d, inv_p), out_p.x1 - r("li.3") - size)
-    in_poly, in_li = cell.pad_at(inv_p, p.io, x=x_in)
-    gate_poly(d, inv_p, in_poly.bottom, inv_p.y2)
-    gate_poly(d, inv_n, inv_n.y1, in_poly.top)
-    buf_poly, buf_li = cell.pad_at(buf_p, p.io)
-    gate_poly(d, buf_p, buf_poly.bottom, buf_p.y2)
-    gate_poly(d, buf_n, buf_n.y1, buf_poly.top)
+    x_in = min(pad_x(d, in_p), out_p.x1 - r("li.3") - size)
+    in_poly, in_li = cell.pad_at(in_p, level.io, x=x_in)
+    gate_poly(d, in_p, in_poly.bottom, in_p.y2)
+    gate_poly(d, in_n, in_n.y1, in_poly.top)
+    buf_poly, buf_li = cell.pad_at(out_gate_p, level.io)
+    gate_poly(d, out_gate_p, buf_poly.bottom, out_gate_p.y2)
+    gate_poly(d, out_gate_n, out_gate_n.y1, buf_poly.top)
 
     # out: one li1 column from drain to drain, a li1 link to the buffer gate, met1 to the right edge
     d.box("li1", out_p.x1, out_n.y1, out_p.x2, out_p.y2)
-    d.box("li1", out_p.x1, p.io - size // 2, buf_li.right, p.io + size // 2)
-    m_in = mcon(d, in_li.left, p.io - size // 2)
-    m_out = mcon(d, buf_li.left, p.io - size // 2)
+    d.box("li1", out_p.x1, level.io - size // 2, buf_li.right, level.io + size // 2)
+    m_in = mcon(d, in_li.left, level.io - size // 2)
+    m_out = mcon(d, buf_li.left, level.io - size // 2)
     d.box("met1", -cell.tw, m_in.bottom, m_in.right, m_in.top)
     d.box("met1", m_out.left, m_out.bottom, right + cell.tw, m_out.top)
-    d.label("met1", "in", -cell.tw // 2, p.io)
-    d.label("met1", "out", right + cell.tw // 2, p.io)
+    d.label("met1", "in", -cell.tw // 2, level.io)
+    d.label("met1", "out", right + cell.tw // 2, level.io)
 
     # tap: both buffer drains up to met2, which leaves at the top edge
     tap_p = next(t for t in prow.terminals if t.net == "tap")
@@ -349,13 +380,13 @@ def delay_stage(kit, table=None):
         raise LayoutError("the buffer drains do not line up")
     # the stacks sit clear of the vbp and vbn rails, on li1 run out from the drains
     clear = r("m1.2") + r("via.5a") - (size - r("via.1a")) // 2 + nm(RAIL) // 2
-    y_p = p.vbp + clear
-    y_n = p.vbn - clear - size
+    y_p = level.vbp + clear
+    y_n = level.vbn - clear - size
     d.box("li1", tap_p.x1, tap_p.y1, tap_p.x2, max(tap_p.y2, y_p + size))
     d.box("li1", tap_n.x1, min(tap_n.y1, y_n), tap_n.x2, tap_n.y2)
     stack_p = stack_to_met2(d, tap_p.x1, y_p)
     stack_n = stack_to_met2(d, tap_n.x1, y_n)
-    top_edge = p.top + cell.tw
+    top_edge = level.top + cell.tw
     cell.vertical_met2(stack_n.left, stack_n.bottom, stack_n.right, top_edge, "tap")
     d.label("met2", "tap", stack_p.center().x, top_edge - cell.tw // 2)
 
@@ -375,16 +406,15 @@ def stage_lines(kit, table):
 
 def delay_bias(kit, table=None):
     table = table or sizes(kit.NAME)
-    probe = Drawing(kit, "probe")
-    r = probe.r
-    res = table["floor_res"]
-    wr = nm(res["w"])
+    r = Drawing(kit, "rules").r
+    floor = table["floor_res"]
+    width = nm(floor["w"])
 
     # the resistor along the bottom, a vss li1 bar over it, then the rows of the stage's plan
-    tail = r("licon.1c") + (wr - r("licon.1b")) // 2
+    tail = r("licon.1c") + (width - r("licon.1b")) // 2
     poly_bottom = r("poly.9")
-    poly_top = poly_bottom + wr
-    urpm_top = poly_bottom + wr // 2 + max(wr + 2 * r("rpm.3"), r("rpm.1a")) // 2
+    poly_top = poly_bottom + width
+    urpm_top = poly_bottom + width // 2 + max(width + 2 * r("rpm.3"), r("rpm.1a")) // 2
     bar_bottom = poly_top + r("li.3")
     bar_top = bar_bottom + nm(RAIL)
     n_bottom = max(bar_top + r("li.3") + r("li.5") - r("licon.5c"),
@@ -392,44 +422,44 @@ def delay_bias(kit, table=None):
                    urpm_top + r("rpm.7") + r("poly.8"),
                    poly_top + r("rpm.3") + r("rpm.6") + r("nsd.5a"))
     cell = Cell(kit, "delay_bias", table, base=n_bottom - r("difftap.3"))
-    d, p = cell.d, cell.p
+    d, level = cell.d, cell.level
     size = r("licon.1")
 
-    dp, mp = table["diode_p"], table["mirror_p"]
-    cn, dn = table["ctrl_n"], table["diode_n"]
+    diode_p, mirror_p = table["diode_p"], table["mirror_p"]
+    ctrl_n, diode_n = table["ctrl_n"], table["diode_n"]
     p_islands = [
-        [dummy("vdd", dp, "pch", "below")] + fingers("diode_p", dp, "pch", "vbp", "vdd", "vbp", "left", "below"),
-        fingers("mirror_p", mp, "pch", "vbp", "vdd", "vbn", "right", "below") + [dummy("vdd", mp, "pch", "below")],
+        [dummy("vdd", diode_p, "pch", "below")] + fingers("diode_p", diode_p, "pch", "vbp", "vdd", "vbp", "left", "below"),
+        fingers("mirror_p", mirror_p, "pch", "vbp", "vdd", "vbn", "right", "below") + [dummy("vdd", mirror_p, "pch", "below")],
     ]
     n_islands = [
-        [dummy("vss", cn, "nch", "above")] + fingers("ctrl_n", cn, "nch", "vctrl", "vss", "vbp", "left", "above"),
-        fingers("diode_n", dn, "nch", "vbn", "vss", "vbn", "right", "above") + [dummy("vss", dn, "nch", "above")],
+        [dummy("vss", ctrl_n, "nch", "above")] + fingers("ctrl_n", ctrl_n, "nch", "vctrl", "vss", "vbp", "left", "above"),
+        fingers("diode_n", diode_n, "nch", "vbn", "vss", "vbn", "right", "above") + [dummy("vss", diode_n, "nch", "above")],
     ]
-    brk = r("difftap.3")
-    xp0 = r("difftap.11") + r("difftap.8")
-    xn0 = r("difftap.3")
+    gap = r("difftap.3")
+    p_left = r("difftap.11") + r("difftap.8")
+    n_left = r("difftap.3")
     widths_p = [island_width(d, island) for island in p_islands]
     widths_n = [island_width(d, island) for island in n_islands]
-    second = max(xp0 + widths_p[0], xn0 + widths_n[0]) + brk
-    starts_p, starts_n = [xp0, second], [xn0, second]
-    rows_right = max(second + widths_p[1] + xp0, second + widths_n[1] + xn0)
+    second = max(p_left + widths_p[0], n_left + widths_n[0]) + gap
+    starts_p, starts_n = [p_left, second], [n_left, second]
+    rows_right = max(second + widths_p[1] + p_left, second + widths_n[1] + n_left)
 
     x_body = poly_bottom + tail
-    right = max(rows_right, x_body + nm(res["l"]) + tail + poly_bottom)
-    resistor = draw_poly_resistor(d, x_body, poly_bottom, res["w"], res["l"])
+    right = max(rows_right, x_body + nm(floor["l"]) + tail + poly_bottom)
+    resistor = draw_poly_resistor(d, x_body, poly_bottom, floor["w"], floor["l"])
     d.box("psdm", 0, 0, right, resistor.poly.top + r("rpm.4"))
     d.box("li1", 0, bar_bottom, right, bar_top)
 
-    prow = draw_row(d, "pch", p_islands, starts_p, p.p_bottom, "bottom")
-    nrow = draw_row(d, "nch", n_islands, starts_n, p.n_top, "top")
-    tap_y = cell.ntap(xp0, right - xp0, right)
+    prow = draw_row(d, "pch", p_islands, starts_p, level.p_bottom, "bottom")
+    nrow = draw_row(d, "nch", n_islands, starts_n, level.n_top, "top")
+    tap_y = cell.ntap(p_left, right - p_left, right)
     column_straps(cell, prow, "vdd", tap_y[1])
     column_straps(cell, nrow, "vss", bar_bottom)
 
-    p_pads = cell.row_pads(prow, "below", p.p_pads)
-    n_pads = cell.row_pads(nrow, "above", p.n_pads)
-    cell.dummy_links(prow, p_pads, "vdd", p.p_pads)
-    cell.dummy_links(nrow, n_pads, "vss", p.n_pads)
+    p_pads = cell.row_pads(prow, "below", level.p_pads)
+    n_pads = cell.row_pads(nrow, "above", level.n_pads)
+    cell.dummy_links(prow, p_pads, "vdd", "above")
+    cell.dummy_links(nrow, n_pads, "vss", "below")
 
     # diode connections: drains run on li1 to their own gate pads
     for row, pads, device, net in ((prow, p_pads, "diode_p", "vbp"), (nrow, n_pads, "diode_n", "vbn")):
@@ -445,32 +475,32 @@ def delay_bias(kit, table=None):
 
     cell.rail_mcons(p_pads, "vbp")
     cell.rail_mcons(n_pads, "vbn")
-    cell.hrail(p.vbp, nm(RAIL), right, "vbp")
-    cell.hrail(p.vbn, nm(RAIL), right, "vbn")
-    cell.hrail(p.vctrl, nm(RAIL), right, "vctrl")
+    cell.hrail(level.vbp, nm(RAIL), right, "vbp")
+    cell.hrail(level.vbn, nm(RAIL), right, "vbn")
+    cell.hrail(level.vctrl, nm(RAIL), right, "vctrl")
 
     # control gates: their li1 bar steps up to the vctrl rail
     ctrl = [li for g, _, li in n_pads if g.finger.device == "ctrl_n"]
     stub = ctrl[0]
-    d.box("li1", stub.left, stub.top - size, stub.left + size, p.vctrl + size // 2)
-    d.box("mcon", stub.left, p.vctrl - size // 2, stub.left + size, p.vctrl + size // 2)
+    d.box("li1", stub.left, stub.top - size, stub.left + size, level.vctrl + size // 2)
+    d.box("mcon", stub.left, level.vctrl - size // 2, stub.left + size, level.vctrl + size // 2)
 
     # the mirror's drains down to vbn and the control drains up to vbp, on met2
     offset = (size - r("via.1a")) // 2
     for t in (t for t in prow.terminals if t.net == "vbn"):
         stack = stack_to_met2(d, t.x1, t.cuts[0])
-        land = via1(d, t.x1 + offset, p.vbn - r("via.1a") // 2)
+        land = via1(d, t.x1 + offset, level.vbn - r("via.1a") // 2)
         cell.vertical_met2(stack.left, land.bottom, stack.right, stack.top, "vbn")
     for t in (t for t in nrow.terminals if t.net == "vbp"):
         stack = stack_to_met2(d, t.x1, t.cuts[-1])
-        land = via1(d, t.x1 + offset, p.vbp - r("via.1a") // 2)
+        land = via1(d, t.x1 + offset, level.vbp - r("via.1a") // 2)
         cell.vertical_met2(stack.left, stack.bottom, stack.right, land.top, "vbp")
 
     # resistor heads: r0 up to vbp on met2, r1 onto the vss bar
     r0, r1 = resistor.heads
     x0 = r0.left + size
     stack = stack_to_met2(d, x0, r0.center().y - size // 2)
-    land = via1(d, x0 + offset, p.vbp - r("via.1a") // 2)
+    land = via1(d, x0 + offset, level.vbp - r("via.1a") // 2)
     cell.vertical_met2(stack.left, stack.bottom, stack.right, land.top, "vbp")
     d.box("li1", r1.right - size, r1.top - size, r1.right, bar_bottom + size)
 

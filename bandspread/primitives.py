@@ -43,9 +43,6 @@ class Drawing:
     def r(self, name):
         return nm(self.rules[name])
 
-    def area(self, name):
-        return self.rules[name] * 1e6
-
     def layer(self, name):
         return self.layout.layer(*self.kit.LAYERS[name])
 
@@ -64,9 +61,6 @@ class Drawing:
         self.cell.shapes(pin).insert(db.Box(x - half, y - half, x + half, y + half))
         self.cell.shapes(pin).insert(db.Text(text, db.Trans(x, y)))
         self.cell.shapes(self.layout.layer(*self.kit.LABELS[layer])).insert(db.Text(text, db.Trans(x, y)))
-
-    def shapes_of(self, name):
-        return db.Region(self.cell.begin_shapes_rec(self.layer(name)))
 
     def write(self, path):
         self.layout.write(str(path))
@@ -110,14 +104,13 @@ def stack_to_met2(d, x, y):
     return via1(d, x + offset, y + offset)
 
 
-def poly_pad(d, x, y, li_extra=0):
+def poly_pad(d, x, y):
     """A poly contact: licon at (x, y) with its poly, li1 and npc; returns the poly, li1 and npc boxes."""
     size = d.r("licon.1")
     licon(d, x, y)
     ex, ey = d.r("licon.8"), d.r("licon.8a")
     poly = d.box("poly", x - ex, y - ey, x + size + ex, y + size + ey)
-    li_end = d.r("li.5") + li_extra
-    li = d.box("li1", x, y - li_end, x + size, y + size + li_end)
+    li = d.box("li1", x, y - d.r("li.5"), x + size, y + size + d.r("li.5"))
     grow = d.r("licon.15")
     npc = db.Box(x - grow, y - grow, x + size + grow, y + size + grow)
     return poly, li, npc
@@ -286,16 +279,9 @@ def pad_offset(d):
                d.r("li.3") + 2 * d.r("li.5") - d.r("licon.5c"))
 
 
-def pad_x(d, gate, avoid_left=None, avoid_right=None):
-    """x of a pad's licon on a gate, centred, or pushed clear of li1 columns at its sides."""
-    size = d.r("licon.1")
-    x = snap(gate.x1 + (gate.x2 - gate.x1 - size) // 2)
-    space = d.r("li.3")
-    if avoid_right is not None:
-        x = min(x, avoid_right - space - size)
-    if avoid_left is not None:
-        x = max(x, avoid_left + space)
-    return x
+def pad_x(d, gate):
+    """x of a pad's licon centred on a gate."""
+    return snap(gate.x1 + (gate.x2 - gate.x1 - d.r("licon.1")) // 2)
 
 
 def implant(d, row, name):
@@ -305,29 +291,9 @@ def implant(d, row, name):
     return box
 
 
-def device_lines(kit, row, nets_of=None, body=None):
-    """Netlist lines of the real devices of a row, fingers of one device merged."""
-    devices = {}
-    for gate in row.gates:
-        finger = gate.finger
-        if finger.dummy:
-            continue
-        entry = devices.setdefault(finger.device, {"finger": finger, "nf": 0, "nets": set()})
-        entry["nf"] += 1
-        entry["nets"].add(frozenset((finger.left, finger.right)))
-    lines = []
-    for name, entry in devices.items():
-        finger = entry["finger"]
-        d_net, s_net = nets_of[name] if nets_of else (finger.left, finger.right)
-        w = finger.w * entry["nf"]
-        lines.append(f"X{name} {d_net} {finger.gate} {s_net} {body or ''} {kit.DEVICES[finger.kind]} "
-                     f"w={w:g} l={finger.l:g} nf={entry['nf']}".replace("  ", " "))
-    return lines
-
-
 # guard ring
 
-def draw_guard_ring(d, box, tap_width, metal=("bottom", "top", "left", "right"), net="vss"):
+def draw_guard_ring(d, box, tap_width, metal=("bottom", "top", "left", "right")):
     """A closed p-tap ring whose inner edge is `box` (nanometres); li1 all round, met1 on the sides named."""
     tw = nm(tap_width) if isinstance(tap_width, float) else tap_width
     size, space = d.r("licon.1"), d.r("licon.2")
@@ -414,9 +380,13 @@ def draw_poly_resistor(d, x, y, w, l):
     tail = slot_l + border
     poly = d.box("poly", x - tail, y, x + ln + tail, y + wn)
     body = d.box("poly_rs", x, y, x + ln, y + wn)
+    count = spec["slots"][spec["widths"].index(round(w, 3))]
+    pitch = snap((wn - 2 * border - slot_w) // (count - 1)) if count > 1 else 0
     heads = []
     for start in (x - slot_l, x + ln):
-        d.box("licon1", start, y + border, start + slot_l, y + border + slot_w)
+        for k in range(count):
+            low = y + border + k * pitch
+            d.box("licon1", start, low, start + slot_l, low + slot_w)
         heads.append(d.box("li1", start, y, start + slot_l, y + wn))
     for name, rule in (("npc", "rpm.5"), ("psdm", "rpm.4")):
         grow = d.r(rule)

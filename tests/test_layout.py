@@ -133,3 +133,12 @@ def test_isolated_guard_ring_is_not_drawn_yet():
 def test_resistor_width_the_models_lack_fails():
     with pytest.raises(LayoutError, match="0.5"):
         primitives.poly_resistor(load(KIT), 0.5, 10)
+
+
+@pytest.mark.parametrize("width, slots", [(0.35, 1), (1.41, 2)])
+def test_resistor_heads_take_the_kit_count_of_slots(width, slots):
+    kit = load(KIT)
+    cell, lines = primitives.poly_resistor(kit, width, 5)
+    cuts = db.Region(cell.begin_shapes_rec(cell.layout().layer(*kit.LAYERS["licon1"])))
+    assert cuts.count() == 2 * slots
+    assert lines == [f"Xres r0 r1 sub sky130_fd_pr__res_xhigh_po w={width:g} l=5"]

@@ -181,9 +181,11 @@ VIAS = {
     "via2": {"size": "via2.1a", "space": "via2.2", "below": ("via2.4", "via2.5"), "above": ("m3.4", "m3.4")},
 }
 
-# xhigh_po: sheet resistance in ohm per square, and the body widths the models accept
+# xhigh_po: sheet resistance in ohm per square, the body widths the models accept, and the
+# number of contact slots in each head at those widths (rpm.1g to rpm.1k)
 RESISTOR = {
     "sheet": 2000.0,
     "widths": (0.35, 0.69, 1.41, 2.85, 5.73),
+    "slots": (1, 1, 2, 4, 8),
     "implant": "urpm",
 }
