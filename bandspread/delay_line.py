@@ -8,8 +8,8 @@ read this table, so the two views cannot drift apart.
 SIZES = {
     "sky130": {
         # stage
-        "inv_n": {"w": 1.0, "l": 0.15, "nf": 1},
-        "inv_p": {"w": 2.0, "l": 0.15, "nf": 1},
+        "inv_n": {"w": 0.42, "l": 0.15, "nf": 1},
+        "inv_p": {"w": 0.84, "l": 0.15, "nf": 1},
         "starve_n": {"w": 2.0, "l": 0.3, "nf": 4},
         "starve_p": {"w": 4.0, "l": 0.3, "nf": 4},
         "buf_n": {"w": 0.42, "l": 0.15, "nf": 1},
@@ -19,7 +19,8 @@ SIZES = {
         "diode_p": {"w": 4.0, "l": 0.3, "nf": 1},
         "mirror_p": {"w": 4.0, "l": 0.3, "nf": 1},
         "diode_n": {"w": 2.0, "l": 0.3, "nf": 1},
-        "floor_res": {"w": 0.35, "l": 20.0},
+        "floor_n": {"w": 0.42, "l": 10.0, "nf": 1},
+        "floor_res": {"w": 0.35, "l": 12.0},
     },
 }
 

@@ -85,7 +85,8 @@ def cells_netlist(kit, table=None):
         mos_line("diode_p", "vbp", "vbp", "vdd", "vdd", dev["pch"], table["diode_p"]),
         mos_line("mirror_p", "vbn", "vbp", "vdd", "vdd", dev["pch"], table["mirror_p"]),
         mos_line("diode_n", "vbn", "vbn", "vss", "vss", dev["nch"], table["diode_n"]),
-        f"Xfloor_res vbp vss vss {dev['rpoly']} w={res['w']:g} l={res['l']:g}",
+        f"Xfloor_res vbp fm vss {dev['rpoly']} w={res['w']:g} l={res['l']:g}",
+        mos_line("floor_n", "fm", "vdd", "vss", "vss", dev["nch"], table["floor_n"]),
         ".ends",
     ]
     return "\n".join(stage + bias) + "\n"
