@@ -6,7 +6,7 @@ NETLISTS_sky130 := delay_stage delay_bias delay_line
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TIMEFORMAT := cpu %U user %S sys, wall %R s
 
-.PHONY: all gds netlist test pytest signoff sizing clean
+.PHONY: all gds netlist test pytest signoff wiring sizing clean
 
 all: gds netlist
 
@@ -30,11 +30,18 @@ signoff: all
 		tail -n 40 build/signoff-$$(basename $$config .toml).txt; \
 		verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).txt); \
 		case "$$verdict" in \
-			"SIGNOFF PASS"|"SIGNOFF OPEN") ;; \
+			"SIGNOFF PASS "*|"SIGNOFF OPEN "*) ;; \
 			*) echo "$$config: $$verdict"; status=1 ;; \
 		esac; \
+		echo "== stretch rows of $$config"; \
+		$(PYTHON) -m bandspread.stretch build/signoff/$$(basename $$config .toml)/report.json \
+			--pending signoff/pending || status=1; \
 	done; \
 	exit $$status
+
+wiring: all
+	$(foreach kit,$(KITS),signoff extract signoff/delay_line_$(kit).toml delay_stage && \
+		$(PYTHON) -m bandspread.wiring --kit $(kit) build/extracted/delay_stage.spice &&) true
 
 sizing:
 	$(PYTHON) -m bandspread.sizing --kit sky130 --jobs 4
