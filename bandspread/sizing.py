@@ -92,16 +92,16 @@ def cells_netlist(kit, table=None):
     return "\n".join(stage + bias) + "\n"
 
 
-def line_netlist():
+def line_netlist(allowance=ALLOWANCE):
     lines = ["Xbias vctrl vbn vbp vdd 0 delay_bias",
              "Xfront clk n0 tap0 vbn vbp vdd 0 delay_stage"]
     for k in range(1, STAGES + 1):
         lines.append(f"X{k} n{k - 1} n{k} tap{k} vbn vbp vdd 0 delay_stage")
     lines.append(f"Xload n{STAGES} nload tapload vbn vbp vdd 0 delay_stage")
     for k in range(STAGES + 1):
-        lines.append(f"Cw{k} n{k} 0 {ALLOWANCE:g}")
+        lines.append(f"Cw{k} n{k} 0 {allowance:g}")
         lines.append(f"Ct{k} tap{k} 0 {{tap_load}}")
-    lines.append(f"Cwload nload 0 {ALLOWANCE:g}")
+    lines.append(f"Cwload nload 0 {allowance:g}")
     return "\n".join(lines) + "\n"
 
 
@@ -225,12 +225,12 @@ def bottom_control(corner):
     ])
 
 
-def study(kit, corner, table=None, keep=None):
+def study(kit, corner, table=None, allowance=ALLOWANCE, keep=None):
     vdd = corner["vdd"]
     margin = corner["params"]["ctrl_margin"]
     low, high = margin, vdd - margin
     points = [low + (high - low) * i / (SWEEP_POINTS - 1) for i in range(SWEEP_POINTS)]
-    body = line_netlist()
+    body = line_netlist(allowance)
     with tempfile.TemporaryDirectory(dir=keep) as workdir:
         found = figures(run_ngspice(deck(kit, corner, body, sweep_control(corner, points), table), workdir))
         delays = [found.get(f"sweep{i}", [math.nan])[0] for i in range(len(points))]
@@ -259,6 +259,18 @@ def study(kit, corner, table=None, keep=None):
     return result
 
 
+def table_with(kit, changes, error):
+    """The kit's size table with DEVICE.KEY=VALUE changes, for a study of sizes other than the table's."""
+    table = {device: dict(values) for device, values in sizes(kit).items()}
+    for item in changes:
+        name, _, value = item.partition("=")
+        device, _, key = name.partition(".")
+        if device not in table or key not in table[device] or not value:
+            error(f"no size {name} in the {kit} table")
+        table[device][key] = int(value) if key == "nf" else float(value)
+    return table
+
+
 def report(results, kit):
     rows = ["| corner | fast (ns) | slow (ns) | lock vctrl (V) | rise - fall (ps) | supply (mA) | duty (%) | tap 16 swing at bottom (V) | bottom, ninth edge (ns) |",
             "|---|---|---|---|---|---|---|---|---|"]
@@ -279,19 +291,16 @@ def main(argv=None):
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--corners", default="")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--allowance", type=float, default=ALLOWANCE * 1e15, metavar="FF",
+                        help="wiring capacitance on every stage node, in fF")
     parser.add_argument("--set", action="append", default=[], metavar="DEVICE.KEY=VALUE",
                         help="try a size other than the table's, e.g. starve_n.l=0.6")
     args = parser.parse_args(argv)
-    table = {device: dict(values) for device, values in sizes(args.kit).items()}
-    for item in args.set:
-        name, value = item.split("=")
-        device, key = name.split(".")
-        if device not in table or key not in table[device]:
-            parser.error(f"no size {name} in the {args.kit} table")
-        table[device][key] = int(value) if key == "nf" else float(value)
+    table = table_with(args.kit, args.set, parser.error)
     chosen = [c for c in corners(args.kit) if not args.corners or c["name"] in args.corners.split(",")]
     with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(study, [args.kit] * len(chosen), chosen, [table] * len(chosen)))
+        results = list(pool.map(study, [args.kit] * len(chosen), chosen, [table] * len(chosen),
+                                [args.allowance * 1e-15] * len(chosen)))
     print(report(results, args.kit))
     return 0
 
