@@ -225,6 +225,21 @@ def bottom_control(corner):
     ])
 
 
+def lock_point(sweep, period):
+    """Control voltage where the line delay falls through one period, linear between sweep points; None if it never does."""
+    for (v0, d0), (v1, d1) in zip(sweep, sweep[1:]):
+        if any(math.isnan(x) for x in (d0, d1)):
+            continue
+        if d0 >= period >= d1 and d0 > d1:
+            return v0 + (v1 - v0) * (d0 - period) / (d0 - d1)
+    return None
+
+
+def duty(rise, fall, period):
+    """High time of a tap as a share of the period, from one rising and the next falling crossing in either order."""
+    return ((fall - rise) % period) / period
+
+
 def study(kit, corner, table=None, allowance=ALLOWANCE, keep=None):
     vdd = corner["vdd"]
     margin = corner["params"]["ctrl_margin"]
@@ -237,11 +252,7 @@ def study(kit, corner, table=None, allowance=ALLOWANCE, keep=None):
         period = 1 / corner["params"]["fclk"]
         result = {"corner": corner["name"], "delay_fast": delays[-1], "delay_slow": delays[0],
                   "sweep": list(zip(points, delays))}
-        lock = None
-        for (v0, d0), (v1, d1) in zip(result["sweep"], result["sweep"][1:]):
-            if d0 >= period >= d1:
-                lock = v0 + (v1 - v0) * (d0 - period) / (d0 - d1)
-                break
+        lock = lock_point(result["sweep"], period)
         result["vctrl_lock"] = lock
         if lock is not None:
             text = deck(kit, corner, body.replace("{ctrl}", f"{lock:.5f}"), lock_control(corner), table)
@@ -249,7 +260,7 @@ def study(kit, corner, table=None, allowance=ALLOWANCE, keep=None):
             found = figures(run_ngspice(text, workdir))
             for key in ("delay", "stage_fall", "stage_rise", "supply"):
                 result[key] = found.get(key, [math.nan])[0]
-            result["duty"] = [((found[f"low{k}"][0] - found[f"high{k}"][0]) % period) / period
+            result["duty"] = [duty(found[f"high{k}"][0], found[f"low{k}"][0], period)
                               if f"low{k}" in found and f"high{k}" in found else math.nan
                               for k in (0, 1, 8, 15, 16)]
         found = figures(run_ngspice(deck(kit, corner, body, bottom_control(corner), table), workdir))
