@@ -69,9 +69,9 @@ def control(corner):
     return "\n".join(lines)
 
 
-def run(kit, corner, variant):
+def run(kit, corner, variant, allowance=sizing.ALLOWANCE):
     leg = floor_leg(variant)
-    text = sizing.deck(kit, corner, sizing.line_netlist(), control(corner))
+    text = sizing.deck(kit, corner, sizing.line_netlist(allowance), control(corner))
     text, count = re.subn(r"^Xfloor_res .*\n.*Xfloor_n .*$", lambda _: leg, text, flags=re.M)
     if count != 1:
         raise sizing.SizingError("the floor leg of the bias was not found in the deck")
@@ -97,12 +97,14 @@ def main(argv=None):
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--corners", default="")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--allowance", type=float, default=sizing.ALLOWANCE * 1e15, metavar="FF",
+                        help="wiring capacitance on every stage node, in fF")
     parser.add_argument("variants", nargs="+")
     args = parser.parse_args(argv)
     for variant in args.variants:
         floor_leg(variant)
     chosen = [c for c in sizing.corners(args.kit) if not args.corners or c["name"] in args.corners.split(",")]
-    jobs = [(args.kit, corner, variant) for variant in args.variants for corner in chosen]
+    jobs = [(args.kit, corner, variant, args.allowance * 1e-15) for variant in args.variants for corner in chosen]
     with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
         results = list(pool.map(run, *zip(*jobs)))
     print(report(results))
