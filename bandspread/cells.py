@@ -3,7 +3,8 @@
 Both cells share one vertical plan, so their rails meet when the cells are abutted:
 the p-row sits over the n-row, vdd runs along the top, vss along the bottom, and the
 vbn, in/out, vctrl and vbp tracks run across the middle, bottom to top. The stage's
-inverter and buffer step in towards the in/out track, which keeps the out node short.
+inverters and buffers form a row of each type between the starving gates' pads and the
+in/out track, over the starving rows, which keeps the out node short and the cell narrow.
 """
 
 from dataclasses import dataclass
@@ -20,12 +21,17 @@ from bandspread.primitives import (Drawing, Finger, LayoutError, draw_guard_ring
 CELLS = ("delay_stage", "delay_bias")
 
 P_DEVICES = ("starve_p", "inv_p", "buf_p", "diode_p", "mirror_p")
-N_DEVICES = ("starve_n", "inv_n", "buf_n", "ctrl_n", "diode_n")
+P_MIDDLE = ("inv_p", "buf_p")
+N_MIDDLE = ("inv_n", "buf_n")
+N_DEVICES = ("starve_n", "inv_n", "buf_n", "ctrl_n", "diode_n", "floor_n")
 
 # ring tap and rail widths, and the met1 gap each side of the in/out track, um
 RING_TAP = 0.29
 RAIL = 0.34
 IO_GAP = 0.625
+
+# the floor row's dummies take the minimum length: full-length ones would add 20 um to a device matched to nothing
+FLOOR_DUMMY_L = 0.15
 
 
 @dataclass
@@ -57,14 +63,20 @@ def heights(d, table, base=0):
     rail, track = nm(RAIL), size + 2 * r("m1.5")
     pad = size + 2 * r("licon.15")
     clear = pad + r("npc.2")
+    step = pad_offset(d) + size // 2
+    middle_n = max(nm(table[name]["w"]) for name in N_MIDDLE)
+    middle_p = max(nm(table[name]["w"]) for name in P_MIDDLE)
+    # the middle rows' gate end caps clear the poly of the starving gates' pads
+    beyond_pads = max(step, size // 2 + r("licon.8a") + r("poly.2") + r("poly.8"))
 
     n_bottom = base + r("difftap.3")
     n_top = n_bottom + wn
     n_pads = n_top + pad_offset(d) + size // 2
     vbn = n_pads
-    io = vbn + max(clear, rail // 2 + nm(IO_GAP) + track // 2)
+    # the stage's middle rows fit between the starving gates' pads and the in/out pads
+    io = vbn + max(clear, rail // 2 + nm(IO_GAP) + track // 2, step + middle_n + beyond_pads)
     vctrl = io + max(clear, track // 2 + nm(IO_GAP) + rail // 2)
-    vbp = vctrl + rail + r("m1.2")
+    vbp = max(vctrl + rail + r("m1.2"), io + step + middle_p + beyond_pads)
     p_pads = vbp
     p_bottom = p_pads + size // 2 + pad_offset(d)
     p_top = p_bottom + wp
@@ -96,7 +108,7 @@ def fingers(device, size, kind, gate, rail, other, rail_side, pad):
 def one_finger(table, *names):
     for name in names:
         if table[name]["nf"] != 1:
-            raise LayoutError(f"{name} has nf={table[name]['nf']}; the stage layout draws it with one finger")
+            raise LayoutError(f"{name} has nf={table[name]['nf']}; the layout draws it with one finger")
 
 
 class Cell:
@@ -177,11 +189,12 @@ class Cell:
             self.d.label("met1", net, -self.tw // 2, y_center)
         return box
 
-    def track(self, terminals):
+    def track(self, terminals, toward=None):
         """A met1 track joining li1 columns of one net inside a row.
 
         It runs at the contact height of the island with the most columns that lies nearest the
-        others; the other columns' li1 is run out to it where their islands stop short.
+        others, or nearest `toward` (a y) when the columns share one island; the other columns'
+        li1 is run out to it where their islands stop short.
         """
         size = self.r("licon.1")
         islands = {}
@@ -191,6 +204,8 @@ class Cell:
         others = [t for t in terminals if t not in anchor]
 
         def reach(y):
+            if not others and toward is not None:
+                return abs(y - toward)
             return sum(max(0, t.y1 - y, y + size - t.y2) for t in others)
 
         y = min(anchor[0].cuts, key=reach)
@@ -228,11 +243,14 @@ class Cell:
         return y, y + size
 
     def wells_and_implants(self, rows, right):
+        """rows: the p-rows and the n-rows, each a list."""
         level, r, d = self.level, self.r, self.d
-        prow, nrow = rows
-        implant_boxes(d, prow, "psdm", r("psd.5a"), r("psd.2"), 0, right)
-        implant_boxes(d, nrow, "nsdm", r("nsd.5a"), r("nsd.2"))
-        bottom = min(box.bottom for box in prow.islands) - r("difftap.8")
+        prows, nrows = rows
+        for row in prows:
+            implant_boxes(d, row, "psdm", r("psd.5a"), r("psd.2"), 0, right)
+        for row in nrows:
+            implant_boxes(d, row, "nsdm", r("nsd.5a"), r("nsd.2"))
+        bottom = min(box.bottom for row in prows for box in row.islands) - r("difftap.8")
         d.box("nwell", r("difftap.11"), bottom, right - r("difftap.11"), level.well_top)
 
     def vertical_met2(self, x1, y1, x2, y2, net):
@@ -292,66 +310,113 @@ def column_straps(cell, row, rail, rail_to):
 def delay_stage(kit, table=None):
     table = table or sizes(kit.NAME)
     one_finger(table, "inv_p", "inv_n", "buf_p", "buf_n")
+    for name in ("starve_p", "starve_n"):
+        if table[name]["nf"] % 2:
+            raise LayoutError(f"{name} has nf={table[name]['nf']}; the stage layout needs an even count, "
+                              "so both ends of the row are rail columns that a dummy can share")
     cell = Cell(kit, "delay_stage", table)
     d, level, r = cell.d, cell.level, cell.r
     size = r("licon.1")
-    starve_p, inv_p, buf_p = table["starve_p"], table["inv_p"], table["buf_p"]
-    starve_n, inv_n, buf_n = table["starve_n"], table["inv_n"], table["buf_n"]
-
-    p_islands = [
-        [dummy("vdd", starve_p, "pch", "below")] + fingers("starve_p", starve_p, "pch", "vbp", "vdd", "np", "left", "below"),
-        [Finger("in", "np", "out", inv_p["w"], inv_p["l"], device="inv_p", kind="pch", pad="io")],
-        [Finger("out", "tap", "vdd", buf_p["w"], buf_p["l"], device="buf_p", kind="pch", pad="io"),
-         dummy("vdd", buf_p, "pch", "above")],
-    ]
-    n_islands = [
-        [dummy("vss", starve_n, "nch", "above")] + fingers("starve_n", starve_n, "nch", "vbn", "vss", "nn", "left", "above"),
-        [Finger("in", "nn", "out", inv_n["w"], inv_n["l"], device="inv_n", kind="nch", pad="io")],
-        [Finger("out", "tap", "vss", buf_n["w"], buf_n["l"], device="buf_n", kind="nch", pad="io"),
-         dummy("vss", buf_n, "nch", "below")],
-    ]
-
-    # columns: the inverters' drains line up, and so do the buffers' drains
     gap = r("difftap.3")
-    p_left = r("difftap.11") + r("difftap.8")
-    n_left = r("difftap.3")
-    widths_p = [island_width(d, island) for island in p_islands]
-    widths_n = [island_width(d, island) for island in n_islands]
-    inverter_right = max(p_left + widths_p[0] + gap + widths_p[1], n_left + widths_n[0] + gap + widths_n[1])
-    buffer_left = inverter_right + gap
-    starts_p = [p_left, inverter_right - widths_p[1], buffer_left]
-    starts_n = [n_left, inverter_right - widths_n[1], buffer_left]
-    right = max(buffer_left + widths_p[2] + p_left, buffer_left + widths_n[2] + n_left)
-
-    # the inverter and buffer islands step in to one pad's clearance from the in/out track
     step = pad_offset(d) + size // 2
-    prow = draw_row(d, "pch", p_islands, starts_p, [level.p_bottom, level.io + step, level.io + step], "bottom")
-    nrow = draw_row(d, "nch", n_islands, starts_n, [level.n_top, level.io - step, level.io - step], "top")
-    tap_y = cell.ntap(p_left, right - p_left, right)
+    offset = (size - r("via.1a")) // 2
+    left = max(r("difftap.11") + r("difftap.8"), r("difftap.3"))
+
+    # starving rows: four fingers between two dummies, gate pads on the bias rails
+    starve_p, starve_n = table["starve_p"], table["starve_n"]
+    p_starve = ([dummy("vdd", starve_p, "pch", "below")]
+                + fingers("starve_p", starve_p, "pch", "vbp", "vdd", "np", "left", "below")
+                + [dummy("vdd", starve_p, "pch", "below")])
+    n_starve = ([dummy("vss", starve_n, "nch", "above")]
+                + fingers("starve_n", starve_n, "nch", "vbn", "vss", "nn", "left", "above")
+                + [dummy("vss", starve_n, "nch", "above")])
+    width = max(island_width(d, p_starve), island_width(d, n_starve))
+    right = 2 * left + width
+    prow = draw_row(d, "pch", [p_starve], [left], level.p_bottom, "bottom")
+    nrow = draw_row(d, "nch", [n_starve], [left], level.n_top, "top")
+    tap_y = cell.ntap(left, right - left, right)
     column_straps(cell, prow, "vdd", tap_y[1])
     column_straps(cell, nrow, "vss", -cell.tw // 2)
-
-    # starving gates and dummies on the pad tracks, the buffers' dummies beyond their islands, then the rails
     p_pads = cell.row_pads(prow, "below", level.p_pads)
     n_pads = cell.row_pads(nrow, "above", level.n_pads)
-    p_far = cell.row_pads(prow, "above", prow.islands[2].top + step)
-    n_far = cell.row_pads(nrow, "below", nrow.islands[2].bottom - step)
-    cell.dummy_links(prow, p_pads + p_far, "vdd", "above")
-    cell.dummy_links(nrow, n_pads + n_far, "vss", "below")
+    cell.dummy_links(prow, p_pads, "vdd", "above")
+    cell.dummy_links(nrow, n_pads, "vss", "below")
     cell.rail_mcons(p_pads, "vbp")
     cell.rail_mcons(n_pads, "vbn")
     cell.hrail(level.vbp, nm(RAIL), right, "vbp")
     cell.hrail(level.vbn, nm(RAIL), right, "vbn")
 
-    # internal nodes of the starving stacks
-    cell.track([t for t in prow.terminals if t.net == "np"])
-    cell.track([t for t in nrow.terminals if t.net == "nn"])
+    # middle rows: a dummy, the inverter and the buffer with its dummy, one pad's clearance from the
+    # in/out track; the dummies sit on the starving rows' end dummies and share their poly and pads
+    middle = {}
+    for kind, rail, inner, row_width, pads, starve, edge, align in (
+            ("pch", "vdd", "np", island_width(d, p_starve), p_pads, starve_p, level.io + step, "bottom"),
+            ("nch", "vss", "nn", island_width(d, n_starve), n_pads, starve_n, level.io - step, "top")):
+        inv, buf = (table[name + kind[0]] for name in ("inv_", "buf_"))
+        islands = [
+            [dummy(rail, {"w": inv["w"], "l": starve["l"]}, kind, None)],
+            [Finger("in", inner, "out", inv["w"], inv["l"], device="inv_" + kind[0], kind=kind, pad="io")],
+            [Finger("out", "tap", rail, buf["w"], buf["l"], device="buf_" + kind[0], kind=kind, pad="io"),
+             dummy(rail, {"w": buf["w"], "l": starve["l"]}, kind, None)],
+        ]
+        widths = [island_width(d, island) for island in islands]
+        buffer_left = left + row_width - widths[2]
+        # the inverter sits at the left: in shortens by more than the out link grows
+        inverter_left = left + widths[0] + gap
+        if inverter_left + widths[1] + gap > buffer_left:
+            raise LayoutError(f"the {kind} middle row needs {sum(widths) + 2 * gap} nm, "
+                              f"more than the starving row's {row_width} nm")
+        mid = draw_row(d, kind, islands, [left, inverter_left, buffer_left], edge, align)
+        middle[kind] = mid
+        for t in mid.terminals:
+            d.box("li1", t.x1, t.y1, t.x2, t.y2)
+
+        # each dummy's poly runs on from the starving dummy's pad; its outer column drops to that
+        # pad's link, and an li1 bridge over the gate ties its inner column
+        for gate in (g for g in mid.gates if g.finger.dummy):
+            under = [(g, poly, li) for g, poly, li in pads if g.finger.dummy and g.x1 == gate.x1]
+            if not under or under[0][0].x2 != gate.x2:
+                raise LayoutError(f"the {kind} middle dummy at x={gate.x1} has no starving dummy in line")
+            _, poly, li = under[0]
+            if align == "top":
+                gate_poly(d, gate, poly.bottom, gate.y2)
+            else:
+                gate_poly(d, gate, gate.y1, poly.top)
+            island = sorted((t for t in mid.terminals if t.island == cell.island_of(mid, gate)),
+                            key=lambda t: t.x1)
+            before = max((t for t in island if t.x2 < gate.x1), key=lambda t: t.x1)
+            after = min((t for t in island if t.x1 > gate.x2), key=lambda t: t.x1)
+            outer_column, inner_column = (before, after) if before is island[0] else (after, before)
+            for column in (inner_column, outer_column):
+                if column.net != rail:
+                    raise LayoutError(f"middle dummy at x={gate.x1} sits next to {column.net}, not {rail}")
+            d.box("li1", outer_column.x1, min(outer_column.y1, li.bottom),
+                  outer_column.x2, max(outer_column.y2, li.top))
+            cut = outer_column.cuts[0]
+            d.box("li1", min(inner_column.x1, outer_column.x1), cut,
+                  max(inner_column.x2, outer_column.x2), cut + size)
+
+    pmid, nmid = middle["pch"], middle["nch"]
+
+    # internal nodes: met1 track in the starving row, met2 up or down to the inverter's column
+    for row, mid, net, toward in ((prow, pmid, "np", level.p_bottom), (nrow, nmid, "nn", level.n_top)):
+        track = cell.track([t for t in row.terminals if t.net == net], toward)
+        column = next(t for t in mid.terminals if t.net == net)
+        stack = stack_to_met2(d, column.x1, column.cuts[0])
+        y = track.center().y - r("via.1a") // 2
+        land = via1(d, column.x1 + offset, y)
+        reach = r("via.4a")
+        d.box("met1", min(track.left, column.x1 + offset - reach), track.bottom,
+              max(track.right, column.x1 + offset + r("via.1a") + reach), track.top)
+        cell.vertical_met2(stack.left, min(stack.bottom, land.bottom), stack.right, max(stack.top, land.top), net)
 
     # inverter and buffer gates run through the middle as one poly column each
-    in_p, in_n = (g for g in prow.gates + nrow.gates if g.finger.device in ("inv_p", "inv_n"))
-    out_gate_p, out_gate_n = (g for g in prow.gates + nrow.gates if g.finger.device in ("buf_p", "buf_n"))
-    out_p = next(t for t in prow.terminals if t.net == "out")
-    out_n = next(t for t in nrow.terminals if t.net == "out")
+    in_p, in_n = (next(g for g in mid.gates if g.finger.device == name)
+                  for mid, name in ((pmid, "inv_p"), (nmid, "inv_n")))
+    out_gate_p, out_gate_n = (next(g for g in mid.gates if g.finger.device == name)
+                              for mid, name in ((pmid, "buf_p"), (nmid, "buf_n")))
+    out_p = next(t for t in pmid.terminals if t.net == "out")
+    out_n = next(t for t in nmid.terminals if t.net == "out")
     if (out_p.x1, out_p.x2) != (out_n.x1, out_n.x2):
         raise LayoutError("the inverter drains do not line up")
 
@@ -368,29 +433,25 @@ def delay_stage(kit, table=None):
     d.box("li1", out_p.x1, level.io - size // 2, buf_li.right, level.io + size // 2)
     m_in = mcon(d, in_li.left, level.io - size // 2)
     m_out = mcon(d, buf_li.left, level.io - size // 2)
-    d.box("met1", -cell.tw, m_in.bottom, m_in.right, m_in.top)
-    d.box("met1", m_out.left, m_out.bottom, right + cell.tw, m_out.top)
+    # in and out run at the minimum met1 width, since a wider track only loads the stage node
+    half = r("m1.1") // 2
+    d.box("met1", -cell.tw, level.io - half, m_in.right, level.io + half)
+    d.box("met1", m_out.left, level.io - half, right + cell.tw, level.io + half)
     d.label("met1", "in", -cell.tw // 2, level.io)
     d.label("met1", "out", right + cell.tw // 2, level.io)
 
     # tap: both buffer drains up to met2, which leaves at the top edge
-    tap_p = next(t for t in prow.terminals if t.net == "tap")
-    tap_n = next(t for t in nrow.terminals if t.net == "tap")
+    tap_p = next(t for t in pmid.terminals if t.net == "tap")
+    tap_n = next(t for t in nmid.terminals if t.net == "tap")
     if (tap_p.x1, tap_p.x2) != (tap_n.x1, tap_n.x2):
         raise LayoutError("the buffer drains do not line up")
-    # the stacks sit clear of the vbp and vbn rails, on li1 run out from the drains
-    clear = r("m1.2") + r("via.5a") - (size - r("via.1a")) // 2 + nm(RAIL) // 2
-    y_p = level.vbp + clear
-    y_n = level.vbn - clear - size
-    d.box("li1", tap_p.x1, tap_p.y1, tap_p.x2, max(tap_p.y2, y_p + size))
-    d.box("li1", tap_n.x1, min(tap_n.y1, y_n), tap_n.x2, tap_n.y2)
-    stack_p = stack_to_met2(d, tap_p.x1, y_p)
-    stack_n = stack_to_met2(d, tap_n.x1, y_n)
+    stack_to_met2(d, tap_p.x1, tap_p.cuts[0])
+    stack_n = stack_to_met2(d, tap_n.x1, tap_n.cuts[0])
     top_edge = level.top + cell.tw
     cell.vertical_met2(stack_n.left, stack_n.bottom, stack_n.right, top_edge, "tap")
-    d.label("met2", "tap", stack_p.center().x, top_edge - cell.tw // 2)
+    d.label("met2", "tap", stack_n.center().x, top_edge - cell.tw // 2)
 
-    cell.finish(right, (prow, nrow))
+    cell.finish(right, ([prow, pmid], [nrow, nmid]))
     d.netlist = stage_lines(kit, table)
     return d
 
@@ -426,7 +487,9 @@ def delay_bias(kit, table=None):
     size = r("licon.1")
 
     diode_p, mirror_p = table["diode_p"], table["mirror_p"]
-    ctrl_n, diode_n = table["ctrl_n"], table["diode_n"]
+    ctrl_n, diode_n, floor_n = table["ctrl_n"], table["diode_n"], table["floor_n"]
+    one_finger(table, "floor_n")
+    floor_dummy = {"w": floor_n["w"], "l": FLOOR_DUMMY_L}
     p_islands = [
         [dummy("vdd", diode_p, "pch", "below")] + fingers("diode_p", diode_p, "pch", "vbp", "vdd", "vbp", "left", "below"),
         fingers("mirror_p", mirror_p, "pch", "vbp", "vdd", "vbn", "right", "below") + [dummy("vdd", mirror_p, "pch", "below")],
@@ -434,6 +497,8 @@ def delay_bias(kit, table=None):
     n_islands = [
         [dummy("vss", ctrl_n, "nch", "above")] + fingers("ctrl_n", ctrl_n, "nch", "vctrl", "vss", "vbp", "left", "above"),
         fingers("diode_n", diode_n, "nch", "vbn", "vss", "vbn", "right", "above") + [dummy("vss", diode_n, "nch", "above")],
+        [dummy("vss", floor_dummy, "nch", "above")] + fingers("floor_n", floor_n, "nch", "vdd", "vss", "fm", "left", "above"),
+        [dummy("vss", floor_dummy, "nch", "above")],
     ]
     gap = r("difftap.3")
     p_left = r("difftap.11") + r("difftap.8")
@@ -441,14 +506,23 @@ def delay_bias(kit, table=None):
     widths_p = [island_width(d, island) for island in p_islands]
     widths_n = [island_width(d, island) for island in n_islands]
     second = max(p_left + widths_p[0], n_left + widths_n[0]) + gap
-    starts_p, starts_n = [p_left, second], [n_left, second]
-    rows_right = max(second + widths_p[1] + p_left, second + widths_n[1] + n_left)
 
+    # the floor device's drain column sits over the resistor's far head, moving the device or the resistor
+    length, slot = nm(floor["l"]), r("licon.1c")
+    fm_offset = widths_n[2] - r("licon.5a") - size
     x_body = poly_bottom + tail
-    right = max(rows_right, x_body + nm(floor["l"]) + tail + poly_bottom)
+    floor_start = max(second + widths_n[1] + gap, x_body + length - fm_offset)
+    x_body = max(x_body, floor_start + fm_offset + size - length - slot)
+    fm_x = floor_start + fm_offset
+    starts_p = [p_left, second]
+    starts_n = [n_left, second, floor_start, floor_start + widths_n[2] + gap]
+    rows_right = max(second + widths_p[1] + p_left, starts_n[3] + widths_n[3] + n_left)
+
+    right = max(rows_right, x_body + length + tail + poly_bottom)
     resistor = draw_poly_resistor(d, x_body, poly_bottom, floor["w"], floor["l"])
     d.box("psdm", 0, 0, right, resistor.poly.top + r("rpm.4"))
-    d.box("li1", 0, bar_bottom, right, bar_top)
+    d.box("li1", 0, bar_bottom, fm_x - r("li.3"), bar_top)
+    d.box("li1", fm_x + size + r("li.3"), bar_bottom, right, bar_top)
 
     prow = draw_row(d, "pch", p_islands, starts_p, level.p_bottom, "bottom")
     nrow = draw_row(d, "nch", n_islands, starts_n, level.n_top, "top")
@@ -485,6 +559,10 @@ def delay_bias(kit, table=None):
     d.box("li1", stub.left, stub.top - size, stub.left + size, level.vctrl + size // 2)
     d.box("mcon", stub.left, level.vctrl - size // 2, stub.left + size, level.vctrl + size // 2)
 
+    # floor gate: li1 straight up to the n-well tap, clear of the rows at the left
+    floor_li = next(li for g, _, li in n_pads if g.finger.device == "floor_n")
+    d.box("li1", floor_li.left, floor_li.bottom, floor_li.right, tap_y[1])
+
     # the mirror's drains down to vbn and the control drains up to vbp, on met2
     offset = (size - r("via.1a")) // 2
     for t in (t for t in prow.terminals if t.net == "vbn"):
@@ -496,15 +574,18 @@ def delay_bias(kit, table=None):
         land = via1(d, t.x1 + offset, level.vbp - r("via.1a") // 2)
         cell.vertical_met2(stack.left, stack.bottom, stack.right, land.top, "vbp")
 
-    # resistor heads: r0 up to vbp on met2, r1 onto the vss bar
+    # resistor heads: r0 up to vbp on met2, r1 through the gap in the vss bar to the floor drain
     r0, r1 = resistor.heads
     x0 = r0.left + size
     stack = stack_to_met2(d, x0, r0.center().y - size // 2)
     land = via1(d, x0 + offset, level.vbp - r("via.1a") // 2)
     cell.vertical_met2(stack.left, stack.bottom, stack.right, land.top, "vbp")
-    d.box("li1", r1.right - size, r1.top - size, r1.right, bar_bottom + size)
+    fm = next(t for t in nrow.terminals if t.net == "fm")
+    if fm.x1 != fm_x or fm.x1 < r1.left or fm.x2 > r1.right:
+        raise LayoutError(f"the floor drain at x={fm.x1} misses the resistor head from {r1.left} to {r1.right}")
+    d.box("li1", fm.x1, r1.top - size, fm.x2, fm.y2)
 
-    cell.finish(right, (prow, nrow))
+    cell.finish(right, ([prow], [nrow]))
     d.netlist = bias_lines(kit, table)
     return d
 
@@ -512,11 +593,12 @@ def delay_bias(kit, table=None):
 def bias_lines(kit, table):
     dev = kit.DEVICES
     rows = [("ctrl_n", "vbp", "vctrl", "vss", "vss", "nch"), ("diode_p", "vbp", "vbp", "vdd", "vdd", "pch"),
-            ("mirror_p", "vbn", "vbp", "vdd", "vdd", "pch"), ("diode_n", "vbn", "vbn", "vss", "vss", "nch")]
+            ("mirror_p", "vbn", "vbp", "vdd", "vdd", "pch"), ("diode_n", "vbn", "vbn", "vss", "vss", "nch"),
+            ("floor_n", "fm", "vdd", "vss", "vss", "nch")]
     lines = [f"X{name} {dn} {g} {s} {b} {dev[kind]} w={table[name]['w'] * table[name]['nf']:g} "
              f"l={table[name]['l']:g} nf={table[name]['nf']}" for name, dn, g, s, b, kind in rows]
     res = table["floor_res"]
-    lines.append(f"Xfloor_res vbp vss vss {dev['rpoly']} w={res['w']:g} l={res['l']:g}")
+    lines.append(f"Xfloor_res vbp fm vss {dev['rpoly']} w={res['w']:g} l={res['l']:g}")
     return lines
 
 

@@ -125,6 +125,31 @@ def test_stage_refuses_an_inverter_of_two_fingers():
         cells.delay_stage(load(KIT), table)
 
 
+def test_stage_refuses_an_odd_count_of_starving_fingers():
+    table = {name: dict(values) for name, values in sizes(KIT).items()}
+    table["starve_n"]["nf"] = 3
+    with pytest.raises(LayoutError, match="starve_n"):
+        cells.delay_stage(load(KIT), table)
+
+
+@pytest.mark.parametrize("length, fits", [(0.19, True), (0.185, False)])
+def test_stage_middle_row_fits_over_the_starving_row(length, fits):
+    table = {name: dict(values) for name, values in sizes(KIT).items()}
+    table["starve_n"]["l"] = table["starve_p"]["l"] = length
+    if fits:
+        cells.delay_stage(load(KIT), table)
+    else:
+        with pytest.raises(LayoutError, match="middle row needs"):
+            cells.delay_stage(load(KIT), table)
+
+
+def test_bias_refuses_a_floor_device_of_two_fingers():
+    table = {name: dict(values) for name, values in sizes(KIT).items()}
+    table["floor_n"]["nf"] = 2
+    with pytest.raises(LayoutError, match="floor_n"):
+        cells.delay_bias(load(KIT), table)
+
+
 def test_isolated_guard_ring_is_not_drawn_yet():
     with pytest.raises(NotImplementedError):
         primitives.guard_ring(load(KIT), (0, 0, 5, 5), 0.29, isolation=True)

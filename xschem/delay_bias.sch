@@ -21,8 +21,12 @@ N 280 150 240 150 {lab=vbn}
 N 320 180 360 180 {lab=vss}
 N 320 150 360 150 {lab=vss}
 N 600 -30 640 -30 {lab=vbp}
-N 600 30 640 30 {lab=vss}
+N 600 30 640 30 {lab=fm}
 N 620 0 660 0 {lab=vss}
+N 600 120 640 120 {lab=fm}
+N 560 150 520 150 {lab=vdd}
+N 600 180 640 180 {lab=vss}
+N 600 150 640 150 {lab=vss}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=vctrl}
 C {opin.sym} -240 -180 0 0 {name=p2 lab=vbn}
 C {opin.sym} -240 -160 0 0 {name=p3 lab=vbp}
@@ -50,5 +54,10 @@ C {lab_pin.sym} 360 180 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 360 150 0 1 {name=l16 lab=vss}
 C {rpoly.sym} 600 0 0 0 {name=Rfloor_res w=floor_res_w l=floor_res_l}
 C {lab_pin.sym} 640 -30 0 1 {name=l17 lab=vbp}
-C {lab_pin.sym} 640 30 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 640 30 0 1 {name=l18 lab=fm}
 C {lab_pin.sym} 660 0 0 1 {name=l19 lab=vss}
+C {nch.sym} 580 150 0 0 {name=Mfloor_n w=floor_n_w l=floor_n_l nf=floor_n_nf}
+C {lab_pin.sym} 640 120 0 1 {name=l20 lab=fm}
+C {lab_pin.sym} 520 150 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 640 180 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} 640 150 0 1 {name=l23 lab=vss}
