@@ -34,7 +34,9 @@ class StageNodes:
 
     @property
     def total(self):
-        return self.out + self.input - self.coupling
+        # in the line this stage's out and the next stage's in are one node; the out-to-in capacitor of one
+        # stage joins two neighbouring nodes, so each of them carries it in full
+        return self.out + self.input
 
 
 def farads(text):

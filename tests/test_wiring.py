@@ -1,3 +1,4 @@
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -35,12 +36,12 @@ def test_just_over_the_allowance_fails_naming_the_node(capsys):
     assert "out + in" in printed.err and "over" in printed.err
 
 
-def test_cap_between_out_and_in_counts_once_in_the_sum():
+def test_cap_between_out_and_in_loads_both_nodes():
     nodes = wiring.stage_nodes(case("out_in_coupling"))
     assert nodes.out == pytest.approx(0.55 * FEMTO)
     assert nodes.input == pytest.approx(0.45 * FEMTO)
     assert nodes.coupling == pytest.approx(0.25 * FEMTO)
-    assert nodes.total == pytest.approx(0.75 * FEMTO)
+    assert nodes.total == pytest.approx(1.0 * FEMTO)
 
 
 @pytest.mark.parametrize("name, out, input", [
@@ -58,12 +59,12 @@ def test_hand_calculation():
     # C0 out-vss 0.21 fF, C1 in-vbn 0.34 fF, C2 out-in 0.12 fF; C3 on tap is not a stage node
     out = 0.21 + 0.12
     input = 0.34 + 0.12
-    total = 0.21 + 0.34 + 0.12
+    total = 0.21 + 0.12 + 0.34 + 0.12
     nodes = wiring.stage_nodes(case("three_caps"))
     assert nodes.out == pytest.approx(out * FEMTO)
     assert nodes.input == pytest.approx(input * FEMTO)
     assert nodes.total == pytest.approx(total * FEMTO)
-    assert total == pytest.approx(0.67)
+    assert total == pytest.approx(0.79)
 
 
 @pytest.mark.parametrize("name, message", [
@@ -102,3 +103,20 @@ def test_spice_values(text, value):
 def test_unreadable_values(text):
     with pytest.raises(ValueError):
         wiring.farads(text)
+
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: the drawn stage node carries about 1.45 fF against the 1 fF allowance; "
+                          "the gate and drain columns alone come to about 1 fF")
+def test_drawn_stage_node_within_the_allowance():
+    for command in (["python3", "-m", "bandspread", "build", "--kit", "sky130", "delay_stage"],
+                    ["python3", "-m", "bandspread", "netlist", "--kit", "sky130", "delay_stage"],
+                    ["signoff", "extract", "signoff/delay_line_sky130.toml", "delay_stage"]):
+        subprocess.run(command, cwd=ROOT, check=True, capture_output=True)
+    nodes = wiring.stage_nodes(ROOT / "build" / "extracted" / "delay_stage.spice")
+    if nodes.total < 0.5 * ALLOWANCE:
+        raise RuntimeError(f"stage node {nodes.total * 1e15:.3f} fF: too little for a drawn stage, extraction broken")
+    assert nodes.total <= ALLOWANCE, f"stage node {nodes.total * 1e15:.3f} fF"
