@@ -69,9 +69,9 @@ def control(corner):
     return "\n".join(lines)
 
 
-def run(kit, corner, variant, allowance=sizing.ALLOWANCE):
+def run(kit, corner, variant, allowance=sizing.ALLOWANCE, table=None):
     leg = floor_leg(variant)
-    text = sizing.deck(kit, corner, sizing.line_netlist(allowance), control(corner))
+    text = sizing.deck(kit, corner, sizing.line_netlist(allowance), control(corner), table)
     text, count = re.subn(r"^Xfloor_res .*\n.*Xfloor_n .*$", lambda _: leg, text, flags=re.M)
     if count != 1:
         raise sizing.SizingError("the floor leg of the bias was not found in the deck")
@@ -99,12 +99,16 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--allowance", type=float, default=sizing.ALLOWANCE * 1e15, metavar="FF",
                         help="wiring capacitance on every stage node, in fF")
+    parser.add_argument("--set", action="append", default=[], metavar="DEVICE.KEY=VALUE",
+                        help="try a size other than the table's, e.g. inv_n.w=1.0")
     parser.add_argument("variants", nargs="+")
     args = parser.parse_args(argv)
+    table = sizing.table_with(args.kit, args.set, parser.error)
     for variant in args.variants:
         floor_leg(variant)
     chosen = [c for c in sizing.corners(args.kit) if not args.corners or c["name"] in args.corners.split(",")]
-    jobs = [(args.kit, corner, variant, args.allowance * 1e-15) for variant in args.variants for corner in chosen]
+    jobs = [(args.kit, corner, variant, args.allowance * 1e-15, table)
+            for variant in args.variants for corner in chosen]
     with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
         results = list(pool.map(run, *zip(*jobs)))
     print(report(results))
