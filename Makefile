@@ -4,7 +4,7 @@ KITS := sky130
 CELLS_sky130 := delay_stage delay_bias
 NETLISTS_sky130 := delay_stage delay_bias delay_line
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TIMEFORMAT := cpu %U user %S sys, wall %R s
+export TIMEFORMAT := cpu %U s user, %S s sys, wall %R s
 
 .PHONY: all gds netlist test pytest signoff wiring sizing clean
 
