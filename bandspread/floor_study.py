@@ -94,19 +94,13 @@ def report(results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bandspread.floor_study")
-    parser.add_argument("--kit", default="sky130")
-    parser.add_argument("--corners", default="")
-    parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--allowance", type=float, default=sizing.ALLOWANCE * 1e15, metavar="FF",
-                        help="wiring capacitance on every stage node, in fF")
-    parser.add_argument("--set", action="append", default=[], metavar="DEVICE.KEY=VALUE",
-                        help="try a size other than the table's, e.g. inv_n.w=1.0")
+    sizing.study_arguments(parser)
     parser.add_argument("variants", nargs="+")
     args = parser.parse_args(argv)
     table = sizing.table_with(args.kit, args.set, parser.error)
     for variant in args.variants:
         floor_leg(variant)
-    chosen = [c for c in sizing.corners(args.kit) if not args.corners or c["name"] in args.corners.split(",")]
+    chosen = sizing.chosen_corners(args.kit, args.corners)
     jobs = [(args.kit, corner, variant, args.allowance * 1e-15, table)
             for variant in args.variants for corner in chosen]
     with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:

@@ -1,11 +1,4 @@
-"""Schematic sizing study of the delay line at the specification's corners.
-
-python -m bandspread.sizing --kit sky130 [--corners NAME,...] [--jobs N]
-
-Each corner runs two ngspice processes: a sweep of the control voltage, from
-which the lock point is interpolated, and one run at that lock point. Every
-stage node carries the wiring allowance, every tap its load.
-"""
+"""Schematic sizing study of the delay line at the specification's corners (python -m bandspread.sizing)."""
 
 import argparse
 import concurrent.futures
@@ -297,8 +290,8 @@ def report(results, kit):
     return "\n".join(rows)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m bandspread.sizing")
+def study_arguments(parser):
+    """Options shared by the studies of the line: kit, corners, workers, wiring allowance and size changes."""
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--corners", default="")
     parser.add_argument("--jobs", type=int, default=4)
@@ -306,9 +299,22 @@ def main(argv=None):
                         help="wiring capacitance on every stage node, in fF")
     parser.add_argument("--set", action="append", default=[], metavar="DEVICE.KEY=VALUE",
                         help="try a size other than the table's, e.g. starve_n.l=0.6")
+
+
+def chosen_corners(kit, names):
+    chosen = [c for c in corners(kit) if not names or c["name"] in names.split(",")]
+    unknown = set(names.split(",")) - {c["name"] for c in chosen} if names else set()
+    if unknown:
+        raise SizingError(f"no corner {', '.join(sorted(unknown))} in the {kit} limits")
+    return chosen
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bandspread.sizing")
+    study_arguments(parser)
     args = parser.parse_args(argv)
     table = table_with(args.kit, args.set, parser.error)
-    chosen = [c for c in corners(args.kit) if not args.corners or c["name"] in args.corners.split(",")]
+    chosen = chosen_corners(args.kit, args.corners)
     with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
         results = list(pool.map(study, [args.kit] * len(chosen), chosen, [table] * len(chosen),
                                 [args.allowance * 1e-15] * len(chosen)))

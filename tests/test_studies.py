@@ -74,3 +74,10 @@ def test_slow_end_agrees_between_the_sizing_and_the_floor_study():
     assert probe["first"] == pytest.approx(result["delay_slow"], rel=0.03)
     assert probe["late"] == pytest.approx(result["late_delay"], rel=0.03)
     assert result["late_delay"] > result["delay_slow"]
+
+
+def test_unknown_corner_is_refused():
+    assert [c["name"] for c in sizing.chosen_corners("sky130", "ss_125C_1v62")] == ["ss_125C_1v62"]
+    assert len(sizing.chosen_corners("sky130", "")) == 12
+    with pytest.raises(sizing.SizingError, match="no corner ss_125C_1v6"):
+        sizing.chosen_corners("sky130", "ss_125C_1v62,ss_125C_1v6")
