@@ -42,8 +42,13 @@ The package `gdstk` named by the plan is installed but not used yet, because eve
 | `bandspread/primitives.py` | `mos`, `device_array`, `guard_ring`, `poly_resistor` |
 | `bandspread/cells.py` | layouts of the delay stage and the bias |
 | `bandspread/delay_line.py` | the size table |
-| `bandspread/sizing.py` | the schematic sizing study over the specification's corners |
 | `bandspread/netlist.py` | xschem netlist to kit netlist |
+| `bandspread/layout_check.py` | dummies at both ends of every device row, read from the GDS |
+| `bandspread/wiring.py` | wiring capacitance of the extracted stage against the sizing allowance (`make wiring`) |
+| `bandspread/stretch.py` | stretch rows of a sign-off report that have no figure |
+| `bandspread/sizing.py` | the schematic sizing study over the specification's corners (`make sizing`) |
+| `bandspread/floor_study.py` | floor legs of the bias at the bottom of the control range |
+| `bandspread/mismatch_probe.py` | spread of the stage delay under device mismatch |
 | `xschem/` | symbols, schematics and `xschemrc` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `docs/` | datasheets, studies and the review table |

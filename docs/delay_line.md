@@ -178,6 +178,6 @@ Figures from `signoff run signoff/delay_line_sky130.toml` at commit e6e63cf.
 
 The stage node of the line is this stage's `out` joined to the next stage's `in`. In the extracted stage
 (`make wiring`, commit e6e63cf) `out` carries 0.857 fF and `in` 0.591 fF, 1.448 fF together, against the 1 fF
-allowance of the sizing study. The gate and drain columns alone come to about 1.06 fF, measured on a copy of the
-stage with the in and out runs cut away, so the allowance cannot be met by routing. The sizing study with 1.5 fF
-above shows what the drawn stage gives.
+allowance of the sizing study, so the allowance is not met by this layout. Most of it sits on the gate and drain
+columns of the inverter and the tap buffer rather than on the runs between stages. The sizing study with 1.5 fF
+above shows what the drawn stage gives, and the floor leg was chosen to pass the clock with it.
