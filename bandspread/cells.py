@@ -30,9 +30,6 @@ RING_TAP = 0.29
 RAIL = 0.34
 IO_GAP = 0.625
 
-# the floor row's dummies take the minimum length: full-length ones would add 20 um to a device matched to nothing
-FLOOR_DUMMY_L = 0.15
-
 
 @dataclass
 class Heights:
@@ -489,7 +486,8 @@ def delay_bias(kit, table=None):
     diode_p, mirror_p = table["diode_p"], table["mirror_p"]
     ctrl_n, diode_n, floor_n = table["ctrl_n"], table["diode_n"], table["floor_n"]
     one_finger(table, "floor_n")
-    floor_dummy = {"w": floor_n["w"], "l": FLOOR_DUMMY_L}
+    # the floor row's dummies take the minimum length: full-length ones would add 16 um to a device matched to nothing
+    floor_dummy = {"w": floor_n["w"], "l": r("poly.1a")}
     p_islands = [
         [dummy("vdd", diode_p, "pch", "below")] + fingers("diode_p", diode_p, "pch", "vbp", "vdd", "vbp", "left", "below"),
         fingers("mirror_p", mirror_p, "pch", "vbp", "vdd", "vbn", "right", "below") + [dummy("vdd", mirror_p, "pch", "below")],
