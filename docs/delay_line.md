@@ -88,7 +88,13 @@ at every corner.
 | starving devices about four times the probe's W·L | 2.4 and 4.8 um² | met |
 
 Rise minus fall is positive at -40 °C and negative at 125 °C, by about the same amount, so no fixed ratio of the
-pfet to the nfet side brings both inside 20 ps. The judges of this are the tap error and duty rows of the lock
+pfet to the nfet side brings both inside 20 ps. Two changes were tried at tt_n40C_1v62 and tt_125C_1v62. A wider
+inverter pfet (1.26 um) moves rise minus fall from 32.3 and -23.2 ps to 13.3 and -51.2 ps. Starving nfets as wide as
+the pfets (8 fingers, with 2 in diode_n) give 23.4 ps when cold, and the line no longer reaches one period at
+tt_125C_1v62. The spread of about 55 ps between the temperatures stays in both.
+
+    python -m bandspread.sizing --corners tt_n40C_1v62,tt_125C_1v62,ss_n40C_1v62,ff_n40C_1v62 --jobs 3 --set inv_p.w=1.26                        # commit aa5f885
+    python -m bandspread.sizing --corners tt_n40C_1v62,tt_125C_1v62,ss_n40C_1v62,ff_n40C_1v62 --jobs 4 --set starve_n.nf=8 --set diode_n.nf=2    # commit aa5f885 The judges of this are the tap error and duty rows of the lock
 bench, which comes with the whole line. The duty figures above are inside 47.6 to 50.7 %.
 
 ## Bottom of the control range
