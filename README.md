@@ -16,8 +16,8 @@ On a machine with the tools below and `PDK_ROOT` pointing at the process kits:
     make        # every layout (build/KIT/gds) and netlist (build/KIT/netlist)
     make test   # pytest, then signoff run on every configuration in signoff/
 
-`.ci/run` does the same from a fresh checkout and an empty `HOME`, after installing the Python packages
-(numpy, scipy, gdstk, pytest, klayout).
+`.ci/run` does the same from a fresh checkout and an empty `HOME`, after installing the Python packages that the
+code imports today (pytest, klayout).
 
 ## Tools
 
@@ -31,8 +31,9 @@ On a machine with the tools below and `PDK_ROOT` pointing at the process kits:
 `signoff` is required. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything still failing is listed, with its reason, in `signoff/pending`, which CI prints.
 
-The package `gdstk` named by the plan is installed but not used yet, because every layout is drawn with
-`klayout.db`, which also reads the GDS in the tests.
+`pyproject.toml` also names numpy, scipy and gdstk, which the plan lists. No code imports them yet, so CI does not
+install them: numpy and scipy come with the EMI model, and every layout is drawn and read with `klayout.db`
+rather than gdstk.
 
 ## Contents
 
