@@ -15,6 +15,7 @@ import klayout.db as db
 from bandspread import kits
 from bandspread.delay_line import sizes
 from bandspread.primitives import (Drawing, Finger, LayoutError, draw_guard_ring, draw_poly_resistor, draw_row,
+                                   drawn_devices, resistor_line,
                                    gate_poly, island_width, mcon, merge_npc, nm, pad_offset, pad_x, poly_pad,
                                    snap, stack_to_met2, via1)
 
@@ -449,17 +450,8 @@ def delay_stage(kit, table=None):
     d.label("met2", "tap", stack_n.center().x, top_edge - cell.tw // 2)
 
     cell.finish(right, ([prow, pmid], [nrow, nmid]))
-    d.netlist = stage_lines(kit, table)
+    d.netlist = drawn_devices(kit, [prow, nrow, pmid, nmid])
     return d
-
-
-def stage_lines(kit, table):
-    dev = kit.DEVICES
-    rows = [("starve_p", "np", "vbp", "vdd", "vdd", "pch"), ("inv_p", "out", "in", "np", "vdd", "pch"),
-            ("inv_n", "out", "in", "nn", "vss", "nch"), ("starve_n", "nn", "vbn", "vss", "vss", "nch"),
-            ("buf_p", "tap", "out", "vdd", "vdd", "pch"), ("buf_n", "tap", "out", "vss", "vss", "nch")]
-    return [f"X{name} {dn} {g} {s} {b} {dev[kind]} w={table[name]['w'] * table[name]['nf']:g} "
-            f"l={table[name]['l']:g} nf={table[name]['nf']}" for name, dn, g, s, b, kind in rows]
 
 
 def delay_bias(kit, table=None):
@@ -584,20 +576,8 @@ def delay_bias(kit, table=None):
     d.box("li1", fm.x1, r1.top - size, fm.x2, fm.y2)
 
     cell.finish(right, ([prow], [nrow]))
-    d.netlist = bias_lines(kit, table)
+    d.netlist = drawn_devices(kit, [prow, nrow]) + [resistor_line(kit, resistor, ("vbp", "fm", "vss"))]
     return d
-
-
-def bias_lines(kit, table):
-    dev = kit.DEVICES
-    rows = [("ctrl_n", "vbp", "vctrl", "vss", "vss", "nch"), ("diode_p", "vbp", "vbp", "vdd", "vdd", "pch"),
-            ("mirror_p", "vbn", "vbp", "vdd", "vdd", "pch"), ("diode_n", "vbn", "vbn", "vss", "vss", "nch"),
-            ("floor_n", "fm", "vdd", "vss", "vss", "nch")]
-    lines = [f"X{name} {dn} {g} {s} {b} {dev[kind]} w={table[name]['w'] * table[name]['nf']:g} "
-             f"l={table[name]['l']:g} nf={table[name]['nf']}" for name, dn, g, s, b, kind in rows]
-    res = table["floor_res"]
-    lines.append(f"Xfloor_res vbp fm vss {dev['rpoly']} w={res['w']:g} l={res['l']:g}")
-    return lines
 
 
 BUILDERS = {"delay_stage": delay_stage, "delay_bias": delay_bias}

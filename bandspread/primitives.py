@@ -399,6 +399,40 @@ def draw_poly_resistor(d, x, y, w, l):
     return Resistor(body, tuple(heads), poly)
 
 
+def drawn_devices(kit, rows, bodies=(("nch", "vss"), ("pch", "vdd"))):
+    """Netlist lines of the transistors that the rows' gates form, dummies left out.
+
+    Drain and source are written in name order, since the two are the same terminal to LVS.
+    """
+    body = dict(bodies)
+    found = {}
+    for row in rows:
+        for gate in row.gates:
+            finger = gate.finger
+            if finger.dummy:
+                continue
+            key = (finger.kind, finger.gate, frozenset((finger.left, finger.right)), finger.w, finger.l)
+            entry = found.setdefault(finger.device, [key, 0])
+            if entry[0] != key:
+                raise LayoutError(f"the fingers of {finger.device} differ in nets or size")
+            if finger.left == finger.right:
+                raise LayoutError(f"a finger of {finger.device} has {finger.left} on both sides")
+            entry[1] += 1
+    lines = []
+    for device, ((kind, gate, nets, w, l), count) in found.items():
+        drain, source = sorted(nets)
+        lines.append(f"X{device} {drain} {gate} {source} {body[kind]} {kit.DEVICES[kind]} "
+                     f"w={w * count:g} l={l:g} nf={count}")
+    return lines
+
+
+def resistor_line(kit, resistor, nets, name="floor_res"):
+    """Netlist line of a drawn poly resistor, its w and l read off the body."""
+    w = resistor.body.height() * kit.DBU
+    l = resistor.body.width() * kit.DBU
+    return f"X{name} {' '.join(nets)} {kit.DEVICES['rpoly']} w={w:g} l={l:g}"
+
+
 def poly_resistor(kit, w, l, nets=("r0", "r1", "sub"), name="poly_resistor"):
     d = Drawing(kit, name)
     resistor = draw_poly_resistor(d, 0, 0, w, l)

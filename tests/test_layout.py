@@ -7,7 +7,7 @@ from bandspread import cells, layout_check, primitives
 from bandspread.delay_line import sizes
 from bandspread.kits import KitError, load
 from bandspread.layout_check import CheckError
-from bandspread.primitives import LayoutError
+from bandspread.primitives import Finger, Gate, LayoutError, Row, drawn_devices
 from bandspread.sizing import cells_netlist
 
 KIT = "sky130"
@@ -103,13 +103,28 @@ def test_build_labels_every_port_on_metal(built, cell):
 
 
 def devices(lines):
+    """Devices as LVS sees them: a transistor's drain and source are one unordered pair."""
     parsed = set()
     for line in lines:
         if line.startswith("X"):
             words = [word for word in line.split() if "=" not in word]
+            if len(words) == 6:
+                name, drain, gate, source, body, model = words
+                words = (name, frozenset((drain, source)), gate, body, model)
             params = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
             parsed.add((tuple(words), float(params["w"]), float(params["l"]), int(params.get("nf", 1))))
     return parsed
+
+
+def test_drawn_devices_refuse_fingers_that_disagree():
+    kit = load(KIT)
+    row = Row("nch")
+    for left, right in (("a", "b"), ("b", "c")):
+        row.gates.append(Gate(Finger("g", left, right, 1.0, 0.15, device="m", kind="nch"), 0, 150, 0, 1000))
+    with pytest.raises(LayoutError, match="fingers of m differ"):
+        drawn_devices(kit, [row])
+    row.gates[1] = Gate(Finger("g", "b", "a", 1.0, 0.15, device="m", kind="nch"), 0, 150, 0, 1000)
+    assert drawn_devices(kit, [row]) == [f"Xm a g b vss {kit.DEVICES['nch']} w=2 l=0.15 nf=2"]
 
 
 def test_drawn_devices_are_the_reference_netlist():
