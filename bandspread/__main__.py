@@ -13,14 +13,17 @@ def main(argv=None):
         command.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
 
-    if args.command == "build":
-        from bandspread.cells import build
+    from bandspread.kits import KitError
+    from bandspread.netlist import NetlistError, write
+    from bandspread.primitives import LayoutError
+    from bandspread.cells import build
+    step = build if args.command == "build" else write
+    try:
         for cell in args.cells:
-            print(build(args.kit, cell, args.out))
-    elif args.command == "netlist":
-        from bandspread.netlist import write
-        for cell in args.cells:
-            print(write(args.kit, cell, args.out))
+            print(step(args.kit, cell, args.out))
+    except (KitError, NetlistError, LayoutError) as error:
+        print(f"bandspread {args.command}: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

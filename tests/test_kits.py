@@ -25,3 +25,9 @@ def test_sky130_lengths_lie_on_the_grid():
     for key, value in kit.RULES.items():
         if key not in areas:
             assert round(value * 1000) % 5 == 0, key
+
+
+def test_build_command_names_the_known_kits(capsys):
+    from bandspread.__main__ import main
+    assert main(["build", "--kit", "nokit", "delay_stage"]) == 1
+    assert "known kits: sky130" in capsys.readouterr().err
