@@ -479,7 +479,7 @@ def delay_bias(kit, table=None):
     ctrl_n, diode_n, floor_n = table["ctrl_n"], table["diode_n"], table["floor_n"]
     one_finger(table, "floor_n")
     # the floor row's dummies take the minimum length: full-length ones would add 16 um to a device matched to nothing
-    floor_dummy = {"w": floor_n["w"], "l": r("poly.1a")}
+    floor_dummy = {"w": floor_n["w"], "l": kit.RULES["poly.1a"]}
     p_islands = [
         [dummy("vdd", diode_p, "pch", "below")] + fingers("diode_p", diode_p, "pch", "vbp", "vdd", "vbp", "left", "below"),
         fingers("mirror_p", mirror_p, "pch", "vbp", "vdd", "vbn", "right", "below") + [dummy("vdd", mirror_p, "pch", "below")],
