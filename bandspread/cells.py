@@ -450,7 +450,8 @@ def delay_stage(kit, table=None):
     d.label("met2", "tap", stack_n.center().x, top_edge - cell.tw // 2)
 
     cell.finish(right, ([prow, pmid], [nrow, nmid]))
-    d.netlist = drawn_devices(kit, [prow, nrow, pmid, nmid])
+    d.rows = [prow, nrow, pmid, nmid]
+    d.netlist = drawn_devices(kit, d.rows)
     return d
 
 
@@ -576,7 +577,8 @@ def delay_bias(kit, table=None):
     d.box("li1", fm.x1, r1.top - size, fm.x2, fm.y2)
 
     cell.finish(right, ([prow], [nrow]))
-    d.netlist = drawn_devices(kit, [prow, nrow]) + [resistor_line(kit, resistor, ("vbp", "fm", "vss"))]
+    d.rows = [prow, nrow]
+    d.netlist = drawn_devices(kit, d.rows) + [resistor_line(kit, resistor, ("vbp", "fm", "vss"))]
     return d
 
 

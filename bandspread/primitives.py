@@ -38,6 +38,7 @@ class Drawing:
         self.layout = layout or new_layout(kit)
         self.cell = self.layout.create_cell(name)
         self.netlist = []
+        self.rows = []
         self.rules = {key: value for key, value in kit.RULES.items()}
 
     def r(self, name):
