@@ -34,19 +34,30 @@ def corners(kit):
     return limits["corner"]
 
 
+def library(kit):
+    """The kit's combined model library under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SizingError("PDK_ROOT is not set, so the model library of the kit cannot be found")
+    path = Path(root) / LIBRARIES[kit]
+    if not path.is_file():
+        raise SizingError(f"no model library {path} (PDK_ROOT={root})")
+    return path
+
+
 def model_lines(kit, corner):
     """The kit's section for the corner's process, with its resistor and capacitor corners put in."""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LIBRARIES[kit]
-    text = library.read_text()
+    library_path = library(kit)
+    text = library_path.read_text()
     process = corner["process"]
     match = re.search(rf"^\.lib {process}\n(.*?)^\.endl {process}", text, re.M | re.S)
     if not match:
-        raise SizingError(f"no section {process} in {library}")
+        raise SizingError(f"no section {process} in {library_path}")
     section = match.group(1)
     for kind in ("res", "cap"):
         level = {"high": "high", "low": "low"}.get(corner.get(kind, ""), "nom")
         section = section.replace(f"parameters_{kind}_nom", f"parameters_{kind}_{level}")
-    return re.sub(r"^\.include (\S+)", lambda m: f'.include "{library.parent / m.group(1)}"', section, flags=re.M)
+    return re.sub(r"^\.include (\S+)", lambda m: f'.include "{library_path.parent / m.group(1)}"', section, flags=re.M)
 
 
 def mos_line(name, d, g, s, b, model, size):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from bandspread import netlist
+from bandspread import netlist, sizing
 from bandspread.delay_line import params
 from bandspread.kits import sky130
 from bandspread.sizing import cells_netlist
@@ -187,7 +187,7 @@ def test_line_structure(built):
 
 def test_ngspice_operating_point(built, tmp_path):
     vdd = 1.8
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    library = sizing.library(KIT)
     (tmp_path / "delay_line.spice").write_text(built["delay_line"])
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     taps = " ".join(f"tap{k}" for k in range(17))

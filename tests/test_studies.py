@@ -81,3 +81,16 @@ def test_unknown_corner_is_refused():
     assert len(sizing.chosen_corners("sky130", "")) == 12
     with pytest.raises(sizing.SizingError, match="no corner ss_125C_1v6"):
         sizing.chosen_corners("sky130", "ss_125C_1v62,ss_125C_1v6")
+
+
+def test_models_without_pdk_root_fail(monkeypatch, tmp_path):
+    corner = sizing.corners("sky130")[0]
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(sizing.SizingError, match="PDK_ROOT is not set"):
+        sizing.model_lines("sky130", corner)
+    monkeypatch.setenv("PDK_ROOT", "")
+    with pytest.raises(sizing.SizingError, match="PDK_ROOT is not set"):
+        sizing.model_lines("sky130", corner)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(sizing.SizingError, match="no model library"):
+        sizing.model_lines("sky130", corner)
