@@ -207,7 +207,7 @@ def test_a_gate_widened_in_the_gds_is_caught(tmp_path, device, start):
     assert len(faults) == 1 and faults[0].startswith(start) and f"L {length:.3f} um" in faults[0], faults
 
 
-# 150 is the floor dummies' old length: the rule value in nm read as um; 8.0 is the floor device's own length
+# 150 is the floor dummies' old length, the rule value in nm taken as um, and 8.0 the floor device's own length
 @pytest.mark.parametrize("length", [150, 8.0])
 def test_floor_dummies_at_a_wrong_length_are_caught(tmp_path, monkeypatch, length):
     minimum = load(KIT).RULES["poly.1a"]
