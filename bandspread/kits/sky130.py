@@ -19,6 +19,7 @@ DEVICES = {
     "nch": "sky130_fd_pr__nfet_01v8",
     "pch": "sky130_fd_pr__pfet_01v8",
     "rpoly": "sky130_fd_pr__res_xhigh_po",
+    "cmim": "sky130_fd_pr__cap_mim_m3_1",
 }
 
 # GDS layer, datatype
@@ -37,6 +38,9 @@ LAYERS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "capm": (89, 44),
+    "via3": (70, 44),
+    "met4": (71, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -51,20 +55,23 @@ LABELS = {
     "met1": (68, 5),
     "met2": (69, 5),
     "met3": (70, 5),
+    "met4": (71, 5),
 }
 PINS = {
     "li1": (67, 16),
     "met1": (68, 16),
     "met2": (69, 16),
     "met3": (70, 16),
+    "met4": (71, 16),
 }
 
 # conductors from substrate up, each with the cut that joins it to the next
-STACK = ("li1", "met1", "met2", "met3")
+STACK = ("li1", "met1", "met2", "met3", "met4")
 CUTS = {
     ("li1", "met1"): "mcon",
     ("met1", "met2"): "via",
     ("met2", "met3"): "via2",
+    ("met3", "met4"): "via3",
 }
 
 # um, except areas in um^2
@@ -165,6 +172,27 @@ RULES = {
     "m3.2": 0.30,
     "m3.4": 0.065,
     "m3.6": 0.24,
+    "via3.1": 0.20,
+    "via3.2": 0.20,
+    "via3.4": 0.06,
+    "via3.5": 0.09,
+    # metal 4
+    "m4.1": 0.30,
+    "m4.2": 0.30,
+    "m4.3": 0.065,
+    "m4.4a": 0.24,
+    "m4.5ab": 0.40,
+    # mim capacitor
+    "capm.1": 1.00,
+    "capm.2a": 0.84,
+    "capm.2b": 1.20,
+    "capm.3": 0.14,
+    "capm.4": 0.14,
+    "capm.5": 0.14,
+    # only Magic checks capm.8, as 0.10 from via2 grown by via2.4
+    "capm.8": 0.14,
+    # Magic's capm.11; the KLayout deck asks only 0.5
+    "capm.11": 1.34,
 }
 
 # per conductor: width, spacing, min area; and per cut: size, spacing, enclosure
@@ -174,11 +202,13 @@ ROUTING = {
     "met1": {"width": "m1.1", "space": "m1.2", "area": "m1.6"},
     "met2": {"width": "m2.1", "space": "m2.2", "area": "m2.6"},
     "met3": {"width": "m3.1", "space": "m3.2", "area": "m3.6"},
+    "met4": {"width": "m4.1", "space": "m4.2", "area": "m4.4a"},
 }
 VIAS = {
     "mcon": {"size": "ct.1", "space": "ct.2", "below": ("ct.4", "ct.4"), "above": ("m1.4", "m1.5")},
     "via": {"size": "via.1a", "space": "via.2", "below": ("via.4a", "via.5a"), "above": ("m2.4", "m2.5")},
     "via2": {"size": "via2.1a", "space": "via2.2", "below": ("via2.4", "via2.5"), "above": ("m3.4", "m3.4")},
+    "via3": {"size": "via3.1", "space": "via3.2", "below": ("via3.4", "via3.5"), "above": ("m4.3", "m4.3")},
 }
 
 # xhigh_po: sheet resistance in ohm per square, the body widths the models accept, and the
