@@ -191,7 +191,7 @@ RULES = {
     "capm.5": 0.14,
     # only Magic checks capm.8, as 0.10 from via2 grown by via2.4
     "capm.8": 0.14,
-    # Magic's capm.11; the KLayout deck asks only 0.5
+    # unrelated met3, as Magic's capm.11; the KLayout deck's capm.11 is 0.5, but its capm.2b_a comes to 1.34 too
     "capm.11": 1.34,
 }
 
