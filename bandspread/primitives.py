@@ -442,6 +442,79 @@ def poly_resistor(kit, w, l, nets=("r0", "r1", "sub"), name="poly_resistor"):
     return d.result()
 
 
+# mim capacitor
+
+MIM_LAYERS = ("met3", "capm", "via3", "met4")
+MIM_RULES = ("capm.1", "capm.3", "capm.4", "via3.1", "via3.2", "m4.3")
+
+
+@dataclass
+class Capacitor:
+    bottom: db.Box
+    top: db.Box
+    capm: db.Box
+
+
+def via3_places(d, span):
+    """Offsets of the via3 columns (or rows) across a capm `span` long, centred and clear of capm.4."""
+    size, space, edge = d.r("via3.1"), d.r("via3.2"), d.r("capm.4")
+    count = (span - 2 * edge + space) // (size + space)
+    if count < 1:
+        raise LayoutError(f"capm {span} nm across has no room for a via3")
+    first = snap((span - (count * (size + space) - space)) // 2)
+    return [first + k * (size + space) for k in range(count)]
+
+
+def draw_mim_capacitor(d, x, y, w, l):
+    """A met3 to capm capacitor with its capm's lower left corner at (x, y); w runs along x, l along y.
+
+    The bottom plate is met3 round capm. The top plate is reached from met4 through a via3 array on capm,
+    and the met4 covers only that array, so it adds no met4 to met3 overlap.
+    """
+    missing = [name for name in MIM_LAYERS if name not in d.kit.LAYERS]
+    missing += [name for name in MIM_RULES if name not in d.rules]
+    if missing:
+        raise LayoutError(f"kit {d.kit.NAME} has no MIM capacitor: {', '.join(missing)} missing")
+    wn, ln = nm(w), nm(l)
+    grid = nm(d.kit.GRID)
+    for name, value, drawn in (("w", w, wn), ("l", l, ln)):
+        if drawn < d.r("capm.1"):
+            raise LayoutError(f"capacitor {name}={value:g} um is under capm.1 ({d.rules['capm.1']:g} um)")
+        if drawn % grid or abs(value * 1000 - drawn) > 1e-6:
+            raise LayoutError(f"capacitor {name}={value:g} um is off the {grid} nm grid")
+
+    capm = d.box("capm", x, y, x + wn, y + ln)
+    grow = d.r("capm.3")
+    bottom = d.box("met3", x - grow, y - grow, x + wn + grow, y + ln + grow)
+    size = d.r("via3.1")
+    columns, rows = via3_places(d, wn), via3_places(d, ln)
+    for cx in columns:
+        for cy in rows:
+            d.box("via3", x + cx, y + cy, x + cx + size, y + cy + size)
+    edge = d.r("m4.3")
+    top = d.box("met4", x + columns[0] - edge, y + rows[0] - edge, x + columns[-1] + size + edge,
+                y + rows[-1] + size + edge)
+    return Capacitor(bottom, top, capm)
+
+
+def capacitor_line(kit, capacitor, nets, name="load_cap"):
+    """Netlist line of a drawn MIM capacitor, top plate first, its w and l read off capm."""
+    w = capacitor.capm.width() * kit.DBU
+    l = capacitor.capm.height() * kit.DBU
+    return f"X{name} {' '.join(nets)} {kit.DEVICES['cmim']} w={w:g} l={l:g}"
+
+
+def mim_capacitor(kit, w, l, nets=("top", "bottom"), name="mim_capacitor"):
+    d = Drawing(kit, name)
+    capacitor = draw_mim_capacitor(d, 0, 0, w, l)
+    top = capacitor.top.center()
+    d.label("met4", nets[0], top.x, top.y)
+    ring = capacitor.capm.left - capacitor.bottom.left
+    d.label("met3", nets[1], capacitor.bottom.left + ring // 2, capacitor.capm.center().y, half=ring // 2)
+    d.netlist.append(capacitor_line(kit, capacitor, nets, name))
+    return d.result()
+
+
 # a transistor and device arrays with generic straps
 
 def _strapped_row(d, kind, fingers, body):

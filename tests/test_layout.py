@@ -1,4 +1,5 @@
 import re
+import types
 
 import klayout.db as db
 import pytest
@@ -182,3 +183,66 @@ def test_resistor_heads_take_the_kit_count_of_slots(width, slots):
     cuts = db.Region(cell.begin_shapes_rec(cell.layout().layer(*kit.LAYERS["licon1"])))
     assert cuts.count() == 2 * slots
     assert lines == [f"Xres r0 r1 sub sky130_fd_pr__res_xhigh_po w={width:g} l=5"]
+
+
+def region(cell, kit, layer):
+    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*kit.LAYERS[layer]))).merged()
+
+
+@pytest.mark.parametrize("w, l", [(0.995, 1.0), (1.0, 0.5)])
+def test_mim_capacitor_under_capm_1_fails(w, l):
+    with pytest.raises(LayoutError, match=r"capm\.1"):
+        primitives.mim_capacitor(load(KIT), w, l)
+
+
+def test_mim_capacitor_off_the_grid_fails():
+    with pytest.raises(LayoutError, match="grid"):
+        primitives.mim_capacitor(load(KIT), 1.002, 2.0)
+
+
+def test_mim_capacitor_needs_the_kit_layers():
+    kit = load(KIT)
+    bare = types.SimpleNamespace(**{key: getattr(kit, key) for key in dir(kit) if key.isupper()})
+    bare.LAYERS = {key: value for key, value in kit.LAYERS.items() if key != "capm"}
+    with pytest.raises(LayoutError, match="no MIM capacitor: capm"):
+        primitives.mim_capacitor(bare, 2.0, 2.0)
+
+
+@pytest.mark.parametrize("w, l", [(1.0, 1.0), (2.0, 2.0), (1.5, 3.0)])
+def test_mim_capacitor_netlist_line(w, l):
+    _, lines = primitives.mim_capacitor(load(KIT), w, l, nets=("stage", "vss"), name="load")
+    assert lines == [f"Xload stage vss sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g}"]
+
+
+def test_mim_capacitor_layers():
+    kit = load(KIT)
+    d = primitives.Drawing(kit, "mim")
+    plates = primitives.draw_mim_capacitor(d, 500, 1000, 2.0, 1.5)
+    rule = d.r
+    capm, met3, via3, met4 = (region(d.cell, kit, layer) for layer in ("capm", "met3", "via3", "met4"))
+    assert plates.capm == db.Box(500, 1000, 2500, 2500)
+    for drawn, box in ((capm, plates.capm), (met3, plates.bottom), (met4, plates.top)):
+        assert (drawn ^ db.Region(box)).is_empty(), box
+    assert plates.bottom == plates.capm.enlarged(rule("capm.3"), rule("capm.3"))
+    cuts = list(db.Region(d.cell.shapes(d.layer("via3"))).each())
+    assert len(cuts) == 4 * 3
+    assert all(cut.bbox().width() == cut.bbox().height() == rule("via3.1") for cut in cuts)
+    assert (via3 - capm.sized(-rule("capm.4"))).is_empty()
+    assert (via3.sized(rule("m4.3")) - met4).is_empty()
+    assert (met4 - capm).is_empty()
+
+
+def test_mim_capacitor_labels_its_plates_on_metal():
+    kit = load(KIT)
+    cell, _ = primitives.mim_capacitor(kit, 1.0, 1.0, nets=("stage", "vss"))
+    layout = cell.layout()
+    capm = region(cell, kit, "capm")
+    found = {}
+    for metal, (number, purpose) in kit.LABELS.items():
+        drawn = region(cell, kit, metal)
+        for shape in cell.shapes(layout.layer(number, purpose)).each():
+            if shape.is_text():
+                spot = db.Region(db.Box(shape.text.trans.disp, shape.text.trans.disp).enlarged(1, 1))
+                assert drawn.interacting(spot).count(), shape.text.string
+                found[shape.text.string] = (metal, capm.interacting(spot).count() > 0)
+    assert found == {"stage": ("met4", True), "vss": ("met3", False)}
