@@ -25,7 +25,9 @@ PLACEHOLDERS = {
     "nch": ("M", 4, ("w", "l", "nf")),
     "pch": ("M", 4, ("w", "l", "nf")),
     "rpoly": ("R", 3, ("w", "l")),
+    "cmim": ("C", 2, ("w", "l")),
 }
+ELEMENTS = "X" + "".join(sorted({letter for letter, _, _ in PLACEHOLDERS.values()}))
 
 PARAMETER = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
 
@@ -144,7 +146,7 @@ def parse(text):
             current = None
         elif keyword == ".end":
             break
-        elif tokens[0][0].upper() in "MRX" and len(tokens[0]) > 1:
+        elif tokens[0][0].upper() in ELEMENTS and len(tokens[0]) > 1:
             if current is None:
                 raise NetlistError(f"line {number}: {tokens[0]} outside any subcircuit "
                                    f"(top_is_subckt not set in {RCFILE.name}?)")
@@ -205,7 +207,7 @@ def map_device(item, table, devices, factor):
 
     nodes = " ".join(item.nodes)
     model = devices[item.model]
-    if letter == "R":
+    if "nf" not in keys:
         return f"X{device} {nodes} {model} w={format_number(size['w'] * factor)} l={format_number(size['l'] * factor)}"
     fingers = size["nf"]
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:

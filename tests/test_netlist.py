@@ -219,3 +219,69 @@ def test_ngspice_operating_point(built, tmp_path):
     # with clk low, even taps sit low and odd taps high
     for k, level in levels.items():
         assert level == pytest.approx(vdd if k % 2 else 0.0, abs=0.1), (k, level)
+
+
+# mim capacitor
+
+LOAD = {"load_w": 2.0, "load_l": 1.5}
+PROBE = """v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {cmim.sym} 0 0 0 0 {name=Cload w=load_w l=load_l}
+C {iopin.sym} 0 -30 0 0 {name=p1 lab=out}
+C {iopin.sym} 0 30 0 0 {name=p2 lab=vss}
+"""
+
+
+@pytest.fixture
+def load_row(monkeypatch):
+    table = dict(params(KIT), **LOAD)
+    monkeypatch.setattr(netlist, "params", lambda kit: table)
+    return table
+
+
+def test_mim_load_maps_to_the_kit_capacitor(load_row):
+    mapped = devices(netlist.map_netlist(case("stage_load"), KIT, "delay_stage"))["delay_stage"]
+    assert mapped["Xload"] == (("out", "vss"), "sky130_fd_pr__cap_mim_m3_1", 2.0, 1.5, None)
+    assert len(mapped) == 7
+
+
+@pytest.mark.parametrize("name, count", [("load_three_pins", 3), ("load_one_pin", 1)])
+def test_mim_load_with_the_wrong_pin_count_fails(load_row, name, count):
+    with pytest.raises(netlist.NetlistError, match=rf"Cload has {count} nodes, cmim takes 2"):
+        netlist.map_netlist(case(name), KIT, "delay_stage")
+
+
+def test_mim_load_on_another_element_fails(load_row):
+    text = case("stage_load").replace("Cload out vss cmim", "Rload out vss cmim")
+    with pytest.raises(netlist.NetlistError, match="cmim on Rload, which is no C element"):
+        netlist.map_netlist(text, KIT, "delay_stage")
+
+
+def test_mim_load_without_a_size_row_fails():
+    with pytest.raises(netlist.NetlistError, match="unknown size parameter 'load_w'"):
+        netlist.map_netlist(case("stage_load"), KIT, "delay_stage")
+
+
+def test_kit_without_a_mim_device_fails(monkeypatch):
+    monkeypatch.setattr(sky130, "DEVICES", {key: value for key, value in sky130.DEVICES.items() if key != "cmim"})
+    with pytest.raises(netlist.NetlistError, match="no device for placeholder cmim"):
+        netlist.map_netlist(case("stage"), KIT, "delay_stage")
+
+
+def test_mim_load_in_metres(load_row, monkeypatch):
+    monkeypatch.setattr(sky130, "UNIT", "m")
+    monkeypatch.setattr(sky130, "UNIT_SCALE", 1e-6)
+    device = devices(netlist.map_netlist(case("stage_load"), KIT, "delay_stage"))["delay_stage"]["Xload"]
+    assert device[2:4] == pytest.approx((2e-6, 1.5e-6))
+
+
+def test_cmim_symbol_puts_the_top_plate_first(load_row, tmp_path, monkeypatch):
+    (tmp_path / "cap_probe.sch").write_text(PROBE)
+    monkeypatch.setattr(netlist, "SCHEMATICS", tmp_path)
+    text = netlist.write(KIT, "cap_probe", tmp_path / "build").read_text()
+    assert re.search(r"^\.subckt cap_probe out vss$", text, re.M)
+    assert devices(text)["cap_probe"] == {"Xload": (("out", "vss"), "sky130_fd_pr__cap_mim_m3_1", 2.0, 1.5, None)}
