@@ -6,8 +6,8 @@ after Kim, Kim and Jun, "Dithered Timing Spread Spectrum Clock Generation for Re
 Radiated Emission from High-speed Digital System". A charge pump and a behavioural EMI model follow.
 
 Every device is drawn by the library with `klayout.db`. Schematics are drawn in xschem with the project's own
-`nch`, `pch` and `rpoly` symbols and mapped to the kit's devices by `python -m bandspread netlist`. Sizes live in
-one table per kit in `bandspread/delay_line.py`, which both the layout and the netlist read.
+`nch`, `pch`, `rpoly` and `cmim` symbols and mapped to the kit's devices by `python -m bandspread netlist`. Sizes
+live in one table per kit in `bandspread/delay_line.py`, which both the layout and the netlist read.
 
 ## Setup and use
 
@@ -40,7 +40,7 @@ rather than gdstk.
 | path | contents |
 |---|---|
 | `bandspread/kits/` | one module per kit: layers, rule values keyed by rule name, devices, units |
-| `bandspread/primitives.py` | `mos`, `device_array`, `guard_ring`, `poly_resistor` |
+| `bandspread/primitives.py` | `mos`, `device_array`, `guard_ring`, `poly_resistor`, `mim_capacitor` |
 | `bandspread/cells.py` | layouts of the delay stage and the bias |
 | `bandspread/delay_line.py` | the size table |
 | `bandspread/netlist.py` | xschem netlist to kit netlist |
