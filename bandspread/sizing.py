@@ -17,6 +17,12 @@ ROOT = Path(__file__).resolve().parent.parent
 STAGES = 16
 ALLOWANCE = 1e-15
 SWEEP_POINTS = 13
+# periods before the sweep and the lock run read the line, and the length of the runs at either end
+SETTLE = 20
+TOP = 20
+BOTTOM = 60
+# two successive periods agree within this share of the period once the line has settled
+RESIDUAL = 0.001
 
 LIBRARIES = {"sky130": "sky130A/libs.tech/combined/sky130.lib.spice"}
 DEVICES = {
@@ -154,40 +160,43 @@ def figures(text):
     return found
 
 
+def chain(vmid, label, start):
+    """Delay from the first rise of tap 0 after `start` to the crossing that it causes at tap 16.
+
+    Each tap is read at its next crossing after the tap before it, so the figure needs no edge count
+    and holds while the line is still dropping edges after the operating point.
+    """
+    lines = [f"meas tran {label}_0 when v(tap0)={vmid} rise=1 td={start:g}"]
+    for k in range(1, STAGES + 1):
+        sense = "fall" if k % 2 else "rise"
+        lines.append(f"meas tran {label}_{k} when v(tap{k})={vmid} {sense}=1 td=$&{label}_{k - 1}")
+    lines += [f"let {label} = {label}_{STAGES} - {label}_0", f"echo {label} = $&{label}"]
+    return lines
+
+
 def sweep_control(corner, points):
     period = 1 / corner["params"]["fclk"]
     vmid = corner["vdd"] / 2
-    stop = 7 * period + 6e-9
+    stop = (SETTLE + 3) * period
     body = []
     for index, value in enumerate(points):
-        body += [
-            f"alterparam ctrl = {value:.5f}",
-            "reset",
-            f"tran 2p {stop:g} 0 5p",
-            f"meas tran r0 when v(tap0)={vmid} rise=4",
-            f"meas tran r16 when v(tap16)={vmid} rise=4",
-            f"let d = r16 - r0",
-            f"echo sweep{index} = $&d",
-        ]
+        body += [f"alterparam ctrl = {value:.5f}", "reset", f"tran 2p {stop:g} 0 5p"]
+        body += chain(vmid, f"sweep{index}", SETTLE * period)
     return "\n".join(body)
 
 
 def lock_control(corner):
     period = 1 / corner["params"]["fclk"]
-    vdd = corner["vdd"]
-    vmid = vdd / 2
-    start = 10 * period
+    vmid = corner["vdd"] / 2
+    start = SETTLE * period
     stop = start + 4 * period
-    body = [
-        f"tran 2p {stop:g} 0 5p",
-        f"meas tran r0 when v(tap0)={vmid} rise=6",
-        f"meas tran r16 when v(tap16)={vmid} rise=6",
-        "let d = r16 - r0",
-        "echo delay = $&d",
-        f"meas tran a8 when v(n8)={vmid} rise=6",
-        f"meas tran b9 when v(n9)={vmid} fall=6",
-        f"meas tran c8 when v(n8)={vmid} fall=6",
-        f"meas tran e9 when v(n9)={vmid} rise=6",
+    body = [f"tran 2p {stop + period:g} 0 5p"]
+    body += chain(vmid, "delay", start) + chain(vmid, "delay_next", start + period)
+    body += [
+        f"meas tran a8 when v(n8)={vmid} rise=1 td={start:g}",
+        f"meas tran b9 when v(n9)={vmid} fall=1 td=$&a8",
+        f"meas tran c8 when v(n8)={vmid} fall=1 td={start:g}",
+        f"meas tran e9 when v(n9)={vmid} rise=1 td=$&c8",
         "let tfall = b9 - a8",
         "let trise = e9 - c8",
         "echo stage_fall = $&tfall",
@@ -198,35 +207,33 @@ def lock_control(corner):
     ]
     for k in (0, 1, 8, 15, 16):
         body += [
-            f"meas tran hu{k} when v(tap{k})={vmid} rise=6",
-            f"meas tran hd{k} when v(tap{k})={vmid} fall=6",
+            f"meas tran hu{k} when v(tap{k})={vmid} rise=1 td={start:g}",
+            f"meas tran hd{k} when v(tap{k})={vmid} fall=1 td={start:g}",
             f"echo high{k} = $&hu{k}",
             f"echo low{k} = $&hd{k}",
         ]
     return "\n".join(body)
 
 
-def bottom_control(corner):
+def end_control(corner, periods):
+    """One end of the range: the third edge, two settled edges and the swing of the last stage in the last periods."""
     period = 1 / corner["params"]["fclk"]
-    vdd = corner["vdd"]
-    vmid = vdd / 2
-    start = 10 * period
-    stop = start + 4 * period
-    return "\n".join([
-        f"tran 2p {stop:g} 0 5p",
-        f"meas tran r0 when v(tap0)={vmid} rise=9",
-        f"meas tran r16 when v(tap16)={vmid} rise=9",
-        "let d = r16 - r0",
-        "echo late_delay = $&d",
-        f"meas tran lo16 min v(n16) from={start:g} to={stop:g}",
-        f"meas tran hi16 max v(n16) from={start:g} to={stop:g}",
-        f"meas tran lot min v(tap16) from={start:g} to={stop:g}",
-        f"meas tran hit max v(tap16) from={start:g} to={stop:g}",
+    vmid = corner["vdd"] / 2
+    stop = periods * period
+    last = stop - 4 * period
+    body = [f"tran 2p {stop:g} 0 5p"]
+    body += chain(vmid, "third", 2 * period) + chain(vmid, "late", last - period) + chain(vmid, "last", last)
+    body += [
+        f"meas tran lo16 min v(n16) from={last:g} to={stop:g}",
+        f"meas tran hi16 max v(n16) from={last:g} to={stop:g}",
+        f"meas tran lot min v(tap16) from={last:g} to={stop:g}",
+        f"meas tran hit max v(tap16) from={last:g} to={stop:g}",
         "echo swing_n16 = $&lo16",
         "echo swing_n16 = $&hi16",
         "echo swing_tap16 = $&lot",
         "echo swing_tap16 = $&hit",
-    ])
+    ]
+    return "\n".join(body)
 
 
 def lock_point(sweep, period):
@@ -244,33 +251,53 @@ def duty(rise, fall, period):
     return ((fall - rise) % period) / period
 
 
+def settled(end, period):
+    """The settled delay of one end of the range, or nan when two successive periods differ by more than the lock residual."""
+    late, last = end["late"], end["last"]
+    if any(math.isnan(x) for x in (late, last)) or abs(late - last) > RESIDUAL * period:
+        return math.nan
+    return last
+
+
+def first(found, name):
+    return found.get(name, [math.nan])[0]
+
+
+def run_end(kit, corner, body, vctrl, periods, table, workdir):
+    text = deck(kit, corner, body, end_control(corner, periods), table)
+    text = text.replace(f"ctrl={corner['params']['ctrl_margin']}", f"ctrl={vctrl:.5f}")
+    found = figures(run_ngspice(text, workdir))
+    return {"third": first(found, "third"), "late": first(found, "late"), "last": first(found, "last"),
+            "swing_n16": found.get("swing_n16", [math.nan, math.nan]),
+            "swing_tap16": found.get("swing_tap16", [math.nan, math.nan])}
+
+
 def study(kit, corner, table=None, allowance=ALLOWANCE, keep=None):
     vdd = corner["vdd"]
     margin = corner["params"]["ctrl_margin"]
     low, high = margin, vdd - margin
+    period = 1 / corner["params"]["fclk"]
     points = [low + (high - low) * i / (SWEEP_POINTS - 1) for i in range(SWEEP_POINTS)]
     body = line_netlist(allowance)
     with tempfile.TemporaryDirectory(dir=keep) as workdir:
         found = figures(run_ngspice(deck(kit, corner, body, sweep_control(corner, points), table), workdir))
-        delays = [found.get(f"sweep{i}", [math.nan])[0] for i in range(len(points))]
-        period = 1 / corner["params"]["fclk"]
-        result = {"corner": corner["name"], "delay_fast": delays[-1], "delay_slow": delays[0],
-                  "sweep": list(zip(points, delays))}
+        delays = [first(found, f"sweep{i}") for i in range(len(points))]
+        result = {"corner": corner["name"], "sweep": list(zip(points, delays))}
+        result["top"] = run_end(kit, corner, body, high, TOP, table, workdir)
+        result["bottom"] = run_end(kit, corner, body, low, BOTTOM, table, workdir)
+        result["delay_fast"] = settled(result["top"], period)
+        result["delay_slow"] = settled(result["bottom"], period)
         lock = lock_point(result["sweep"], period)
         result["vctrl_lock"] = lock
         if lock is not None:
-            text = deck(kit, corner, body.replace("{ctrl}", f"{lock:.5f}"), lock_control(corner), table)
+            text = deck(kit, corner, body, lock_control(corner), table)
             text = text.replace(f"ctrl={margin}", f"ctrl={lock:.5f}")
             found = figures(run_ngspice(text, workdir))
-            for key in ("delay", "stage_fall", "stage_rise", "supply"):
-                result[key] = found.get(key, [math.nan])[0]
+            for key in ("delay", "delay_next", "stage_fall", "stage_rise", "supply"):
+                result[key] = first(found, key)
             result["duty"] = [duty(found[f"high{k}"][0], found[f"low{k}"][0], period)
                               if f"low{k}" in found and f"high{k}" in found else math.nan
                               for k in (0, 1, 8, 15, 16)]
-        found = figures(run_ngspice(deck(kit, corner, body, bottom_control(corner), table), workdir))
-        result["swing_n16"] = found.get("swing_n16", [math.nan, math.nan])
-        result["late_delay"] = found.get("late_delay", [math.nan])[0]
-        result["swing_tap16"] = found.get("swing_tap16", [math.nan, math.nan])
     return result
 
 
@@ -286,18 +313,25 @@ def table_with(kit, changes, error):
     return table
 
 
+def share(value, reference, period):
+    return (value - reference) / period * 100
+
+
 def report(results, kit):
-    rows = ["| corner | fast (ns) | slow (ns) | lock vctrl (V) | rise - fall (ps) | supply (mA) | duty (%) | tap 16 swing at bottom (V) | bottom, ninth edge (ns) |",
-            "|---|---|---|---|---|---|---|---|---|"]
+    rows = ["| corner | fast (ns) | fast, third edge (% of period) | slow (ns) | slow, third edge (% of period) "
+            "| tap 16 at bottom (V) | lock vctrl (V) | rise - fall (ps) | supply (mA) | duty (%) |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
     for r in results:
+        period = 1 / next(c for c in corners(kit) if c["name"] == r["corner"])["params"]["fclk"]
         imbalance = (r.get("stage_rise", math.nan) - r.get("stage_fall", math.nan)) * 1e12
         duty = r.get("duty") or [math.nan]
         lock = r["vctrl_lock"]
+        swing = r["bottom"]["swing_tap16"]
         rows.append(
-            f"| {r['corner']} | {r['delay_fast'] * 1e9:.3f} | {r['delay_slow'] * 1e9:.3f} | "
-            f"{lock if lock is None else f'{lock:.3f}'} | {imbalance:.1f} | {r.get('supply', math.nan) * 1e3:.3f} | "
-            f"{min(duty) * 100:.1f} to {max(duty) * 100:.1f} | "
-            f"{r['swing_tap16'][0]:.2f} to {r['swing_tap16'][1]:.2f} | {r['late_delay'] * 1e9:.3f} |")
+            f"| {r['corner']} | {r['delay_fast'] * 1e9:.3f} | {share(r['top']['third'], r['delay_fast'], period):+.2f} | "
+            f"{r['delay_slow'] * 1e9:.3f} | {share(r['bottom']['third'], r['delay_slow'], period):+.2f} | "
+            f"{swing[0]:.2f} to {swing[1]:.2f} | {'none' if lock is None else f'{lock:.3f}'} | {imbalance:.1f} | "
+            f"{r.get('supply', math.nan) * 1e3:.3f} | {min(duty) * 100:.1f} to {max(duty) * 100:.1f} |")
     return "\n".join(rows)
 
 

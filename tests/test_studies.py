@@ -1,5 +1,6 @@
 import copy
 import math
+import tempfile
 
 import pytest
 
@@ -57,23 +58,86 @@ def test_spread_leaves_out_the_edge_means():
     assert mismatch_probe.spread(list(reversed(groups))) == pytest.approx(2e-12)
 
 
+UNIT = {"w": 1.5, "l": 1.5}
+BIAS = """.subckt delay_bias clk vctrl vbn vbp vdd vss
+Xctrl_n vbp vctrl vss vss nfet w=4 l=0.5 nf=2
+Xcharge_p fx clk vdd vdd pfet w=2 l=0.15 nf=1
+Xfloor_cap0 fx vss mim w=1.5 l=1.5
+Xfloor_n vbp fd vss vss nfet w=10 l=1 nf=2
+.ends
+"""
+
+
 def test_floor_variants():
-    assert floor_study.floor_leg("current:2.5") == "Ifloor vbp vss 2.5u"
-    assert "l=12" in floor_study.floor_leg("series:12:10") and "l=10" in floor_study.floor_leg("series:12:10")
-    for bad in ("current", "series:12", "resistor:12:3", "diode:1", "resistor:x"):
+    assert floor_study.floor_leg("design", UNIT) is None
+    assert floor_study.floor_leg("current:2.5", UNIT) == "Ifloor vbp vss 2.5u"
+    assert "l=12" in floor_study.floor_leg("series:12:10", UNIT) and "l=10" in floor_study.floor_leg("series:12:10", UNIT)
+    assert floor_study.floor_leg("clock:3:vdd", UNIT).count("1.5+sw_cap_mim_dw") == 2
+    assert floor_study.floor_leg("dump:3", UNIT).count("cap_mim_m3_1") == 3
+    for bad in ("current", "series:12", "resistor:12", "diode:1", "clock:3", "clock:3:vss", "dump:0",
+                "dump:1.5", "charge", "follow:x", "design:1"):
         with pytest.raises(ValueError):
-            floor_study.floor_leg(bad)
+            floor_study.floor_leg(bad, UNIT)
 
 
-def test_slow_end_agrees_between_the_sizing_and_the_floor_study():
-    # two decks and two measurements of the same line at the bottom of the range
-    corner = next(c for c in sizing.corners("sky130") if c["name"] == "ss_125C_1v62")
-    result = sizing.study("sky130", corner)
-    probe = floor_study.run("sky130", corner, "series:{l:g}:{n:g}".format(
-        l=sizing.sizes("sky130")["floor_res"]["l"], n=sizing.sizes("sky130")["floor_n"]["l"]))
-    assert probe["first"] == pytest.approx(result["delay_slow"], rel=0.03)
-    assert probe["late"] == pytest.approx(result["late_delay"], rel=0.03)
-    assert result["late_delay"] > result["delay_slow"]
+def test_floor_replaced_inside_the_bias_only():
+    text = floor_study.with_floor("* deck\n" + BIAS + "Xbias clk vctrl vbn vbp vdd 0 delay_bias\n", "Ifloor vbp vss 3u")
+    assert "Xcharge_p" not in text and "Xfloor_cap0" not in text and "Xfloor_n" not in text
+    assert "Xctrl_n vbp" in text and "Ifloor vbp vss 3u\n.ends" in text and text.endswith("delay_bias\n")
+
+
+def test_floor_replacement_refuses_a_bias_it_cannot_serve():
+    with pytest.raises(sizing.SizingError, match="no delay_bias"):
+        floor_study.with_floor("* deck\n", "Ifloor vbp vss 3u")
+    with pytest.raises(sizing.SizingError, match="floor of the bias was not found"):
+        floor_study.with_floor(BIAS.replace("Xcharge_p", "Xother").replace("Xfloor", "Xother"), "Ifloor vbp vss 3u")
+    without_clock = BIAS.replace("delay_bias clk vctrl", "delay_bias vctrl")
+    with pytest.raises(sizing.SizingError, match="no clk port"):
+        floor_study.with_floor(without_clock, floor_study.floor_leg("dump:3", UNIT))
+
+
+@pytest.mark.parametrize("late, last", [(2.500e-9, 2.501e-9), (2.501e-9, 2.500e-9)])
+def test_settled_within_the_residual_in_either_order(late, last):
+    assert sizing.settled({"late": late, "last": last}, PERIOD) == last
+
+
+@pytest.mark.parametrize("late, last", [(2.500e-9, 2.5025e-9), (2.5025e-9, 2.500e-9)])
+def test_not_settled_just_past_the_residual(late, last):
+    assert math.isnan(sizing.settled({"late": late, "last": last}, PERIOD))
+
+
+def test_not_settled_without_both_edges():
+    assert math.isnan(sizing.settled({"late": NAN, "last": 2.5e-9}, PERIOD))
+    assert math.isnan(sizing.settled({"late": 2.5e-9, "last": NAN}, PERIOD))
+
+
+def test_chain_reads_every_tap_after_the_one_before():
+    lines = sizing.chain(0.9, "d", 4e-9)
+    assert lines[0] == "meas tran d_0 when v(tap0)=0.9 rise=1 td=4e-09"
+    assert lines[1] == "meas tran d_1 when v(tap1)=0.9 fall=1 td=$&d_0"
+    assert lines[16] == "meas tran d_16 when v(tap16)=0.9 rise=1 td=$&d_15"
+    assert lines[-1] == "echo d = $&d"
+
+
+def test_chained_delay_agrees_with_edge_pairing():
+    # a second measurement of the same run: rising edges paired by count, valid where the line drops no edge
+    corner = next(c for c in sizing.corners("sky130") if c["name"] == "tt_125C_1v80")
+    period = 1 / corner["params"]["fclk"]
+    vmid = corner["vdd"] / 2
+    control = sizing.end_control(corner, sizing.TOP) + "\n" + "\n".join([
+        f"meas tran p0 when v(tap0)={vmid} rise=16",
+        f"meas tran p16 when v(tap16)={vmid} rise=16",
+        "let paired = p16 - p0",
+        "echo paired = $&paired"])
+    vctrl = corner["vdd"] - corner["params"]["ctrl_margin"]
+    text = sizing.deck("sky130", corner, sizing.line_netlist(), control)
+    text = text.replace(f"ctrl={corner['params']['ctrl_margin']}", f"ctrl={vctrl:.5f}")
+    with tempfile.TemporaryDirectory() as workdir:
+        found = sizing.figures(sizing.run_ngspice(text, workdir))
+    # the 16th rise of tap 0 comes 15 periods after the first, at 0.2 ns plus one buffer
+    assert found["last"][0] < period
+    assert found["paired"][0] == pytest.approx(found["last"][0], abs=0.001 * period)
+    assert found["third"][0] == pytest.approx(found["last"][0], rel=0.05)
 
 
 def test_unknown_corner_is_refused():
