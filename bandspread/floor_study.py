@@ -28,6 +28,7 @@ from bandspread import sizing
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 FLOOR = ("floor_res", "floor_n", "charge_p", "dump_n", "floor_cap", "dump_d")
@@ -80,16 +81,16 @@ def floor_leg(variant, unit):
         # rb sits one regular and one low-Vt Vgs above vss; the follower, matched to the low-Vt diode, holds ra at the regular one
         return "\n".join([mos("ckp", "clkb", "clk", "vdd", "vdd", PFET, 0.84, 0.15),
                           mos("ckn", "clkb", "clk", "vss", "vss", NFET, 0.42, 0.15),
-                          mos("gaten", "fx", "clk", "ra", "vss", NFET, 1.0, 0.15),
-                          mos("gatep", "fx", "clkb", "ra", "vdd", PFET, 1.0, 0.15),
-                          mos("empty", "fx", "clkb", "vss", "vss", NFET, 1.0, 0.15),
+                          mos("gaten", "fx", "clk", "ra", "vss", NFET, 4.0, 0.15),
+                          mos("gatep", "fx", "clkb", "ra", "vdd", PFET, 4.0, 0.15),
+                          mos("empty", "fx", "clkb", "vss", "vss", NFET, 4.0, 0.15),
                           mos("source", "rb", "vss", "vdd", "vdd", PFET, 0.42, 4.0),
                           mos("shift", "rb", "rb", "g", "vss", NFET_LVT, 2.0, 0.3),
                           mos("reference", "g", "g", "vss", "vss", NFET, 2.0, 0.3),
                           mos("follower", "rc", "rb", "ra", "vss", NFET_LVT, 2.0, 0.3, 3),
                           mos("hold", "vdd", "ra", "vdd", "vdd", PFET, 10.0, 5.0),
-                          mos("rc_p", "rc", "rc", "vdd", "vdd", PFET, 2.0, 0.5),
-                          mos("copy_p", "fd", "rc", "vdd", "vdd", PFET, 2.0, 0.5, 3),
+                          mos("rc_p", "rc", "rc", "vdd", "vdd", PFET_LVT, 2.0, 0.5),
+                          mos("copy_p", "fd", "rc", "vdd", "vdd", PFET_LVT, 2.0, 0.5),
                           mos("fd_n", "fd", "fd", "vss", "vss", NFET, 2.0, 0.5),
                           mos("floor_n", "vbp", "fd", "vss", "vss", NFET, 2.0, 0.5)]
                          + capacitors("fcap", "fx", count, unit))
