@@ -103,7 +103,7 @@ def with_floor(text, leg):
     if not match:
         raise sizing.SizingError("no delay_bias in the deck")
     bias = match.group(0).splitlines()
-    kept = [line for line in bias if not re.match(rf"X({'|'.join(FLOOR)})\d* ", line)]
+    kept = [line for line in bias if not re.match(rf"X({'|'.join(FLOOR)})(_?\d+)? ", line)]
     if len(kept) == len(bias):
         raise sizing.SizingError("the floor of the bias was not found in the deck")
     if not bias[0].split()[2:].count("clk") and "clk" in leg:

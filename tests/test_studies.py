@@ -62,7 +62,7 @@ UNIT = {"w": 1.5, "l": 1.5}
 BIAS = """.subckt delay_bias clk vctrl vbn vbp vdd vss
 Xctrl_n vbp vctrl vss vss nfet w=4 l=0.5 nf=2
 Xcharge_p fx clk vdd vdd pfet w=2 l=0.15 nf=1
-Xfloor_cap0 fx vss mim w=1.5 l=1.5
+Xfloor_cap_0 fx vss mim w=1.5 l=1.5
 Xfloor_n vbp fd vss vss nfet w=10 l=1 nf=2
 .ends
 """
