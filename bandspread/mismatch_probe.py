@@ -19,20 +19,24 @@ from bandspread import sizing
 
 
 def control(corner):
+    period = 1 / corner["params"]["fclk"]
     vmid = corner["vdd"] / 2
-    lines = ["tran 5p 30n 0 5p"]
+    start = sizing.SETTLE * period
+    lines = [f"tran 5p {start + 3 * period:g} 0 5p"]
+    # one rising and one falling edge of n0 after the line has settled, each followed along the line
+    for edge, first in (("a", "rise"), ("b", "fall")):
+        lines.append(f"meas tran {edge}0 when v(n0)={vmid} {first}=1 td={start:g}")
+        for k in range(1, sizing.STAGES + 1):
+            sense = first if k % 2 == 0 else ("fall" if first == "rise" else "rise")
+            lines.append(f"meas tran {edge}{k} when v(n{k})={vmid} {sense}=1 td=$&{edge}{k - 1}")
     for k in range(0, sizing.STAGES + 1):
-        # nodes with an odd index start low, so their nth rise follows the nth fall of the node before
-        first, second = ("rise", "fall") if k % 2 else ("fall", "rise")
-        lines += [f"meas tran a{k} when v(n{k})={vmid} {first}=8",
-                  f"meas tran b{k} when v(n{k})={vmid} {second}=8",
-                  f"echo edge {k} $&a{k} $&b{k}"]
+        lines.append(f"echo edge {k} $&a{k} $&b{k}")
     return "\n".join(lines)
 
 
-def sample(kit, corner, vctrl, seed, nominal=False, table=None):
+def sample(kit, corner, vctrl, seed, nominal=False, table=None, allowance=sizing.ALLOWANCE):
     mismatch = corner if nominal else dict(corner, process=f"{corner['process']}_mm")
-    text = sizing.deck(kit, mismatch, sizing.line_netlist(), control(corner), table)
+    text = sizing.deck(kit, mismatch, sizing.line_netlist(allowance), control(corner), table)
     text = text.replace(f"ctrl={corner['params']['ctrl_margin']}", f"ctrl={vctrl:.5f}")
     text = text.replace(".option method=gear", f".option method=gear seed={seed}")
     with tempfile.TemporaryDirectory() as workdir:
@@ -61,6 +65,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--nominal", action="store_true", help="the same runs without the mismatch models")
     parser.add_argument("--set", action="append", default=[], metavar="DEVICE.KEY=VALUE")
+    parser.add_argument("--allowance", type=float, default=sizing.ALLOWANCE * 1e15, metavar="FF",
+                        help="wiring capacitance on every stage node, in fF")
     parser.add_argument("points", nargs="+", metavar="CORNER:VCTRL")
     args = parser.parse_args(argv)
     table = sizing.table_with(args.kit, args.set, parser.error)
@@ -71,7 +77,8 @@ def main(argv=None):
         name, vctrl = point.split(":")
         if name not in corners:
             parser.error(f"no corner {name}")
-        jobs += [(args.kit, corners[name], float(vctrl), seed, args.nominal, table) for seed in seeds]
+        jobs += [(args.kit, corners[name], float(vctrl), seed, args.nominal, table, args.allowance * 1e-15)
+                 for seed in seeds]
     with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
         delays = list(pool.map(sample, *zip(*jobs)))
 

@@ -158,3 +158,15 @@ def test_models_without_pdk_root_fail(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(sizing.SizingError, match="no model library"):
         sizing.model_lines("sky130", corner)
+
+
+def test_mismatch_edges_follow_the_line_after_it_settles():
+    corner = next(c for c in sizing.corners("sky130") if c["name"] == "ss_n40C_1v62")
+    lines = mismatch_probe.control(corner).splitlines()
+    start = sizing.SETTLE * 2e-9
+    assert f"meas tran a0 when v(n0)=0.81 rise=1 td={start:g}" in lines
+    assert "meas tran a1 when v(n1)=0.81 fall=1 td=$&a0" in lines
+    assert "meas tran a16 when v(n16)=0.81 rise=1 td=$&a15" in lines
+    assert f"meas tran b0 when v(n0)=0.81 fall=1 td={start:g}" in lines
+    assert "meas tran b1 when v(n1)=0.81 rise=1 td=$&b0" in lines
+    assert "echo edge 16 $&a16 $&b16" in lines
