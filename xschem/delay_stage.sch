@@ -28,6 +28,8 @@ N 320 -30 360 -30 {lab=tap}
 N 280 0 240 0 {lab=out}
 N 320 30 360 30 {lab=vss}
 N 320 0 360 0 {lab=vss}
+N 480 -120 480 -90 {lab=out}
+N 480 -30 480 0 {lab=vss}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=in}
 C {opin.sym} -240 -180 0 0 {name=p2 lab=out}
 C {opin.sym} -240 -160 0 0 {name=p3 lab=tap}
@@ -65,3 +67,6 @@ C {lab_pin.sym} 360 -30 0 1 {name=l21 lab=tap}
 C {lab_pin.sym} 240 0 0 0 {name=l22 lab=out}
 C {lab_pin.sym} 360 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 360 0 0 1 {name=l24 lab=vss}
+C {cmim.sym} 480 -60 0 0 {name=Cload_cap w=load_cap_w l=load_cap_l}
+C {lab_pin.sym} 480 -120 3 0 {name=l25 lab=out}
+C {lab_pin.sym} 480 0 1 0 {name=l26 lab=vss}
