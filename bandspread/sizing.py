@@ -21,7 +21,7 @@ SWEEP_POINTS = 13
 LIBRARIES = {"sky130": "sky130A/libs.tech/combined/sky130.lib.spice"}
 DEVICES = {
     "sky130": {"nch": "sky130_fd_pr__nfet_01v8", "pch": "sky130_fd_pr__pfet_01v8",
-               "rpoly": "sky130_fd_pr__res_xhigh_po"},
+               "rpoly": "sky130_fd_pr__res_xhigh_po", "cmim": "sky130_fd_pr__cap_mim_m3_1"},
 }
 
 
@@ -72,6 +72,7 @@ def mos_line(name, d, g, s, b, model, size):
 def cells_netlist(kit, table=None):
     table = table or sizes(kit)
     dev = DEVICES[kit]
+    load = table["load_cap"]
     stage = [
         ".subckt delay_stage in out tap vbn vbp vdd vss",
         mos_line("starve_p", "np", "vbp", "vdd", "vdd", dev["pch"], table["starve_p"]),
@@ -80,6 +81,7 @@ def cells_netlist(kit, table=None):
         mos_line("starve_n", "nn", "vbn", "vss", "vss", dev["nch"], table["starve_n"]),
         mos_line("buf_p", "tap", "out", "vdd", "vdd", dev["pch"], table["buf_p"]),
         mos_line("buf_n", "tap", "out", "vss", "vss", dev["nch"], table["buf_n"]),
+        f"Xload_cap out vss {dev['cmim']} w={load['w']:g} l={load['l']:g}",
         ".ends",
     ]
     res = table["floor_res"]
