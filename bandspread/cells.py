@@ -5,6 +5,7 @@ the p-row sits over the n-row, vdd runs along the top, vss along the bottom, and
 vbn, in/out, vctrl and vbp tracks run across the middle, bottom to top. The stage's
 inverters and buffers form a row of each type between the starving gates' pads and the
 in/out track, over the starving rows, which keeps the out node short and the cell narrow.
+The stage's MIM load capacitor fills the p middle row's gap between the inverter and the buffer.
 """
 
 from dataclasses import dataclass
@@ -14,8 +15,8 @@ import klayout.db as db
 
 from bandspread import kits
 from bandspread.delay_line import sizes
-from bandspread.primitives import (Drawing, Finger, LayoutError, draw_guard_ring, draw_poly_resistor, draw_row,
-                                   drawn_devices, resistor_line,
+from bandspread.primitives import (Drawing, Finger, LayoutError, capacitor_line, draw_guard_ring,
+                                   draw_mim_capacitor, draw_poly_resistor, draw_row, drawn_devices, resistor_line,
                                    gate_poly, island_width, mcon, merge_npc, nm, pad_offset, pad_x, poly_pad,
                                    snap, stack_to_met2, via1)
 
@@ -359,7 +360,8 @@ def delay_stage(kit, table=None):
         ]
         widths = [island_width(d, island) for island in islands]
         buffer_left = left + row_width - widths[2]
-        # the inverter sits at the left: in shortens by more than the out link grows
+        # the inverter sits at the left, which keeps in short and leaves the gap up to the buffer, over
+        # the out track, to the load capacitor
         inverter_left = left + widths[0] + gap
         if inverter_left + widths[1] + gap > buffer_left:
             raise LayoutError(f"the {kind} middle row needs {sum(widths) + 2 * gap} nm, "
@@ -418,7 +420,8 @@ def delay_stage(kit, table=None):
     if (out_p.x1, out_p.x2) != (out_n.x1, out_n.x2):
         raise LayoutError("the inverter drains do not line up")
 
-    x_in = min(pad_x(d, in_p), out_p.x1 - r("li.3") - size)
+    # the in pad leaves met1 room for the out contact on the drain column beside it
+    x_in = min(pad_x(d, in_p), out_p.x1 - size - 2 * r("m1.4") - r("m1.2"))
     in_poly, in_li = cell.pad_at(in_p, level.io, x=x_in)
     gate_poly(d, in_p, in_poly.bottom, in_p.y2)
     gate_poly(d, in_n, in_n.y1, in_poly.top)
@@ -426,17 +429,19 @@ def delay_stage(kit, table=None):
     gate_poly(d, out_gate_p, buf_poly.bottom, out_gate_p.y2)
     gate_poly(d, out_gate_n, out_gate_n.y1, buf_poly.top)
 
-    # out: one li1 column from drain to drain, a li1 link to the buffer gate, met1 to the right edge
+    # out: one li1 column from drain to drain, then met1 past the buffer gate to the right edge
     d.box("li1", out_p.x1, out_n.y1, out_p.x2, out_p.y2)
-    d.box("li1", out_p.x1, level.io - size // 2, buf_li.right, level.io + size // 2)
     m_in = mcon(d, in_li.left, level.io - size // 2)
-    m_out = mcon(d, buf_li.left, level.io - size // 2)
+    m_drain = mcon(d, out_p.x1, level.io - size // 2)
+    mcon(d, buf_li.left, level.io - size // 2)
     # in and out run at the minimum met1 width, since a wider track only loads the stage node
     half = r("m1.1") // 2
     d.box("met1", -cell.tw, level.io - half, m_in.right, level.io + half)
-    d.box("met1", m_out.left, level.io - half, right + cell.tw, level.io + half)
+    d.box("met1", m_drain.left, level.io - half, right + cell.tw, level.io + half)
     d.label("met1", "in", -cell.tw // 2, level.io)
     d.label("met1", "out", right + cell.tw // 2, level.io)
+
+    load = load_capacitor(cell, table["load_cap"], pmid)
 
     # tap: both buffer drains up to met2, which leaves at the top edge
     tap_p = next(t for t in pmid.terminals if t.net == "tap")
@@ -451,8 +456,65 @@ def delay_stage(kit, table=None):
 
     cell.finish(right, ([prow, pmid], [nrow, nmid]))
     d.rows = [prow, nrow, pmid, nmid]
-    d.netlist = drawn_devices(kit, d.rows)
+    d.netlist = drawn_devices(kit, d.rows) + [capacitor_line(kit, load, ("out", "vss"))]
     return d
+
+
+def load_capacitor(cell, size, pmid):
+    """The MIM capacitor over the out track, in the p middle row's gap between the inverter and the buffer.
+
+    capm may not straddle nwell, diff, tap, poly, li1 or met1 (capm.10). It sits wholly inside the n-well,
+    above the out track and below the vbp rail, where none of the others is drawn.
+    The top plate is out, reached by a via stack on the out track whose met3 keeps capm.11 below capm.
+    The bottom plate is vss, on a met2 line down to the guard ring.
+    """
+    d, level, r = cell.d, cell.level, cell.r
+    w, l = nm(size["w"]), nm(size["l"])
+    islands = sorted(pmid.islands, key=lambda box: box.left)
+    inverter, buffer = islands[1], islands[2]
+    cut1, cut2, cut3 = r("via.1a"), r("via2.1a"), r("via3.1")
+
+    # the out stack's met3 takes the minimum area
+    side = max(cut2 + 2 * r("m3.4"), cut3 + r("via3.4") + r("via3.5"))
+    while side * side < d.rules["m3.6"] * 1e6:
+        side += 5
+    y = level.io
+    left = snap((inverter.right + buffer.left - w) // 2)
+    bottom = y + side // 2 + r("capm.11")
+    if left < inverter.right or left + w > buffer.left:
+        raise LayoutError(f"the load capacitor, {size['w']} um wide, does not fit between the inverter "
+                          f"and the buffer ({(buffer.left - inverter.right) / 1000:g} um)")
+    if bottom + l > level.vbp - nm(RAIL) // 2:
+        raise LayoutError(f"the load capacitor, {size['l']} um long, does not fit between the out track "
+                          "and the vbp rail")
+    capacitor = draw_mim_capacitor(d, left, bottom, size["w"], size["l"])
+
+    # top plate: via, via2 and via3 stacked on the out track under the plate's right side, met4 up to the
+    # plate; the bottom plate's met2 takes the left side
+    edge = r("m4.3")
+    strip = max(cut3 + 2 * edge, r("m4.1"))
+    x = capacitor.top.right - strip // 2
+    via1(d, x - cut1 // 2, y - cut1 // 2)
+    grow = r("via2.5")
+    cell.vertical_met2(x - cut2 // 2 - grow, y - cut2 // 2 - grow, x + cut2 // 2 + grow, y + cut2 // 2 + grow, "out")
+    d.box("via2", x - cut2 // 2, y - cut2 // 2, x + cut2 // 2, y + cut2 // 2)
+    d.box("met3", x - side // 2, y - side // 2, x + side // 2, y + side // 2)
+    d.box("via3", x - cut3 // 2, y - cut3 // 2, x + cut3 // 2, y + cut3 // 2)
+    d.box("met4", x - strip // 2, y - cut3 // 2 - edge, x + strip // 2, capacitor.top.top)
+
+    # bottom plate: met3 on down past capm.8 at its left corner, clear of the met4, to a via2, then met2
+    # down to the ring's met1
+    plate = capacitor.bottom
+    line = cut1 + 2 * r("m2.5")
+    x2 = left + (line - cut2) // 2
+    y2 = bottom - r("capm.8") - cut2
+    d.box("met3", plate.left, y2 - r("m3.4"), x2 + cut2 + r("m3.4"), plate.bottom)
+    d.box("via2", x2, y2, x2 + cut2, y2 + cut2)
+    x1 = left + r("m2.5")
+    y1 = -cell.tw // 2 - cut1 // 2
+    d.box("via", x1, y1, x1 + cut1, y1 + cut1)
+    cell.vertical_met2(left, y1 - r("m2.4"), left + line, y2 + cut2 + r("via2.5"), "vss")
+    return capacitor
 
 
 def delay_bias(kit, table=None):
