@@ -3,6 +3,7 @@
 Sign-off drops shorted dummies in LVS, so nothing there notices a row that has lost one.
 This module reads the GDS with klayout.db, traces poly, diffusion and the contacts and
 metals above them, and finds every transistor gate with the nets on its three sides.
+Neither sign-off deck checks capm.10 either, so the layers under a MIM capacitor are checked here too.
 """
 
 from dataclasses import dataclass
@@ -140,3 +141,37 @@ def check_dummies(path, kit_name):
     if faults:
         raise CheckError("\n".join(faults))
     return True
+
+
+# capm.10: layers that are either wholly absent under capm or wholly cover it
+UNDER_CAPM = ("nwell", "diff", "tap", "poly", "li1", "met1")
+
+
+def capm_faults(path, kit_name):
+    """Faults of a layout where an edge of nwell, diff, tap, poly, li1 or met1 lies under capm; empty when clean.
+
+    Pin shapes count as their metal, as they do in the KLayout deck.
+    """
+    kit = kits.load(kit_name)
+    layout = read(path)
+    top = layout.top_cell()
+    missing = [name for name in ("capm",) + UNDER_CAPM if name not in getattr(kit, "LAYERS", {})]
+    if missing:
+        raise CheckError(f"kit {kit.NAME} maps no layer for {', '.join(missing)}")
+
+    def drawn(name):
+        region = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS[name])))
+        if name in getattr(kit, "PINS", {}):
+            region += db.Region(top.begin_shapes_rec(layout.layer(*kit.PINS[name])))
+        return region.merged()
+
+    capm = drawn("capm")
+    if capm.is_empty():
+        raise CheckError(f"{top.name}: no capm found in {path}")
+    dbu = layout.dbu
+    faults = []
+    for name in UNDER_CAPM:
+        for edge in ((capm & drawn(name)).edges() - capm.edges()).each():
+            faults.append(f"{top.name}: a {name} edge from ({edge.x1 * dbu:.3f}, {edge.y1 * dbu:.3f}) to "
+                          f"({edge.x2 * dbu:.3f}, {edge.y2 * dbu:.3f}) um lies under capm (capm.10)")
+    return faults

@@ -86,6 +86,48 @@ def test_cells_end_every_row_in_dummies(built, cell):
     assert layout_check.dummy_faults(built[cell], KIT) == []
 
 
+def test_stage_capm_straddles_nothing(built):
+    assert layout_check.capm_faults(built["delay_stage"], KIT) == []
+
+
+def with_box_at_capm(source, target, layer, place):
+    """A copy of a layout with one box on `layer`, placed by `place` from the bounding box of its capm."""
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    kit = load(KIT)
+    capm = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["capm"]))).bbox()
+    top.shapes(layout.layer(*kit.LAYERS[layer])).insert(place(capm))
+    layout.write(str(target))
+    return target
+
+
+@pytest.mark.parametrize("layer", ["met1", "li1", "poly", "diff", "tap"])
+def test_a_box_under_capm_is_caught(built, tmp_path, layer):
+    path = with_box_at_capm(built["delay_stage"], tmp_path / "under.gds", layer, lambda capm: capm.enlarged(-300, -300))
+    faults = layout_check.capm_faults(path, KIT)
+    assert len(faults) == 4 and all(f" {layer} edge " in fault and "capm.10" in fault for fault in faults), faults
+
+
+def test_met1_across_a_capm_edge_is_caught(built, tmp_path):
+    def across(capm):
+        return db.Box(capm.left - 500, capm.center().y - 100, capm.center().x, capm.center().y + 100)
+
+    faults = layout_check.capm_faults(with_box_at_capm(built["delay_stage"], tmp_path / "across.gds", "met1", across),
+                                      KIT)
+    assert len(faults) == 3 and all(" met1 edge " in fault for fault in faults), faults
+
+
+def test_met1_over_the_whole_capm_passes(built, tmp_path):
+    path = with_box_at_capm(built["delay_stage"], tmp_path / "whole.gds", "met1", lambda capm: capm.enlarged(200, 200))
+    assert layout_check.capm_faults(path, KIT) == []
+
+
+def test_capm_check_needs_a_capm(built):
+    with pytest.raises(CheckError, match="no capm"):
+        layout_check.capm_faults(built["delay_bias"], KIT)
+
+
 @pytest.mark.parametrize("cell", cells.CELLS)
 def test_build_labels_every_port_on_metal(built, cell):
     layout = db.Layout()
