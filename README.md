@@ -44,7 +44,7 @@ rather than gdstk.
 | `bandspread/cells.py` | layouts of the delay stage and the bias |
 | `bandspread/delay_line.py` | the size table |
 | `bandspread/netlist.py` | xschem netlist to kit netlist |
-| `bandspread/layout_check.py` | dummies at both ends of every device row, read from the GDS |
+| `bandspread/layout_check.py` | dummies at both ends of every device row, and the layers under capm (capm.10), read from the GDS |
 | `bandspread/wiring.py` | wiring capacitance of the extracted stage against the sizing allowance (`make wiring`) |
 | `bandspread/stretch.py` | stretch rows of a sign-off report that have no figure |
 | `bandspread/sizing.py` | the schematic sizing study over the specification's corners (`make sizing`) |
