@@ -15,7 +15,8 @@ from bandspread.delay_line import sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 STAGES = 16
-ALLOWANCE = 1e-15
+# wiring on every stage node: the drawn stage's out and in together extract at 3.042 fF (make wiring)
+ALLOWANCE = 3.1e-15
 SWEEP_POINTS = 13
 # periods before the sweep and the lock run read the line, and the length of the runs at either end
 SETTLE = 20

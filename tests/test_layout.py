@@ -190,14 +190,16 @@ def test_stage_refuses_an_odd_count_of_starving_fingers():
         cells.delay_stage(load(KIT), table)
 
 
-@pytest.mark.parametrize("length, fits", [(0.19, True), (0.185, False)])
-def test_stage_middle_row_fits_over_the_starving_row(length, fits):
+@pytest.mark.parametrize("fingers, length, refusal", [(6, 0.25, None), (6, 0.2, "load capacitor"),
+                                                      (4, 0.185, "middle row needs")])
+def test_stage_middle_row_and_capacitor_fit_over_the_starving_row(fingers, length, refusal):
     table = {name: dict(values) for name, values in sizes(KIT).items()}
+    table["starve_n"]["nf"] = table["starve_p"]["nf"] = fingers
     table["starve_n"]["l"] = table["starve_p"]["l"] = length
-    if fits:
+    if refusal is None:
         cells.delay_stage(load(KIT), table)
     else:
-        with pytest.raises(LayoutError, match="middle row needs"):
+        with pytest.raises(LayoutError, match=refusal):
             cells.delay_stage(load(KIT), table)
 
 

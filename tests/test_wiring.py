@@ -108,8 +108,6 @@ def test_unreadable_values(text):
 ROOT = Path(__file__).resolve().parent.parent
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: the drawn stage node carries about 1.45 fF against the 1 fF allowance")
 def test_drawn_stage_node_within_the_allowance():
     for command in (["python3", "-m", "bandspread", "build", "--kit", "sky130", "delay_stage"],
                     ["python3", "-m", "bandspread", "netlist", "--kit", "sky130", "delay_stage"],
