@@ -12,7 +12,7 @@ A variant takes the place of the bias's floor:
   dump:N            N load capacitors charged to vdd while clk is low and emptied into the low-Vt diode
   follow:N          N load capacitors charged from a follower held one Vgs above vss, whose current is mirrored
 
-Every run holds vctrl at the bottom of the range for sixty periods and prints the delay from tap 0 to tap 16
+Every run holds vctrl at the bottom of the range for a hundred periods and prints the delay from tap 0 to tap 16
 on the third rising edge and on two edges of the last periods, and the swing of the last stage node there.
 """
 

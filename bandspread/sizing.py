@@ -21,7 +21,7 @@ SWEEP_POINTS = 13
 # periods before the sweep and the lock run read the line, and the length of the runs at either end
 SETTLE = 20
 TOP = 20
-BOTTOM = 60
+BOTTOM = 100
 # two successive periods agree within this share of the period once the line has settled
 RESIDUAL = 0.001
 
