@@ -15,7 +15,8 @@ def test_sky130_states_rules_layers_and_devices():
         assert kit.RULES[key] > 0
     assert kit.LAYERS["diff"] == (65, 20) and kit.LAYERS["urpm"] == (79, 20)
     assert kit.DEVICES == {"nch": "sky130_fd_pr__nfet_01v8", "pch": "sky130_fd_pr__pfet_01v8",
-                           "rpoly": "sky130_fd_pr__res_xhigh_po", "cmim": "sky130_fd_pr__cap_mim_m3_1"}
+                           "nchlvt": "sky130_fd_pr__nfet_01v8_lvt", "rpoly": "sky130_fd_pr__res_xhigh_po",
+                           "cmim": "sky130_fd_pr__cap_mim_m3_1"}
     assert kit.UNIT == "um"
 
 
@@ -30,6 +31,13 @@ def test_sky130_states_the_mim_layers_and_rules():
         for key in spec.values():
             for rule in (key if isinstance(key, tuple) else (key,)):
                 assert kit.RULES[rule] > 0, rule
+
+
+def test_sky130_states_the_low_vt_layer_and_rules():
+    kit = kits.load("sky130")
+    assert kit.LAYERS["lvtn"] == (125, 44)
+    assert (kit.RULES["lvtn.1a"], kit.RULES["lvtn.2"]) == (0.38, 0.38)
+    assert (kit.RULES["lvtn.3a"], kit.RULES["lvtn.3b"], kit.RULES["lvtn.4b"]) == (0.18, 0.235, 0.18)
 
 
 def test_sky130_lengths_lie_on_the_grid():

@@ -18,6 +18,7 @@ UNIT_SCALE = 1.0
 DEVICES = {
     "nch": "sky130_fd_pr__nfet_01v8",
     "pch": "sky130_fd_pr__pfet_01v8",
+    "nchlvt": "sky130_fd_pr__nfet_01v8_lvt",
     "rpoly": "sky130_fd_pr__res_xhigh_po",
     "cmim": "sky130_fd_pr__cap_mim_m3_1",
 }
@@ -45,6 +46,7 @@ LAYERS = {
     "psdm": (94, 20),
     "npc": (95, 20),
     "hvtp": (78, 44),
+    "lvtn": (125, 44),
     "rpm": (86, 20),
     "urpm": (79, 20),
 }
@@ -104,6 +106,12 @@ RULES = {
     "psd.5a": 0.125,
     "psd.5b": 0.125,
     "psd.7": 0.13,
+    # low-Vt implant; Magic checks lvtn.3a and lvtn.3b between gates, as the rule plus lvtn.4b
+    "lvtn.1a": 0.38,
+    "lvtn.2": 0.38,
+    "lvtn.3a": 0.18,
+    "lvtn.3b": 0.235,
+    "lvtn.4b": 0.18,
     # poly
     "poly.1a": 0.15,
     "poly.2": 0.21,
