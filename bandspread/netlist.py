@@ -24,12 +24,16 @@ UNITS = {"um": 1.0, "m": 1e-6}
 PLACEHOLDERS = {
     "nch": ("M", 4, ("w", "l", "nf")),
     "pch": ("M", 4, ("w", "l", "nf")),
+    "nchlvt": ("M", 4, ("w", "l", "nf")),
     "rpoly": ("R", 3, ("w", "l")),
     "cmim": ("C", 2, ("w", "l")),
 }
 ELEMENTS = "X" + "".join(sorted({letter for letter, _, _ in PLACEHOLDERS.values()}))
 
 PARAMETER = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
+
+# one unit of a row that the table gives as a count, as xschem writes a vector instance (Cfloor_cap[2])
+UNIT = re.compile(r"^(\w+)\[(\d+)\]$")
 
 
 class NetlistError(RuntimeError):
@@ -182,7 +186,17 @@ def format_number(value):
     return f"{value:.6g}"
 
 
-def map_device(item, table, devices, factor):
+def units(subcircuit):
+    """Count of the units of every row that the subcircuit writes as a vector instance."""
+    counted = {}
+    for item in subcircuit.elements:
+        match = UNIT.match(item.name[1:])
+        if match:
+            counted[match.group(1)] = counted.get(match.group(1), 0) + 1
+    return counted
+
+
+def map_device(item, table, devices, factor, counted):
     if item.model not in PLACEHOLDERS:
         raise NetlistError(f"line {item.line}: unknown placeholder model {item.model!r} on {item.name}")
     letter, pins, keys = PLACEHOLDERS[item.model]
@@ -194,7 +208,21 @@ def map_device(item, table, devices, factor):
         raise NetlistError(f"line {item.line}: {item.name} gives {' '.join(sorted(item.values)) or 'nothing'}, "
                            f"{item.model} takes {' '.join(keys)}")
 
-    device = item.name[1:]
+    device, index = item.name[1:], None
+    match = UNIT.match(device)
+    if match:
+        device, index = match.groups()
+    count = table.get(f"{device}_count")
+    if count is None and index is not None:
+        raise NetlistError(f"line {item.line}: {item.name} is a unit of {device}, whose entry gives no count")
+    if count is not None and index is None:
+        raise NetlistError(f"line {item.line}: {item.name} is one instance, but {device}_count is {count}; "
+                           f"draw it as the vector {item.name}[{count - 1}:0]")
+    if count is not None and counted.get(device) != count:
+        raise NetlistError(f"line {item.line}: the schematic has {counted.get(device)} units of {device}, "
+                           f"but {device}_count is {count}")
+    name = device if index is None else f"{device}_{index}"
+
     size = {}
     for key in keys:
         placeholder = item.values[key]
@@ -208,12 +236,12 @@ def map_device(item, table, devices, factor):
     nodes = " ".join(item.nodes)
     model = devices[item.model]
     if "nf" not in keys:
-        return f"X{device} {nodes} {model} w={format_number(size['w'] * factor)} l={format_number(size['l'] * factor)}"
+        return f"X{name} {nodes} {model} w={format_number(size['w'] * factor)} l={format_number(size['l'] * factor)}"
     fingers = size["nf"]
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise NetlistError(f"{device}_nf is {fingers!r}, not a whole number of fingers")
     width = size["w"] * fingers * factor
-    return f"X{device} {nodes} {model} w={format_number(width)} l={format_number(size['l'] * factor)} nf={fingers}"
+    return f"X{name} {nodes} {model} w={format_number(width)} l={format_number(size['l'] * factor)} nf={fingers}"
 
 
 def map_netlist(text, kit, cell):
@@ -230,6 +258,7 @@ def map_netlist(text, kit, cell):
         if not subcircuit.elements:
             raise NetlistError(f"{subcircuit.name} contains no device or instance")
         body.append(f".subckt {subcircuit.name} {' '.join(subcircuit.ports)}")
+        counted = units(subcircuit)
         for item in subcircuit.elements:
             if item.name[0].upper() == "X":
                 callee = subcircuits.get(item.model)
@@ -242,7 +271,7 @@ def map_netlist(text, kit, cell):
                                        f"{callee.name} has {len(callee.ports)} ports")
                 body.append(f"{item.name} {' '.join(item.nodes)} {item.model}")
             else:
-                body.append(map_device(item, table, devices, factor))
+                body.append(map_device(item, table, devices, factor, counted))
         body.append(".ends")
         body.append("")
 

@@ -285,3 +285,78 @@ def test_cmim_symbol_puts_the_top_plate_first(load_row, tmp_path, monkeypatch):
     text = netlist.write(KIT, "cap_probe", tmp_path / "build").read_text()
     assert re.search(r"^\.subckt cap_probe out vss$", text, re.M)
     assert devices(text)["cap_probe"] == {"Xload": (("out", "vss"), "sky130_fd_pr__cap_mim_m3_1", 2.0, 1.5, None)}
+
+
+# low-Vt nfet and capacitor units
+
+FLOOR = {"floor_n_w": 5.0, "floor_n_l": 1.0, "floor_n_nf": 2, "floor_cap_w": 1.5, "floor_cap_l": 1.5,
+         "floor_cap_count": 3}
+FLOOR_PROBE = """v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {nchlvt.sym} 0 0 0 0 {name=Mfloor_n w=floor_n_w l=floor_n_l nf=floor_n_nf}
+C {cmim.sym} 200 0 0 0 {name=Cfloor_cap[2:0] w=floor_cap_w l=floor_cap_l}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vbp}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=fd}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} 200 -30 0 1 {name=l5 lab=fx}
+C {lab_pin.sym} 200 30 0 1 {name=l6 lab=vss}
+C {iopin.sym} -200 -40 0 0 {name=p1 lab=fx}
+C {iopin.sym} -200 -20 0 0 {name=p2 lab=fd}
+C {iopin.sym} -200 0 0 0 {name=p3 lab=vbp}
+C {iopin.sym} -200 20 0 0 {name=p4 lab=vss}
+"""
+CAP = "sky130_fd_pr__cap_mim_m3_1"
+
+
+@pytest.fixture
+def floor_rows(monkeypatch):
+    table = dict(params(KIT), **FLOOR)
+    monkeypatch.setattr(netlist, "params", lambda kit: table)
+    return table
+
+
+def test_low_vt_nfet_and_capacitor_units_map_to_the_kit(floor_rows):
+    mapped = devices(netlist.map_netlist(case("floor_units"), KIT, "delay_bias"))["delay_bias"]
+    assert mapped == {
+        "Xfloor_n": (("vbp", "fd", "vss", "vss"), "sky130_fd_pr__nfet_01v8_lvt", 10.0, 1.0, 2),
+        **{f"Xfloor_cap_{k}": (("fx", "vss"), CAP, 1.5, 1.5, None) for k in range(3)},
+    }
+
+
+def test_symbols_write_the_low_vt_placeholder_and_every_unit(floor_rows, tmp_path, monkeypatch):
+    (tmp_path / "floor_probe.sch").write_text(FLOOR_PROBE)
+    monkeypatch.setattr(netlist, "SCHEMATICS", tmp_path)
+    mapped = devices(netlist.write(KIT, "floor_probe", tmp_path / "build").read_text())["floor_probe"]
+    assert mapped["Xfloor_n"][:2] == (("vbp", "fd", "vss", "vss"), "sky130_fd_pr__nfet_01v8_lvt")
+    assert sorted(mapped) == ["Xfloor_cap_0", "Xfloor_cap_1", "Xfloor_cap_2", "Xfloor_n"]
+
+
+def test_fewer_units_than_the_count_fail(floor_rows):
+    text = case("floor_units").replace("Cfloor_cap[0] fx vss cmim w=floor_cap_w l=floor_cap_l\n", "")
+    with pytest.raises(netlist.NetlistError, match="the schematic has 2 units of floor_cap, but floor_cap_count is 3"):
+        netlist.map_netlist(text, KIT, "delay_bias")
+
+
+def test_one_instance_of_a_counted_row_fails(floor_rows):
+    single = "Cfloor_cap fx vss cmim w=floor_cap_w l=floor_cap_l\n"
+    text = re.sub(r"^Cfloor_cap\[2\] .*\n(Cfloor_cap\[\d\] .*\n)*", single, case("floor_units"), flags=re.M)
+    with pytest.raises(netlist.NetlistError, match=r"Cfloor_cap is one instance, but floor_cap_count is 3"):
+        netlist.map_netlist(text, KIT, "delay_bias")
+
+
+def test_units_of_a_row_without_a_count_fail(floor_rows):
+    del floor_rows["floor_cap_count"]
+    message = r"Cfloor_cap\[2\] is a unit of floor_cap, whose entry gives no count"
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.map_netlist(case("floor_units"), KIT, "delay_bias")
+
+
+def test_kit_without_a_low_vt_device_fails(monkeypatch):
+    monkeypatch.setattr(sky130, "DEVICES", {key: value for key, value in sky130.DEVICES.items() if key != "nchlvt"})
+    with pytest.raises(netlist.NetlistError, match="no device for placeholder nchlvt"):
+        netlist.map_netlist(case("stage"), KIT, "delay_stage")

@@ -6,8 +6,10 @@ after Kim, Kim and Jun, "Dithered Timing Spread Spectrum Clock Generation for Re
 Radiated Emission from High-speed Digital System". A charge pump and a behavioural EMI model follow.
 
 Every device is drawn by the library with `klayout.db`. Schematics are drawn in xschem with the project's own
-`nch`, `pch`, `rpoly` and `cmim` symbols and mapped to the kit's devices by `python -m bandspread netlist`. Sizes
-live in one table per kit in `bandspread/delay_line.py`, which both the layout and the netlist read.
+`nch`, `nchlvt`, `pch`, `rpoly` and `cmim` symbols and mapped to the kit's devices by `python -m bandspread netlist`.
+Sizes live in one table per kit in `bandspread/delay_line.py`, which both the layout and the netlist read. A row
+that gives a count of units is drawn in the schematic as a vector instance (`Cfloor_cap[2:0]`), and each unit is
+written as a device of its own.
 
 ## Setup and use
 
