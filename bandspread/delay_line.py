@@ -1,7 +1,8 @@
 """Size tables of the delay line, one per kit.
 
 Every MOS entry gives the width of one finger, the length and the number of
-fingers, in micrometres. The layout generators and the netlist mapping both
+fingers, in micrometres, and a capacitor entry the width and length of one MIM
+unit and the number of units. The layout generators and the netlist mapping both
 read this table, so the two views cannot drift apart.
 """
 
@@ -16,11 +17,15 @@ SIZES = {
         "buf_p": {"w": 0.84, "l": 0.15, "nf": 1},
         # bias
         "ctrl_n": {"w": 2.0, "l": 0.5, "nf": 2},
-        "diode_p": {"w": 4.0, "l": 0.3, "nf": 1},
-        "mirror_p": {"w": 4.0, "l": 0.3, "nf": 1},
-        "diode_n": {"w": 2.0, "l": 0.3, "nf": 1},
-        "floor_n": {"w": 0.42, "l": 8.0, "nf": 1},
-        "floor_res": {"w": 0.35, "l": 10.0},
+        "diode_p": {"w": 4.0, "l": 0.3, "nf": 2},
+        "mirror_p": {"w": 4.0, "l": 0.3, "nf": 2},
+        "diode_n": {"w": 2.0, "l": 0.3, "nf": 2},
+        # floor referenced to the clock
+        "charge_p": {"w": 2.0, "l": 0.15, "nf": 1},
+        "dump_n": {"w": 2.0, "l": 0.15, "nf": 1},
+        "floor_cap": {"w": 1.5, "l": 1.5, "count": 3},
+        "dump_d": {"w": 5.0, "l": 1.0, "nf": 2},
+        "floor_n": {"w": 5.0, "l": 1.0, "nf": 2},
     },
 }
 
@@ -33,7 +38,7 @@ def sizes(kit):
 
 
 def params(kit):
-    """The size table flattened to parameter names, as the schematics use them (inv_n_w, floor_res_l, ...)."""
+    """The size table flattened to parameter names, as the schematics use them (inv_n_w, floor_cap_count, ...)."""
     flat = {}
     for device, values in sizes(kit).items():
         for key, value in values.items():

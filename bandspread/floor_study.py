@@ -8,7 +8,8 @@ A variant is one of:
   series:L:LN       the resistor in series with an nfet of length LN um held on
   reference:L       a threshold-referenced loop with low-Vt devices and the resistor of length L um
 
-Every run holds vctrl at the bottom of the range and prints the delay from tap 0 to tap 16 on the third and on
+Each variant takes the place of the bias's floor referenced to the clock, charge_p to floor_n. Every run holds
+vctrl at the bottom of the range and prints the delay from tap 0 to tap 16 on the third and on
 the fifteenth rising edge, and the swing of the last stage node over the last ten nanoseconds.
 """
 
@@ -72,7 +73,7 @@ def control(corner):
 def run(kit, corner, variant, allowance=sizing.ALLOWANCE, table=None):
     leg = floor_leg(variant)
     text = sizing.deck(kit, corner, sizing.line_netlist(allowance), control(corner), table)
-    text, count = re.subn(r"^Xfloor_res .*\n.*Xfloor_n .*$", lambda _: leg, text, flags=re.M)
+    text, count = re.subn(r"^Xcharge_p .*\n(?:.*\n)*?Xfloor_n .*$", lambda _: leg, text, flags=re.M)
     if count != 1:
         raise sizing.SizingError("the floor leg of the bias was not found in the deck")
     with tempfile.TemporaryDirectory() as workdir:

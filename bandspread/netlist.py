@@ -276,7 +276,7 @@ def map_netlist(text, kit, cell):
         body.append("")
 
     head = [f"* {cell} for {kit}, mapped from the xschem netlist of xschem/{cell}.sch",
-            "* size table (finger width, length, fingers, um)"]
+            "* size table (finger width, length, fingers or units, um)"]
     for device, values in sizes(kit).items():
         head.append(".param " + " ".join(f"{device}_{key}={format_number(value)}" for key, value in values.items()))
     return "\n".join(head + [""] + body)

@@ -21,7 +21,7 @@ SWEEP_POINTS = 13
 LIBRARIES = {"sky130": "sky130A/libs.tech/combined/sky130.lib.spice"}
 DEVICES = {
     "sky130": {"nch": "sky130_fd_pr__nfet_01v8", "pch": "sky130_fd_pr__pfet_01v8",
-               "rpoly": "sky130_fd_pr__res_xhigh_po"},
+               "nchlvt": "sky130_fd_pr__nfet_01v8_lvt", "cmim": "sky130_fd_pr__cap_mim_m3_1"},
 }
 
 
@@ -82,22 +82,25 @@ def cells_netlist(kit, table=None):
         mos_line("buf_n", "tap", "out", "vss", "vss", dev["nch"], table["buf_n"]),
         ".ends",
     ]
-    res = table["floor_res"]
+    cap = table["floor_cap"]
     bias = [
-        ".subckt delay_bias vctrl vbn vbp vdd vss",
+        ".subckt delay_bias clk vctrl vbn vbp vdd vss",
         mos_line("ctrl_n", "vbp", "vctrl", "vss", "vss", dev["nch"], table["ctrl_n"]),
         mos_line("diode_p", "vbp", "vbp", "vdd", "vdd", dev["pch"], table["diode_p"]),
         mos_line("mirror_p", "vbn", "vbp", "vdd", "vdd", dev["pch"], table["mirror_p"]),
         mos_line("diode_n", "vbn", "vbn", "vss", "vss", dev["nch"], table["diode_n"]),
-        f"Xfloor_res vbp fm vss {dev['rpoly']} w={res['w']:g} l={res['l']:g}",
-        mos_line("floor_n", "fm", "vdd", "vss", "vss", dev["nch"], table["floor_n"]),
+        mos_line("charge_p", "fx", "clk", "vdd", "vdd", dev["pch"], table["charge_p"]),
+        mos_line("dump_n", "fx", "clk", "fd", "vss", dev["nch"], table["dump_n"]),
+        *(f"Xfloor_cap_{k} fx vss {dev['cmim']} w={cap['w']:g} l={cap['l']:g}" for k in range(cap["count"])),
+        mos_line("dump_d", "fd", "fd", "vss", "vss", dev["nchlvt"], table["dump_d"]),
+        mos_line("floor_n", "vbp", "fd", "vss", "vss", dev["nchlvt"], table["floor_n"]),
         ".ends",
     ]
     return "\n".join(stage + bias) + "\n"
 
 
 def line_netlist(allowance=ALLOWANCE):
-    lines = ["Xbias vctrl vbn vbp vdd 0 delay_bias",
+    lines = ["Xbias clk vctrl vbn vbp vdd 0 delay_bias",
              "Xfront clk n0 tap0 vbn vbp vdd 0 delay_stage"]
     for k in range(1, STAGES + 1):
         lines.append(f"X{k} n{k - 1} n{k} tap{k} vbn vbp vdd 0 delay_stage")
@@ -282,7 +285,7 @@ def table_with(kit, changes, error):
         device, _, key = name.partition(".")
         if device not in table or key not in table[device] or not value:
             error(f"no size {name} in the {kit} table")
-        table[device][key] = int(value) if key == "nf" else float(value)
+        table[device][key] = int(value) if key in ("nf", "count") else float(value)
     return table
 
 

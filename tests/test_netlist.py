@@ -177,7 +177,7 @@ def test_matches_hand_netlist(built, cell):
 
 def test_line_structure(built):
     line = devices(built["delay_line"])["delay_line"]
-    assert line["Xbias"][:2] == (("vctrl", "vbn", "vbp", "vdd", "vss"), "delay_bias")
+    assert line["Xbias"][:2] == (("clk", "vctrl", "vbn", "vbp", "vdd", "vss"), "delay_bias")
     assert line["Xfront"][0][:3] == ("clk", "n0", "tap0")
     for k in range(1, 17):
         assert line[f"X{k}"][0][:3] == (f"n{k - 1}", f"n{k}", f"tap{k}")

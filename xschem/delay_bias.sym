@@ -8,17 +8,20 @@ V {}
 S {}
 E {}
 B 4 -80 -40 80 40 {}
-L 4 -100 0 -80 0 {}
+L 4 -100 -10 -80 -10 {}
+L 4 -100 10 -80 10 {}
 L 4 100 -10 80 -10 {}
 L 4 100 10 80 10 {}
 L 4 0 -60 0 -40 {}
 L 4 0 60 0 40 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=vctrl dir=in}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=clk dir=in}
+B 5 -102.5 7.5 -97.5 12.5 {name=vctrl dir=in}
 B 5 97.5 -12.5 102.5 -7.5 {name=vbn dir=out}
 B 5 97.5 7.5 102.5 12.5 {name=vbp dir=out}
 B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
 B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
-T {vctrl} -75 -6 0 0 0.2 0.2 {}
+T {clk} -75 -16 0 0 0.2 0.2 {}
+T {vctrl} -75 4 0 0 0.2 0.2 {}
 T {vbn} 75 -16 0 1 0.2 0.2 {}
 T {vbp} 75 4 0 1 0.2 0.2 {}
 T {vdd} -8 -38 0 0 0.2 0.2 {}

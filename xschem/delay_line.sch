@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-N -100 -400 -140 -400 {lab=vctrl}
+N -100 -410 -140 -410 {lab=clk}
+N -100 -390 -140 -390 {lab=vctrl}
 N 100 -410 140 -410 {lab=vbn}
 N 100 -390 140 -390 {lab=vbp}
 N 0 -460 0 -500 {lab=vdd}
@@ -157,7 +158,8 @@ C {opin.sym} -340 160 0 0 {name=p19 lab=tap16}
 C {iopin.sym} -500 180 0 0 {name=p20 lab=vdd}
 C {iopin.sym} -500 200 0 0 {name=p21 lab=vss}
 C {delay_bias.sym} 0 -400 0 0 {name=Xbias}
-C {lab_pin.sym} -140 -400 0 0 {name=l1 lab=vctrl}
+C {lab_pin.sym} -140 -410 0 0 {name=l132 lab=clk}
+C {lab_pin.sym} -140 -390 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} 140 -410 0 1 {name=l2 lab=vbn}
 C {lab_pin.sym} 140 -390 0 1 {name=l3 lab=vbp}
 C {lab_pin.sym} 0 -500 1 0 {name=l4 lab=vdd}
