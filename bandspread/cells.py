@@ -14,17 +14,17 @@ import klayout.db as db
 
 from bandspread import kits
 from bandspread.delay_line import sizes
-from bandspread.primitives import (Drawing, Finger, LayoutError, draw_guard_ring, draw_poly_resistor, draw_row,
-                                   drawn_devices, resistor_line,
+from bandspread.primitives import (Drawing, Finger, LayoutError, capacitor_line, contact_column, draw_guard_ring,
+                                   draw_mim_capacitor, draw_row, drawn_devices,
                                    gate_poly, island_width, mcon, merge_npc, nm, pad_offset, pad_x, poly_pad,
                                    snap, stack_to_met2, via1)
 
 CELLS = ("delay_stage", "delay_bias")
 
-P_DEVICES = ("starve_p", "inv_p", "buf_p", "diode_p", "mirror_p")
+P_DEVICES = ("starve_p", "inv_p", "buf_p", "diode_p", "mirror_p", "charge_p")
 P_MIDDLE = ("inv_p", "buf_p")
 N_MIDDLE = ("inv_n", "buf_n")
-N_DEVICES = ("starve_n", "inv_n", "buf_n", "ctrl_n", "diode_n", "floor_n")
+N_DEVICES = ("starve_n", "inv_n", "buf_n", "ctrl_n", "diode_n", "dump_n")
 
 # ring tap and rail widths, and the met1 gap each side of the in/out track, um
 RING_TAP = 0.29
@@ -455,82 +455,127 @@ def delay_stage(kit, table=None):
     return d
 
 
+def first_column(kit, fingers, net):
+    """x of the first contact column on `net` in an island drawn from x=0."""
+    row = draw_row(Drawing(kit, "scratch"), "nch", [fingers], [0], 0, "bottom")
+    return next(t.x1 for t in row.terminals if t.net == net)
+
+
+def plate_tie(d, x, y):
+    """A via on a via2, centred at (x, y), that ties a met3 plate to met1 below."""
+    half1, half2 = d.r("via.1a") // 2, d.r("via2.1a") // 2
+    d.box("via", x - half1, y - half1, x + half1, y + half1)
+    d.box("via2", x - half2, y - half2, x + half2, y + half2)
+    d.box("met1", x - half1 - d.r("via.5a"), y - half1 - d.r("via.4a"), x + half1 + d.r("via.5a"),
+          y + half1 + d.r("via.4a"))
+    d.box("met2", x - half2 - d.r("via2.5"), y - half2 - d.r("via2.4"), x + half2 + d.r("via2.5"),
+          y + half2 + d.r("via2.4"))
+    grow = d.r("m3.4")
+    return d.box("met3", x - half2 - grow, y - half2 - grow, x + half2 + grow, y + half2 + grow)
+
+
 def delay_bias(kit, table=None):
     table = table or sizes(kit.NAME)
-    r = Drawing(kit, "rules").r
-    floor = table["floor_res"]
-    width = nm(floor["w"])
-
-    # the resistor along the bottom, a vss li1 bar over it, then the rows of the stage's plan
-    tail = r("licon.1c") + (width - r("licon.1b")) // 2
-    poly_bottom = r("poly.9")
-    poly_top = poly_bottom + width
-    urpm_top = poly_bottom + width // 2 + max(width + 2 * r("rpm.3"), r("rpm.1a")) // 2
-    bar_bottom = poly_top + r("li.3")
-    bar_top = bar_bottom + nm(RAIL)
-    n_bottom = max(bar_top + r("li.3") + r("li.5") - r("licon.5c"),
-                   urpm_top + r("rpm.6") + r("nsd.5a"),
-                   urpm_top + r("rpm.7") + r("poly.8"),
-                   poly_top + r("rpm.3") + r("rpm.6") + r("nsd.5a"))
-    cell = Cell(kit, "delay_bias", table, base=n_bottom - r("difftap.3"))
-    d, level = cell.d, cell.level
+    one_finger(table, "charge_p", "dump_n")
+    floor_n, dump_d = table["floor_n"], table["dump_d"]
+    if floor_n["w"] != dump_d["w"]:
+        raise LayoutError(f"floor_n is {floor_n['w']} um wide and dump_d {dump_d['w']} um; "
+                          "the layout draws the two in one island")
+    rules = Drawing(kit, "rules")
+    r = rules.r
     size = r("licon.1")
+    gap = r("difftap.3")
+    rail = nm(RAIL)
+    tw = nm(RING_TAP)
 
-    diode_p, mirror_p = table["diode_p"], table["mirror_p"]
-    ctrl_n, diode_n, floor_n = table["ctrl_n"], table["diode_n"], table["floor_n"]
-    one_finger(table, "floor_n")
-    # the floor row's dummies take the minimum length: full-length ones would add 16 um to a device matched to nothing
-    floor_dummy = {"w": floor_n["w"], "l": kit.RULES["poly.1a"]}
+    # islands: the mirrors at the ends of their rows, the clocked switches between them, the floor mirror alone
+    diode_p, mirror_p, charge_p = table["diode_p"], table["mirror_p"], table["charge_p"]
+    ctrl_n, diode_n, dump_n = table["ctrl_n"], table["diode_n"], table["dump_n"]
     p_islands = [
         [dummy("vdd", diode_p, "pch", "below")] + fingers("diode_p", diode_p, "pch", "vbp", "vdd", "vbp", "left", "below"),
+        [Finger("clk", "fx", "vdd", charge_p["w"], charge_p["l"], device="charge_p", kind="pch", pad="below")],
         fingers("mirror_p", mirror_p, "pch", "vbp", "vdd", "vbn", "right", "below") + [dummy("vdd", mirror_p, "pch", "below")],
     ]
     n_islands = [
         [dummy("vss", ctrl_n, "nch", "above")] + fingers("ctrl_n", ctrl_n, "nch", "vctrl", "vss", "vbp", "left", "above"),
+        [Finger("clk", "fx", "fd", dump_n["w"], dump_n["l"], device="dump_n", kind="nch", pad="above")],
         fingers("diode_n", diode_n, "nch", "vbn", "vss", "vbn", "right", "above") + [dummy("vss", diode_n, "nch", "above")],
-        [dummy("vss", floor_dummy, "nch", "above")] + fingers("floor_n", floor_n, "nch", "vdd", "vss", "fm", "left", "above"),
-        [dummy("vss", floor_dummy, "nch", "above")],
     ]
-    gap = r("difftap.3")
-    p_left = r("difftap.11") + r("difftap.8")
-    n_left = r("difftap.3")
+    # the floor row's dummies take the minimum length; the mirror's outer fingers see the same poly pitch either way
+    floor_dummy = {"w": floor_n["w"], "l": kit.RULES["poly.1a"]}
+    floor_island = ([dummy("vss", floor_dummy, "nchlvt", "above")]
+                    + fingers("floor_n", floor_n, "nchlvt", "fd", "vss", "vbp", "left", "above")
+                    + fingers("dump_d", dump_d, "nchlvt", "fd", "vss", "fd", "left", "above")
+                    + [dummy("vss", floor_dummy, "nchlvt", "above")])
+
+    # the capacitor units along the bottom, each plate tied down to the ring's met1
+    cap = table["floor_cap"]
+    tie_y = -tw + r("via2.1a") // 2 + r("m3.4")
+    cap_y = tie_y + r("via2.1a") // 2 + r("capm.8")
+    grow = r("capm.3")
+    pitch = nm(cap["w"]) + max(r("capm.11") + grow, r("capm.2b") + 2 * grow, r("capm.2a"))
+    plates_right = grow + (cap["count"] - 1) * pitch + nm(cap["w"]) + grow
+
+    # vertical plan: a vss bar over the plates, the floor row and its pads, a vss bar, then the stage's plan
+    floor_w, n_w = nm(floor_n["w"]), max(nm(table[name]["w"]) for name in N_DEVICES)
+    lower_bar = cap_y + nm(cap["l"]) + grow
+    lower_bar_top = lower_bar + rail
+    floor_bottom = lower_bar_top + r("li.3") + r("li.5") - contact_column(rules, 0, floor_w)[0]
+    floor_top = floor_bottom + floor_w
+    floor_pad_y = floor_top + pad_offset(rules) + size // 2
+    upper_bar = floor_pad_y + size // 2 + r("li.5") + r("li.3")
+    upper_bar_top = upper_bar + rail
+    n_bottom = max(upper_bar_top + r("li.3") + r("li.5") - contact_column(rules, 0, n_w)[0],
+                   floor_top + r("lvtn.4b") + r("lvtn.3a"))
+    cell = Cell(kit, "delay_bias", table, base=n_bottom - gap)
+    d, level = cell.d, cell.level
+
+    # x: the control drain over the floor drain, so one met2 line takes both to vbp; the switches share a column
+    p_left, n_left = r("difftap.11") + r("difftap.8"), gap
+    offset_ctrl = first_column(kit, n_islands[0], "vbp")
+    offset_floor = first_column(kit, floor_island, "vbp")
+    n_start = n_left + max(0, offset_floor - offset_ctrl)
+    floor_start = n_left + max(0, offset_ctrl - offset_floor)
     widths_p = [island_width(d, island) for island in p_islands]
     widths_n = [island_width(d, island) for island in n_islands]
-    second = max(p_left + widths_p[0], n_left + widths_n[0]) + gap
+    switch = max(p_left + widths_p[0], n_start + widths_n[0]) + gap
+    last = switch + max(widths_p[1], widths_n[1]) + gap
+    floor_width = island_width(d, floor_island)
+    right = max(last + widths_p[2] + p_left, last + widths_n[2] + n_left, floor_start + floor_width + n_left,
+                plates_right)
 
-    # the floor device's drain column sits over the resistor's far head, moving the device or the resistor
-    length, slot = nm(floor["l"]), r("licon.1c")
-    fm_offset = widths_n[2] - r("licon.5a") - size
-    x_body = poly_bottom + tail
-    floor_start = max(second + widths_n[1] + gap, x_body + length - fm_offset)
-    x_body = max(x_body, floor_start + fm_offset + size - length - slot)
-    fm_x = floor_start + fm_offset
-    starts_p = [p_left, second]
-    starts_n = [n_left, second, floor_start, floor_start + widths_n[2] + gap]
-    rows_right = max(second + widths_p[1] + p_left, starts_n[3] + widths_n[3] + n_left)
+    units = []
+    for k in range(cap["count"]):
+        unit = draw_mim_capacitor(d, grow + k * pitch, cap_y, cap["w"], cap["l"])
+        plate_tie(d, unit.capm.center().x, tie_y)
+        units.append(unit)
+    d.box("li1", 0, lower_bar, right, lower_bar_top)
 
-    right = max(rows_right, x_body + length + tail + poly_bottom)
-    resistor = draw_poly_resistor(d, x_body, poly_bottom, floor["w"], floor["l"])
-    d.box("psdm", 0, 0, right, resistor.poly.top + r("rpm.4"))
-    d.box("li1", 0, bar_bottom, fm_x - r("li.3"), bar_top)
-    d.box("li1", fm_x + size + r("li.3"), bar_bottom, right, bar_top)
+    prow = draw_row(d, "pch", p_islands, [p_left, switch, last], level.p_bottom, "bottom")
+    nrow = draw_row(d, "nch", n_islands, [n_start, switch, last], level.n_top, "top")
+    floor_row = draw_row(d, "nchlvt", [floor_island], [floor_start], floor_bottom, "bottom")
+    island = floor_row.islands[0]
+    grow_lvtn = r("lvtn.4b")
+    d.box("lvtn", island.left - grow_lvtn, island.bottom - grow_lvtn, island.right + grow_lvtn, island.top + grow_lvtn)
 
-    prow = draw_row(d, "pch", p_islands, starts_p, level.p_bottom, "bottom")
-    nrow = draw_row(d, "nch", n_islands, starts_n, level.n_top, "top")
     tap_y = cell.ntap(p_left, right - p_left, right)
     column_straps(cell, prow, "vdd", tap_y[1])
-    column_straps(cell, nrow, "vss", bar_bottom)
+    column_straps(cell, nrow, "vss", upper_bar)
+    column_straps(cell, floor_row, "vss", lower_bar)
 
     p_pads = cell.row_pads(prow, "below", level.p_pads)
     n_pads = cell.row_pads(nrow, "above", level.n_pads)
+    floor_pads = cell.row_pads(floor_row, "above", floor_pad_y)
     cell.dummy_links(prow, p_pads, "vdd", "above")
     cell.dummy_links(nrow, n_pads, "vss", "below")
+    cell.dummy_links(floor_row, floor_pads, "vss", "below")
 
     # diode connections: drains run on li1 to their own gate pads
-    for row, pads, device, net in ((prow, p_pads, "diode_p", "vbp"), (nrow, n_pads, "diode_n", "vbn")):
+    for row, pads, device, net in ((prow, p_pads, "diode_p", "vbp"), (nrow, n_pads, "diode_n", "vbn"),
+                                   (floor_row, floor_pads, "dump_d", "fd")):
         mine = [(g, poly, li) for g, poly, li in pads if g.finger.device == device]
-        island = cell.island_of(row, mine[0][0])
-        drains = [t for t in row.terminals if t.island == island and t.net == net]
+        index = cell.island_of(row, mine[0][0])
+        drains = [t for t in row.terminals if t.island == index and t.net == net]
         li_y1, li_y2 = mine[0][2].bottom, mine[0][2].top
         for t in drains:
             d.box("li1", t.x1, min(t.y1, li_y1), t.x2, max(t.y2, li_y2))
@@ -540,51 +585,86 @@ def delay_bias(kit, table=None):
 
     cell.rail_mcons(p_pads, "vbp")
     cell.rail_mcons(n_pads, "vbn")
-    cell.hrail(level.vbp, nm(RAIL), right, "vbp")
-    cell.hrail(level.vbn, nm(RAIL), right, "vbn")
-    cell.hrail(level.vctrl, nm(RAIL), right, "vctrl")
+    cell.hrail(level.vbp, rail, right, "vbp")
+    cell.hrail(level.vbn, rail, right, "vbn")
+    cell.hrail(level.vctrl, rail, right, "vctrl")
 
     # control gates: their li1 bar steps up to the vctrl rail
-    ctrl = [li for g, _, li in n_pads if g.finger.device == "ctrl_n"]
-    stub = ctrl[0]
+    stub = next(li for g, _, li in n_pads if g.finger.device == "ctrl_n")
     d.box("li1", stub.left, stub.top - size, stub.left + size, level.vctrl + size // 2)
     d.box("mcon", stub.left, level.vctrl - size // 2, stub.left + size, level.vctrl + size // 2)
 
-    # floor gate: li1 straight up to the n-well tap, clear of the rows at the left
-    floor_li = next(li for g, _, li in n_pads if g.finger.device == "floor_n")
-    d.box("li1", floor_li.left, floor_li.bottom, floor_li.right, tap_y[1])
+    # clk: one li1 column joins the switch gates' pads and meets a met1 track from the left edge at the in/out height
+    clk_p = next(li for g, _, li in p_pads if g.finger.device == "charge_p")
+    clk_n = next(li for g, _, li in n_pads if g.finger.device == "dump_n")
+    if (clk_p.left, clk_p.right) != (clk_n.left, clk_n.right):
+        raise LayoutError("the gate pads of charge_p and dump_n do not line up")
+    d.box("li1", clk_n.left, clk_n.bottom, clk_n.right, clk_p.top)
+    landing = mcon(d, clk_n.left, level.io - size // 2)
+    half = r("m1.1") // 2
+    d.box("met1", -tw, level.io - half, landing.right, level.io + half)
+    d.label("met1", "clk", -tw // 2, level.io)
 
-    # the mirror's drains down to vbn and the control drains up to vbp, on met2
+    # fd: the dump switch's source down on li1 through a gap in the vss bar to the floor row's gate bar
+    fd = next(t for t in nrow.terminals if t.net == "fd")
+    gates = [li for g, _, li in floor_pads if g.finger.gate == "fd"]
+    left, far = min(li.left for li in gates), max(li.right for li in gates)
+    reach = db.Box(min(fd.x1, left), gates[0].bottom, max(fd.x2, far), gates[0].top)
+    for g, _, li in floor_pads:
+        if g.finger.gate != "fd" and li.enlarged(r("li.3"), 0).overlaps(reach):
+            raise LayoutError(f"the fd link at x={fd.x1} runs into the pad of a floor dummy")
+    d.box("li1", reach.left, reach.bottom, reach.right, reach.top)
+    d.box("li1", fd.x1, gates[0].bottom, fd.x2, fd.y1)
+    d.box("li1", 0, upper_bar, fd.x1 - r("li.3"), upper_bar_top)
+    d.box("li1", fd.x2 + r("li.3"), upper_bar, right, upper_bar_top)
+
+    # the mirror's drains down to vbn, and the control and floor drains up to vbp, on met2
     offset = (size - r("via.1a")) // 2
     for t in (t for t in prow.terminals if t.net == "vbn"):
         stack = stack_to_met2(d, t.x1, t.cuts[0])
         land = via1(d, t.x1 + offset, level.vbn - r("via.1a") // 2)
         cell.vertical_met2(stack.left, land.bottom, stack.right, stack.top, "vbn")
-    for t in (t for t in nrow.terminals if t.net == "vbp"):
-        stack = stack_to_met2(d, t.x1, t.cuts[-1])
-        land = via1(d, t.x1 + offset, level.vbp - r("via.1a") // 2)
-        cell.vertical_met2(stack.left, stack.bottom, stack.right, land.top, "vbp")
+    columns = {}
+    for t in (t for row in (nrow, floor_row) for t in row.terminals if t.net == "vbp"):
+        columns.setdefault(t.x1, []).append(stack_to_met2(d, t.x1, t.cuts[-1]))
+    for x, stacks in columns.items():
+        land = via1(d, x + offset, level.vbp - r("via.1a") // 2)
+        cell.vertical_met2(stacks[0].left, min(stack.bottom for stack in stacks), stacks[0].right, land.top, "vbp")
 
-    # resistor heads: r0 up to vbp on met2, r1 through the gap in the vss bar to the floor drain
-    r0, r1 = resistor.heads
-    x0 = r0.left + size
-    stack = stack_to_met2(d, x0, r0.center().y - size // 2)
-    land = via1(d, x0 + offset, level.vbp - r("via.1a") // 2)
-    cell.vertical_met2(stack.left, stack.bottom, stack.right, land.top, "vbp")
-    fm = next(t for t in nrow.terminals if t.net == "fm")
-    if fm.x1 != fm_x or fm.x1 < r1.left or fm.x2 > r1.right:
-        raise LayoutError(f"the floor drain at x={fm.x1} misses the resistor head from {r1.left} to {r1.right}")
-    d.box("li1", fm.x1, r1.top - size, fm.x2, fm.y2)
+    # fx: the switch drains joined on met2, which drops through via2 and via3 to the capacitors' met4
+    fx_p = next(t for t in prow.terminals if t.net == "fx")
+    fx_n = next(t for t in nrow.terminals if t.net == "fx")
+    if (fx_p.x1, fx_p.x2) != (fx_n.x1, fx_n.x2):
+        raise LayoutError("the drains of charge_p and dump_n do not line up")
+    low = stack_to_met2(d, fx_n.x1, fx_n.cuts[-1])
+    high = stack_to_met2(d, fx_p.x1, fx_p.cuts[0])
+    cell.vertical_met2(low.left, low.bottom, low.right, high.top, "fx")
+    x, y = low.center().x, level.io
+    half2, half3 = r("via2.1a") // 2, r("via3.1") // 2
+    d.box("via2", x - half2, y - half2, x + half2, y + half2)
+    cell.vertical_met2(x - half2 - r("via2.4"), y - half2 - r("via2.5"), x + half2 + r("via2.4"),
+                       y + half2 + r("via2.5"), "fx")
+    d.box("via3", x - half3, y - half3, x + half3, y + half3)
+    across = max(2 * (half2 + r("m3.4")), 2 * (half3 + r("via3.5")))
+    along = max(across, -(-round(kit.RULES["m3.6"] * 1e6) // across))
+    along += -along % 10
+    d.box("met3", x - across // 2, y - along // 2, x + across // 2, y + along // 2)
+    edge = half3 + r("m4.3")
+    tops = [unit.top for unit in units]
+    strap_y = tops[0].center().y
+    d.box("met4", min(tops[0].left, x - edge), strap_y - edge, max(tops[-1].right, x + edge), strap_y + edge)
+    d.box("met4", x - edge, strap_y - edge, x + edge, y + edge)
 
-    cell.finish(right, ([prow], [nrow]))
-    d.rows = [prow, nrow]
-    d.netlist = drawn_devices(kit, d.rows) + [resistor_line(kit, resistor, ("vbp", "fm", "vss"))]
+    cell.finish(right, ([prow], [nrow, floor_row]))
+    d.rows = [prow, nrow, floor_row]
+    d.netlist = drawn_devices(kit, d.rows, bodies=(("nch", "vss"), ("pch", "vdd"), ("nchlvt", "vss")))
+    d.netlist += [capacitor_line(kit, unit, ("fx", "vss"), name=f"floor_cap_{k}") for k, unit in enumerate(units)]
     return d
 
 
 BUILDERS = {"delay_stage": delay_stage, "delay_bias": delay_bias}
 PORTS = {"delay_stage": ("in", "out", "tap", "vbn", "vbp", "vdd", "vss"),
-         "delay_bias": ("vctrl", "vbn", "vbp", "vdd", "vss")}
+         "delay_bias": ("clk", "vctrl", "vbn", "vbp", "vdd", "vss")}
 
 
 def draw(kit_name, cell):

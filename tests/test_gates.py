@@ -11,7 +11,7 @@ MINIMUM = "kit minimum"
 
 DEVICES = {
     "delay_stage": ("starve_p", "starve_n", "inv_p", "inv_n", "buf_p", "buf_n"),
-    "delay_bias": ("ctrl_n", "diode_p", "mirror_p", "diode_n", "floor_n"),
+    "delay_bias": ("ctrl_n", "diode_p", "mirror_p", "diode_n", "charge_p", "dump_n", "dump_d", "floor_n"),
 }
 
 # dummies of every row, rows bottom to top and dummies left to right, as the devices whose W and L they take
@@ -24,7 +24,8 @@ DUMMIES = {
         [("starve_p", "starve_p"), ("starve_p", "starve_p")],
     ],
     "delay_bias": [
-        [("ctrl_n", "ctrl_n"), ("diode_n", "diode_n"), ("floor_n", MINIMUM), ("floor_n", MINIMUM)],
+        [("floor_n", MINIMUM), ("dump_d", MINIMUM)],
+        [("ctrl_n", "ctrl_n"), ("diode_n", "diode_n")],
         [("diode_p", "diode_p"), ("mirror_p", "mirror_p")],
     ],
 }
@@ -240,7 +241,8 @@ def test_a_gate_missing_from_the_gds_is_caught(tmp_path):
 
     faults = gate_faults(edited(path, tmp_path / "erased.gds", erase), drawing, sizes(KIT), "delay_bias")
     assert any(fault.startswith("delay_bias: mirror_p drawn at") for fault in faults), faults
-    assert "delay_bias: mirror_p has 0 gates in the GDS, the table gives nf=1" in faults
+    fingers = sizes(KIT)["mirror_p"]["nf"]
+    assert f"delay_bias: mirror_p has {fingers - 1} gates in the GDS, the table gives nf={fingers}" in faults
 
 
 @pytest.mark.parametrize("direction, message", [("vertical", "matches 0 drawn gates"),

@@ -246,3 +246,44 @@ def test_mim_capacitor_labels_its_plates_on_metal():
                 assert drawn.interacting(spot).count(), shape.text.string
                 found[shape.text.string] = (metal, capm.interacting(spot).count() > 0)
     assert found == {"stage": ("met4", True), "vss": ("met3", False)}
+
+
+def gds_regions(path, *layers):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    kit = load(KIT)
+    return [db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS[name]))).merged() for name in layers]
+
+
+def test_bias_capacitors_straddle_no_lower_layer(built):
+    capm, *lower = gds_regions(built["delay_bias"], "capm", "nwell", "diff", "tap", "poly", "li1", "met1")
+    assert capm.count() == sizes(KIT)["floor_cap"]["count"]
+    for name, drawn in zip(("nwell", "diff", "tap", "poly", "li1", "met1"), lower):
+        assert drawn.edges().inside_part(capm).is_empty(), name
+
+
+def test_bias_capacitors_keep_other_met3_and_via2_away(built):
+    rule = load(KIT).RULES
+    capm, met3, via2 = gds_regions(built["delay_bias"], "capm", "met3", "via2")
+    unrelated = met3.not_interacting(capm)
+    assert not unrelated.is_empty()
+    assert unrelated.separation_check(capm, round(rule["capm.11"] * 1000)).is_empty()
+    assert (via2 & capm).is_empty()
+    assert via2.separation_check(capm, round(rule["capm.8"] * 1000)).is_empty()
+
+
+def test_bias_low_vt_gates_lie_inside_lvtn(built):
+    rule = load(KIT).RULES
+    drawing = cells.draw(KIT, "delay_bias")
+    (lvtn,) = gds_regions(built["delay_bias"], "lvtn")
+    gates = [gate for row in drawing.rows for gate in row.gates]
+    low = [gate for gate in gates if gate.finger.kind == "nchlvt"]
+    assert {gate.finger.device for gate in low} == {"dump_d", "floor_n", None}
+    grow, space = round(rule["lvtn.4b"] * 1000), round(rule["lvtn.3a"] * 1000)
+    for gate in gates:
+        box = db.Region(db.Box(gate.x1, gate.y1, gate.x2, gate.y2))
+        if gate in low:
+            assert (box.sized(grow) - lvtn).is_empty(), gate.finger.device
+        else:
+            assert (box.sized(space) & lvtn).is_empty(), gate.finger.device
