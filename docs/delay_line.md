@@ -11,19 +11,22 @@ stage and the bias as signed-off cells; the whole line, its benches and its faul
 | cell | ports, in order | devices |
 |---|---|---|
 | `delay_stage` | `in out tap vbn vbp vdd vss` | starve_p, inv_p, inv_n, starve_n, buf_p, buf_n |
-| `delay_bias` | `vctrl vbn vbp vdd vss` | ctrl_n, diode_p, mirror_p, diode_n, floor_res, floor_n |
+| `delay_bias` | `clk vctrl vbn vbp vdd vss` | ctrl_n, diode_p, mirror_p, diode_n, charge_p, dump_n, floor_cap, dump_d, floor_n |
 
 | net | connection |
 |---|---|
-| `vbp` | drain of ctrl_n (gate `vctrl`), diode_p, gate of mirror_p, head of floor_res |
+| `vbp` | drain of ctrl_n (gate `vctrl`), diode_p, gate of mirror_p, drain of floor_n |
 | `vbn` | drain of mirror_p, diode_n |
-| `fm` | floor_res to the drain of floor_n, whose gate is held at `vdd` |
+| `fx` | top plates of floor_cap, drains of charge_p and dump_n (gates `clk`) |
+| `fd` | source of dump_n, diode dump_d, gate of floor_n |
 
 At the top of the control range ctrl_n pulls `vbp` down and the starving gates sit close to the rails. At the
-bottom, ctrl_n is off and the floor leg alone sets the current. The leg is the xhigh_po resistor in series with a
-long nfet held on. The resistor's sheet resistance falls by about a third from -40 °C to 125 °C, while the nfet's
-channel resistance rises, so the series leg keeps the floor current nearly flat over temperature (see
-Bottom of the control range). Stage and bias starving devices are ratioed 4 to 1 on both sides.
+bottom, ctrl_n is off and the floor alone sets the current. The floor is referenced to the clock. While `clk` is
+low, charge_p charges floor_cap to `vdd`. While `clk` is high, dump_n empties it into dump_d, a low-Vt nfet diode,
+and floor_n mirrors the diode's average current onto `vbp`. That current is 3 C VDD f less the share that stays on
+the capacitor at the diode's own Vgs, where C is one unit of 1.5 × 1.5 um, the unit of the stage's load
+capacitor, so the floor follows the clock, the supply and the MIM capacitance of the stage load. Stage and bias
+starving devices are ratioed 2 to 1 on both sides.
 
 ## Size table
 
@@ -37,15 +40,19 @@ netlist are both written from it.
 | inv_n, buf_n | 0.42 | 0.15 | 1 |
 | inv_p, buf_p | 0.84 | 0.15 | 1 |
 | ctrl_n | 2.0 | 0.50 | 2 |
-| diode_n | 2.0 | 0.30 | 1 |
-| diode_p, mirror_p | 4.0 | 0.30 | 1 |
-| floor_n | 0.42 | 8.0 | 1 |
-| floor_res (xhigh_po) | 0.35 | 10.0 | |
+| diode_n | 2.0 | 0.30 | 2 |
+| diode_p, mirror_p | 4.0 | 0.30 | 2 |
+| charge_p, dump_n | 2.0 | 0.15 | 1 |
+| dump_d, floor_n (nfet_01v8_lvt) | 5.0 | 1.0 | 2 |
+| floor_cap (cap_mim_m3_1, three units) | 1.5 | 1.5 | |
 
 The starving devices have 2.4 um² (nfet) and 4.8 um² (pfet) of gate area, four times that of the first probe's
 devices, for matching.
 
 ## Sizing
+
+The sizing and floor figures in this section and the next were taken with the former floor, the xhigh_po resistor
+in series with a long nfet held on.
 
 The sizing study simulates the schematic of the whole line with 1 fF on every stage node and the specification's
 tap load on every tap. At each corner it sweeps `vctrl` over the control range in 13 steps, interpolates the
