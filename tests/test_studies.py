@@ -43,8 +43,8 @@ def test_size_changes_refuse_unknown_names():
         raise ValueError(message)
 
     before = copy.deepcopy(sizing.sizes("sky130"))
-    table = sizing.table_with("sky130", ["starve_n.nf=2", "floor_res.l=10"], refuse)
-    assert table["starve_n"]["nf"] == 2 and table["floor_res"]["l"] == 10.0
+    table = sizing.table_with("sky130", ["starve_n.nf=2", "floor_cap.count=5", "dump_d.l=2"], refuse)
+    assert table["starve_n"]["nf"] == 2 and table["floor_cap"]["count"] == 5 and table["dump_d"]["l"] == 2.0
     assert sizing.sizes("sky130") == before
     for bad in ("starve_x.w=1", "starve_n.x=1", "starve_n.w="):
         with pytest.raises(ValueError):
