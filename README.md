@@ -49,8 +49,8 @@ rather than gdstk.
 | `bandspread/layout_check.py` | dummies at both ends of every device row, and the layers under capm (capm.10), read from the GDS |
 | `bandspread/wiring.py` | wiring capacitance of the extracted stage against the sizing allowance (`make wiring`) |
 | `bandspread/stretch.py` | stretch rows of a sign-off report that have no figure |
-| `bandspread/sizing.py` | the schematic sizing study over the specification's corners (`make sizing`) |
-| `bandspread/floor_study.py` | floor legs of the bias at the bottom of the control range |
+| `bandspread/sizing.py` | the schematic sizing study over the specification's corners, on settled edges (`make sizing`) |
+| `bandspread/floor_study.py` | floors of the bias at the bottom of the control range, the clocked floor and its alternatives |
 | `bandspread/mismatch_probe.py` | spread of the stage delay under device mismatch |
 | `xschem/` | symbols, schematics and `xschemrc` |
 | `signoff/` | configurations, locked limits and the pending list |
