@@ -204,5 +204,5 @@ buffer, wholly inside the n-well, with its top plate on `out`. The bias's four f
 Figures from `signoff run signoff/delay_line_sky130.toml` at commit 0b21d8b.
 
 The stage node of the line is this stage's `out` joined to the next stage's `in`. In the extracted stage
-(`make wiring`, commit 0b21d8b) `out` carries 2.362 fF and `in` 0.680 fF of wiring, 3.042 fF together, besides the
+(`make wiring`, commit 84e7dd2) `out` carries 2.362 fF and `in` 0.680 fF of wiring, 3.042 fF together, besides the
 load capacitor. The studies carry 3.1 fF on every stage node, and `make wiring` fails if the drawn stage exceeds it.
