@@ -25,8 +25,8 @@ and the bias as signed-off cells; the whole line, its benches and its faults fol
 At the top of the control range ctrl_n pulls `vbp` down and the starving gates sit close to the rails. At the
 bottom ctrl_n is off and the floor alone sets the current. While `clk` is low, charge_p charges floor_cap to `vdd`.
 While `clk` is high, dump_n empties it into dump_d, a low-Vt nfet diode, and floor_n mirrors the diode's average
-current onto `vbp`. That current is about 4 C (VDD - Vgs) f, where C is one unit of the stage's load capacitor and
-Vgs is the diode's, so the floor follows the clock and the MIM capacitance of the stage load over its corners.
+current onto `vbp`. floor_n is 1.15 um long against the diode's 1.0 um, so that current is about 3.5 C (VDD - Vgs) f,
+where C is one unit of the stage's load capacitor and Vgs is the diode's, so the floor follows the clock and the MIM capacitance of the stage load over its corners.
 Each starving device is four times the bias diode on its side.
 
 The load capacitor makes the stage node heavy against the internal nodes between the starving devices and the
@@ -52,7 +52,8 @@ netlist are both written from it.
 | diode_p, mirror_p | 4.0 | 0.30 | 2 |
 | charge_p, dump_n | 2.0 | 0.15 | 1 |
 | floor_cap (cap_mim_m3_1, four units) | 1.5 | 1.5 | |
-| dump_d, floor_n (nfet_01v8_lvt) | 5.0 | 1.0 | 2 |
+| dump_d (nfet_01v8_lvt) | 5.0 | 1.0 | 2 |
+| floor_n (nfet_01v8_lvt) | 5.0 | 1.15 | 2 |
 
 One load capacitor is 5.45 fF at the nominal model, 2 fF/um² on 1.65 × 1.65 um. The starving devices have 4.8 um²
 (nfet) and 9.6 um² (pfet) of gate area.
@@ -67,35 +68,35 @@ top of the range for 20 periods and the bottom for 100. Delays are read by follo
 through every tap to tap 16, each tap at its next crossing, so no edge count is needed while the line settles.
 A delay counts as settled when two successive periods agree within 0.1 % of the period.
 
-    python -m bandspread.sizing --kit sky130 --jobs 4    # commit 0b21d8b
+    python -m bandspread.sizing --kit sky130 --jobs 7    # commit 0cecdd0
 
 | corner | fast (ns) | slow (ns) | lock vctrl (V) | rise - fall (ps) | supply (mA) | duty, taps 0 1 8 15 16 (%) |
 |---|---|---|---|---|---|---|
-| tt_n40C_1v80 | 0.903 | 3.083 | 0.780 | 27.4 | 0.492 | 49.0 to 50.2 |
-| tt_n40C_1v62 | 1.165 | 3.890 | 0.820 | 30.7 | 0.460 | 49.5 to 49.8 |
-| tt_125C_1v80 | 0.959 | 2.351 | 0.613 | -24.2 | 0.530 | 50.4 to 51.3 |
-| tt_125C_1v62 | 1.146 | 2.652 | 0.672 | -22.8 | 0.466 | 50.3 to 51.4 |
-| ss_n40C_1v80 | 1.117 | 3.186 | 0.835 | 30.9 | 0.541 | 50.0 to 50.3 |
-| ss_n40C_1v62 | 1.474 | 4.409 | 0.892 | 33.0 | 0.517 | 49.6 to 51.0 |
-| ss_125C_1v80 | 1.171 | 2.452 | 0.687 | -14.0 | 0.549 | 51.0 to 52.0 |
-| ss_125C_1v62 | 1.415 | 2.865 | 0.759 | -9.6 | 0.507 | 50.8 to 52.0 |
-| ff_n40C_1v80 | 0.739 | 3.092 | 0.744 | 19.0 | 0.464 | 48.0 to 50.0 |
-| ff_n40C_1v62 | 0.931 | 3.755 | 0.779 | 21.4 | 0.425 | 48.6 to 49.5 |
-| ff_125C_1v80 | 0.799 | 2.465 | 0.591 | -35.9 | 0.558 | 49.4 to 50.7 |
-| ff_125C_1v62 | 0.942 | 2.620 | 0.622 | -36.5 | 0.462 | 49.5 to 50.6 |
+| tt_n40C_1v80 | 0.903 | 3.184 | 0.784 | 27.6 | 0.493 | 49.1 to 50.2 |
+| tt_n40C_1v62 | 1.165 | 3.988 | 0.822 | 30.8 | 0.461 | 49.5 to 49.8 |
+| tt_125C_1v80 | 0.959 | 2.470 | 0.631 | -23.8 | 0.530 | 50.4 to 51.2 |
+| tt_125C_1v62 | 1.146 | 2.750 | 0.679 | -22.3 | 0.466 | 50.3 to 51.3 |
+| ss_n40C_1v80 | 1.117 | 3.290 | 0.839 | 31.1 | 0.542 | 50.0 to 50.3 |
+| ss_n40C_1v62 | 1.474 | 4.456 | 0.893 | 33.1 | 0.517 | 49.6 to 51.0 |
+| ss_125C_1v80 | 1.171 | 2.553 | 0.699 | -13.4 | 0.549 | 51.0 to 51.9 |
+| ss_125C_1v62 | 1.415 | 2.955 | 0.764 | -9.3 | 0.507 | 50.8 to 52.0 |
+| ff_n40C_1v80 | 0.739 | 3.213 | 0.749 | 19.1 | 0.464 | 48.1 to 50.0 |
+| ff_n40C_1v62 | 0.931 | 3.858 | 0.781 | 21.6 | 0.425 | 48.6 to 49.5 |
+| ff_125C_1v80 | 0.799 | 2.608 | 0.605 | -35.7 | 0.558 | 49.4 to 50.5 |
+| ff_125C_1v62 | 0.942 | 2.726 | 0.632 | -35.8 | 0.462 | 49.5 to 50.5 |
 
 Tap 16 swings rail to rail at the bottom of the range at every corner, past each rail by 0.04 V at most.
 
 | rule | figure | result |
 |---|---|---|
 | fast end at most 1.615 ns | 1.474 ns at ss_n40C_1v62 | met |
-| slow end at least 2.415 ns | 2.351 ns at tt_125C_1v80 | missed by 64 ps; the specification's 2.3 ns is met at every corner |
-| slow end below 4.0 ns | 4.409 ns at ss_n40C_1v62, 3.890 ns at tt_n40C_1v62 | missed at ss_n40C_1v62 |
+| slow end at least 2.415 ns | 2.470 ns at tt_125C_1v80 | met |
+| slow end below 4.0 ns | 4.456 ns at ss_n40C_1v62, 3.988 ns at tt_n40C_1v62 | missed at ss_n40C_1v62 |
 | line passes the clock at the bottom, full swing, settled edges | every corner | met |
-| lock to one period inside the control range | 0.591 to 0.892 V | met at every corner |
+| lock to one period inside the control range | 0.605 to 0.893 V | met at every corner |
 | supply current at most 0.9 mA | 0.558 mA at ff_125C_1v80 | met |
 | third edge within 0.1 % of the period of the settled delay, top of the range | 0.04 % at ss_125C_1v62 | met |
-| the same at the bottom of the range | 103 to 371 % of the period | missed, see Settling |
+| the same at the bottom of the range | 180 to 374 % of the period | missed, see Settling |
 
 Rise minus fall of a stage is positive when cold and negative when hot, so it is judged by the tap error and duty
 rows of the lock bench, which comes with the whole line.
@@ -111,13 +112,16 @@ supply. A resistor's current moves the other way (earlier attempts below).
 
 The floor study replaces the bias's floor by a variant and reads the bottom of the range as the sizing study does.
 
+    python -m bandspread.floor_study --kit sky130 --jobs 7 design    # commit 0cecdd0
     python -m bandspread.floor_study --kit sky130 --jobs 4 design dump:3 dump:5 charge:3 follow:1 clock:3:vdd clock:9:vgs current:10 series:10:8    # commit 0b21d8b
 
+At commit 0b21d8b floor_n was 1.0 um long; the variants other than the design replace the whole floor.
 Settled delay in ns, or "stops" where the last stage node swings by less than 1 V in the last four of 100 periods:
 
 | floor | tt_n40C_1v80 | tt_n40C_1v62 | tt_125C_1v80 | tt_125C_1v62 | ss_n40C_1v80 | ss_n40C_1v62 | ss_125C_1v80 | ss_125C_1v62 | ff_n40C_1v80 | ff_n40C_1v62 | ff_125C_1v80 | ff_125C_1v62 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| design, four units | 3.083 | 3.890 | 2.351 | 2.652 | 3.186 | 4.409 | 2.452 | 2.865 | 3.092 | 3.755 | 2.465 | 2.620 |
+| design, floor_n 1.15 um (0cecdd0) | 3.184 | 3.988 | 2.470 | 2.750 | 3.290 | 4.456 | 2.553 | 2.955 | 3.213 | 3.858 | 2.608 | 2.726 |
+| four units, floor_n 1.0 um (0b21d8b) | 3.083 | 3.890 | 2.351 | 2.652 | 3.186 | 4.409 | 2.452 | 2.865 | 3.092 | 3.755 | 2.465 | 2.620 |
 | dump:3 | 3.598 | stops | 2.689 | 2.965 | 3.707 | stops | 2.763 | 3.169 | stops | stops | 2.765 | 2.905 |
 | dump:5 | 2.734 | 3.471 | 2.111 | 2.414 | 2.853 | 4.298 | 2.229 | 2.639 | 2.722 | 3.322 | 2.165 | 2.349 |
 | charge:3 | stops | not settled | stops | 3.529 | stops | stops | 3.281 | 3.662 | stops | stops | stops | not settled |
@@ -140,12 +144,12 @@ ff_125C_1v80 in 100 periods.
 | attempt | floor | slowest and fastest corner (ns) | why it falls short |
 |---|---|---|---|
 | 1 | capacitor charged from `vbp` through a transmission gate (`charge:3`) | stops at seven corners, settles at three | its charge is C (VDD - Vsg), and Vsg of diode_p at ss_n40C_1v62 leaves almost none |
-| 2 | capacitor charged to `vdd`, emptied into the low-Vt diode (`design`, four units, and `dump:3`, `dump:5`) | 4.409 at ss_n40C_1v62, 2.351 at tt_125C_1v80 | C (VDD - Vgs) falls at the cold corners, where the stage is already slowest; three units stop the line at four cold corners, five take the hot corners under 2.3 ns |
+| 2 | capacitor charged to `vdd`, emptied into the low-Vt diode (`design`, and `dump:3`, `dump:5` with the mirror 1:1) | 4.456 at ss_n40C_1v62, 2.470 at tt_125C_1v80 | C (VDD - Vgs) falls at the cold corners, where the stage is already slowest; three units stop the line at four cold corners, five take the hot corners under 2.3 ns, and four with a mirror of 1:1 leave the hot corners at 2.351 ns |
 | 3 | capacitor charged from a follower held at one regular Vgs, low-Vt level shift and mirror (`follow:1`) | 3.199 at ss_n40C_1v62, 1.748 at ff_125C_1v80 | the follower's current tracks Vgs, but the stack of a Vgs, a level shift and a pfet mirror has too little headroom at 1.62 V and -40 °C, and the mirror's output rises with the supply |
 
-The slow-end row therefore stays open. The specification's 2.3 ns is met at every corner, with 2.2 % margin at
-tt_125C_1v80 instead of 5 %, and the two-period row is missed at ss_n40C_1v62 (4.409 ns), where a loop that starts
-at the slow end would meet two periods first. A floor proportional to a threshold, as the ideal `clock:9:vgs`
+The chosen floor meets the slow end's 2.415 ns at every corner, 2.470 ns at tt_125C_1v80, and misses the
+two-period stretch row at ss_n40C_1v62 (4.456 ns), where a loop that starts at the slow end would meet two periods
+first. A floor proportional to a threshold, as the ideal `clock:9:vgs`
 probe shows, is the next step, with a reference that needs less headroom than attempt 3.
 
 Earlier floors, on the first stage without a load capacitor (commits 77699f4 and 74699aa): the xhigh_po resistor
@@ -158,11 +162,11 @@ capacitor and the extracted wiring the series leg of 10 um and 8 um stops the li
 The top of the range settles by the third rising edge of tap 0 at every corner (0.04 % of the period at most
 against 0.1 %), because ctrl_n holds `vbp` near `vss` and diode_n carries a large current there.
 
-At the bottom the third edge lies 1.0 to 3.7 periods from the settled delay, so the rule is missed there. The
+At the bottom the third edge lies 1.8 to 3.7 periods from the settled delay, so the rule is missed there. The
 floor's capacitor passes no current at the operating point, so the line starts from ctrl_n's leakage alone, and
 `vbp` and `vbn` slew at the floor current across 0.7 pF (`vbn`) and 1.5 pF (`vbp`) of starving gates, 18 stages of
 4.8 and 9.6 um² at about 8 fF/um². With three floor units a run of 60 periods did not settle at ff_n40C_1v62,
-and with four every corner settles within the 100 periods of the study.
+and the chosen floor settles at every corner within the 100 periods of the study.
 A bench at the bottom of the range must therefore read settled edges (the range bench, with the rule in
 `signoff/pending`), and the lock bench reads them at every control voltage.
 
@@ -172,18 +176,18 @@ The mismatch probe runs the line at the lock voltage with the kit's mismatch mod
 stage on one rising and one falling edge after 20 periods. Its spread is taken about the mean of each edge, so the
 rise and fall difference stays out.
 
-    python -m bandspread.mismatch_probe --kit sky130 --seeds 1,2,3,4,5,6,7,8 --jobs 4 ff_n40C_1v80:0.744 ff_n40C_1v62:0.779 ss_n40C_1v62:0.892    # commit 0b21d8b
+    python -m bandspread.mismatch_probe --kit sky130 --seeds 1,2,3,4,5,6,7,8 --jobs 7 ff_n40C_1v80:0.749 ff_n40C_1v62:0.781 ss_n40C_1v62:0.893    # commit 0cecdd0
 
-    python -m bandspread.mismatch_probe --kit sky130 --nominal --seeds 1 --jobs 3 ff_n40C_1v80:0.744 ff_n40C_1v62:0.779 ss_n40C_1v62:0.892    # commit 0b21d8b
+    python -m bandspread.mismatch_probe --kit sky130 --nominal --seeds 1 --jobs 3 ff_n40C_1v80:0.749 ff_n40C_1v62:0.781 ss_n40C_1v62:0.893    # commit 0cecdd0
 
 | corner | vctrl (V) | stage delay (ps) | sigma, 8 samples (% of period) | sigma without mismatch (% of period) |
 |---|---|---|---|---|
-| ff_n40C_1v80 | 0.744 | 127.2 | 0.260 | 0.180 |
-| ff_n40C_1v62 | 0.779 | 121.1 | 0.189 | 0.118 |
-| ss_n40C_1v62 | 0.892 | 121.6 | 0.120 | 0.046 |
+| ff_n40C_1v80 | 0.749 | 126.1 | 0.252 | 0.172 |
+| ff_n40C_1v62 | 0.781 | 120.9 | 0.188 | 0.117 |
+| ss_n40C_1v62 | 0.893 | 121.4 | 0.120 | 0.046 |
 
-The spread is at most 0.260 % of the period, at ff_n40C_1v80, inside the 0.3 % rule at all three corners. Without
-the mismatch models the stages still differ by 0.180 % there, so part of the spread is systematic. The floor's
+The spread is at most 0.252 % of the period, at ff_n40C_1v80, inside the 0.3 % rule at all three corners. Without
+the mismatch models the stages still differ by 0.172 % there, so part of the spread is systematic. The floor's
 charge arrives as a pulse once a period, which would give stages that switch at different times within the period
 different currents; this cause has not been isolated by a run. The tap error of the lock bench will judge the two
 together.
@@ -201,7 +205,7 @@ buffer, wholly inside the n-well, with its top plate on `out`. The bias's four f
 | delay_stage | 7.50 × 15.44 | 115.80 | pass | pass | pass |
 | delay_bias | 11.55 × 23.53 | 271.71 | pass | pass | pass |
 
-Figures from `signoff run signoff/delay_line_sky130.toml` at commit 0b21d8b.
+Figures from `signoff run signoff/delay_line_sky130.toml` at commits 0b21d8b and 0cecdd0.
 
 The stage node of the line is this stage's `out` joined to the next stage's `in`. In the extracted stage
 (`make wiring`, commit 84e7dd2) `out` carries 2.362 fF and `in` 0.680 fF of wiring, 3.042 fF together, besides the

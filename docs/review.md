@@ -13,13 +13,13 @@ project, or the part that is not built yet. A finding whose part is not built ye
 | DR-2 | jitter runs exceed the 30-minute run limit | the jitter bench | not built yet |
 | DR-3 | noise sized once, wrong at hot corners | the jitter bench and the `noise_static` study | not built yet |
 | DR-4 | odd taps inverted, wrong edge pairing | the sizing study pairs stage edges by edge number (`bandspread/sizing.py`, lock run); the lock bench's pairing and its tests come with the lock bench | partly: sizing study only |
-| DR-5 | rise and fall imbalance | the sizing study at all twelve corners, column rise - fall, and duty on five taps (delay line datasheet, Sizing); the 20 ps rule is retired in the plan, because the imbalance changes sign with temperature | open: -36.5 to +33.0 ps, duty 48.0 to 52.0 %; tap error and duty on every tap come with the lock bench |
+| DR-5 | rise and fall imbalance | the sizing study at all twelve corners, column rise - fall, and duty on five taps (delay line datasheet, Sizing); the 20 ps rule is retired in the plan, because the imbalance changes sign with temperature | open: -35.8 to +33.1 ps, duty 48.1 to 52.0 %; tap error and duty on every tap come with the lock bench |
 | DR-6 | SG13G2 fast end | the SG13G2 sizing | not built yet |
-| DR-7 | a MOS floor leg cannot hold the bottom of the range | the floor is now referenced to the clock (four units of the stage's load capacitor, charged to `vdd` and emptied into a low-Vt diode); the floor study's attempts and the sizing study's bottom run at all twelve corners, on settled edges and the swing of tap 16 (delay line datasheet, Bottom of the control range) | partly: the clock passes at every corner and the slow end meets 2.3 ns everywhere, 2.351 ns at tt_125C_1v80 against the 2.415 ns sizing margin; below two periods is missed at ss_n40C_1v62 (4.409 ns) |
+| DR-7 | a MOS floor leg cannot hold the bottom of the range | the floor is now referenced to the clock (four units of the stage's load capacitor, charged to `vdd` and emptied into a low-Vt diode, mirrored onto `vbp`); the floor study's attempts and the sizing study's bottom run at all twelve corners, on settled edges and the swing of tap 16 (delay line datasheet, Bottom of the control range) | partly: the clock passes at every corner and the slow end meets 2.415 ns everywhere, 2.470 ns at tt_125C_1v80; below two periods is missed at ss_n40C_1v62 (4.456 ns) |
 | DR-8 | primitives and charge pump could never pass `spec` | the primitives and charge pump configurations | not built yet |
 | DR-9 | a crashed stretch bench passes as a note | `make test` runs `python -m bandspread.stretch` on each report; `tests/test_stretch.py` | covered; a stretch row whose bench does not exist yet is printed as not built, because signoff refuses a pending row for it |
 | DR-10 | 500 Monte Carlo samples cost about 53 CPU hours | `make monte-carlo-500` | not built yet |
-| DR-11 | SKY130 tap error under mismatch close to 2 % | starving devices of 4.8 and 9.6 um² W·L; the mismatch probe at 8 samples (delay line datasheet, Mismatch) | partly: stage spread 0.260 % of the period at most (ff_n40C_1v80), inside the 0.3 % sizing rule; the 40-sample row comes with the lock bench |
+| DR-11 | SKY130 tap error under mismatch close to 2 % | starving devices of 4.8 and 9.6 um² W·L; the mismatch probe at 8 samples (delay line datasheet, Mismatch) | partly: stage spread 0.252 % of the period at most (ff_n40C_1v80), inside the 0.3 % sizing rule; the 40-sample row comes with the lock bench |
 | DR-12 | xschem writes the top cell as a comment | `xschem/xschemrc` sets `top_is_subckt`; `tests/test_netlist.py::test_top_cell_ports` and `test_missing_top_cell` | covered |
 | DR-13 | 16 rounded taps fall short of the EMI stretch row | the EMI model | not built yet |
 
@@ -27,7 +27,7 @@ project, or the part that is not built yet. A finding whose part is not built ye
 
 | id | case | result | covered by |
 |---|---|---|---|
-| R2-1 | mismatch is sampled only at SS, where the starving devices matter least | held: with the first stage the mismatch probe gave 0.706 % of the period at `ff_n40C_1v62` against 0.452 % at `ss_n40C_1v62`; with the present stage it gives 0.260 % at `ff_n40C_1v80`, 0.189 % at `ff_n40C_1v62` and 0.120 % at `ss_n40C_1v62` (delay line datasheet, Mismatch) | pending row `delay_line_sky130:spec:tap_error_mismatch` asks for a project row with 40 samples at `ff_n40C_1v80` with the lock bench |
+| R2-1 | mismatch is sampled only at SS, where the starving devices matter least | held: with the first stage the mismatch probe gave 0.706 % of the period at `ff_n40C_1v62` against 0.452 % at `ss_n40C_1v62`; with the present stage it gives 0.252 % at `ff_n40C_1v80`, 0.188 % at `ff_n40C_1v62` and 0.120 % at `ss_n40C_1v62` (delay line datasheet, Mismatch) | pending row `delay_line_sky130:spec:tap_error_mismatch` asks for a project row with 40 samples at `ff_n40C_1v80` with the lock bench |
 | R2-2 | jitter leaves out bias noise, which moves all stages together | held for the plan | pending row `delay_line_sky130:spec:jitter`: one shared trnoise source on each bias rail, sized from `.noise` of the bias |
 | R2-3 | a line that stops passing the clock at the bottom can pass `delay_slow` | held, and shown on the schematic with the first stage: the third rising edge at `ff_n40C_1v80` crossed the line in 2.798 ns while the fifteenth never reached tap 16 | the sizing and floor studies judge the bottom on late edges and on the swing of the last node; pending row `delay_line_sky130:spec:delay_slow` sets the rule for the range bench |
 | R2-4 | the pump's up input is naturally active low, with no idle check | held for the plan | pending rows `charge_pump_*`: port `up_n`, active low, and an idle check with both inputs off |
@@ -37,7 +37,7 @@ project, or the part that is not built yet. A finding whose part is not built ye
 
 | id | finding | covered by | state |
 |---|---|---|---|
-| SR-1 | the bias settles over many periods | the sizing study's third-edge rule at both ends of the range; benches read settled edges by following one edge through every tap (delay line datasheet, Settling) | partly: met at the top, 0.04 % of the period at most; missed at the bottom, where the clocked floor starts from nothing at the operating point (1.0 to 3.7 periods off) |
+| SR-1 | the bias settles over many periods | the sizing study's third-edge rule at both ends of the range; benches read settled edges by following one edge through every tap (delay line datasheet, Settling) | partly: met at the top, 0.04 % of the period at most; missed at the bottom, where the clocked floor starts from nothing at the operating point (1.8 to 3.7 periods off) |
 | SR-2 | the load capacitor's own corners | the studies place the kit's MIM device at the corner's capacitor model with the drawn stage's extracted 3.1 fF of wiring (`bandspread/sizing.py`, `make wiring`, `tests/test_wiring.py`) | covered |
 | SR-3 | no resistor floor holds the window | the clocked floor and three recorded attempts in the floor study (delay line datasheet, Bottom of the control range) | partly: as DR-7 |
 | SR-4 | SG13G2 cannot carry a load capacitor | the load capacitor is a row of the size table; the SG13G2 table | not built yet |
