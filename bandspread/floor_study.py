@@ -31,7 +31,7 @@ NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-FLOOR = ("floor_res", "floor_n", "charge_p", "dump_n", "floor_cap", "dump_d")
+FLOOR = ("floor_n", "charge_p", "dump_n", "floor_cap", "dump_d")
 
 
 def mos(name, d, g, s, b, model, w, l, nf=1):
