@@ -86,8 +86,9 @@ def test_cells_end_every_row_in_dummies(built, cell):
     assert layout_check.dummy_faults(built[cell], KIT) == []
 
 
-def test_stage_capm_straddles_nothing(built):
-    assert layout_check.capm_faults(built["delay_stage"], KIT) == []
+@pytest.mark.parametrize("cell", cells.CELLS)
+def test_capm_straddles_nothing(built, cell):
+    assert layout_check.capm_faults(built[cell], KIT) == []
 
 
 def with_box_at_capm(source, target, layer, place):
@@ -301,11 +302,9 @@ def gds_regions(path, *layers):
     return [db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS[name]))).merged() for name in layers]
 
 
-def test_bias_capacitors_straddle_no_lower_layer(built):
-    capm, *lower = gds_regions(built["delay_bias"], "capm", "nwell", "diff", "tap", "poly", "li1", "met1")
+def test_bias_draws_every_floor_capacitor(built):
+    (capm,) = gds_regions(built["delay_bias"], "capm")
     assert capm.count() == sizes(KIT)["floor_cap"]["count"]
-    for name, drawn in zip(("nwell", "diff", "tap", "poly", "li1", "met1"), lower):
-        assert drawn.edges().inside_part(capm).is_empty(), name
 
 
 def test_bias_capacitors_keep_other_met3_and_via2_away(built):
