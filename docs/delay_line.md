@@ -26,8 +26,8 @@ At the top of the control range ctrl_n pulls `vbp` down and the starving gates s
 bottom ctrl_n is off and the floor alone sets the current. While `clk` is low, charge_p charges floor_cap to `vdd`.
 While `clk` is high, dump_n empties it into dump_d, a low-Vt nfet diode, and floor_n mirrors the diode's average
 current onto `vbp`. floor_n is 1.15 um long against the diode's 1.0 um, so that current is about 3.5 C (VDD - Vgs) f,
-where C is one unit of the stage's load capacitor and Vgs is the diode's, so the floor follows the clock and the MIM capacitance of the stage load over its corners.
-Each starving device is four times the bias diode on its side.
+where C is one unit of the stage's load capacitor and Vgs is the diode's. The floor follows the clock and the MIM
+capacitance of the stage load over its corners. Each starving device is four times the bias diode on its side.
 
 The load capacitor makes the stage node heavy against the internal nodes between the starving devices and the
 inverter, so the stage does not run on charge shared with them at low current. It is the kit's MIM capacitor
@@ -107,8 +107,8 @@ At the bottom the line must be slower than 2.3 ns, below two periods, and still 
 A probe with an ideal floor current shows why a fixed current cannot do it with the drawn stage: at 10 uA the
 line stops at seven corners, all six at -40 °C among them. A starved stage crosses its neighbour's threshold
 rather than mid-rail, so at a given current its delay follows the thresholds, and even at a current referenced to
-the clock and the supply (`clock:3:vdd`) the -40 °C corners are 24 to 36 % slower than the 125 °C ones at the same process and
-supply. A resistor's current moves the other way (earlier attempts below).
+the clock and the supply (`clock:3:vdd`) the -40 °C corners are 24 to 36 % slower than the 125 °C ones at the
+same process and supply. A resistor's current moves the other way (earlier attempts below).
 
 The floor study replaces the bias's floor by a variant and reads the bottom of the range as the sizing study does.
 
@@ -134,23 +134,22 @@ Settled delay in ns, or "stops" where the last stage node swings by less than 1 
 "not settled" means that the line still swings but two successive periods differ by more than 0.1 % of the period.
 
 The clocked floor was chosen over a replica stage in a small loop because it holds no loop to stabilise and is
-built from the stage's own capacitor.
-Three clocked floors were tried on transistors, after the ideal probes had shown the window. A current proportional to
-the clock, three load capacitors and the supply (`clock:3:vdd`) spreads the slow end by 1.52 (2.629 to 4.007 ns)
+built from the stage's own capacitor. Three clocked floors were tried on transistors, after the ideal probes had
+shown the window. A current proportional to the clock, three load capacitors and the supply (`clock:3:vdd`) spreads the slow end by 1.52 (2.629 to 4.007 ns)
 but stops the line at ff_n40C_1v80. One proportional to the Vgs of a starving nfet finger at 1 uA (`clock:9:vgs`)
 spreads it by 1.32 (2.685 to 3.541 ns), against at most 1.66 for 2.415 to 4.0 ns, and has not settled at
 ff_125C_1v80 in 100 periods.
 
 | attempt | floor | slowest and fastest corner (ns) | why it falls short |
 |---|---|---|---|
-| 1 | capacitor charged from `vbp` through a transmission gate (`charge:3`) | stops at seven corners, settles at three | its charge is C (VDD - Vsg), and Vsg of diode_p at ss_n40C_1v62 leaves almost none |
+| 1 | capacitor charged from `vbp` through a transmission gate (`charge:3`) | stops at seven corners, settles at three | its charge is C times `vbp`, the supply less Vsg of diode_p, which is smallest at the cold low-supply corners where the stage is slowest, and the gate passes `vbp` weakly there |
 | 2 | capacitor charged to `vdd`, emptied into the low-Vt diode (`design`, and `dump:3`, `dump:5` with the mirror 1:1) | 4.456 at ss_n40C_1v62, 2.470 at tt_125C_1v80 | C (VDD - Vgs) falls at the cold corners, where the stage is already slowest; three units stop the line at four cold corners, five take the hot corners under 2.3 ns, and four with a mirror of 1:1 leave the hot corners at 2.351 ns |
-| 3 | capacitor charged from a follower held at one regular Vgs, low-Vt level shift and mirror (`follow:1`) | 3.199 at ss_n40C_1v62, 1.748 at ff_125C_1v80 | the follower's current tracks Vgs, but the stack of a Vgs, a level shift and a pfet mirror has too little headroom at 1.62 V and -40 °C, and the mirror's output rises with the supply |
+| 3 | capacitor charged from a follower held at one regular Vgs, low-Vt level shift and mirror (`follow:1`) | 3.199 at ss_n40C_1v62, 1.748 at ff_125C_1v80 | in scratch decks of the same circuit its floor rose by about a fifth from 1.62 to 1.8 V through the mirrors' drain voltages, while its reference moved by about a tenth over temperature; with regular-Vt mirrors the stack of a Vgs, a level shift and a pfet diode had no headroom at 1.62 V and -40 °C |
 
 The chosen floor meets the slow end's 2.415 ns at every corner, 2.470 ns at tt_125C_1v80, and misses the
 two-period stretch row at ss_n40C_1v62 (4.456 ns), where a loop that starts at the slow end would meet two periods
-first. A floor proportional to a threshold, as the ideal `clock:9:vgs`
-probe shows, is the next step, with a reference that needs less headroom than attempt 3.
+first. A floor proportional to a threshold, as the ideal `clock:9:vgs` probe shows, is the next step, with a
+reference that holds its current over the supply and needs less headroom than attempt 3.
 
 Earlier floors, on the first stage without a load capacitor (commits 77699f4 and 74699aa): the xhigh_po resistor
 alone (1.424 ns at ff_125C_1v80), the resistor in series with a long nfet (1.960 ns at ff_125C_1v80 and 5.872 ns
