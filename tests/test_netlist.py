@@ -236,11 +236,16 @@ C {iopin.sym} 0 30 0 0 {name=p2 lab=vss}
 """
 
 
-@pytest.fixture
-def load_row(monkeypatch):
-    table = dict(params(KIT), **LOAD)
+def with_rows(monkeypatch, rows):
+    """The kit's size table with fixed rows, so these cases do not move with the sizing."""
+    table = dict(params(KIT), **rows)
     monkeypatch.setattr(netlist, "params", lambda kit: table)
     return table
+
+
+@pytest.fixture
+def load_row(monkeypatch):
+    return with_rows(monkeypatch, LOAD)
 
 
 def test_mim_load_maps_to_the_kit_capacitor(load_row):
@@ -315,9 +320,7 @@ CAP = "sky130_fd_pr__cap_mim_m3_1"
 
 @pytest.fixture
 def floor_rows(monkeypatch):
-    table = dict(params(KIT), **FLOOR)
-    monkeypatch.setattr(netlist, "params", lambda kit: table)
-    return table
+    return with_rows(monkeypatch, FLOOR)
 
 
 def test_low_vt_nfet_and_capacitor_units_map_to_the_kit(floor_rows):
