@@ -5,7 +5,7 @@ class KitError(ValueError):
     pass
 
 
-KITS = ("sky130",)
+KITS = ("sky130", "sg13g2")
 
 
 def load(name):

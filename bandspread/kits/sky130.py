@@ -14,6 +14,7 @@ GRID = 0.005
 # W and L in the models
 UNIT = "um"
 UNIT_SCALE = 1.0
+FINGERS = "nf"
 
 DEVICES = {
     "nch": "sky130_fd_pr__nfet_01v8",
