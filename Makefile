@@ -1,8 +1,12 @@
 SHELL := /bin/bash
 PYTHON ?= python3
-KITS := sky130
+KITS := sky130 sg13g2
+# the sg13g2 layers and rules are not in yet, so gds builds only these kits
+LAYOUT_KITS := sky130
 CELLS_sky130 := delay_stage delay_bias
 NETLISTS_sky130 := delay_stage delay_bias delay_line
+CELLS_sg13g2 := delay_stage delay_bias
+NETLISTS_sg13g2 := delay_stage delay_bias delay_line
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TIMEFORMAT := cpu %U s user, %S s sys, wall %R s
 
@@ -11,7 +15,7 @@ export TIMEFORMAT := cpu %U s user, %S s sys, wall %R s
 all: gds netlist
 
 gds:
-	$(foreach kit,$(KITS),$(PYTHON) -m bandspread build --kit $(kit) $(CELLS_$(kit)) &&) true
+	$(foreach kit,$(LAYOUT_KITS),$(PYTHON) -m bandspread build --kit $(kit) $(CELLS_$(kit)) &&) true
 
 netlist:
 	$(foreach kit,$(KITS),$(PYTHON) -m bandspread netlist --kit $(kit) $(NETLISTS_$(kit)) &&) true
@@ -40,7 +44,7 @@ signoff: all
 	exit $$status
 
 wiring: all
-	$(foreach kit,$(KITS),signoff extract signoff/delay_line_$(kit).toml delay_stage && \
+	$(foreach kit,$(LAYOUT_KITS),signoff extract signoff/delay_line_$(kit).toml delay_stage && \
 		$(PYTHON) -m bandspread.wiring --kit $(kit) build/extracted/delay_stage.spice &&) true
 
 sizing:

@@ -57,13 +57,14 @@ class Subcircuit:
 
 
 def kit_devices(kit):
-    """Placeholder to device names, and the factor from the table's micrometres to the model unit."""
+    """Placeholder to device names, the factor from the table's micrometres to the model unit, and the finger name."""
     module = load(kit)
     devices = getattr(module, "DEVICES", None)
     unit = getattr(module, "UNIT", None)
     scale = getattr(module, "UNIT_SCALE", None)
-    if devices is None or unit is None or scale is None:
-        raise NetlistError(f"kit {kit} states no DEVICES, UNIT or UNIT_SCALE")
+    fingers = getattr(module, "FINGERS", None)
+    if devices is None or unit is None or scale is None or not fingers:
+        raise NetlistError(f"kit {kit} states no DEVICES, UNIT, UNIT_SCALE or FINGERS")
     if unit not in UNITS:
         raise NetlistError(f"kit {kit} gives W and L in {unit!r}; known units: {', '.join(UNITS)}")
 
@@ -73,7 +74,7 @@ def kit_devices(kit):
     missing = sorted(set(PLACEHOLDERS) - set(devices))
     if missing:
         raise NetlistError(f"kit {kit} has no device for placeholder {', '.join(missing)}")
-    return devices, scale
+    return devices, scale, fingers
 
 
 def run_xschem(cell, directory):
@@ -196,7 +197,7 @@ def units(subcircuit):
     return counted
 
 
-def map_device(item, table, devices, factor, counted):
+def map_device(item, table, kit, counted, left_out):
     if item.model not in PLACEHOLDERS:
         raise NetlistError(f"line {item.line}: unknown placeholder model {item.model!r} on {item.name}")
     letter, pins, keys = PLACEHOLDERS[item.model]
@@ -213,6 +214,12 @@ def map_device(item, table, devices, factor, counted):
     if match:
         device, index = match.groups()
     count = table.get(f"{device}_count")
+    if count == 0:
+        # a row the kit does not place: all of its units go, and the netlist says so once
+        if device in left_out:
+            return None
+        left_out.add(device)
+        return f"* {device} not placed on {kit}: its size row gives a count of 0"
     if count is None and index is not None:
         raise NetlistError(f"line {item.line}: {item.name} is a unit of {device}, whose entry gives no count")
     if count is not None and index is None:
@@ -233,6 +240,7 @@ def map_device(item, table, devices, factor, counted):
                                f"not from its own entry {device}_{key}")
         size[key] = table[placeholder]
 
+    devices, factor, finger_name = kit_devices(kit)
     nodes = " ".join(item.nodes)
     model = devices[item.model]
     if "nf" not in keys:
@@ -241,12 +249,12 @@ def map_device(item, table, devices, factor, counted):
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise NetlistError(f"{device}_nf is {fingers!r}, not a whole number of fingers")
     width = size["w"] * fingers * factor
-    return f"X{name} {nodes} {model} w={format_number(width)} l={format_number(size['l'] * factor)} nf={fingers}"
+    return f"X{name} {nodes} {model} w={format_number(width)} l={format_number(size['l'] * factor)} {finger_name}={fingers}"
 
 
 def map_netlist(text, kit, cell):
     """The kit's netlist of CELL from xschem's text: .param lines, then the subcircuits, CELL last."""
-    devices, factor = kit_devices(kit)
+    kit_devices(kit)
     table = params(kit)
     subcircuits = parse(text)
     if cell not in subcircuits:
@@ -259,6 +267,7 @@ def map_netlist(text, kit, cell):
             raise NetlistError(f"{subcircuit.name} contains no device or instance")
         body.append(f".subckt {subcircuit.name} {' '.join(subcircuit.ports)}")
         counted = units(subcircuit)
+        left_out = set()
         for item in subcircuit.elements:
             if item.name[0].upper() == "X":
                 callee = subcircuits.get(item.model)
@@ -271,7 +280,9 @@ def map_netlist(text, kit, cell):
                                        f"{callee.name} has {len(callee.ports)} ports")
                 body.append(f"{item.name} {' '.join(item.nodes)} {item.model}")
             else:
-                body.append(map_device(item, table, devices, factor, counted))
+                line = map_device(item, table, kit, counted, left_out)
+                if line is not None:
+                    body.append(line)
         body.append(".ends")
         body.append("")
 
