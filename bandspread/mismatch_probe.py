@@ -1,6 +1,6 @@
 """Spread of the stage delay under device mismatch, at a fixed control voltage.
 
-python -m bandspread.mismatch_probe --kit sky130 --seeds 1,2,3 CORNER:VCTRL ...
+python -m bandspread.mismatch_probe --kit KIT --seeds 1,2,3 CORNER:VCTRL ...
 
 Each sample is one transient of the line with the kit's mismatch models. The delay of every stage is read on
 one rising and one falling edge of its input, 32 values a sample, and their spread is printed as a share of the
@@ -34,13 +34,14 @@ def control(corner):
     return "\n".join(lines)
 
 
-def sample(kit, corner, vctrl, seed, nominal=False, table=None, allowance=sizing.ALLOWANCE):
-    mismatch = corner if nominal else dict(corner, process=f"{corner['process']}_mm")
-    text = sizing.deck(kit, mismatch, sizing.line_netlist(allowance), control(corner), table)
+def sample(kit, corner, vctrl, seed, nominal=False, table=None, allowance=None):
+    mismatch = corner if nominal else dict(corner, mismatch=True)
+    wiring = sizing.kit_allowance(kit) if allowance is None else allowance
+    text = sizing.deck(kit, mismatch, sizing.line_netlist(wiring), control(corner), table)
     text = text.replace(f"ctrl={corner['params']['ctrl_margin']}", f"ctrl={vctrl:.5f}")
     text = text.replace(".option method=gear", f".option method=gear seed={seed}")
     with tempfile.TemporaryDirectory() as workdir:
-        out = sizing.run_ngspice(text, workdir)
+        out = sizing.run_ngspice(kit, text, workdir)
     times = {}
     for line in out.splitlines():
         parts = line.split()
@@ -65,8 +66,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--nominal", action="store_true", help="the same runs without the mismatch models")
     parser.add_argument("--set", action="append", default=[], metavar="DEVICE.KEY=VALUE")
-    parser.add_argument("--allowance", type=float, default=sizing.ALLOWANCE * 1e15, metavar="FF",
-                        help="wiring capacitance on every stage node, in fF")
+    parser.add_argument("--allowance", type=float, metavar="FF",
+                        help="wiring capacitance on every stage node, in fF (3.1 on sky130, 1.0 on sg13g2)")
     parser.add_argument("points", nargs="+", metavar="CORNER:VCTRL")
     args = parser.parse_args(argv)
     table = sizing.table_with(args.kit, args.set, parser.error)
@@ -77,7 +78,8 @@ def main(argv=None):
         name, vctrl = point.split(":")
         if name not in corners:
             parser.error(f"no corner {name}")
-        jobs += [(args.kit, corners[name], float(vctrl), seed, args.nominal, table, args.allowance * 1e-15)
+        jobs += [(args.kit, corners[name], float(vctrl), seed, args.nominal, table,
+                  sizing.kit_allowance(args.kit, args.allowance))
                  for seed in seeds]
     with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
         delays = list(pool.map(sample, *zip(*jobs)))

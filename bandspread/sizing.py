@@ -12,11 +12,13 @@ import tomllib
 from pathlib import Path
 
 from bandspread.delay_line import sizes
+from bandspread.kits import load
 
 ROOT = Path(__file__).resolve().parent.parent
 STAGES = 16
-# wiring on every stage node: the drawn stage's out and in together extract at 3.042 fF (make wiring)
-ALLOWANCE = 3.1e-15
+# wiring on every stage node: the drawn sky130 stage's out and in together extract at 3.042 fF (make wiring).
+# The sg13g2 value is a placeholder until its drawn stage is extracted.
+ALLOWANCE = {"sky130": 3.1e-15, "sg13g2": 1.0e-15}
 SWEEP_POINTS = 13
 # periods before the sweep and the lock run read the line, and the length of the runs at either end
 SETTLE = 20
@@ -26,10 +28,17 @@ BOTTOM = 100
 RESIDUAL = 0.001
 
 LIBRARIES = {"sky130": "sky130A/libs.tech/combined/sky130.lib.spice"}
-DEVICES = {
-    "sky130": {"nch": "sky130_fd_pr__nfet_01v8", "pch": "sky130_fd_pr__pfet_01v8",
-               "nchlvt": "sky130_fd_pr__nfet_01v8_lvt", "cmim": "sky130_fd_pr__cap_mim_m3_1"},
-}
+
+# sg13g2 model files, one per device group, and the corner names of their sections
+SG13G2_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+SG13G2_SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+SG13G2_GROUPS = {"mos": "cornerMOSlv.lib", "res": "cornerRES.lib", "cap": "cornerCAP.lib"}
+SG13G2_PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SG13G2_LEVELS = ("typ", "bcs", "wcs")
+SKY130_LEVELS = ("high", "low")
+
+# drain and source extension of the hand-made ad/as; sg13g2's subcircuits compute their own when as=0
+DIFFUSION = {"sky130": 0.29}
 
 
 class SizingError(RuntimeError):
@@ -41,74 +50,157 @@ def corners(kit):
     return limits["corner"]
 
 
-def library(kit):
-    """The kit's combined model library under PDK_ROOT."""
+def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SizingError("PDK_ROOT is not set, so the model library of the kit cannot be found")
-    path = Path(root) / LIBRARIES[kit]
+    return Path(root)
+
+
+def library(kit):
+    """The kit's combined model library under PDK_ROOT."""
+    if kit not in LIBRARIES:
+        raise SizingError(f"kit {kit} has no combined model library")
+    path = pdk_root() / LIBRARIES[kit]
     if not path.is_file():
-        raise SizingError(f"no model library {path} (PDK_ROOT={root})")
+        raise SizingError(f"no model library {path} (PDK_ROOT={pdk_root()})")
     return path
 
 
+def corner_key(corner, key, known, default):
+    value = corner.get(key, default)
+    if value not in known:
+        raise SizingError(f"corner {corner.get('name')}: {key} {value!r} is none of {', '.join(known)}")
+    return value
+
+
+def sections(kit, corner):
+    """Model sections of a corner: the process section and the resistor and capacitor levels."""
+    mismatch = corner.get("mismatch", False)
+    if kit == "sky130":
+        process = corner.get("process")
+        res, cap = (corner_key(corner, kind, SKY130_LEVELS + ("nom",), "nom") for kind in ("res", "cap"))
+        return {"process": f"{process}_mm" if mismatch else process, "res": res, "cap": cap}
+    if kit == "sg13g2":
+        process = corner_key(corner, "process", SG13G2_PROCESSES, None)
+        res, cap = (corner_key(corner, kind, SG13G2_LEVELS, "typ") for kind in ("res", "cap"))
+        suffix = "_mismatch" if mismatch else ""
+        return {"mos": f"mos_{process}{suffix}", "res": f"res_{res}{suffix}", "cap": f"cap_{cap}{suffix}"}
+    raise SizingError(f"no models for kit {kit!r}")
+
+
 def model_lines(kit, corner):
-    """The kit's section for the corner's process, with its resistor and capacitor corners put in."""
+    """The model lines of the corner: sky130's section with its levels put in, or the sg13g2 .lib calls."""
+    chosen = sections(kit, corner)
+    if kit == "sg13g2":
+        folder = pdk_root() / SG13G2_MODELS
+        lines = []
+        for group, name in SG13G2_GROUPS.items():
+            path = folder / name
+            if not path.is_file():
+                raise SizingError(f"no model library {path} (PDK_ROOT={pdk_root()})")
+            if not re.search(rf"^\.lib {chosen[group]}\s*$", path.read_text(), re.M | re.I):
+                raise SizingError(f"no section {chosen[group]} in {path}")
+            lines.append(f'.lib "{path}" {chosen[group]}')
+        return "\n".join(lines)
+
     library_path = library(kit)
     text = library_path.read_text()
-    process = corner["process"]
+    process = chosen["process"]
     match = re.search(rf"^\.lib {process}\n(.*?)^\.endl {process}", text, re.M | re.S)
     if not match:
         raise SizingError(f"no section {process} in {library_path}")
     section = match.group(1)
     for kind in ("res", "cap"):
-        level = {"high": "high", "low": "low"}.get(corner.get(kind, ""), "nom")
-        section = section.replace(f"parameters_{kind}_nom", f"parameters_{kind}_{level}")
+        section = section.replace(f"parameters_{kind}_nom", f"parameters_{kind}_{chosen[kind]}")
     return re.sub(r"^\.include (\S+)", lambda m: f'.include "{library_path.parent / m.group(1)}"', section, flags=re.M)
 
 
-def mos_line(name, d, g, s, b, model, size):
+def spiceinit(kit):
+    """The run folder's .spiceinit: sg13g2's OSDI models with PDK_ROOT expanded, and its model folder."""
+    if kit != "sg13g2":
+        return None
+    root = pdk_root()
+    source = root / SG13G2_SPICEINIT
+    if not source.is_file():
+        raise SizingError(f"no {source} (PDK_ROOT={root})")
+    lines = []
+    for raw in source.read_text().splitlines():
+        tokens = raw.split(None, 1)
+        if not tokens or tokens[0] != "osdi":
+            continue
+        path = tokens[1].strip().strip("'\"").replace("$PDK_ROOT", str(root)).replace("$PDK", "ihp-sg13g2")
+        if "$" in path:
+            raise SizingError(f"cannot expand {raw.strip()!r} in {source}")
+        if not Path(path).is_file():
+            raise SizingError(f"no OSDI model {path}, which {source} loads")
+        lines.append(f"osdi '{path}'")
+    if not lines:
+        raise SizingError(f"no osdi line in {source}")
+    return "\n".join([f"setcs sourcepath = ( $sourcepath {root / SG13G2_MODELS} )", *lines]) + "\n"
+
+
+def mos_line(kit, name, d, g, s, b, model, size):
+    module = load(kit)
     w = size["w"] * size["nf"]
-    diff = 0.29
+    line = (f"X{name} {d} {g} {s} {b} {model} w={w * module.UNIT_SCALE:g} l={size['l'] * module.UNIT_SCALE:g} "
+            f"{module.FINGERS}={size['nf']}")
+    if kit not in DIFFUSION:
+        return line
+    diff = DIFFUSION[kit]
     area = diff * w
     perimeter = 2 * (w + diff * size["nf"])
-    return (f"X{name} {d} {g} {s} {b} {model} w={w:g} l={size['l']:g} nf={size['nf']} "
-            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+    return f"{line} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
+
+
+def cap_line(kit, name, top, bottom, size):
+    module = load(kit)
+    return (f"X{name} {top} {bottom} {module.DEVICES['cmim']} w={size['w'] * module.UNIT_SCALE:g} "
+            f"l={size['l'] * module.UNIT_SCALE:g}")
+
+
+def load_lines(kit, load_cap):
+    """The stage's load capacitor: one without a count, every unit of a count, a comment for a count of 0."""
+    count = load_cap.get("count")
+    if count is None:
+        return [cap_line(kit, "load_cap", "out", "vss", load_cap)]
+    if count == 0:
+        return [f"* load_cap not placed on {kit}: its size row gives a count of 0"]
+    return [cap_line(kit, f"load_cap_{k}", "out", "vss", load_cap) for k in range(count)]
 
 
 def cells_netlist(kit, table=None):
     table = table or sizes(kit)
-    dev = DEVICES[kit]
-    load = table["load_cap"]
+    dev = load(kit).DEVICES
     stage = [
         ".subckt delay_stage in out tap vbn vbp vdd vss",
-        mos_line("starve_p", "np", "vbp", "vdd", "vdd", dev["pch"], table["starve_p"]),
-        mos_line("inv_p", "out", "in", "np", "vdd", dev["pch"], table["inv_p"]),
-        mos_line("inv_n", "out", "in", "nn", "vss", dev["nch"], table["inv_n"]),
-        mos_line("starve_n", "nn", "vbn", "vss", "vss", dev["nch"], table["starve_n"]),
-        mos_line("buf_p", "tap", "out", "vdd", "vdd", dev["pch"], table["buf_p"]),
-        mos_line("buf_n", "tap", "out", "vss", "vss", dev["nch"], table["buf_n"]),
-        f"Xload_cap out vss {dev['cmim']} w={load['w']:g} l={load['l']:g}",
+        mos_line(kit, "starve_p", "np", "vbp", "vdd", "vdd", dev["pch"], table["starve_p"]),
+        mos_line(kit, "inv_p", "out", "in", "np", "vdd", dev["pch"], table["inv_p"]),
+        mos_line(kit, "inv_n", "out", "in", "nn", "vss", dev["nch"], table["inv_n"]),
+        mos_line(kit, "starve_n", "nn", "vbn", "vss", "vss", dev["nch"], table["starve_n"]),
+        mos_line(kit, "buf_p", "tap", "out", "vdd", "vdd", dev["pch"], table["buf_p"]),
+        mos_line(kit, "buf_n", "tap", "out", "vss", "vss", dev["nch"], table["buf_n"]),
+        *load_lines(kit, table["load_cap"]),
         ".ends",
     ]
     cap = table["floor_cap"]
     bias = [
         ".subckt delay_bias clk vctrl vbn vbp vdd vss",
-        mos_line("ctrl_n", "vbp", "vctrl", "vss", "vss", dev["nch"], table["ctrl_n"]),
-        mos_line("diode_p", "vbp", "vbp", "vdd", "vdd", dev["pch"], table["diode_p"]),
-        mos_line("mirror_p", "vbn", "vbp", "vdd", "vdd", dev["pch"], table["mirror_p"]),
-        mos_line("diode_n", "vbn", "vbn", "vss", "vss", dev["nch"], table["diode_n"]),
-        mos_line("charge_p", "fx", "clk", "vdd", "vdd", dev["pch"], table["charge_p"]),
-        mos_line("dump_n", "fx", "clk", "fd", "vss", dev["nch"], table["dump_n"]),
-        *(f"Xfloor_cap_{k} fx vss {dev['cmim']} w={cap['w']:g} l={cap['l']:g}" for k in range(cap["count"])),
-        mos_line("dump_d", "fd", "fd", "vss", "vss", dev["nchlvt"], table["dump_d"]),
-        mos_line("floor_n", "vbp", "fd", "vss", "vss", dev["nchlvt"], table["floor_n"]),
+        mos_line(kit, "ctrl_n", "vbp", "vctrl", "vss", "vss", dev["nch"], table["ctrl_n"]),
+        mos_line(kit, "diode_p", "vbp", "vbp", "vdd", "vdd", dev["pch"], table["diode_p"]),
+        mos_line(kit, "mirror_p", "vbn", "vbp", "vdd", "vdd", dev["pch"], table["mirror_p"]),
+        mos_line(kit, "diode_n", "vbn", "vbn", "vss", "vss", dev["nch"], table["diode_n"]),
+        mos_line(kit, "charge_p", "fx", "clk", "vdd", "vdd", dev["pch"], table["charge_p"]),
+        mos_line(kit, "dump_n", "fx", "clk", "fd", "vss", dev["nch"], table["dump_n"]),
+        *(cap_line(kit, f"floor_cap_{k}", "fx", "vss", cap) for k in range(cap["count"])),
+        mos_line(kit, "dump_d", "fd", "fd", "vss", "vss", dev["nchlvt"], table["dump_d"]),
+        mos_line(kit, "floor_n", "vbp", "fd", "vss", "vss", dev["nchlvt"], table["floor_n"]),
         ".ends",
     ]
     return "\n".join(stage + bias) + "\n"
 
 
-def line_netlist(allowance=ALLOWANCE):
+def line_netlist(allowance):
     lines = ["Xbias clk vctrl vbn vbp vdd 0 delay_bias",
              "Xfront clk n0 tap0 vbn vbp vdd 0 delay_stage"]
     for k in range(1, STAGES + 1):
@@ -145,7 +237,10 @@ def deck(kit, corner, body, control, table=None):
     return "\n".join(head) + "\n"
 
 
-def run_ngspice(text, workdir):
+def run_ngspice(kit, text, workdir):
+    init = spiceinit(kit)
+    if init is not None:
+        (Path(workdir) / ".spiceinit").write_text(init)
     path = Path(workdir) / "deck.sp"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, capture_output=True,
@@ -272,21 +367,21 @@ def first(found, name):
 def run_end(kit, corner, body, vctrl, periods, table, workdir):
     text = deck(kit, corner, body, end_control(corner, periods), table)
     text = text.replace(f"ctrl={corner['params']['ctrl_margin']}", f"ctrl={vctrl:.5f}")
-    found = figures(run_ngspice(text, workdir))
+    found = figures(run_ngspice(kit, text, workdir))
     return {"third": first(found, "third"), "late": first(found, "late"), "last": first(found, "last"),
             "swing_n16": found.get("swing_n16", [math.nan, math.nan]),
             "swing_tap16": found.get("swing_tap16", [math.nan, math.nan])}
 
 
-def study(kit, corner, table=None, allowance=ALLOWANCE, keep=None):
+def study(kit, corner, table=None, allowance=None, keep=None):
     vdd = corner["vdd"]
     margin = corner["params"]["ctrl_margin"]
     low, high = margin, vdd - margin
     period = 1 / corner["params"]["fclk"]
     points = [low + (high - low) * i / (SWEEP_POINTS - 1) for i in range(SWEEP_POINTS)]
-    body = line_netlist(allowance)
+    body = line_netlist(kit_allowance(kit) if allowance is None else allowance)
     with tempfile.TemporaryDirectory(dir=keep) as workdir:
-        found = figures(run_ngspice(deck(kit, corner, body, sweep_control(corner, points), table), workdir))
+        found = figures(run_ngspice(kit, deck(kit, corner, body, sweep_control(corner, points), table), workdir))
         delays = [first(found, f"sweep{i}") for i in range(len(points))]
         result = {"corner": corner["name"], "sweep": list(zip(points, delays))}
         result["top"] = run_end(kit, corner, body, high, TOP, table, workdir)
@@ -298,7 +393,7 @@ def study(kit, corner, table=None, allowance=ALLOWANCE, keep=None):
         if lock is not None:
             text = deck(kit, corner, body, lock_control(corner), table)
             text = text.replace(f"ctrl={margin}", f"ctrl={lock:.5f}")
-            found = figures(run_ngspice(text, workdir))
+            found = figures(run_ngspice(kit, text, workdir))
             for key in ("delay", "delay_next", "stage_fall", "stage_rise", "supply"):
                 result[key] = first(found, key)
             result["duty"] = [duty(found[f"high{k}"][0], found[f"low{k}"][0], period)
@@ -346,10 +441,19 @@ def study_arguments(parser):
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--corners", default="")
     parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--allowance", type=float, default=ALLOWANCE * 1e15, metavar="FF",
-                        help="wiring capacitance on every stage node, in fF")
+    parser.add_argument("--allowance", type=float, metavar="FF",
+                        help="wiring capacitance on every stage node, in fF (3.1 on sky130, 1.0 on sg13g2)")
     parser.add_argument("--set", action="append", default=[], metavar="DEVICE.KEY=VALUE",
                         help="try a size other than the table's, e.g. starve_n.l=0.6")
+
+
+def kit_allowance(kit, femtofarads=None):
+    """The wiring allowance in farads: the option's value in fF, or the kit's own."""
+    if femtofarads is not None:
+        return femtofarads * 1e-15
+    if kit not in ALLOWANCE:
+        raise SizingError(f"no wiring allowance for kit {kit!r}")
+    return ALLOWANCE[kit]
 
 
 def chosen_corners(kit, names):
@@ -368,7 +472,7 @@ def main(argv=None):
     chosen = chosen_corners(args.kit, args.corners)
     with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
         results = list(pool.map(study, [args.kit] * len(chosen), chosen, [table] * len(chosen),
-                                [args.allowance * 1e-15] * len(chosen)))
+                                [kit_allowance(args.kit, args.allowance)] * len(chosen)))
     print(report(results, args.kit))
     return 0
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bandspread import kits
-from bandspread.sizing import ALLOWANCE
+from bandspread.sizing import SizingError, kit_allowance
 
 NETLIST = Path("build/extracted/delay_stage.spice")
 STAGE_PORTS = ("out", "in")
@@ -145,18 +145,19 @@ def main(argv=None):
 
     try:
         kits.load(args.kit)
+        allowance = kit_allowance(args.kit)
         nodes = stage_nodes(Path(args.netlist))
-    except (WiringError, kits.KitError) as error:
+    except (WiringError, kits.KitError, SizingError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 2
 
-    print(f"{nodes.cell} in {args.netlist}, allowance {ALLOWANCE * 1e15:.3f} fF per stage node")
+    print(f"{nodes.cell} in {args.netlist}, allowance {allowance * 1e15:.3f} fF per stage node")
     print(table(nodes))
-    if nodes.total > ALLOWANCE:
+    if nodes.total > allowance:
         print(f"wiring: stage node out + in of {nodes.cell} carries {nodes.total * 1e15:.3f} fF, "
-              f"over the {ALLOWANCE * 1e15:.3f} fF allowance of the sizing study", file=sys.stderr)
+              f"over the {allowance * 1e15:.3f} fF allowance of the sizing study", file=sys.stderr)
         return 1
-    print(f"stage node out + in within the allowance by {(ALLOWANCE - nodes.total) * 1e15:.3f} fF")
+    print(f"stage node out + in within the allowance by {(allowance - nodes.total) * 1e15:.3f} fF")
     return 0
 
 

@@ -69,15 +69,16 @@ Xfloor_n vbp fd vss vss nfet w=10 l=1 nf=2
 
 
 def test_floor_variants():
-    assert floor_study.floor_leg("design", UNIT) is None
-    assert floor_study.floor_leg("current:2.5", UNIT) == "Ifloor vbp vss 2.5u"
-    assert "l=12" in floor_study.floor_leg("series:12:10", UNIT) and "l=10" in floor_study.floor_leg("series:12:10", UNIT)
-    assert floor_study.floor_leg("clock:3:vdd", UNIT).count("1.5+sw_cap_mim_dw") == 2
-    assert floor_study.floor_leg("dump:3", UNIT).count("cap_mim_m3_1") == 3
+    assert floor_study.floor_leg("sky130", "design", UNIT) is None
+    assert floor_study.floor_leg("sky130", "current:2.5", UNIT) == "Ifloor vbp vss 2.5u"
+    series = floor_study.floor_leg("sky130", "series:12:10", UNIT)
+    assert "l=12" in series and "l=10" in series
+    assert floor_study.floor_leg("sky130", "clock:3:vdd", UNIT).count("1.5+sw_cap_mim_dw") == 2
+    assert floor_study.floor_leg("sky130", "dump:3", UNIT).count("cap_mim_m3_1") == 3
     for bad in ("current", "series:12", "resistor:12", "diode:1", "clock:3", "clock:3:vss", "dump:0",
                 "dump:1.5", "charge", "follow:x", "design:1"):
         with pytest.raises(ValueError):
-            floor_study.floor_leg(bad, UNIT)
+            floor_study.floor_leg("sky130", bad, UNIT)
 
 
 def test_floor_replaced_inside_the_bias_only():
@@ -93,7 +94,7 @@ def test_floor_replacement_refuses_a_bias_it_cannot_serve():
         floor_study.with_floor(BIAS.replace("Xcharge_p", "Xother").replace("Xfloor", "Xother"), "Ifloor vbp vss 3u")
     without_clock = BIAS.replace("delay_bias clk vctrl", "delay_bias vctrl")
     with pytest.raises(sizing.SizingError, match="no clk port"):
-        floor_study.with_floor(without_clock, floor_study.floor_leg("dump:3", UNIT))
+        floor_study.with_floor(without_clock, floor_study.floor_leg("sky130", "dump:3", UNIT))
 
 
 @pytest.mark.parametrize("late, last", [(2.500e-9, 2.501e-9), (2.501e-9, 2.500e-9)])
@@ -130,10 +131,10 @@ def test_chained_delay_agrees_with_edge_pairing():
         "let paired = p16 - p0",
         "echo paired = $&paired"])
     vctrl = corner["vdd"] - corner["params"]["ctrl_margin"]
-    text = sizing.deck("sky130", corner, sizing.line_netlist(), control)
+    text = sizing.deck("sky130", corner, sizing.line_netlist(sizing.kit_allowance("sky130")), control)
     text = text.replace(f"ctrl={corner['params']['ctrl_margin']}", f"ctrl={vctrl:.5f}")
     with tempfile.TemporaryDirectory() as workdir:
-        found = sizing.figures(sizing.run_ngspice(text, workdir))
+        found = sizing.figures(sizing.run_ngspice("sky130", text, workdir))
     # the 16th rise of tap 0 comes 15 periods after the first, at 0.2 ns plus one buffer
     assert found["last"][0] < period
     assert found["paired"][0] == pytest.approx(found["last"][0], abs=0.001 * period)

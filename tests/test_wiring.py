@@ -4,9 +4,10 @@ from pathlib import Path
 import pytest
 
 from bandspread import wiring
-from bandspread.sizing import ALLOWANCE
+from bandspread.sizing import kit_allowance
 from bandspread.wiring import WiringError
 
+ALLOWANCE = kit_allowance("sky130")
 CASES = Path(__file__).resolve().parent / "cases"
 FEMTO = 1e-15
 
