@@ -101,6 +101,42 @@ Tap 16 swings rail to rail at the bottom of the range at every corner, past each
 Rise minus fall of a stage is positive when cold and negative when hot, so it is judged by the tap error and duty
 rows of the lock bench, which comes with the whole line.
 
+## Sizing on SG13G2, first look
+
+The same study runs on SG13G2 with the kit's PSP models, which ngspice loads as OSDI. Every run writes its own
+`.spiceinit` with the kit's `osdi` lines and model folder, so it needs no setting beyond `PDK_ROOT`. The SG13G2
+table places no load capacitor, and the wiring allowance is a placeholder of 1.0 fF per stage node until the drawn
+stage is extracted. The run below is a first look at the table as it stands, not a sizing.
+
+    python -m bandspread.sizing --kit sg13g2 --jobs 2    # size table of commit a06e7ad
+
+| corner | fast (ns) | slow (ns) | tap 16 at bottom (V) | lock vctrl (V) | rise - fall (ps) | supply (mA) | duty, taps 0 1 8 15 16 (%) |
+|---|---|---|---|---|---|---|---|
+| tt_n40C_1v20 | 0.696 | stopped | 0.00 to 0.00 | 0.705 | -12.4 | 1.041 | 45.7 to 51.2 |
+| tt_n40C_1v08 | 0.959 | stopped | 0.00 to 0.00 | 0.815 | -9.2 | 1.064 | 47.4 to 51.1 |
+| tt_125C_1v20 | 0.700 | stopped | 0.00 to 0.00 | 0.628 | -12.5 | 0.868 | 46.4 to 51.3 |
+| tt_125C_1v08 | 0.886 | stopped | 0.00 to 0.00 | 0.701 | -9.3 | 0.846 | 47.8 to 51.2 |
+| ss_n40C_1v20 | 0.833 | stopped | 0.00 to 0.00 | 0.798 | -8.0 | 1.077 | 47.2 to 51.3 |
+| ss_n40C_1v08 | 1.206 | stopped | 0.00 to 0.00 | none | | | |
+| ss_125C_1v20 | 0.858 | stopped | 0.00 to 0.00 | 0.764 | -6.7 | 0.919 | 48.3 to 51.3 |
+| ss_125C_1v08 | 1.126 | stopped | 0.00 to 0.00 | none | | | |
+| ff_n40C_1v20 | 0.566 | stopped | 0.00 to 0.00 | 0.611 | -18.8 | 0.986 | 44.2 to 51.2 |
+| ff_n40C_1v08 | 0.747 | stopped | 0.00 to 0.00 | 0.646 | -13.9 | 0.965 | 45.4 to 51.2 |
+| ff_125C_1v20 | 0.573 | stopped | 0.00 to 0.00 | 0.522 | -20.2 | 0.855 | 45.2 to 51.3 |
+| ff_125C_1v08 | 0.704 | stopped | 0.00 to 0.00 | 0.554 | -16.1 | 0.795 | 46.0 to 51.4 |
+
+The run took 15 min 42 s of wall time and 1882 s of CPU time on two workers. At the bottom of the range the line
+stops at every corner, with tap 16 held at 0 V. The floor study's `design` and `clock:3:vdd` floors also leave
+the line stopped at tt_n40C_1v20. At the top of the range the line is slower than one period at ss_n40C_1v08 and
+ss_125C_1v08, so the sweep finds no lock point there.
+
+| rule | figure | result |
+|---|---|---|
+| fast end at most 0.85 ns | 1.206 ns at ss_n40C_1v08, over 0.85 ns at five corners | missed |
+| slow end at least 1.15 ns, line passing the clock | stopped at every corner | missed |
+| lock to one period inside the control range | none at ss_n40C_1v08 and ss_125C_1v08 | missed at two corners |
+| duty of taps 0, 1, 8, 15 and 16 within 47 to 53 % | 44.2 % at ff_n40C_1v20 | missed at six of the ten locked corners |
+
 ## Bottom of the control range
 
 At the bottom the line must be slower than 2.3 ns, below two periods, and still pass the clock at every corner.
