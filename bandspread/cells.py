@@ -15,10 +15,11 @@ import klayout.db as db
 
 from bandspread import kits
 from bandspread.delay_line import sizes
-from bandspread.primitives import (Drawing, Finger, LayoutError, capacitor_line, contact_column, draw_guard_ring,
-                                   draw_mim_capacitor, draw_row, drawn_devices,
-                                   gate_poly, island_width, mcon, merge_npc, nm, pad_offset, pad_x, poly_pad,
-                                   snap, stack_to_met2, via1)
+from bandspread.kits import conductor, cut
+from bandspread.primitives import (Drawing, Finger, LayoutError, capacitor_line, climb, contact_column,
+                                   draw_guard_ring, draw_mim_capacitor, draw_row, drawn_devices, gate_poly,
+                                   island_width, merge_poly_block, nm, pad_offset, pad_x, poly_pad, route1_via,
+                                   route2_via, snap, stack_to_route2)
 
 CELLS = ("delay_stage", "delay_bias")
 
@@ -27,7 +28,7 @@ P_MIDDLE = ("inv_p", "buf_p")
 N_MIDDLE = ("inv_n", "buf_n")
 N_DEVICES = ("starve_n", "inv_n", "buf_n", "ctrl_n", "diode_n", "dump_n")
 
-# ring tap and rail widths, and the met1 gap each side of the in/out track, um
+# ring tap and rail widths, and the route1 gap each side of the in/out track, um
 RING_TAP = 0.29
 RAIL = 0.34
 IO_GAP = 0.625
@@ -56,34 +57,34 @@ class Heights:
 def heights(d, table, base=0):
     """Vertical positions in nanometres; row heights come from the widest device of each type in either cell."""
     r = d.r
-    size = r("licon.1")
+    size = r("contact.size")
     wp = max(nm(table[name]["w"]) for name in P_DEVICES)
     wn = max(nm(table[name]["w"]) for name in N_DEVICES)
-    rail, track = nm(RAIL), size + 2 * r("m1.5")
-    pad = size + 2 * r("licon.15")
-    clear = pad + r("npc.2")
+    rail, track = nm(RAIL), r("cut1.size") + 2 * r("cut1.enclosure_above_end")
+    pad = size + 2 * r("poly_block.contact_enclosure")
+    clear = pad + r("poly_block.space")
     step = pad_offset(d) + size // 2
     middle_n = max(nm(table[name]["w"]) for name in N_MIDDLE)
     middle_p = max(nm(table[name]["w"]) for name in P_MIDDLE)
     # the middle rows' gate end caps clear the poly of the starving gates' pads
-    beyond_pads = max(step, size // 2 + r("licon.8a") + r("poly.2") + r("poly.8"))
+    beyond_pads = max(step, size // 2 + r("contact.poly_enclosure_end") + r("poly.space") + r("poly.endcap"))
 
-    n_bottom = base + r("difftap.3")
+    n_bottom = base + r("diffusion.space")
     n_top = n_bottom + wn
     n_pads = n_top + pad_offset(d) + size // 2
     vbn = n_pads
     # the stage's middle rows fit between the starving gates' pads and the in/out pads
     io = vbn + max(clear, rail // 2 + nm(IO_GAP) + track // 2, step + middle_n + beyond_pads)
     vctrl = io + max(clear, track // 2 + nm(IO_GAP) + rail // 2)
-    vbp = max(vctrl + rail + r("m1.2"), io + step + middle_p + beyond_pads)
+    vbp = max(vctrl + rail + r("route1.space"), io + step + middle_p + beyond_pads)
     p_pads = vbp
     p_bottom = p_pads + size // 2 + pad_offset(d)
     p_top = p_bottom + wp
-    tap_bottom = p_top + r("difftap.3")
-    tap_top = tap_bottom + size + 2 * r("licon.5c")
-    well_bottom = p_bottom - r("difftap.8")
-    well_top = tap_top + r("difftap.10")
-    top = well_top + r("difftap.11")
+    tap_bottom = p_top + r("diffusion.space")
+    tap_top = tap_bottom + size + 2 * r("contact.diffusion_enclosure_end")
+    well_bottom = p_bottom - r("nwell.diffusion_enclosure")
+    well_top = tap_top + r("nwell.tap_enclosure")
+    top = well_top + r("nwell.substrate_tap_space")
     return Heights(base, n_bottom, n_top, n_pads, vbn, vctrl, io, vbp, p_pads, p_bottom, p_top,
                 tap_bottom, tap_top, well_bottom, well_top, top)
 
@@ -118,21 +119,21 @@ class Cell:
         self.table = table
         self.level = heights(self.d, table, base)
         self.tw = nm(RING_TAP)
-        self.npc = []
-        self.met2_lines = []
+        self.blocks = []
+        self.route2_lines = []
 
     def r(self, name):
         return self.d.r(name)
 
     def pad_at(self, gate, y_center, x=None):
-        size = self.r("licon.1")
+        size = self.r("contact.size")
         x = pad_x(self.d, gate) if x is None else x
-        poly, li, npc = poly_pad(self.d, x, y_center - size // 2)
-        self.npc.append(npc)
+        poly, li, block = poly_pad(self.d, x, y_center - size // 2)
+        self.blocks.append(block)
         return poly, li
 
     def row_pads(self, row, side, y_center):
-        """Gate pads of one row on a pad track; neighbours on one net share poly and li1 bars."""
+        """Gate pads of one row on a pad track; neighbours on one net share poly and local bars."""
         pads = []
         for gate in row.gates:
             if gate.finger.pad != side:
@@ -146,14 +147,14 @@ class Cell:
         for first, second in zip(pads, pads[1:]):
             if first[0].finger.gate == second[0].finger.gate:
                 self.d.box("poly", first[1].right, first[1].bottom, second[1].left, first[1].top)
-                self.d.box("li1", first[2].right, first[2].bottom, second[2].left, first[2].top)
+                self.d.box("local", first[2].right, first[2].bottom, second[2].left, first[2].top)
         return pads
 
     def dummy_links(self, row, pads, rail, rail_side):
         """Joins each dummy's pad to the rail column at its outer side.
 
         A pad on the rail's side of its island also meets the inner column, whose strap runs past it
-        to the rail; joining the two leaves no gap under li.3 between shapes of one net.
+        to the rail; joining the two leaves no gap under the local spacing between shapes of one net.
         """
         for gate, poly, li in pads:
             if not gate.finger.dummy:
@@ -166,8 +167,8 @@ class Cell:
             for column in columns:
                 if column.net != rail:
                     raise LayoutError(f"dummy at x={gate.x1} sits next to {column.net}, not {rail}")
-                self.d.box("li1", min(column.x1, li.left), li.bottom, max(column.x2, li.right), li.top)
-                self.d.box("li1", column.x1, min(column.y1, li.bottom), column.x2, max(column.y2, li.top))
+                self.d.box("local", min(column.x1, li.left), li.bottom, max(column.x2, li.right), li.top)
+                self.d.box("local", column.x1, min(column.y1, li.bottom), column.x2, max(column.y2, li.top))
 
     @staticmethod
     def island_of(row, gate):
@@ -176,26 +177,26 @@ class Cell:
                 return index
         raise LayoutError(f"gate at x={gate.x1} lies in no island")
 
-    def rail_mcons(self, pads, net):
-        size = self.r("licon.1")
+    def rail_cuts(self, pads, net):
+        size = self.r("cut1.size")
         for gate, poly, li in pads:
             if gate.finger.gate == net:
-                self.d.box("mcon", li.left, li.center().y - size // 2, li.left + size, li.center().y + size // 2)
+                self.d.box("cut1", li.left, li.center().y - size // 2, li.left + size, li.center().y + size // 2)
 
     def hrail(self, y_center, height, right, net=None):
-        box = self.d.box("met1", -self.tw, y_center - height // 2, right + self.tw, y_center + height // 2)
+        box = self.d.box("route1", -self.tw, y_center - height // 2, right + self.tw, y_center + height // 2)
         if net:
-            self.d.label("met1", net, -self.tw // 2, y_center)
+            self.d.label("route1", net, -self.tw // 2, y_center)
         return box
 
     def track(self, terminals, toward=None):
-        """A met1 track joining li1 columns of one net inside a row.
+        """A route1 track joining local columns of one net inside a row.
 
         It runs at the contact height of the island with the most columns that lies nearest the
         others, or nearest `toward` (a y) when the columns share one island; the other columns'
-        li1 is run out to it where their islands stop short.
+        local is run out to it where their islands stop short.
         """
-        size = self.r("licon.1")
+        size = self.r("contact.size")
         islands = {}
         for t in terminals:
             islands.setdefault(t.island, []).append(t)
@@ -210,34 +211,36 @@ class Cell:
         y = min(anchor[0].cuts, key=reach)
         for t in others:
             if t.y1 > y or t.y2 < y + size:
-                self.d.box("li1", t.x1, min(t.y1, y), t.x2, max(t.y2, y + size))
+                self.d.box("local", t.x1, min(t.y1, y), t.x2, max(t.y2, y + size))
+        cut1 = self.r("cut1.size")
         for t in terminals:
-            self.d.box("mcon", t.x1, y, t.x2, y + size)
-        e, f = self.r("m1.4"), self.r("m1.5")
+            self.d.box("cut1", t.x1, y, t.x1 + cut1, y + cut1)
+        e, f = self.r("cut1.enclosure_above"), self.r("cut1.enclosure_above_end")
         xs = [t.x1 for t in terminals]
-        return self.d.box("met1", min(xs) - e, y - f, max(xs) + size + e, y + size + f)
+        return self.d.box("route1", min(xs) - e, y - f, max(xs) + cut1 + e, y + cut1 + f)
 
     def ntap(self, x1, x2, right):
         """The n-well tap along the top, tied to the vdd rail."""
         level, r, d = self.level, self.r, self.d
-        size = r("licon.1")
+        size = r("contact.size")
         d.box("tap", x1, level.tap_bottom, x2, level.tap_top)
-        grow = r("nsd.5b")
-        d.box("nsdm", x1 - grow, level.tap_bottom - grow, x2 + grow, level.tap_top + grow)
-        y = level.tap_bottom + r("licon.5c")
-        start, stop = x1 + r("licon.7"), x2 - r("licon.7")
-        pitch = size + r("licon.2")
-        count = (stop - start + r("licon.2")) // pitch
-        first = start + snap((stop - start - (count * pitch - r("licon.2"))) // 2)
+        grow = r("nplus.tap_enclosure")
+        d.box("nplus", x1 - grow, level.tap_bottom - grow, x2 + grow, level.tap_top + grow)
+        y = level.tap_bottom + r("contact.diffusion_enclosure_end")
+        start, stop = x1 + r("contact.tap_enclosure_end"), x2 - r("contact.tap_enclosure_end")
+        pitch = size + r("contact.space")
+        count = (stop - start + r("contact.space")) // pitch
+        first = start + snap((stop - start - (count * pitch - r("contact.space"))) // 2)
         for k in range(count):
-            d.box("licon1", first + k * pitch, y, first + k * pitch + size, y + size)
-        d.box("li1", x1, y, x2, y + size)
-        mpitch = size + r("ct.2")
-        mstart, mstop = x1 + r("m1.5"), x2 - r("m1.5")
-        mcount = (mstop - mstart + r("ct.2")) // mpitch
-        mfirst = mstart + snap((mstop - mstart - (mcount * mpitch - r("ct.2"))) // 2)
+            d.box("contact", first + k * pitch, y, first + k * pitch + size, y + size)
+        d.box("local", x1, y, x2, y + size)
+        cut1 = r("cut1.size")
+        mpitch = cut1 + r("cut1.space")
+        mstart, mstop = x1 + r("cut1.enclosure_above_end"), x2 - r("cut1.enclosure_above_end")
+        mcount = (mstop - mstart + r("cut1.space")) // mpitch
+        mfirst = mstart + snap((mstop - mstart - (mcount * mpitch - r("cut1.space"))) // 2)
         for k in range(mcount):
-            d.box("mcon", mfirst + k * mpitch, y, mfirst + k * mpitch + size, y + size)
+            d.box("cut1", mfirst + k * mpitch, y, mfirst + k * mpitch + cut1, y + cut1)
         self.hrail(y + size // 2, nm(RAIL), right, "vdd")
         return y, y + size
 
@@ -246,27 +249,27 @@ class Cell:
         level, r, d = self.level, self.r, self.d
         prows, nrows = rows
         for row in prows:
-            implant_boxes(d, row, "psdm", r("psd.5a"), r("psd.2"), 0, right)
+            implant_boxes(d, row, "pplus", r("pplus.diffusion_enclosure"), r("pplus.space"), 0, right)
         for row in nrows:
-            implant_boxes(d, row, "nsdm", r("nsd.5a"), r("nsd.2"))
-        bottom = min(box.bottom for row in prows for box in row.islands) - r("difftap.8")
-        d.box("nwell", r("difftap.11"), bottom, right - r("difftap.11"), level.well_top)
+            implant_boxes(d, row, "nplus", r("nplus.diffusion_enclosure"), r("nplus.space"))
+        bottom = min(box.bottom for row in prows for box in row.islands) - r("nwell.diffusion_enclosure")
+        d.box("nwell", r("nwell.substrate_tap_space"), bottom, right - r("nwell.substrate_tap_space"), level.well_top)
 
-    def vertical_met2(self, x1, y1, x2, y2, net):
-        for other in self.met2_lines:
-            box, other_net = other
-            if other_net != net and not (x2 + self.r("m2.2") <= box.left or box.right + self.r("m2.2") <= x1):
-                if not (y2 + self.r("m2.2") <= box.bottom or box.top + self.r("m2.2") <= y1):
-                    raise LayoutError(f"met2 lines of {net} and {other_net} come too close at x={x1}")
-        box = self.d.box("met2", x1, y1, x2, y2)
-        self.met2_lines.append((box, net))
+    def route2_line(self, x1, y1, x2, y2, net):
+        space = self.r("route2.space")
+        for box, other_net in self.route2_lines:
+            if other_net != net and not (x2 + space <= box.left or box.right + space <= x1):
+                if not (y2 + space <= box.bottom or box.top + space <= y1):
+                    raise LayoutError(f"route2 lines of {net} and {other_net} come too close at x={x1}")
+        box = self.d.box("route2", x1, y1, x2, y2)
+        self.route2_lines.append((box, net))
         return box
 
     def finish(self, right, rows):
         self.wells_and_implants(rows, right)
-        merge_npc(self.d, self.npc)
+        merge_poly_block(self.d, self.blocks)
         draw_guard_ring(self.d, db.Box(0, 0, right, self.level.top), self.tw, metal=("bottom",))
-        self.d.label("met1", "vss", -self.tw // 2, -self.tw // 2)
+        self.d.label("route1", "vss", -self.tw // 2, -self.tw // 2)
 
 
 def implant_boxes(d, row, name, grow, space, left=None, right=None):
@@ -297,13 +300,13 @@ def implant_boxes(d, row, name, grow, space, left=None, right=None):
 
 
 def column_straps(cell, row, rail, rail_to):
-    """li1 over every contact column; rail columns run on to the rail's li1 at y=rail_to."""
+    """Local over every contact column; rail columns run on to the rail's local at y=rail_to."""
     d = cell.d
     for t in row.terminals:
         if t.net == rail:
-            d.box("li1", t.x1, min(t.y1, rail_to), t.x2, max(t.y2, rail_to))
+            d.box("local", t.x1, min(t.y1, rail_to), t.x2, max(t.y2, rail_to))
         else:
-            d.box("li1", t.x1, t.y1, t.x2, t.y2)
+            d.box("local", t.x1, t.y1, t.x2, t.y2)
 
 
 def delay_stage(kit, table=None):
@@ -315,11 +318,11 @@ def delay_stage(kit, table=None):
                               "so both ends of the row are rail columns that a dummy can share")
     cell = Cell(kit, "delay_stage", table)
     d, level, r = cell.d, cell.level, cell.r
-    size = r("licon.1")
-    gap = r("difftap.3")
+    size = r("contact.size")
+    gap = r("diffusion.space")
     step = pad_offset(d) + size // 2
-    offset = (size - r("via.1a")) // 2
-    left = max(r("difftap.11") + r("difftap.8"), r("difftap.3"))
+    offset = (size - r("cut2.size")) // 2
+    left = max(r("nwell.substrate_tap_space") + r("nwell.diffusion_enclosure"), r("diffusion.space"))
 
     # starving rows: four fingers between two dummies, gate pads on the bias rails
     starve_p, starve_n = table["starve_p"], table["starve_n"]
@@ -340,8 +343,8 @@ def delay_stage(kit, table=None):
     n_pads = cell.row_pads(nrow, "above", level.n_pads)
     cell.dummy_links(prow, p_pads, "vdd", "above")
     cell.dummy_links(nrow, n_pads, "vss", "below")
-    cell.rail_mcons(p_pads, "vbp")
-    cell.rail_mcons(n_pads, "vbn")
+    cell.rail_cuts(p_pads, "vbp")
+    cell.rail_cuts(n_pads, "vbn")
     cell.hrail(level.vbp, nm(RAIL), right, "vbp")
     cell.hrail(level.vbn, nm(RAIL), right, "vbn")
 
@@ -369,10 +372,10 @@ def delay_stage(kit, table=None):
         mid = draw_row(d, kind, islands, [left, inverter_left, buffer_left], edge, align)
         middle[kind] = mid
         for t in mid.terminals:
-            d.box("li1", t.x1, t.y1, t.x2, t.y2)
+            d.box("local", t.x1, t.y1, t.x2, t.y2)
 
         # each dummy's poly runs on from the starving dummy's pad; its outer column drops to that
-        # pad's link, and an li1 bridge over the gate ties its inner column
+        # pad's link, and a local bridge over the gate ties its inner column
         for gate in (g for g in mid.gates if g.finger.dummy):
             under = [(g, poly, li) for g, poly, li in pads if g.finger.dummy and g.x1 == gate.x1]
             if not under or under[0][0].x2 != gate.x2:
@@ -390,25 +393,25 @@ def delay_stage(kit, table=None):
             for column in (inner_column, outer_column):
                 if column.net != rail:
                     raise LayoutError(f"middle dummy at x={gate.x1} sits next to {column.net}, not {rail}")
-            d.box("li1", outer_column.x1, min(outer_column.y1, li.bottom),
+            d.box("local", outer_column.x1, min(outer_column.y1, li.bottom),
                   outer_column.x2, max(outer_column.y2, li.top))
             cut = outer_column.cuts[0]
-            d.box("li1", min(inner_column.x1, outer_column.x1), cut,
+            d.box("local", min(inner_column.x1, outer_column.x1), cut,
                   max(inner_column.x2, outer_column.x2), cut + size)
 
     pmid, nmid = middle["pch"], middle["nch"]
 
-    # internal nodes: met1 track in the starving row, met2 up or down to the inverter's column
+    # internal nodes: route1 track in the starving row, route2 up or down to the inverter's column
     for row, mid, net, toward in ((prow, pmid, "np", level.p_bottom), (nrow, nmid, "nn", level.n_top)):
         track = cell.track([t for t in row.terminals if t.net == net], toward)
         column = next(t for t in mid.terminals if t.net == net)
-        stack = stack_to_met2(d, column.x1, column.cuts[0])
-        y = track.center().y - r("via.1a") // 2
-        land = via1(d, column.x1 + offset, y)
-        reach = r("via.4a")
-        d.box("met1", min(track.left, column.x1 + offset - reach), track.bottom,
-              max(track.right, column.x1 + offset + r("via.1a") + reach), track.top)
-        cell.vertical_met2(stack.left, min(stack.bottom, land.bottom), stack.right, max(stack.top, land.top), net)
+        stack = stack_to_route2(d, column.x1, column.cuts[0])
+        y = track.center().y - r("cut2.size") // 2
+        land = route2_via(d, column.x1 + offset, y)
+        reach = r("cut2.enclosure_below")
+        d.box("route1", min(track.left, column.x1 + offset - reach), track.bottom,
+              max(track.right, column.x1 + offset + r("cut2.size") + reach), track.top)
+        cell.route2_line(stack.left, min(stack.bottom, land.bottom), stack.right, max(stack.top, land.top), net)
 
     # inverter and buffer gates run through the middle as one poly column each
     in_p, in_n = (next(g for g in mid.gates if g.finger.device == name)
@@ -420,8 +423,8 @@ def delay_stage(kit, table=None):
     if (out_p.x1, out_p.x2) != (out_n.x1, out_n.x2):
         raise LayoutError("the inverter drains do not line up")
 
-    # the in pad leaves met1 room for the out contact on the drain column beside it
-    x_in = min(pad_x(d, in_p), out_p.x1 - size - 2 * r("m1.4") - r("m1.2"))
+    # the in pad leaves route1 room for the out cut on the drain column beside it
+    x_in = min(pad_x(d, in_p), out_p.x1 - size - 2 * r("cut1.enclosure_above") - r("route1.space"))
     in_poly, in_li = cell.pad_at(in_p, level.io, x=x_in)
     gate_poly(d, in_p, in_poly.bottom, in_p.y2)
     gate_poly(d, in_n, in_n.y1, in_poly.top)
@@ -429,30 +432,30 @@ def delay_stage(kit, table=None):
     gate_poly(d, out_gate_p, buf_poly.bottom, out_gate_p.y2)
     gate_poly(d, out_gate_n, out_gate_n.y1, buf_poly.top)
 
-    # out: one li1 column from drain to drain, then met1 past the buffer gate to the right edge
-    d.box("li1", out_p.x1, out_n.y1, out_p.x2, out_p.y2)
-    m_in = mcon(d, in_li.left, level.io - size // 2)
-    m_drain = mcon(d, out_p.x1, level.io - size // 2)
-    mcon(d, buf_li.left, level.io - size // 2)
-    # in and out run at the minimum met1 width, since a wider track only loads the stage node
-    half = r("m1.1") // 2
-    d.box("met1", -cell.tw, level.io - half, m_in.right, level.io + half)
-    d.box("met1", m_drain.left, level.io - half, right + cell.tw, level.io + half)
-    d.label("met1", "in", -cell.tw // 2, level.io)
-    d.label("met1", "out", right + cell.tw // 2, level.io)
+    # out: one local column from drain to drain, then route1 past the buffer gate to the right edge
+    d.box("local", out_p.x1, out_n.y1, out_p.x2, out_p.y2)
+    m_in = route1_via(d, in_li.left, level.io - size // 2)
+    m_drain = route1_via(d, out_p.x1, level.io - size // 2)
+    route1_via(d, buf_li.left, level.io - size // 2)
+    # in and out run at the minimum route1 width, since a wider track only loads the stage node
+    half = r("route1.width") // 2
+    d.box("route1", -cell.tw, level.io - half, m_in.right, level.io + half)
+    d.box("route1", m_drain.left, level.io - half, right + cell.tw, level.io + half)
+    d.label("route1", "in", -cell.tw // 2, level.io)
+    d.label("route1", "out", right + cell.tw // 2, level.io)
 
     load = load_capacitor(cell, table["load_cap"], pmid)
 
-    # tap: both buffer drains up to met2, which leaves at the top edge
+    # tap: both buffer drains up to route2, which leaves at the top edge
     tap_p = next(t for t in pmid.terminals if t.net == "tap")
     tap_n = next(t for t in nmid.terminals if t.net == "tap")
     if (tap_p.x1, tap_p.x2) != (tap_n.x1, tap_n.x2):
         raise LayoutError("the buffer drains do not line up")
-    stack_to_met2(d, tap_p.x1, tap_p.cuts[0])
-    stack_n = stack_to_met2(d, tap_n.x1, tap_n.cuts[0])
+    stack_to_route2(d, tap_p.x1, tap_p.cuts[0])
+    stack_n = stack_to_route2(d, tap_n.x1, tap_n.cuts[0])
     top_edge = level.top + cell.tw
-    cell.vertical_met2(stack_n.left, stack_n.bottom, stack_n.right, top_edge, "tap")
-    d.label("met2", "tap", stack_n.center().x, top_edge - cell.tw // 2)
+    cell.route2_line(stack_n.left, stack_n.bottom, stack_n.right, top_edge, "tap")
+    d.label("route2", "tap", stack_n.center().x, top_edge - cell.tw // 2)
 
     cell.finish(right, ([prow, pmid], [nrow, nmid]))
     d.rows = [prow, nrow, pmid, nmid]
@@ -463,24 +466,27 @@ def delay_stage(kit, table=None):
 def load_capacitor(cell, size, pmid):
     """The MIM capacitor over the out track, in the p middle row's gap between the inverter and the buffer.
 
-    capm may not straddle nwell, diff, tap, poly, li1 or met1 (capm.10). It sits wholly inside the n-well,
-    above the out track and below the vbp rail, where none of the others is drawn.
-    The top plate is out, reached by a via stack on the out track whose met3 keeps capm.11 below capm.
-    The bottom plate is vss, on a met2 line down to the guard ring.
+    The MIM may not straddle the layers that the kit lists under it (UNDER_MIM). It sits wholly inside the
+    n-well, above the out track and below the vbp rail, where none of those is drawn. The top plate is out,
+    reached by a stack of cuts on the out track whose landing on the bottom plate's level keeps the
+    MIM's spacing to unrelated metal. The bottom plate is vss, on a route2 line down to the guard ring.
     """
     d, level, r = cell.d, cell.level, cell.r
     w, l = nm(size["w"]), nm(size["l"])
     islands = sorted(pmid.islands, key=lambda box: box.left)
     inverter, buffer = islands[1], islands[2]
-    cut1, cut2, cut3 = r("via.1a"), r("via2.1a"), r("via3.1")
+    via, cut3 = r("cut2.size"), r("cut3.size")
+    plate_level, top_level = d.level("mim_bottom"), d.level("mim_top")
+    plate_cut, plate_exit, top_cut = cut(plate_level), cut(plate_level + 1), cut(top_level)
 
-    # the out stack's met3 takes the minimum area
-    side = max(cut2 + 2 * r("m3.4"), cut3 + r("via3.4") + r("via3.5"))
-    while side * side < d.rules["m3.6"] * 1e6:
+    # the out stack's landing on the plate's level takes the minimum area
+    side = max(r(f"{plate_cut}.size") + 2 * r(f"{plate_cut}.enclosure_above"),
+               r(f"{plate_exit}.size") + r(f"{plate_exit}.enclosure_below") + r(f"{plate_exit}.enclosure_below_end"))
+    while side * side < d.area(f"{conductor(plate_level)}.area"):
         side += 5
     y = level.io
     left = snap((inverter.right + buffer.left - w) // 2)
-    bottom = y + side // 2 + r("capm.11")
+    bottom = y + side // 2 + r("mim.unrelated_metal_space")
     if left < inverter.right or left + w > buffer.left:
         raise LayoutError(f"the load capacitor, {size['w']} um wide, does not fit between the inverter "
                           f"and the buffer ({(buffer.left - inverter.right) / 1000:g} um)")
@@ -489,31 +495,35 @@ def load_capacitor(cell, size, pmid):
                           "and the vbp rail")
     capacitor = draw_mim_capacitor(d, left, bottom, size["w"], size["l"])
 
-    # top plate: via, via2 and via3 stacked on the out track under the plate's right side, met4 up to the
-    # plate; the bottom plate's met2 takes the left side
-    edge = r("m4.3")
-    strip = max(cut3 + 2 * edge, r("m4.1"))
+    # top plate: cuts stacked on the out track under the plate's right side, mim_top up to the plate;
+    # the bottom plate's route2 takes the left side
+    edge = r(f"{top_cut}.enclosure_above")
+    strip = max(r(f"{top_cut}.size") + 2 * edge, r(f"{conductor(top_level)}.width"))
     x = capacitor.top.right - strip // 2
-    via1(d, x - cut1 // 2, y - cut1 // 2)
-    grow = r("via2.5")
-    cell.vertical_met2(x - cut2 // 2 - grow, y - cut2 // 2 - grow, x + cut2 // 2 + grow, y + cut2 // 2 + grow, "out")
-    d.box("via2", x - cut2 // 2, y - cut2 // 2, x + cut2 // 2, y + cut2 // 2)
-    d.box("met3", x - side // 2, y - side // 2, x + side // 2, y + side // 2)
-    d.box("via3", x - cut3 // 2, y - cut3 // 2, x + cut3 // 2, y + cut3 // 2)
-    d.box("met4", x - strip // 2, y - cut3 // 2 - edge, x + strip // 2, capacitor.top.top)
+    route2_via(d, x - via // 2, y - via // 2)
+    grow = r("cut3.enclosure_below_end")
+    cell.route2_line(x - cut3 // 2 - grow, y - cut3 // 2 - grow, x + cut3 // 2 + grow, y + cut3 // 2 + grow, "out")
+    climb(d, x, y, "route2", "mim_bottom")
+    d.box(conductor(plate_level), x - side // 2, y - side // 2, x + side // 2, y + side // 2)
+    climb(d, x, y, "mim_bottom", "mim_top")
+    d.box("mim_top", x - strip // 2, y - r(f"{top_cut}.size") // 2 - edge, x + strip // 2, capacitor.top.top)
 
-    # bottom plate: met3 on down past capm.8 at its left corner, clear of the met4, to a via2, then met2
-    # down to the ring's met1
+    # bottom plate: on down past the MIM's cut spacing at its left corner, clear of the mim_top, to the
+    # cuts down to route2, then route2 down to the ring's route1
     plate = capacitor.bottom
-    line = cut1 + 2 * r("m2.5")
-    x2 = left + (line - cut2) // 2
-    y2 = bottom - r("capm.8") - cut2
-    d.box("met3", plate.left, y2 - r("m3.4"), x2 + cut2 + r("m3.4"), plate.bottom)
-    d.box("via2", x2, y2, x2 + cut2, y2 + cut2)
-    x1 = left + r("m2.5")
-    y1 = -cell.tw // 2 - cut1 // 2
-    d.box("via", x1, y1, x1 + cut1, y1 + cut1)
-    cell.vertical_met2(left, y1 - r("m2.4"), left + line, y2 + cut2 + r("via2.5"), "vss")
+    line = via + 2 * r("cut2.enclosure_above_end")
+    size_into = r(f"{plate_cut}.size")
+    x2 = left + (line - size_into) // 2
+    y2 = bottom - r("mim.cut_below_space") - size_into
+    grow = r(f"{plate_cut}.enclosure_above")
+    d.box("mim_bottom", plate.left, y2 - grow, x2 + size_into + grow, plate.bottom)
+    cx, cy = x2 + size_into // 2, y2 + size_into // 2
+    climb(d, cx, cy, "route2", "mim_bottom")
+    x1 = left + r("cut2.enclosure_above_end")
+    y1 = -cell.tw // 2 - via // 2
+    d.box("cut2", x1, y1, x1 + via, y1 + via)
+    cell.route2_line(left, y1 - r("cut2.enclosure_above"), left + line,
+                     cy - cut3 // 2 + cut3 + r("cut3.enclosure_below_end"), "vss")
     return capacitor
 
 
@@ -524,16 +534,17 @@ def first_column(kit, fingers, net):
 
 
 def plate_tie(d, x, y):
-    """A via on a via2, centred at (x, y), that ties a met3 plate to met1 below."""
-    half1, half2 = d.r("via.1a") // 2, d.r("via2.1a") // 2
-    d.box("via", x - half1, y - half1, x + half1, y + half1)
-    d.box("via2", x - half2, y - half2, x + half2, y + half2)
-    d.box("met1", x - half1 - d.r("via.5a"), y - half1 - d.r("via.4a"), x + half1 + d.r("via.5a"),
-          y + half1 + d.r("via.4a"))
-    d.box("met2", x - half2 - d.r("via2.5"), y - half2 - d.r("via2.4"), x + half2 + d.r("via2.5"),
-          y + half2 + d.r("via2.4"))
-    grow = d.r("m3.4")
-    return d.box("met3", x - half2 - grow, y - half2 - grow, x + half2 + grow, y + half2 + grow)
+    """Cuts centred at (x, y) that tie a mim_bottom plate to route1 below, with their landings."""
+    half1, half2 = d.r("cut2.size") // 2, d.r("cut3.size") // 2
+    d.box("cut2", x - half1, y - half1, x + half1, y + half1)
+    climb(d, x, y, "route2", "mim_bottom")
+    end1, near1 = d.r("cut2.enclosure_below_end"), d.r("cut2.enclosure_below")
+    d.box("route1", x - half1 - end1, y - half1 - near1, x + half1 + end1, y + half1 + near1)
+    end2, near2 = d.r("cut3.enclosure_below_end"), d.r("cut3.enclosure_below")
+    d.box("route2", x - half2 - end2, y - half2 - near2, x + half2 + end2, y + half2 + near2)
+    plate_cut = cut(d.level("mim_bottom"))
+    half = d.r(f"{plate_cut}.size") // 2 + d.r(f"{plate_cut}.enclosure_above")
+    return d.box("mim_bottom", x - half, y - half, x + half, y + half)
 
 
 def delay_bias(kit, table=None):
@@ -545,8 +556,8 @@ def delay_bias(kit, table=None):
                           "the layout draws the two in one island")
     rules = Drawing(kit, "rules")
     r = rules.r
-    size = r("licon.1")
-    gap = r("difftap.3")
+    size = r("contact.size")
+    gap = r("diffusion.space")
     rail = nm(RAIL)
     tw = nm(RING_TAP)
 
@@ -564,36 +575,39 @@ def delay_bias(kit, table=None):
         fingers("diode_n", diode_n, "nch", "vbn", "vss", "vbn", "right", "above") + [dummy("vss", diode_n, "nch", "above")],
     ]
     # the floor row's dummies take the minimum length; the mirror's outer fingers see the same poly pitch either way
-    floor_dummy = {"w": floor_n["w"], "l": kit.RULES["poly.1a"]}
+    floor_dummy = {"w": floor_n["w"], "l": rules.um("poly.width")}
     floor_island = ([dummy("vss", floor_dummy, "nchlvt", "above")]
                     + fingers("floor_n", floor_n, "nchlvt", "fd", "vss", "vbp", "left", "above")
                     + fingers("dump_d", dump_d, "nchlvt", "fd", "vss", "fd", "left", "above")
                     + [dummy("vss", floor_dummy, "nchlvt", "above")])
 
-    # the capacitor units along the bottom, each plate tied down to the ring's met1
+    # the capacitor units along the bottom, each plate tied down to the ring's route1
     cap = table["floor_cap"]
-    tie_y = -tw + r("via2.1a") // 2 + r("m3.4")
-    cap_y = tie_y + r("via2.1a") // 2 + r("capm.8")
-    grow = r("capm.3")
-    pitch = nm(cap["w"]) + max(r("capm.11") + grow, r("capm.2b") + 2 * grow, r("capm.2a"))
+    plate_level, top_level = rules.level("mim_bottom"), rules.level("mim_top")
+    plate_cut, plate_exit, top_cut = cut(plate_level), cut(plate_level + 1), cut(top_level)
+    tie_y = -tw + r(f"{plate_cut}.size") // 2 + r(f"{plate_cut}.enclosure_above")
+    cap_y = tie_y + r(f"{plate_cut}.size") // 2 + r("mim.cut_below_space")
+    grow = r("mim.enclosure_below")
+    pitch = nm(cap["w"]) + max(r("mim.unrelated_metal_space") + grow, r("mim_bottom.space") + 2 * grow, r("mim.space"))
     plates_right = grow + (cap["count"] - 1) * pitch + nm(cap["w"]) + grow
 
     # vertical plan: a vss bar over the plates, the floor row and its pads, a vss bar, then the stage's plan
     floor_w, n_w = nm(floor_n["w"]), max(nm(table[name]["w"]) for name in N_DEVICES)
     lower_bar = cap_y + nm(cap["l"]) + grow
     lower_bar_top = lower_bar + rail
-    floor_bottom = lower_bar_top + r("li.3") + r("li.5") - contact_column(rules, 0, floor_w)[0]
+    edge = r("contact.enclosure_above_end")
+    floor_bottom = lower_bar_top + r("local.space") + edge - contact_column(rules, 0, floor_w)[0]
     floor_top = floor_bottom + floor_w
     floor_pad_y = floor_top + pad_offset(rules) + size // 2
-    upper_bar = floor_pad_y + size // 2 + r("li.5") + r("li.3")
+    upper_bar = floor_pad_y + size // 2 + r("contact.enclosure_above_end") + r("local.space")
     upper_bar_top = upper_bar + rail
-    n_bottom = max(upper_bar_top + r("li.3") + r("li.5") - contact_column(rules, 0, n_w)[0],
-                   floor_top + r("lvtn.4b") + r("lvtn.3a"))
+    n_bottom = max(upper_bar_top + r("local.space") + edge - contact_column(rules, 0, n_w)[0],
+                   floor_top + r("low_vt.gate_enclosure") + r("low_vt.gate_space"))
     cell = Cell(kit, "delay_bias", table, base=n_bottom - gap)
     d, level = cell.d, cell.level
 
-    # x: the control drain over the floor drain, so one met2 line takes both to vbp; the switches share a column
-    p_left, n_left = r("difftap.11") + r("difftap.8"), gap
+    # x: the control drain over the floor drain, so one route2 line takes both to vbp; the switches share a column
+    p_left, n_left = r("nwell.substrate_tap_space") + r("nwell.diffusion_enclosure"), gap
     offset_ctrl = first_column(kit, n_islands[0], "vbp")
     offset_floor = first_column(kit, floor_island, "vbp")
     n_start = n_left + max(0, offset_floor - offset_ctrl)
@@ -609,16 +623,16 @@ def delay_bias(kit, table=None):
     units = []
     for k in range(cap["count"]):
         unit = draw_mim_capacitor(d, grow + k * pitch, cap_y, cap["w"], cap["l"])
-        plate_tie(d, unit.capm.center().x, tie_y)
+        plate_tie(d, unit.mim.center().x, tie_y)
         units.append(unit)
-    d.box("li1", 0, lower_bar, right, lower_bar_top)
+    d.box("local", 0, lower_bar, right, lower_bar_top)
 
     prow = draw_row(d, "pch", p_islands, [p_left, switch, last], level.p_bottom, "bottom")
     nrow = draw_row(d, "nch", n_islands, [n_start, switch, last], level.n_top, "top")
     floor_row = draw_row(d, "nchlvt", [floor_island], [floor_start], floor_bottom, "bottom")
     island = floor_row.islands[0]
-    grow_lvtn = r("lvtn.4b")
-    d.box("lvtn", island.left - grow_lvtn, island.bottom - grow_lvtn, island.right + grow_lvtn, island.top + grow_lvtn)
+    grow = r("low_vt.gate_enclosure")
+    d.box("low_vt", island.left - grow, island.bottom - grow, island.right + grow, island.top + grow)
 
     tap_y = cell.ntap(p_left, right - p_left, right)
     column_straps(cell, prow, "vdd", tap_y[1])
@@ -632,7 +646,7 @@ def delay_bias(kit, table=None):
     cell.dummy_links(nrow, n_pads, "vss", "below")
     cell.dummy_links(floor_row, floor_pads, "vss", "below")
 
-    # diode connections: drains run on li1 to their own gate pads
+    # diode connections: drains run on local to their own gate pads
     for row, pads, device, net in ((prow, p_pads, "diode_p", "vbp"), (nrow, n_pads, "diode_n", "vbn"),
                                    (floor_row, floor_pads, "dump_d", "fd")):
         mine = [(g, poly, li) for g, poly, li in pads if g.finger.device == device]
@@ -640,82 +654,84 @@ def delay_bias(kit, table=None):
         drains = [t for t in row.terminals if t.island == index and t.net == net]
         li_y1, li_y2 = mine[0][2].bottom, mine[0][2].top
         for t in drains:
-            d.box("li1", t.x1, min(t.y1, li_y1), t.x2, max(t.y2, li_y2))
+            d.box("local", t.x1, min(t.y1, li_y1), t.x2, max(t.y2, li_y2))
         xs = [t.x1 for t in drains] + [li.left for _, _, li in mine]
         xe = [t.x2 for t in drains] + [li.right for _, _, li in mine]
-        d.box("li1", min(xs), li_y1, max(xe), li_y2)
+        d.box("local", min(xs), li_y1, max(xe), li_y2)
 
-    cell.rail_mcons(p_pads, "vbp")
-    cell.rail_mcons(n_pads, "vbn")
+    cell.rail_cuts(p_pads, "vbp")
+    cell.rail_cuts(n_pads, "vbn")
     cell.hrail(level.vbp, rail, right, "vbp")
     cell.hrail(level.vbn, rail, right, "vbn")
     cell.hrail(level.vctrl, rail, right, "vctrl")
 
-    # control gates: their li1 bar steps up to the vctrl rail
+    # control gates: their local bar steps up to the vctrl rail
     stub = next(li for g, _, li in n_pads if g.finger.device == "ctrl_n")
-    d.box("li1", stub.left, stub.top - size, stub.left + size, level.vctrl + size // 2)
-    d.box("mcon", stub.left, level.vctrl - size // 2, stub.left + size, level.vctrl + size // 2)
+    d.box("local", stub.left, stub.top - size, stub.left + size, level.vctrl + size // 2)
+    d.box("cut1", stub.left, level.vctrl - size // 2, stub.left + size, level.vctrl + size // 2)
 
-    # clk: one li1 column joins the switch gates' pads and meets a met1 track from the left edge at the in/out height
+    # clk: one local column joins the switch gates' pads and meets a route1 track from the left edge at the
+    # in/out height
     clk_p = next(li for g, _, li in p_pads if g.finger.device == "charge_p")
     clk_n = next(li for g, _, li in n_pads if g.finger.device == "dump_n")
     if (clk_p.left, clk_p.right) != (clk_n.left, clk_n.right):
         raise LayoutError("the gate pads of charge_p and dump_n do not line up")
-    d.box("li1", clk_n.left, clk_n.bottom, clk_n.right, clk_p.top)
-    landing = mcon(d, clk_n.left, level.io - size // 2)
-    half = r("m1.1") // 2
-    d.box("met1", -tw, level.io - half, landing.right, level.io + half)
-    d.label("met1", "clk", -tw // 2, level.io)
+    d.box("local", clk_n.left, clk_n.bottom, clk_n.right, clk_p.top)
+    landing = route1_via(d, clk_n.left, level.io - size // 2)
+    half = r("route1.width") // 2
+    d.box("route1", -tw, level.io - half, landing.right, level.io + half)
+    d.label("route1", "clk", -tw // 2, level.io)
 
-    # fd: the dump switch's source down on li1 through a gap in the vss bar to the floor row's gate bar
+    # fd: the dump switch's source down on local through a gap in the vss bar to the floor row's gate bar
     fd = next(t for t in nrow.terminals if t.net == "fd")
     gates = [li for g, _, li in floor_pads if g.finger.gate == "fd"]
     left, far = min(li.left for li in gates), max(li.right for li in gates)
     reach = db.Box(min(fd.x1, left), gates[0].bottom, max(fd.x2, far), gates[0].top)
     for g, _, li in floor_pads:
-        if g.finger.gate != "fd" and li.enlarged(r("li.3"), 0).overlaps(reach):
+        if g.finger.gate != "fd" and li.enlarged(r("local.space"), 0).overlaps(reach):
             raise LayoutError(f"the fd link at x={fd.x1} runs into the pad of a floor dummy")
-    d.box("li1", reach.left, reach.bottom, reach.right, reach.top)
-    d.box("li1", fd.x1, gates[0].bottom, fd.x2, fd.y1)
-    d.box("li1", 0, upper_bar, fd.x1 - r("li.3"), upper_bar_top)
-    d.box("li1", fd.x2 + r("li.3"), upper_bar, right, upper_bar_top)
+    d.box("local", reach.left, reach.bottom, reach.right, reach.top)
+    d.box("local", fd.x1, gates[0].bottom, fd.x2, fd.y1)
+    d.box("local", 0, upper_bar, fd.x1 - r("local.space"), upper_bar_top)
+    d.box("local", fd.x2 + r("local.space"), upper_bar, right, upper_bar_top)
 
-    # the mirror's drains down to vbn, and the control and floor drains up to vbp, on met2
-    offset = (size - r("via.1a")) // 2
+    # the mirror's drains down to vbn, and the control and floor drains up to vbp, on route2
+    offset = (size - r("cut2.size")) // 2
     for t in (t for t in prow.terminals if t.net == "vbn"):
-        stack = stack_to_met2(d, t.x1, t.cuts[0])
-        land = via1(d, t.x1 + offset, level.vbn - r("via.1a") // 2)
-        cell.vertical_met2(stack.left, land.bottom, stack.right, stack.top, "vbn")
+        stack = stack_to_route2(d, t.x1, t.cuts[0])
+        land = route2_via(d, t.x1 + offset, level.vbn - r("cut2.size") // 2)
+        cell.route2_line(stack.left, land.bottom, stack.right, stack.top, "vbn")
     columns = {}
     for t in (t for row in (nrow, floor_row) for t in row.terminals if t.net == "vbp"):
-        columns.setdefault(t.x1, []).append(stack_to_met2(d, t.x1, t.cuts[-1]))
+        columns.setdefault(t.x1, []).append(stack_to_route2(d, t.x1, t.cuts[-1]))
     for x, stacks in columns.items():
-        land = via1(d, x + offset, level.vbp - r("via.1a") // 2)
-        cell.vertical_met2(stacks[0].left, min(stack.bottom for stack in stacks), stacks[0].right, land.top, "vbp")
+        land = route2_via(d, x + offset, level.vbp - r("cut2.size") // 2)
+        cell.route2_line(stacks[0].left, min(stack.bottom for stack in stacks), stacks[0].right, land.top, "vbp")
 
-    # fx: the switch drains joined on met2, which drops through via2 and via3 to the capacitors' met4
+    # fx: the switch drains joined on route2, which climbs the stack to the capacitors' mim_top
     fx_p = next(t for t in prow.terminals if t.net == "fx")
     fx_n = next(t for t in nrow.terminals if t.net == "fx")
     if (fx_p.x1, fx_p.x2) != (fx_n.x1, fx_n.x2):
         raise LayoutError("the drains of charge_p and dump_n do not line up")
-    low = stack_to_met2(d, fx_n.x1, fx_n.cuts[-1])
-    high = stack_to_met2(d, fx_p.x1, fx_p.cuts[0])
-    cell.vertical_met2(low.left, low.bottom, low.right, high.top, "fx")
+    low = stack_to_route2(d, fx_n.x1, fx_n.cuts[-1])
+    high = stack_to_route2(d, fx_p.x1, fx_p.cuts[0])
+    cell.route2_line(low.left, low.bottom, low.right, high.top, "fx")
     x, y = low.center().x, level.io
-    half2, half3 = r("via2.1a") // 2, r("via3.1") // 2
-    d.box("via2", x - half2, y - half2, x + half2, y + half2)
-    cell.vertical_met2(x - half2 - r("via2.4"), y - half2 - r("via2.5"), x + half2 + r("via2.4"),
-                       y + half2 + r("via2.5"), "fx")
-    d.box("via3", x - half3, y - half3, x + half3, y + half3)
-    across = max(2 * (half2 + r("m3.4")), 2 * (half3 + r("via3.5")))
-    along = max(across, -(-round(kit.RULES["m3.6"] * 1e6) // across))
+    half = r("cut3.size") // 2
+    near, end = r("cut3.enclosure_below"), r("cut3.enclosure_below_end")
+    cell.route2_line(x - half - near, y - half - end, x + half + near, y + half + end, "fx")
+    climb(d, x, y, "route2", "mim_bottom")
+    climb(d, x, y, "mim_bottom", "mim_top")
+    across = max(2 * (r(f"{plate_cut}.size") // 2 + r(f"{plate_cut}.enclosure_above")),
+                 2 * (r(f"{plate_exit}.size") // 2 + r(f"{plate_exit}.enclosure_below_end")))
+    along = max(across, -(-d.area(f"{conductor(plate_level)}.area") // across))
     along += -along % 10
-    d.box("met3", x - across // 2, y - along // 2, x + across // 2, y + along // 2)
-    edge = half3 + r("m4.3")
+    d.box(conductor(plate_level), x - across // 2, y - along // 2, x + across // 2, y + along // 2)
+    edge = r(f"{top_cut}.size") // 2 + r(f"{top_cut}.enclosure_above")
     tops = [unit.top for unit in units]
     strap_y = tops[0].center().y
-    d.box("met4", min(tops[0].left, x - edge), strap_y - edge, max(tops[-1].right, x + edge), strap_y + edge)
-    d.box("met4", x - edge, strap_y - edge, x + edge, y + edge)
+    d.box("mim_top", min(tops[0].left, x - edge), strap_y - edge, max(tops[-1].right, x + edge), strap_y + edge)
+    d.box("mim_top", x - edge, strap_y - edge, x + edge, y + edge)
 
     cell.finish(right, ([prow], [nrow, floor_row]))
     d.rows = [prow, nrow, floor_row]

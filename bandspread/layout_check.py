@@ -3,7 +3,8 @@
 Sign-off drops shorted dummies in LVS, so nothing there notices a row that has lost one.
 This module reads the GDS with klayout.db, traces poly, diffusion and the contacts and
 metals above them, and finds every transistor gate with the nets on its three sides.
-Neither sign-off deck checks capm.10 either, so the layers under a MIM capacitor are checked here too.
+Neither SKY130 sign-off deck checks capm.10 either, so the layers under a MIM capacitor are checked here too,
+as far as the kit lists them.
 """
 
 from dataclasses import dataclass
@@ -12,11 +13,7 @@ from pathlib import Path
 import klayout.db as db
 
 from bandspread import kits
-
-# conductors and the cuts between them, bottom up
-CONDUCTORS = ("poly", "sd", "tap", "li1", "met1", "met2", "met3")
-JOINS = (("poly", "licon1", "li1"), ("sd", "licon1", "li1"), ("tap", "licon1", "li1"),
-         ("li1", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3"))
+from bandspread.kits import conductor, cut
 
 
 class CheckError(RuntimeError):
@@ -50,15 +47,32 @@ def read(path):
     return layout
 
 
+def stack(kit):
+    """Conductor and cut roles to trace, bottom up, with the joins between them.
+
+    The trace stops at the MIM bottom plate's level, since the cut above it may also land on the MIM
+    and would join the two plates.
+    """
+    try:
+        top = kits.level(kit, "mim_bottom")
+    except kits.RoleError:
+        top = len(getattr(kit, "STACK", ())) - 1
+    conductors = ["poly", "sd", "tap"] + [conductor(k) for k in range(top + 1)]
+    joins = [(lower, "contact", "local") for lower in ("poly", "sd", "tap")]
+    joins += [(conductor(k - 1), cut(k), conductor(k)) for k in range(1, top + 1)]
+    return conductors, joins
+
+
 def layer_numbers(kit):
-    needed = ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3")
-    layers = getattr(kit, "LAYERS", None)
-    if not layers:
-        raise CheckError(f"kit {getattr(kit, 'NAME', kit)} has no layer map")
-    missing = [name for name in needed if name not in layers]
-    if missing:
-        raise CheckError(f"kit {kit.NAME} maps no layer for {', '.join(missing)}")
-    return {name: layers[name] for name in needed}
+    if not getattr(kit, "LAYERS", None):
+        raise CheckError(f"kit {kits.name_of(kit)} has no layer map")
+    conductors, joins = stack(kit)
+    needed = ["diffusion", "resistor_body"] + [name for name in conductors if name != "sd"]
+    needed += [join[1] for join in joins]
+    try:
+        return {role: kits.layer(kit, role) for role in dict.fromkeys(needed)}
+    except kits.RoleError as error:
+        raise CheckError(str(error)) from None
 
 
 def gate_sites(layout, kit):
@@ -67,21 +81,19 @@ def gate_sites(layout, kit):
     top = layout.top_cell()
     top.flatten(-1, True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {name: l2n.make_layer(layout.layer(*numbers[name]), name) for name in numbers}
+    layers = {role: l2n.make_layer(layout.layer(*numbers[role]), role) for role in numbers}
 
     # a poly resistor's body is no wire
-    marker = getattr(kit, "LAYERS", {}).get("poly_rs")
-    if marker:
-        layers["poly"] = layers["poly"] - l2n.make_layer(layout.layer(*marker), "poly_rs")
-        l2n.register(layers["poly"], "poly_wire")
-    diff, poly = layers["diff"], layers["poly"]
-    layers["sd"] = diff - poly
+    layers["poly"] = layers["poly"] - layers["resistor_body"]
+    l2n.register(layers["poly"], "poly_wire")
+    layers["sd"] = layers["diffusion"] - layers["poly"]
     l2n.register(layers["sd"], "sd")
-    for name in CONDUCTORS:
-        l2n.connect(layers[name])
-    for lower, cut, upper in JOINS:
-        l2n.connect(layers[lower], layers[cut])
-        l2n.connect(layers[cut], layers[upper])
+    conductors, joins = stack(kit)
+    for role in conductors:
+        l2n.connect(layers[role])
+    for lower, between, upper in joins:
+        l2n.connect(layers[lower], layers[between])
+        l2n.connect(layers[between], layers[upper])
     l2n.extract_netlist()
 
     def net_at(layer, x, y):
@@ -89,7 +101,7 @@ def gate_sites(layout, kit):
         return None if net is None else net.cluster_id
 
     sites = []
-    gates = db.Region(top.begin_shapes_rec(layout.layer(*numbers["diff"]))) & \
+    gates = db.Region(top.begin_shapes_rec(layout.layer(*numbers["diffusion"]))) & \
         db.Region(top.begin_shapes_rec(layout.layer(*numbers["poly"])))
     for polygon in gates.merged().each():
         box = polygon.bbox()
@@ -143,21 +155,25 @@ def check_dummies(path, kit_name):
     return True
 
 
-# capm.10: layers that are either wholly absent under capm or wholly cover it
-UNDER_CAPM = ("nwell", "diff", "tap", "poly", "li1", "met1")
+def mim_faults(path, kit_name):
+    """Faults of a layout where an edge of a layer that the kit lists in UNDER_MIM lies under the MIM; none when clean.
 
-
-def capm_faults(path, kit_name):
-    """Faults of a layout where an edge of nwell, diff, tap, poly, li1 or met1 lies under capm; empty when clean.
-
-    Pin shapes count as their metal, as they do in the KLayout deck.
+    Each listed layer lies either wholly under the MIM or not at all. Pin shapes count as their metal, as they
+    do in the SKY130 KLayout deck.
     """
     kit = kits.load(kit_name)
     layout = read(path)
     top = layout.top_cell()
-    missing = [name for name in ("capm",) + UNDER_CAPM if name not in getattr(kit, "LAYERS", {})]
+    under = getattr(kit, "UNDER_MIM", None)
+    if not under:
+        raise CheckError(f"kit {kit.NAME} lists no layers under its MIM")
+    try:
+        mim_name = kits.layer_name(kit, "mim")
+    except kits.RoleError as error:
+        raise CheckError(str(error)) from None
+    missing = [name for name in (mim_name,) + tuple(under["layers"]) if name not in kit.LAYERS]
     if missing:
-        raise CheckError(f"kit {kit.NAME} maps no layer for {', '.join(missing)}")
+        raise CheckError(f"kit {kit.NAME} maps no layer for {', '.join(map(str, missing))}")
 
     def drawn(name):
         region = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS[name])))
@@ -165,13 +181,13 @@ def capm_faults(path, kit_name):
             region += db.Region(top.begin_shapes_rec(layout.layer(*kit.PINS[name])))
         return region.merged()
 
-    capm = drawn("capm")
-    if capm.is_empty():
-        raise CheckError(f"{top.name}: no capm found in {path}")
+    mim = drawn(mim_name)
+    if mim.is_empty():
+        raise CheckError(f"{top.name}: no {mim_name} found in {path}")
     dbu = layout.dbu
     faults = []
-    for name in UNDER_CAPM:
-        for edge in ((capm & drawn(name)).edges() - capm.edges()).each():
+    for name in under["layers"]:
+        for edge in ((mim & drawn(name)).edges() - mim.edges()).each():
             faults.append(f"{top.name}: a {name} edge from ({edge.x1 * dbu:.3f}, {edge.y1 * dbu:.3f}) to "
-                          f"({edge.x2 * dbu:.3f}, {edge.y2 * dbu:.3f}) um lies under capm (capm.10)")
+                          f"({edge.x2 * dbu:.3f}, {edge.y2 * dbu:.3f}) um lies under {mim_name} ({under['rule']})")
     return faults

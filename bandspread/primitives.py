@@ -1,4 +1,4 @@
-"""Transistor-level layout primitives, drawn with klayout.db from a kit module's layers and rules.
+"""Transistor-level layout primitives, drawn with klayout.db by the layer and rule roles that each kit maps.
 
 Coordinates inside this module are integer nanometres on the database grid. Every
 public primitive returns its cell and the netlist lines of what it drew.
@@ -7,6 +7,9 @@ public primitive returns its cell and the netlist lines of what it drew.
 from dataclasses import dataclass, field
 
 import klayout.db as db
+
+from bandspread import kits
+from bandspread.kits import conductor, cut
 
 
 class LayoutError(ValueError):
@@ -31,7 +34,7 @@ _HELD = []
 
 
 class Drawing:
-    """One cell being drawn, with the kit's rules in nanometres."""
+    """One cell being drawn, with the kit's rules in nanometres, both looked up by role."""
 
     def __init__(self, kit, name, layout=None):
         self.kit = kit
@@ -39,29 +42,56 @@ class Drawing:
         self.cell = self.layout.create_cell(name)
         self.netlist = []
         self.rows = []
-        self.rules = {key: value for key, value in kit.RULES.items()}
+        self._rules = {}
+        self._layers = {}
 
-    def r(self, name):
-        return nm(self.rules[name])
+    def r(self, role):
+        if role not in self._rules:
+            self._rules[role] = nm(kits.rule(self.kit, role))
+        return self._rules[role]
 
-    def layer(self, name):
-        return self.layout.layer(*self.kit.LAYERS[name])
+    def um(self, role):
+        return kits.rule(self.kit, role)
 
-    def box(self, name, x1, y1, x2, y2):
+    def area(self, role):
+        """A minimum area in square nanometres."""
+        return round(kits.rule(self.kit, role) * 1e6)
+
+    def rule_name(self, role):
+        return kits.rule_name(self.kit, role)
+
+    def level(self, role):
+        return kits.level(self.kit, role)
+
+    def layer(self, role):
+        """Layer index of a role, or None where the kit lacks the layer."""
+        if role not in self._layers:
+            numbers = kits.layer(self.kit, role)
+            self._layers[role] = None if numbers is None else self.layout.layer(*numbers)
+        return self._layers[role]
+
+    def box(self, role, x1, y1, x2, y2):
         if x1 == x2 or y1 == y2:
-            raise LayoutError(f"empty {name} box at ({x1}, {y1})")
+            raise LayoutError(f"empty {role} box at ({x1}, {y1})")
         shape = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.cell.shapes(self.layer(name)).insert(shape)
+        index = self.layer(role)
+        if index is not None:
+            self.cell.shapes(index).insert(shape)
         return shape
 
-    def region(self, name, region):
-        self.cell.shapes(self.layer(name)).insert(region)
+    def region(self, role, region):
+        index = self.layer(role)
+        if index is not None:
+            self.cell.shapes(index).insert(region)
 
-    def label(self, layer, text, x, y, half=70):
-        pin = self.layout.layer(*self.kit.PINS[layer])
+    def label(self, role, text, x, y, half=70):
+        name = kits.layer_name(self.kit, role)
+        if name not in self.kit.PINS or name not in self.kit.LABELS:
+            raise LayoutError(f"kit {self.kit.NAME} states no pin or label purpose for {name}, the {role} layer")
+        pin = self.layout.layer(*self.kit.PINS[name])
         self.cell.shapes(pin).insert(db.Box(x - half, y - half, x + half, y + half))
         self.cell.shapes(pin).insert(db.Text(text, db.Trans(x, y)))
-        self.cell.shapes(self.layout.layer(*self.kit.LABELS[layer])).insert(db.Text(text, db.Trans(x, y)))
+        self.cell.shapes(self.layout.layer(*self.kit.LABELS[name])).insert(db.Text(text, db.Trans(x, y)))
 
     def write(self, path):
         self.layout.write(str(path))
@@ -74,60 +104,89 @@ class Drawing:
 
 # contacts and vias, placed by their lower left corner
 
-def licon(d, x, y):
-    size = d.r("licon.1")
-    d.box("licon1", x, y, x + size, y + size)
+def contact(d, x, y):
+    size = d.r("contact.size")
+    d.box("contact", x, y, x + size, y + size)
 
 
-def mcon(d, x, y, long="y"):
-    """An mcon on li1 with its met1 landing; the landing takes m1.5 along `long`."""
-    size = d.r("ct.1")
-    d.box("mcon", x, y, x + size, y + size)
-    near, far = d.r("m1.4"), d.r("m1.5")
+def route1_via(d, x, y, long="y"):
+    """A cut from the local conductor up to route1 with its landing, which takes the end enclosure along `long`."""
+    size = d.r("cut1.size")
+    d.box("cut1", x, y, x + size, y + size)
+    near, far = d.r("cut1.enclosure_above"), d.r("cut1.enclosure_above_end")
     ex, ey = (near, far) if long == "y" else (far, near)
-    return d.box("met1", x - ex, y - ey, x + size + ex, y + size + ey)
+    return d.box("route1", x - ex, y - ey, x + size + ex, y + size + ey)
 
 
-def via1(d, x, y):
-    """A via between met1 and met2, with both landings; (x, y) is the via's lower left corner."""
-    size = d.r("via.1a")
-    d.box("via", x, y, x + size, y + size)
-    e1, f1 = d.r("via.4a"), d.r("via.5a")
-    e2, f2 = d.r("m2.4"), d.r("m2.5")
-    d.box("met1", x - e1, y - f1, x + size + e1, y + size + f1)
-    return d.box("met2", x - e2, y - f2, x + size + e2, y + size + f2)
+def route2_via(d, x, y):
+    """A cut between route1 and route2, with both landings; (x, y) is the cut's lower left corner."""
+    size = d.r("cut2.size")
+    d.box("cut2", x, y, x + size, y + size)
+    e1, f1 = d.r("cut2.enclosure_below"), d.r("cut2.enclosure_below_end")
+    e2, f2 = d.r("cut2.enclosure_above"), d.r("cut2.enclosure_above_end")
+    d.box("route1", x - e1, y - f1, x + size + e1, y + size + f1)
+    return d.box("route2", x - e2, y - f2, x + size + e2, y + size + f2)
 
 
-def stack_to_met2(d, x, y):
-    """mcon, via and their landings over an li1 column whose left edge is x; y is the mcon's bottom."""
-    mcon(d, x, y)
-    offset = (d.r("ct.1") - d.r("via.1a")) // 2
-    return via1(d, x + offset, y + offset)
+def stack_to_route2(d, x, y):
+    """Cuts up to route2 with their landings over a local column whose left edge is x; y is the first cut's bottom."""
+    route1_via(d, x, y)
+    offset = (d.r("cut1.size") - d.r("cut2.size")) // 2
+    return route2_via(d, x + offset, y + offset)
+
+
+def climb(d, x, y, lower, upper):
+    """Cuts centred on (x, y) from the conductor of role `lower` up to that of `upper`, walking the kit's stack.
+
+    Every level in between takes a square landing with the larger of its two cuts' enclosures all round,
+    grown to the level's minimum width and area. The landings on `lower` and `upper` are the caller's.
+    Returns the landings drawn, by conductor role.
+    """
+    low, high = d.level(lower), d.level(upper)
+    if low >= high:
+        raise LayoutError(f"{lower} does not lie under {upper} in the stack of kit {d.kit.NAME}")
+    landings = {}
+    for level in range(low + 1, high + 1):
+        size = d.r(f"{cut(level)}.size")
+        d.box(cut(level), x - size // 2, y - size // 2, x - size // 2 + size, y - size // 2 + size)
+        if level == high:
+            break
+        above = cut(level + 1)
+        half = max(size // 2 + max(d.r(f"{cut(level)}.enclosure_above"), d.r(f"{cut(level)}.enclosure_above_end")),
+                   d.r(f"{above}.size") // 2 + max(d.r(f"{above}.enclosure_below"),
+                                                   d.r(f"{above}.enclosure_below_end")),
+                   d.r(f"{conductor(level)}.width") // 2)
+        half += -half % 5
+        while (2 * half) ** 2 < d.area(f"{conductor(level)}.area"):
+            half += 5
+        landings[conductor(level)] = d.box(conductor(level), x - half, y - half, x + half, y + half)
+    return landings
 
 
 def poly_pad(d, x, y):
-    """A poly contact: licon at (x, y) with its poly, li1 and npc; returns the poly, li1 and npc boxes."""
-    size = d.r("licon.1")
-    licon(d, x, y)
-    ex, ey = d.r("licon.8"), d.r("licon.8a")
+    """A poly contact at (x, y) with its poly, local and poly block; returns the poly, local and poly block boxes."""
+    size = d.r("contact.size")
+    contact(d, x, y)
+    ex, ey = d.r("contact.poly_enclosure"), d.r("contact.poly_enclosure_end")
     poly = d.box("poly", x - ex, y - ey, x + size + ex, y + size + ey)
-    li = d.box("li1", x, y - d.r("li.5"), x + size, y + size + d.r("li.5"))
-    grow = d.r("licon.15")
-    npc = db.Box(x - grow, y - grow, x + size + grow, y + size + grow)
-    return poly, li, npc
+    edge = d.r("contact.enclosure_above_end")
+    li = d.box("local", x, y - edge, x + size, y + size + edge)
+    grow = d.r("poly_block.contact_enclosure")
+    block = db.Box(x - grow, y - grow, x + size + grow, y + size + grow)
+    return poly, li, block
 
 
-def merge_npc(d, boxes):
-    """Draws npc boxes, bridging gaps under npc.2 along a row so no narrow spaces remain."""
+def merge_poly_block(d, boxes):
+    """Draws poly block boxes, bridging gaps under their spacing along a row so no narrow spaces remain."""
     boxes = sorted(boxes, key=lambda b: (b.bottom, b.left))
-    space = d.r("npc.2")
+    space = d.r("poly_block.space")
     region = db.Region()
     for box in boxes:
         region.insert(box)
     for first, second in zip(boxes, boxes[1:]):
         if first.bottom == second.bottom and first.top == second.top and 0 < second.left - first.right < space:
             region.insert(db.Box(first.right, first.bottom, second.left, first.top))
-    d.region("npc", region.merged())
+    d.region("poly_block", region.merged())
 
 
 # rows of gate fingers
@@ -195,8 +254,14 @@ def split_islands(fingers):
     return islands
 
 
+def diffusion_end(d):
+    """Diffusion from an island's end to its outer gate."""
+    return max(d.r("diffusion.beyond_gate"),
+               d.r("contact.diffusion_enclosure") + d.r("contact.size") + d.r("contact.gate_space"))
+
+
 def island_width(d, fingers):
-    end = max(d.r("poly.7"), d.r("licon.5a") + d.r("licon.1") + d.r("licon.11"))
+    end = diffusion_end(d)
     width = 2 * end + sum(nm(f.l) for f in fingers)
     for first, second in zip(fingers, fingers[1:]):
         width += terminal_width(d, first, second)
@@ -205,16 +270,16 @@ def island_width(d, fingers):
 
 def terminal_width(d, first, second):
     """Diffusion between two gates of one island: a contact column, widened where both gates take a pad on the same side."""
-    width = d.r("licon.1") + 2 * d.r("licon.11")
+    width = d.r("contact.size") + 2 * d.r("contact.gate_space")
     if first.pad and first.pad == second.pad and first.gate != second.gate:
-        pad = d.r("licon.1") + 2 * d.r("licon.8")
-        needed = pad + d.r("poly.2") - (nm(first.l) + nm(second.l)) // 2
+        pad = d.r("contact.size") + 2 * d.r("contact.poly_enclosure")
+        needed = pad + d.r("poly.space") - (nm(first.l) + nm(second.l)) // 2
         width = max(width, needed + needed % 5)
     return width
 
 
 def contact_column(d, y_bottom, width):
-    size, space, edge = d.r("licon.1"), d.r("licon.2"), d.r("licon.5c")
+    size, space, edge = d.r("contact.size"), d.r("contact.space"), d.r("contact.diffusion_enclosure_end")
     count = max(1, (width - 2 * edge + space) // (size + space))
     span = count * size + (count - 1) * space
     start = y_bottom + snap((width - span) // 2)
@@ -222,14 +287,14 @@ def contact_column(d, y_bottom, width):
 
 
 def draw_row(d, kind, islands, starts, edges, align):
-    """Draws diffusion, gates, contacts and li1 columns of one row.
+    """Draws diffusion, gates, contacts and local columns of one row.
 
     islands: lists of Finger, each a diffusion island; starts: x of each island's left edge;
     edges: the bottom (align "bottom") or top (align "top") edge of every island, or one for all.
     """
     row = Row(kind)
-    end = max(d.r("poly.7"), d.r("licon.5a") + d.r("licon.1") + d.r("licon.11"))
-    size = d.r("licon.1")
+    end = diffusion_end(d)
+    size = d.r("contact.size")
     if isinstance(edges, int):
         edges = [edges] * len(islands)
     for index, (fingers, x0, edge) in enumerate(zip(islands, starts, edges)):
@@ -238,19 +303,20 @@ def draw_row(d, kind, islands, starts, edges, align):
         y2 = y1 + width
         x2 = x0 + island_width(d, fingers)
         row.islands.append(db.Box(x0, y1, x2, y2))
-        d.box("diff", x0, y1, x2, y2)
+        d.box("diffusion", x0, y1, x2, y2)
         cuts = contact_column(d, y1, width)
-        li_y1, li_y2 = cuts[0] - d.r("li.5"), cuts[-1] + size + d.r("li.5")
+        edge = d.r("contact.enclosure_above_end")
+        li_y1, li_y2 = cuts[0] - edge, cuts[-1] + size + edge
         if li_y2 - li_y1 < 2 * size:
             li_y2 = li_y1 + 2 * size
 
         def column(net, cx):
             for cy in cuts:
-                licon(d, cx, cy)
+                contact(d, cx, cy)
             row.terminals.append(Terminal(net, cx, cx + size, li_y1, li_y2, cuts, index))
 
         x = x0
-        column(fingers[0].left, x + d.r("licon.5a"))
+        column(fingers[0].left, x + d.r("contact.diffusion_enclosure"))
         x += end
         for k, finger in enumerate(fingers):
             gl = nm(finger.l)
@@ -260,55 +326,56 @@ def draw_row(d, kind, islands, starts, edges, align):
                 gap = terminal_width(d, finger, fingers[k + 1])
                 column(finger.right, x + (gap - size) // 2)
                 x += gap
-        column(fingers[-1].right, x + end - d.r("licon.5a") - size)
+        column(fingers[-1].right, x + end - d.r("contact.diffusion_enclosure") - size)
     return row
 
 
 def draw_straps(d, row):
     for terminal in row.terminals:
-        d.box("li1", terminal.x1, terminal.y1, terminal.x2, terminal.y2)
+        d.box("local", terminal.x1, terminal.y1, terminal.x2, terminal.y2)
 
 
 def gate_poly(d, gate, y_low, y_high):
-    endcap = d.r("poly.8")
+    endcap = d.r("poly.endcap")
     d.box("poly", gate.x1, min(y_low, gate.y1 - endcap), gate.x2, max(y_high, gate.y2 + endcap))
 
 
 def pad_offset(d):
-    """Distance from a row's diffusion edge to the near edge of a gate pad's licon."""
-    return max(d.r("licon.9") + d.r("psd.5a"), d.r("licon.14"),
-               d.r("li.3") + 2 * d.r("li.5") - d.r("licon.5c"))
+    """Distance from a row's diffusion edge to the near edge of a gate pad's contact."""
+    return max(d.r("contact.pad_implant_space") + d.r("pplus.diffusion_enclosure"),
+               d.r("contact.pad_diffusion_space"),
+               d.r("local.space") + 2 * d.r("contact.enclosure_above_end") - d.r("contact.diffusion_enclosure_end"))
 
 
 def pad_x(d, gate):
-    """x of a pad's licon centred on a gate."""
-    return snap(gate.x1 + (gate.x2 - gate.x1 - d.r("licon.1")) // 2)
+    """x of a pad's contact centred on a gate."""
+    return snap(gate.x1 + (gate.x2 - gate.x1 - d.r("contact.size")) // 2)
 
 
-def implant(d, row, name):
-    grow = d.r("nsd.5a" if name == "nsdm" else "psd.5a")
+def implant(d, row, role):
+    grow = d.r(f"{role}.diffusion_enclosure")
     box = row.bbox().enlarged(grow, grow)
-    d.box(name, box.left, box.bottom, box.right, box.top)
+    d.box(role, box.left, box.bottom, box.right, box.top)
     return box
 
 
 # guard ring
 
 def draw_guard_ring(d, box, tap_width, metal=("bottom", "top", "left", "right")):
-    """A closed p-tap ring whose inner edge is `box` (nanometres); li1 all round, met1 on the sides named."""
+    """A closed p-tap ring whose inner edge is `box` (nanometres); local all round, route1 on the sides named."""
     tw = nm(tap_width) if isinstance(tap_width, float) else tap_width
-    size, space = d.r("licon.1"), d.r("licon.2")
-    if tw < size + 2 * d.r("licon.5a"):
-        raise LayoutError(f"tap width {tw} nm is under a licon and its enclosure")
+    size, space = d.r("contact.size"), d.r("contact.space")
+    if tw < size + 2 * d.r("contact.diffusion_enclosure"):
+        raise LayoutError(f"tap width {tw} nm is under a contact and its enclosure")
     outer = box.enlarged(tw, tw)
     ring = db.Region(outer) - db.Region(box)
     d.region("tap", ring)
-    grow = d.r("psd.5b")
-    d.region("psdm", db.Region(outer.enlarged(grow, grow)) - db.Region(box.enlarged(-grow, -grow)))
-    d.region("li1", ring)
+    grow = d.r("pplus.tap_enclosure")
+    d.region("pplus", db.Region(outer.enlarged(grow, grow)) - db.Region(box.enlarged(-grow, -grow)))
+    d.region("local", ring)
     offset = (tw - size) // 2
     pitch = size + space
-    end = d.r("licon.7")
+    end = d.r("contact.tap_enclosure_end")
     sides = {
         "bottom": (outer.left + end, outer.right - end, outer.bottom + offset, "x"),
         "top": (outer.left + end, outer.right - end, box.top + offset, "x"),
@@ -323,24 +390,26 @@ def draw_guard_ring(d, box, tap_width, metal=("bottom", "top", "left", "right"))
         for k in range(count):
             along = first + k * pitch
             if axis == "x":
-                licon(d, along, across)
+                contact(d, along, across)
             else:
-                licon(d, across, along)
+                contact(d, across, along)
         if side in metal:
-            mcount = (stop - start - 2 * d.r("m1.5") + d.r("ct.2")) // (size + d.r("ct.2"))
-            mfirst = start + snap(((stop - start) - (mcount * (size + d.r("ct.2")) - d.r("ct.2"))) // 2)
+            csize, cspace = d.r("cut1.size"), d.r("cut1.space")
+            inset = (size - csize) // 2
+            mcount = (stop - start - 2 * d.r("cut1.enclosure_above_end") + cspace) // (csize + cspace)
+            mfirst = start + snap(((stop - start) - (mcount * (csize + cspace) - cspace)) // 2)
             for k in range(mcount):
-                along = mfirst + k * (size + d.r("ct.2"))
+                along = mfirst + k * (csize + cspace)
                 if axis == "x":
-                    d.box("mcon", along, across, along + size, across + size)
+                    d.box("cut1", along, across + inset, along + csize, across + inset + csize)
                 else:
-                    d.box("mcon", across, along, across + size, along + size)
+                    d.box("cut1", across + inset, along, across + inset + csize, along + csize)
             if axis == "x":
                 y1 = outer.bottom if side == "bottom" else box.top
-                d.box("met1", outer.left, y1, outer.right, y1 + tw)
+                d.box("route1", outer.left, y1, outer.right, y1 + tw)
             else:
                 x1 = outer.left if side == "left" else box.right
-                d.box("met1", x1, outer.bottom, x1 + tw, outer.top)
+                d.box("route1", x1, outer.bottom, x1 + tw, outer.top)
     return outer
 
 
@@ -351,7 +420,7 @@ def guard_ring(kit, box, tap_width, isolation=False, name="guard_ring"):
     d = Drawing(kit, name)
     left, bottom, right, top = (nm(v) for v in box)
     draw_guard_ring(d, db.Box(left, bottom, right, top), nm(tap_width))
-    d.label("met1", "vss", left - nm(tap_width) // 2, bottom - nm(tap_width) // 2)
+    d.label("route1", "vss", left - nm(tap_width) // 2, bottom - nm(tap_width) // 2)
     return d.result()
 
 
@@ -365,7 +434,7 @@ class Resistor:
 
 
 def draw_poly_resistor(d, x, y, w, l):
-    """A straight high-resistance poly resistor along x; (x, y) is the lower left of its body (poly_rs).
+    """A straight high-resistance poly resistor along x; (x, y) is the lower left of its body.
 
     The body between the two contact slots is l long, which is what Magic extracts as l.
     """
@@ -373,30 +442,30 @@ def draw_poly_resistor(d, x, y, w, l):
     if round(w, 3) not in spec["widths"]:
         raise LayoutError(f"resistor width {w} um is not one of {spec['widths']}")
     wn, ln = nm(w), nm(l)
-    slot_w, slot_l = d.r("licon.1b"), d.r("licon.1c")
+    slot_w, slot_l = d.r("contact.slot_width"), d.r("contact.slot_length")
     border = (wn - slot_w) // 2
-    if border < d.r("li.5"):
+    if border < d.r("contact.enclosure_above_end"):
         raise LayoutError(f"resistor width {w} um leaves no room round its contact slot")
-    # the poly ends one border past each slot, the slots start where poly_rs ends
+    # the poly ends one border past each slot, the slots start where the body ends
     tail = slot_l + border
     poly = d.box("poly", x - tail, y, x + ln + tail, y + wn)
-    body = d.box("poly_rs", x, y, x + ln, y + wn)
+    body = d.box("resistor_body", x, y, x + ln, y + wn)
     count = spec["slots"][spec["widths"].index(round(w, 3))]
     pitch = snap((wn - 2 * border - slot_w) // (count - 1)) if count > 1 else 0
     heads = []
     for start in (x - slot_l, x + ln):
         for k in range(count):
             low = y + border + k * pitch
-            d.box("licon1", start, low, start + slot_l, low + slot_w)
-        heads.append(d.box("li1", start, y, start + slot_l, y + wn))
-    for name, rule in (("npc", "rpm.5"), ("psdm", "rpm.4")):
-        grow = d.r(rule)
-        d.box(name, poly.left - grow, poly.bottom - grow, poly.right + grow, poly.top + grow)
-    grow = d.r("rpm.3")
-    height = max(wn + 2 * grow, d.r("rpm.1a"))
+            d.box("contact", start, low, start + slot_l, low + slot_w)
+        heads.append(d.box("local", start, y, start + slot_l, y + wn))
+    for role in ("poly_block", "pplus"):
+        grow = d.r(f"{role}.resistor_enclosure")
+        d.box(role, poly.left - grow, poly.bottom - grow, poly.right + grow, poly.top + grow)
+    grow = d.r("resistor_implant.poly_enclosure")
+    height = max(wn + 2 * grow, d.r("resistor_implant.width"))
     low = y + wn // 2 - height // 2
     low -= low % 5
-    d.box(spec["implant"], poly.left - grow, low, poly.right + grow, low + height + height % 5)
+    d.box("resistor_implant", poly.left - grow, low, poly.right + grow, low + height + height % 5)
     return Resistor(body, tuple(heads), poly)
 
 
@@ -438,70 +507,77 @@ def poly_resistor(kit, w, l, nets=("r0", "r1", "sub"), name="poly_resistor"):
     d = Drawing(kit, name)
     resistor = draw_poly_resistor(d, 0, 0, w, l)
     for head, net in zip(resistor.heads, nets):
-        d.label("li1", net, head.center().x, head.center().y)
+        d.label("local", net, head.center().x, head.center().y)
     d.netlist.append(f"Xres {nets[0]} {nets[1]} {nets[2]} {kit.DEVICES['rpoly']} w={w:g} l={l:g}")
     return d.result()
 
 
 # mim capacitor
 
-MIM_LAYERS = ("met3", "capm", "via3", "met4")
-MIM_RULES = ("capm.1", "capm.3", "capm.4", "via3.1", "via3.2", "m4.3")
+MIM_ROLES = ("mim_bottom", "mim", "mim_cut", "mim_top", "mim.width", "mim.enclosure_below",
+             "mim_cut.enclosure_below", "mim_cut.size", "mim_cut.space", "mim_cut.enclosure_above")
 
 
 @dataclass
 class Capacitor:
     bottom: db.Box
     top: db.Box
-    capm: db.Box
+    mim: db.Box
 
 
-def via3_places(d, span):
-    """Offsets of the via3 columns (or rows) across a capm `span` long, centred and clear of capm.4."""
-    size, space, edge = d.r("via3.1"), d.r("via3.2"), d.r("capm.4")
+def mim_cut_places(d, span):
+    """Offsets of the columns (or rows) of MIM cuts across a MIM `span` long, centred and clear of its edge."""
+    size, space, edge = d.r("mim_cut.size"), d.r("mim_cut.space"), d.r("mim_cut.enclosure_below")
     count = (span - 2 * edge + space) // (size + space)
     if count < 1:
-        raise LayoutError(f"capm {span} nm across has no room for a via3")
+        raise LayoutError(f"a MIM {span} nm across has no room for a cut")
     first = snap((span - (count * (size + space) - space)) // 2)
     return [first + k * (size + space) for k in range(count)]
 
 
 def draw_mim_capacitor(d, x, y, w, l):
-    """A met3 to capm capacitor with its capm's lower left corner at (x, y); w runs along x, l along y.
+    """A MIM capacitor with its MIM layer's lower left corner at (x, y); w runs along x, l along y.
 
-    The bottom plate is met3 round capm. The top plate is reached from met4 through a via3 array on capm,
-    and the met4 covers only that array, so it adds no met4 to met3 overlap.
+    The bottom plate is mim_bottom round the MIM. The top plate is reached from mim_top through an array of
+    cuts on the MIM, and the mim_top covers only that array, so it adds no overlap with the bottom plate.
     """
-    missing = [name for name in MIM_LAYERS if name not in d.kit.LAYERS]
-    missing += [name for name in MIM_RULES if name not in d.rules]
+    missing = []
+    for role in MIM_ROLES:
+        try:
+            found = d.rule_name(role) if "." in role else kits.layer_name(d.kit, role)
+        except kits.RoleError:
+            found = None
+        if found is None:
+            missing.append(f"{role} ({d.kit.ROLES.get(role) or 'unmapped'})")
     if missing:
         raise LayoutError(f"kit {d.kit.NAME} has no MIM capacitor: {', '.join(missing)} missing")
     wn, ln = nm(w), nm(l)
     grid = nm(d.kit.GRID)
     for name, value, drawn in (("w", w, wn), ("l", l, ln)):
-        if drawn < d.r("capm.1"):
-            raise LayoutError(f"capacitor {name}={value:g} um is under capm.1 ({d.rules['capm.1']:g} um)")
+        if drawn < d.r("mim.width"):
+            raise LayoutError(f"capacitor {name}={value:g} um is under {d.rule_name('mim.width')} "
+                              f"({d.um('mim.width'):g} um)")
         if drawn % grid or abs(value * 1000 - drawn) > 1e-6:
             raise LayoutError(f"capacitor {name}={value:g} um is off the {grid} nm grid")
 
-    capm = d.box("capm", x, y, x + wn, y + ln)
-    grow = d.r("capm.3")
-    bottom = d.box("met3", x - grow, y - grow, x + wn + grow, y + ln + grow)
-    size = d.r("via3.1")
-    columns, rows = via3_places(d, wn), via3_places(d, ln)
+    mim = d.box("mim", x, y, x + wn, y + ln)
+    grow = d.r("mim.enclosure_below")
+    bottom = d.box("mim_bottom", x - grow, y - grow, x + wn + grow, y + ln + grow)
+    size = d.r("mim_cut.size")
+    columns, rows = mim_cut_places(d, wn), mim_cut_places(d, ln)
     for cx in columns:
         for cy in rows:
-            d.box("via3", x + cx, y + cy, x + cx + size, y + cy + size)
-    edge = d.r("m4.3")
-    top = d.box("met4", x + columns[0] - edge, y + rows[0] - edge, x + columns[-1] + size + edge,
+            d.box("mim_cut", x + cx, y + cy, x + cx + size, y + cy + size)
+    edge = d.r("mim_cut.enclosure_above")
+    top = d.box("mim_top", x + columns[0] - edge, y + rows[0] - edge, x + columns[-1] + size + edge,
                 y + rows[-1] + size + edge)
-    return Capacitor(bottom, top, capm)
+    return Capacitor(bottom, top, mim)
 
 
 def capacitor_line(kit, capacitor, nets, name="load_cap"):
-    """Netlist line of a drawn MIM capacitor, top plate first, its w and l read off capm."""
-    w = capacitor.capm.width() * kit.DBU
-    l = capacitor.capm.height() * kit.DBU
+    """Netlist line of a drawn MIM capacitor, top plate first, its w and l read off the MIM layer."""
+    w = capacitor.mim.width() * kit.DBU
+    l = capacitor.mim.height() * kit.DBU
     return f"X{name} {' '.join(nets)} {kit.DEVICES['cmim']} w={w:g} l={l:g}"
 
 
@@ -509,9 +585,9 @@ def mim_capacitor(kit, w, l, nets=("top", "bottom"), name="mim_capacitor"):
     d = Drawing(kit, name)
     capacitor = draw_mim_capacitor(d, 0, 0, w, l)
     top = capacitor.top.center()
-    d.label("met4", nets[0], top.x, top.y)
-    ring = capacitor.capm.left - capacitor.bottom.left
-    d.label("met3", nets[1], capacitor.bottom.left + ring // 2, capacitor.capm.center().y, half=ring // 2)
+    d.label("mim_top", nets[0], top.x, top.y)
+    ring = capacitor.mim.left - capacitor.bottom.left
+    d.label("mim_bottom", nets[1], capacitor.bottom.left + ring // 2, capacitor.mim.center().y, half=ring // 2)
     d.netlist.append(capacitor_line(kit, capacitor, nets, name))
     return d.result()
 
@@ -519,32 +595,33 @@ def mim_capacitor(kit, w, l, nets=("top", "bottom"), name="mim_capacitor"):
 # a transistor and device arrays with generic straps
 
 def _strapped_row(d, kind, fingers, body):
-    """Draws one row of fingers at the origin with gate pads below, source nets on met1 above, others on met2."""
+    """Draws one row of fingers at the origin with gate pads below, source nets on route1 above, others on route2."""
     islands = split_islands(fingers)
     starts, x = [], 0
     for fingers_ in islands:
         starts.append(x)
-        x += island_width(d, fingers_) + d.r("difftap.3")
+        x += island_width(d, fingers_) + d.r("diffusion.space")
     row = draw_row(d, kind, islands, starts, 0, "bottom")
     draw_straps(d, row)
 
     # gate pads, one level per gate net
     gate_nets = list(dict.fromkeys(g.finger.gate for g in row.gates))
-    size = d.r("licon.1")
-    level = size + 2 * d.r("li.5") + d.r("li.3")
-    level = max(level, size + 2 * d.r("licon.8a") + d.r("poly.2"), size + 2 * d.r("licon.15") + d.r("npc.2"))
+    size = d.r("contact.size")
+    level = size + 2 * d.r("contact.enclosure_above_end") + d.r("local.space")
+    level = max(level, size + 2 * d.r("contact.poly_enclosure_end") + d.r("poly.space"),
+                size + 2 * d.r("poly_block.contact_enclosure") + d.r("poly_block.space"))
     top_of_pads = -pad_offset(d) - size
-    npc = []
+    blocks = []
     pads = {}
     for g in row.gates:
         index = gate_nets.index(g.finger.gate)
         y = top_of_pads - index * level
         x = pad_x(d, g)
-        poly, li, box = poly_pad(d, x, y)
-        npc.append(box)
+        poly, li, block = poly_pad(d, x, y)
+        blocks.append(block)
         gate_poly(d, g, poly.bottom, g.y2)
         pads.setdefault(g.finger.gate, []).append((poly, li))
-    merge_npc(d, npc)
+    merge_poly_block(d, blocks)
 
     # neighbouring gates on one net share their pad's poly; no other gate runs between them
     placed = sorted(((g, poly) for g in row.gates for poly, li in pads[g.finger.gate]
@@ -561,62 +638,63 @@ def _strapped_row(d, kind, fingers, body):
                          t.x2 <= g.x2 + island_width(d, [g.finger])), key=lambda t: t.x1)
         outer = island[0] if g is row.gates[0] else island[-1]
         _, li = next(item for item in pads[g.finger.gate] if item[1].left <= (g.x1 + g.x2) // 2 <= item[1].right
-                     or abs(item[1].center().x - (g.x1 + g.x2) // 2) < d.r("licon.1"))
-        d.box("li1", min(outer.x1, li.left), li.bottom, max(outer.x2, li.right), li.top)
-        d.box("li1", outer.x1, li.bottom, outer.x2, outer.y1)
+                     or abs(item[1].center().x - (g.x1 + g.x2) // 2) < d.r("contact.size"))
+        d.box("local", min(outer.x1, li.left), li.bottom, max(outer.x2, li.right), li.top)
+        d.box("local", outer.x1, li.bottom, outer.x2, outer.y1)
 
-    # pads of one net share an li1 bar, which passes over the poly of gates on deeper levels
+    # pads of one net share a local bar, which passes over the poly of gates on deeper levels
     for net, items in pads.items():
         lis = sorted(li for _, li in items)
-        d.box("li1", lis[0].left, lis[0].bottom, lis[-1].right, lis[0].top)
-        m = mcon(d, lis[0].left, lis[0].bottom + d.r("li.5"), long="x")
-        d.box("met1", m.left, m.bottom, max(m.right, lis[-1].right + d.r("m1.5")), m.top)
-        d.label("met1", net, (m.left + m.right) // 2, m.center().y)
+        d.box("local", lis[0].left, lis[0].bottom, lis[-1].right, lis[0].top)
+        m = route1_via(d, lis[0].left, lis[0].bottom + d.r("contact.enclosure_above_end"), long="x")
+        d.box("route1", m.left, m.bottom, max(m.right, lis[-1].right + d.r("cut1.enclosure_above_end")), m.top)
+        d.label("route1", net, (m.left + m.right) // 2, m.center().y)
 
-    # sources up to a met1 bar, every other net on its own met2 track over the row
+    # sources up to a route1 bar, every other net on its own route2 track over the row
     box = row.bbox()
     nets = list(dict.fromkeys(t.net for t in row.terminals))
     rail = body if body in nets else None
     tracks = [n for n in nets if n != rail]
-    pitch = d.r("via.1a") + 2 * d.r("m2.5") + d.r("m2.2")
+    via, near, far = d.r("cut2.size"), d.r("cut2.enclosure_above"), d.r("cut2.enclosure_above_end")
+    pitch = via + 2 * far + d.r("route2.space")
     if tracks and len(tracks) * pitch > box.height():
-        raise LayoutError(f"a row {box.height()} nm wide has no room for {len(tracks)} met2 tracks")
-    rail_y = box.top + d.r("li.3") + size
+        raise LayoutError(f"a row {box.height()} nm wide has no room for {len(tracks)} route2 tracks")
+    rail_y = box.top + d.r("local.space") + size
     for terminal in row.terminals:
         if terminal.net == rail:
-            d.box("li1", terminal.x1, terminal.y2, terminal.x2, rail_y + size + d.r("li.5"))
-            mcon(d, terminal.x1, rail_y)
+            d.box("local", terminal.x1, terminal.y2, terminal.x2, rail_y + size + d.r("contact.enclosure_above_end"))
+            route1_via(d, terminal.x1, rail_y)
         else:
             y = terminal.cuts[0] + tracks.index(terminal.net) * pitch
             if y + size > terminal.y2:
-                raise LayoutError(f"no room for the met2 track of {terminal.net} on its column")
-            stack_to_met2(d, terminal.x1, y)
+                raise LayoutError(f"no room for the route2 track of {terminal.net} on its column")
+            stack_to_route2(d, terminal.x1, y)
     if rail:
         xs = [t.x1 for t in row.terminals if t.net == rail]
-        d.box("met1", min(xs) - d.r("m1.4"), rail_y - d.r("m1.5"), max(xs) + size + d.r("m1.4"),
-              rail_y + size + d.r("m1.5"))
-        d.label("met1", rail, min(xs) + size // 2, rail_y + size // 2)
+        cut1, edge, end = d.r("cut1.size"), d.r("cut1.enclosure_above"), d.r("cut1.enclosure_above_end")
+        d.box("route1", min(xs) - edge, rail_y - end, max(xs) + cut1 + edge, rail_y + cut1 + end)
+        d.label("route1", rail, min(xs) + size // 2, rail_y + size // 2)
     for k, net in enumerate(tracks):
         xs = [t.x1 for t in row.terminals if t.net == net]
         y = row.terminals[0].cuts[0] + k * pitch
-        offset = (size - d.r("via.1a")) // 2
-        y1 = y + offset - d.r("m2.5")
-        y2 = y + offset + d.r("via.1a") + d.r("m2.5")
-        d.box("met2", min(xs) + offset - d.r("m2.4"), y1, max(xs) + offset + d.r("via.1a") + d.r("m2.4"), y2)
-        d.label("met2", net, min(xs) + size // 2, (y1 + y2) // 2)
+        offset = (size - via) // 2
+        y1 = y + offset - far
+        y2 = y + offset + via + far
+        d.box("route2", min(xs) + offset - near, y1, max(xs) + offset + via + near, y2)
+        d.label("route2", net, min(xs) + size // 2, (y1 + y2) // 2)
 
     # implant and well
     if kind == "pch":
-        implant(d, row, "psdm")
-        grow = d.r("difftap.8")
+        implant(d, row, "pplus")
+        grow = d.r("nwell.diffusion_enclosure")
         d.box("nwell", box.left - grow, box.bottom - grow, box.right + grow, box.top + grow)
     else:
-        implant(d, row, "nsdm")
+        implant(d, row, "nplus")
     return row
 
 
 def mos(kit, type, w, l, nf, nets=None, name="mos"):
-    """One multi-finger transistor: gate pads joined on li1 and met1, sources on a met1 bar, drains on met2.
+    """One multi-finger transistor: gate pads joined on local and route1, sources on a route1 bar, drains on route2.
 
     The body is left to the caller: an nfet sits on the substrate, a pfet in the n-well drawn here,
     which needs a tap from the block around it.
@@ -697,7 +775,8 @@ def device_array(kit, pattern, unit, rows=1, nets=None, rail=None, name="device_
         sub = Drawing(kit, f"{name}_row{index}", d.layout)
         row = _strapped_row(sub, kind, fingers, rail)
         if pitch_y is None:
-            pitch_y = sub.cell.bbox().height() + d.r("nwell.2a" if kind == "pch" else "difftap.3") + 2 * d.r("m2.2")
+            apart = d.r("nwell.space" if kind == "pch" else "diffusion.space")
+            pitch_y = sub.cell.bbox().height() + apart + 2 * d.r("route2.space")
         d.cell.insert(db.CellInstArray(sub.cell.cell_index(), db.Trans(0, index * pitch_y)))
         for gate in row.gates:
             finger = gate.finger

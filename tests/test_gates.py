@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from bandspread import cells
+from bandspread import cells, kits
 from bandspread.delay_line import sizes
 from bandspread.kits import load
 from bandspread.layout_check import CheckError, read
@@ -66,7 +66,8 @@ def gds_gates(path):
     kit = load(KIT)
     layout = read(path)
     top = layout.top_cell()
-    diff, poly = (db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS[name]))) for name in ("diff", "poly"))
+    diff, poly = (db.Region(top.begin_shapes_rec(layout.layer(*kits.layer(kit, role))))
+                  for role in ("diffusion", "poly"))
     boxes, faults = [], []
     for polygon in (diff & poly).merged().each():
         box = polygon.bbox()
@@ -150,7 +151,7 @@ def gate_faults(path, drawing, table, cell):
     expected = DUMMIES[cell]
     if len(found) != len(expected):
         faults.append(f"{cell}: the GDS has {len(found)} rows of gates, expected {len(expected)}")
-    minimum = load(KIT).RULES["poly.1a"]
+    minimum = kits.rule(load(KIT), "poly.width")
     for number, (row, intended) in enumerate(zip(found, expected)):
         dummies = [box for box, device in row if device is None]
         if len(dummies) != len(intended):
@@ -197,11 +198,11 @@ def test_a_gate_widened_in_the_gds_is_caught(tmp_path, device, start):
     path, drawing = build(tmp_path, "delay_stage")
     kit = load(KIT)
     gate = next(gate for row in drawing.rows for gate in row.gates if gate.finger.device == device)
-    endcap = round(kit.RULES["poly.8"] / kit.DBU)
+    endcap = round(kits.rule(kit, "poly.endcap") / kit.DBU)
     wider = db.Box(gate.x2, gate.y1 - endcap, gate.x2 + 30, gate.y2 + endcap)
 
     def widen(layout, top):
-        top.shapes(layout.layer(*kit.LAYERS["poly"])).insert(wider)
+        top.shapes(layout.layer(*kits.layer(kit, "poly"))).insert(wider)
 
     faults = gate_faults(edited(path, tmp_path / "wider.gds", widen), drawing, sizes(KIT), "delay_stage")
     length = (gate.x2 - gate.x1 + 30) * kit.DBU
@@ -211,7 +212,7 @@ def test_a_gate_widened_in_the_gds_is_caught(tmp_path, device, start):
 # 150 is the floor dummies' old length, the rule value in nm taken as um, and 8.0 the floor device's own length
 @pytest.mark.parametrize("length", [150, 8.0])
 def test_floor_dummies_at_a_wrong_length_are_caught(tmp_path, monkeypatch, length):
-    minimum = load(KIT).RULES["poly.1a"]
+    minimum = kits.rule(load(KIT), "poly.width")
     dummy = cells.dummy
 
     def wrong(net, size, kind, pad):
@@ -234,7 +235,7 @@ def test_a_gate_missing_from_the_gds_is_caught(tmp_path):
     box = db.Box(gate.x1, gate.y1, gate.x2, gate.y2)
 
     def erase(layout, top):
-        poly = layout.layer(*kit.LAYERS["poly"])
+        poly = layout.layer(*kits.layer(kit, "poly"))
         for shape in list(top.shapes(poly).each()):
             if shape.bbox().overlaps(box):
                 top.shapes(poly).erase(shape)
@@ -256,8 +257,8 @@ def test_an_extra_gds_gate_is_caught(tmp_path, direction, message):
         long, short = short, long
 
     def add(layout, top):
-        top.shapes(layout.layer(*kit.LAYERS["diff"])).insert(long)
-        top.shapes(layout.layer(*kit.LAYERS["poly"])).insert(short)
+        top.shapes(layout.layer(*kits.layer(kit, "diffusion"))).insert(long)
+        top.shapes(layout.layer(*kits.layer(kit, "poly"))).insert(short)
 
     faults = gate_faults(edited(path, tmp_path / "extra.gds", add), drawing, sizes(KIT), "delay_stage")
     assert len(faults) == 1 and message in faults[0], faults

@@ -4,7 +4,7 @@ import types
 import klayout.db as db
 import pytest
 
-from bandspread import cells, layout_check, primitives
+from bandspread import cells, kits, layout_check, primitives
 from bandspread.delay_line import sizes
 from bandspread.kits import KitError, load
 from bandspread.layout_check import CheckError
@@ -36,7 +36,7 @@ def without_end_gate(source, target, side):
     layout.read(str(source))
     top = layout.top_cell()
     kit = load(KIT)
-    poly, diff = layout.layer(*kit.LAYERS["poly"]), layout.layer(*kit.LAYERS["diff"])
+    poly, diff = layout.layer(*kits.layer(kit, "poly")), layout.layer(*kits.layer(kit, "diffusion"))
     gates = (db.Region(top.begin_shapes_rec(diff)) & db.Region(top.begin_shapes_rec(poly))).merged()
     boxes = sorted((polygon.bbox() for polygon in gates.each()), key=lambda box: box.left)
     end = boxes[0] if side == "left" else boxes[-1]
@@ -87,46 +87,49 @@ def test_cells_end_every_row_in_dummies(built, cell):
 
 
 @pytest.mark.parametrize("cell", cells.CELLS)
-def test_capm_straddles_nothing(built, cell):
-    assert layout_check.capm_faults(built[cell], KIT) == []
+def test_mim_straddles_nothing(built, cell):
+    assert layout_check.mim_faults(built[cell], KIT) == []
 
 
-def with_box_at_capm(source, target, layer, place):
-    """A copy of a layout with one box on `layer`, placed by `place` from the bounding box of its capm."""
+def with_box_at_mim(source, target, role, place):
+    """A copy of a layout with one box on the layer of `role`, placed by `place` from the bounding box of its MIM."""
     layout = db.Layout()
     layout.read(str(source))
     top = layout.top_cell()
     kit = load(KIT)
-    capm = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["capm"]))).bbox()
-    top.shapes(layout.layer(*kit.LAYERS[layer])).insert(place(capm))
+    mim = db.Region(top.begin_shapes_rec(layout.layer(*kits.layer(kit, "mim")))).bbox()
+    top.shapes(layout.layer(*kits.layer(kit, role))).insert(place(mim))
     layout.write(str(target))
     return target
 
 
-@pytest.mark.parametrize("layer", ["met1", "li1", "poly", "diff", "tap"])
-def test_a_box_under_capm_is_caught(built, tmp_path, layer):
-    path = with_box_at_capm(built["delay_stage"], tmp_path / "under.gds", layer, lambda capm: capm.enlarged(-300, -300))
-    faults = layout_check.capm_faults(path, KIT)
-    assert len(faults) == 4 and all(f" {layer} edge " in fault and "capm.10" in fault for fault in faults), faults
+@pytest.mark.parametrize("role", ["route1", "local", "poly", "diffusion", "tap"])
+def test_a_box_under_the_mim_is_caught(built, tmp_path, role):
+    kit = load(KIT)
+    path = with_box_at_mim(built["delay_stage"], tmp_path / "under.gds", role, lambda mim: mim.enlarged(-300, -300))
+    faults = layout_check.mim_faults(path, KIT)
+    edge, rule = f" {kits.layer_name(kit, role)} edge ", kit.UNDER_MIM["rule"]
+    assert len(faults) == 4 and all(edge in fault and rule in fault for fault in faults), faults
 
 
-def test_met1_across_a_capm_edge_is_caught(built, tmp_path):
-    def across(capm):
-        return db.Box(capm.left - 500, capm.center().y - 100, capm.center().x, capm.center().y + 100)
+def test_route1_across_a_mim_edge_is_caught(built, tmp_path):
+    def across(mim):
+        return db.Box(mim.left - 500, mim.center().y - 100, mim.center().x, mim.center().y + 100)
 
-    faults = layout_check.capm_faults(with_box_at_capm(built["delay_stage"], tmp_path / "across.gds", "met1", across),
-                                      KIT)
-    assert len(faults) == 3 and all(" met1 edge " in fault for fault in faults), faults
-
-
-def test_met1_over_the_whole_capm_passes(built, tmp_path):
-    path = with_box_at_capm(built["delay_stage"], tmp_path / "whole.gds", "met1", lambda capm: capm.enlarged(200, 200))
-    assert layout_check.capm_faults(path, KIT) == []
+    faults = layout_check.mim_faults(with_box_at_mim(built["delay_stage"], tmp_path / "across.gds", "route1", across),
+                                     KIT)
+    edge = f" {kits.layer_name(load(KIT), 'route1')} edge "
+    assert len(faults) == 3 and all(edge in fault for fault in faults), faults
 
 
-def test_capm_check_needs_a_capm(row_gds):
-    with pytest.raises(CheckError, match="no capm"):
-        layout_check.capm_faults(row_gds, KIT)
+def test_route1_over_the_whole_mim_passes(built, tmp_path):
+    path = with_box_at_mim(built["delay_stage"], tmp_path / "whole.gds", "route1", lambda mim: mim.enlarged(200, 200))
+    assert layout_check.mim_faults(path, KIT) == []
+
+
+def test_mim_check_needs_a_mim(row_gds):
+    with pytest.raises(CheckError, match=f"no {kits.layer_name(load(KIT), 'mim')} found"):
+        layout_check.mim_faults(row_gds, KIT)
 
 
 @pytest.mark.parametrize("cell", cells.CELLS)
@@ -226,19 +229,20 @@ def test_resistor_width_the_models_lack_fails():
 def test_resistor_heads_take_the_kit_count_of_slots(width, slots):
     kit = load(KIT)
     cell, lines = primitives.poly_resistor(kit, width, 5)
-    cuts = db.Region(cell.begin_shapes_rec(cell.layout().layer(*kit.LAYERS["licon1"])))
+    cuts = db.Region(cell.begin_shapes_rec(cell.layout().layer(*kits.layer(kit, "contact"))))
     assert cuts.count() == 2 * slots
     assert lines == [f"Xres r0 r1 sub sky130_fd_pr__res_xhigh_po w={width:g} l=5"]
 
 
-def region(cell, kit, layer):
-    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*kit.LAYERS[layer]))).merged()
+def region(cell, kit, role):
+    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*kits.layer(kit, role)))).merged()
 
 
 @pytest.mark.parametrize("w, l", [(0.995, 1.0), (1.0, 0.5)])
-def test_mim_capacitor_under_capm_1_fails(w, l):
-    with pytest.raises(LayoutError, match=r"capm\.1"):
-        primitives.mim_capacitor(load(KIT), w, l)
+def test_mim_capacitor_under_its_minimum_width_fails(w, l):
+    kit = load(KIT)
+    with pytest.raises(LayoutError, match=re.escape(f"under {kits.rule_name(kit, 'mim.width')} ")):
+        primitives.mim_capacitor(kit, w, l)
 
 
 def test_mim_capacitor_off_the_grid_fails():
@@ -249,8 +253,8 @@ def test_mim_capacitor_off_the_grid_fails():
 def test_mim_capacitor_needs_the_kit_layers():
     kit = load(KIT)
     bare = types.SimpleNamespace(**{key: getattr(kit, key) for key in dir(kit) if key.isupper()})
-    bare.LAYERS = {key: value for key, value in kit.LAYERS.items() if key != "capm"}
-    with pytest.raises(LayoutError, match="no MIM capacitor: capm"):
+    bare.LAYERS = {key: value for key, value in kit.LAYERS.items() if key != kits.layer_name(kit, "mim")}
+    with pytest.raises(LayoutError, match="no MIM capacitor: mim "):
         primitives.mim_capacitor(bare, 2.0, 2.0)
 
 
@@ -265,69 +269,72 @@ def test_mim_capacitor_layers():
     d = primitives.Drawing(kit, "mim")
     plates = primitives.draw_mim_capacitor(d, 500, 1000, 2.0, 1.5)
     rule = d.r
-    capm, met3, via3, met4 = (region(d.cell, kit, layer) for layer in ("capm", "met3", "via3", "met4"))
-    assert plates.capm == db.Box(500, 1000, 2500, 2500)
-    for drawn, box in ((capm, plates.capm), (met3, plates.bottom), (met4, plates.top)):
+    mim, bottom, mim_cut, top = (region(d.cell, kit, role) for role in ("mim", "mim_bottom", "mim_cut", "mim_top"))
+    assert plates.mim == db.Box(500, 1000, 2500, 2500)
+    for drawn, box in ((mim, plates.mim), (bottom, plates.bottom), (top, plates.top)):
         assert (drawn ^ db.Region(box)).is_empty(), box
-    assert plates.bottom == plates.capm.enlarged(rule("capm.3"), rule("capm.3"))
-    cuts = list(db.Region(d.cell.shapes(d.layer("via3"))).each())
+    assert plates.bottom == plates.mim.enlarged(rule("mim.enclosure_below"), rule("mim.enclosure_below"))
+    cuts = list(db.Region(d.cell.shapes(d.layer("mim_cut"))).each())
     assert len(cuts) == 4 * 3
-    assert all(cut.bbox().width() == cut.bbox().height() == rule("via3.1") for cut in cuts)
-    assert (via3 - capm.sized(-rule("capm.4"))).is_empty()
-    assert (via3.sized(rule("m4.3")) - met4).is_empty()
-    assert (met4 - capm).is_empty()
+    assert all(cut.bbox().width() == cut.bbox().height() == rule("mim_cut.size") for cut in cuts)
+    assert (mim_cut - mim.sized(-rule("mim_cut.enclosure_below"))).is_empty()
+    assert (mim_cut.sized(rule("mim_cut.enclosure_above")) - top).is_empty()
+    assert (top - mim).is_empty()
 
 
 def test_mim_capacitor_labels_its_plates_on_metal():
     kit = load(KIT)
     cell, _ = primitives.mim_capacitor(kit, 1.0, 1.0, nets=("stage", "vss"))
     layout = cell.layout()
-    capm = region(cell, kit, "capm")
+    mim = region(cell, kit, "mim")
     found = {}
-    for metal, (number, purpose) in kit.LABELS.items():
-        drawn = region(cell, kit, metal)
-        for shape in cell.shapes(layout.layer(number, purpose)).each():
+    for role in ("mim_top", "mim_bottom"):
+        drawn = region(cell, kit, role)
+        for shape in cell.shapes(layout.layer(*kit.LABELS[kits.layer_name(kit, role)])).each():
             if shape.is_text():
                 spot = db.Region(db.Box(shape.text.trans.disp, shape.text.trans.disp).enlarged(1, 1))
                 assert drawn.interacting(spot).count(), shape.text.string
-                found[shape.text.string] = (metal, capm.interacting(spot).count() > 0)
-    assert found == {"stage": ("met4", True), "vss": ("met3", False)}
+                found[shape.text.string] = (role, mim.interacting(spot).count() > 0)
+    assert found == {"stage": ("mim_top", True), "vss": ("mim_bottom", False)}
 
 
-def gds_regions(path, *layers):
+def gds_regions(path, *roles):
     layout = db.Layout()
     layout.read(str(path))
     top = layout.top_cell()
     kit = load(KIT)
-    return [db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS[name]))).merged() for name in layers]
+    return [db.Region(top.begin_shapes_rec(layout.layer(*kits.layer(kit, role)))).merged() for role in roles]
+
+
+def rule(role):
+    return round(kits.rule(load(KIT), role) * 1000)
 
 
 def test_bias_draws_every_floor_capacitor(built):
-    (capm,) = gds_regions(built["delay_bias"], "capm")
-    assert capm.count() == sizes(KIT)["floor_cap"]["count"]
+    (mim,) = gds_regions(built["delay_bias"], "mim")
+    assert mim.count() == sizes(KIT)["floor_cap"]["count"]
 
 
-def test_bias_capacitors_keep_other_met3_and_via2_away(built):
-    rule = load(KIT).RULES
-    capm, met3, via2 = gds_regions(built["delay_bias"], "capm", "met3", "via2")
-    unrelated = met3.not_interacting(capm)
+def test_bias_capacitors_keep_other_plate_metal_and_cuts_away(built):
+    plate_cut = kits.cut(kits.level(load(KIT), "mim_bottom"))
+    mim, plates, cuts = gds_regions(built["delay_bias"], "mim", "mim_bottom", plate_cut)
+    unrelated = plates.not_interacting(mim)
     assert not unrelated.is_empty()
-    assert unrelated.separation_check(capm, round(rule["capm.11"] * 1000)).is_empty()
-    assert (via2 & capm).is_empty()
-    assert via2.separation_check(capm, round(rule["capm.8"] * 1000)).is_empty()
+    assert unrelated.separation_check(mim, rule("mim.unrelated_metal_space")).is_empty()
+    assert (cuts & mim).is_empty()
+    assert cuts.separation_check(mim, rule("mim.cut_below_space")).is_empty()
 
 
-def test_bias_low_vt_gates_lie_inside_lvtn(built):
-    rule = load(KIT).RULES
+def test_bias_low_vt_gates_lie_inside_the_low_vt_implant(built):
     drawing = cells.draw(KIT, "delay_bias")
-    (lvtn,) = gds_regions(built["delay_bias"], "lvtn")
+    (implant,) = gds_regions(built["delay_bias"], "low_vt")
     gates = [gate for row in drawing.rows for gate in row.gates]
     low = [gate for gate in gates if gate.finger.kind == "nchlvt"]
     assert {gate.finger.device for gate in low} == {"dump_d", "floor_n", None}
-    grow, space = round(rule["lvtn.4b"] * 1000), round(rule["lvtn.3a"] * 1000)
+    grow, space = rule("low_vt.gate_enclosure"), rule("low_vt.gate_space")
     for gate in gates:
         box = db.Region(db.Box(gate.x1, gate.y1, gate.x2, gate.y2))
         if gate in low:
-            assert (box.sized(grow) - lvtn).is_empty(), gate.finger.device
+            assert (box.sized(grow) - implant).is_empty(), gate.finger.device
         else:
-            assert (box.sized(space) & lvtn).is_empty(), gate.finger.device
+            assert (box.sized(space) & implant).is_empty(), gate.finger.device

@@ -226,8 +226,10 @@ RESISTOR = {
     "sheet": 2000.0,
     "widths": (0.35, 0.69, 1.41, 2.85, 5.73),
     "slots": (1, 1, 2, 4, 8),
-    "implant": "urpm",
 }
+
+# capm.10, which neither sign-off deck checks: each of these layers lies wholly under capm or not at all
+UNDER_MIM = {"rule": "capm.10", "layers": ("nwell", "diff", "tap", "poly", "li1", "met1")}
 
 # the generators' layer and rule roles, each with the layer or rule of this kit that takes it
 ROLES = {
