@@ -1,0 +1,185 @@
+import ast
+import types
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from bandspread import cells, kits, layout_check, primitives
+from bandspread.delay_line import sizes
+from bandspread.kits import RoleError, conductor, cut, load
+
+KIT = "sky130"
+GENERATORS = ("primitives.py", "cells.py", "layout_check.py")
+
+
+def copy_of(kit, **changes):
+    """A throw-away kit module named nokit, with the tables of `kit` and the changes given."""
+    module = types.ModuleType("nokit")
+    for key in dir(kit):
+        if key.isupper():
+            value = getattr(kit, key)
+            setattr(module, key, dict(value) if isinstance(value, dict) else value)
+    module.NAME = "nokit"
+    for key, value in changes.items():
+        setattr(module, key, value)
+    return module
+
+
+def used_roles(monkeypatch, tmp_path):
+    """Every layer and rule role asked for while the cells and primitives are drawn and checked."""
+    asked = set()
+    for name in ("layer_name", "rule_name"):
+        original = getattr(kits, name)
+
+        def record(kit, role, original=original):
+            asked.add(role)
+            return original(kit, role)
+
+        monkeypatch.setattr(kits, name, record)
+    kit = load(KIT)
+    for cell in cells.CELLS:
+        path = tmp_path / f"{cell}.gds"
+        cells.draw(KIT, cell).write(path)
+        layout_check.dummy_faults(path, KIT)
+        layout_check.mim_faults(path, KIT)
+    primitives.mos(kit, "nch", 1.0, 0.15, 2)
+    primitives.mos(kit, "pch", 1.0, 0.15, 2)
+    mirror = {letter: {"d": f"d{letter}", "g": f"g{letter}", "s": "vss"} for letter in "AB"}
+    primitives.device_array(kit, "DABBAD", {"type": "nch", "w": 1.0, "l": 0.3}, nets=mirror)
+    primitives.guard_ring(kit, (0, 0, 3, 3), 0.29)
+    primitives.poly_resistor(kit, 0.35, 5)
+    primitives.mim_capacitor(kit, 2.0, 2.0)
+    return asked
+
+
+def test_every_role_the_generators_use_is_mapped_by_sky130(monkeypatch, tmp_path):
+    kit = load(KIT)
+    asked = used_roles(monkeypatch, tmp_path)
+    layers, rules = kits.roles(kit)
+    assert asked and asked <= set(layers) | set(rules), asked - set(layers) - set(rules)
+    for role in asked:
+        if role in layers:
+            assert kit.ROLES[role] in kit.LAYERS or (kit.ROLES[role] is None and role in kits.OPTIONAL), role
+        else:
+            assert kit.ROLES[role] in kit.RULES, role
+
+
+def test_sky130_maps_every_role_and_no_other():
+    kit = load(KIT)
+    layers, rules = kits.roles(kit)
+    assert set(kit.ROLES) == set(layers) | set(rules)
+    assert all(kits.layer_name(kit, role) in kit.LAYERS for role in layers)
+    assert all(kits.rule_name(kit, role) in kit.RULES for role in rules)
+
+
+def test_sky130_stack_roles_follow_its_stack():
+    kit = load(KIT)
+    for level, name in enumerate(kit.STACK):
+        assert kit.ROLES[conductor(level)] == name
+        assert {kit.ROLES[f"{conductor(level)}.{key}"] for key in ("width", "space", "area")} == \
+            set(kit.ROUTING[name].values())
+        if level:
+            via = kit.CUTS[(kit.STACK[level - 1], name)]
+            assert kit.ROLES[cut(level)] == via
+            spec = kit.VIAS[via]
+            assert [kit.ROLES[f"{cut(level)}.{key}"] for key in kits.CUT_RULES] == \
+                [spec["size"], spec["space"], *spec["below"], *spec["above"]]
+    assert kits.level(kit, "mim_bottom") < kits.level(kit, "mim_top")
+
+
+def test_generators_name_no_sky130_layer_or_rule():
+    kit = load(KIT)
+    layers, rules = kits.roles(kit)
+    own = (set(kit.LAYERS) | set(kit.RULES)) - set(layers) - set(rules)
+    folder = Path(primitives.__file__).parent
+    for name in GENERATORS:
+        tree = ast.parse((folder / name).read_text())
+        named = {node.value for node in ast.walk(tree) if isinstance(node, ast.Constant) and node.value in own}
+        assert not named, (name, named)
+
+
+@pytest.mark.parametrize("role, ask", [("contact", kits.layer_name), ("contact.size", kits.rule)])
+def test_an_unmapped_role_names_the_role_and_the_kit(role, ask):
+    roles = {key: value for key, value in load(KIT).ROLES.items() if key != role}
+    kit = copy_of(load(KIT), ROLES=roles)
+    with pytest.raises(RoleError, match=rf"kit nokit maps no \w+ to the role '{role}'"):
+        ask(kit, role)
+    drawing = primitives.Drawing(kit, "unmapped")
+    with pytest.raises(RoleError, match=f"nokit.*'{role}'"):
+        if ask is kits.layer_name:
+            drawing.box(role, 0, 0, 100, 100)
+        else:
+            drawing.r(role)
+
+
+def test_an_unknown_role_and_an_unstated_layer_fail():
+    kit = copy_of(load(KIT))
+    with pytest.raises(RoleError, match="'met1' is no layer role of kit nokit"):
+        kits.layer_name(kit, "met1")
+    kit.ROLES["local"] = "li2"
+    with pytest.raises(RoleError, match="kit nokit maps the role 'local' to 'li2', a layer it does not state"):
+        kits.layer(kit, "local")
+
+
+def test_only_an_optional_layer_may_be_left_out():
+    base = load(KIT)
+    roles = dict(base.ROLES, nplus=None, **{f"nplus.{key}": None for key in ("space", "diffusion_enclosure",
+                                                                             "tap_enclosure")})
+    kit = copy_of(base, ROLES=roles)
+    cell, _ = primitives.mos(kit, "nch", 1.0, 0.15, 2)
+    assert cell.layout().find_layer(*base.LAYERS["nsdm"]) is None
+    assert primitives.Drawing(kit, "rules").r("nplus.diffusion_enclosure") == 0
+    roles = dict(roles, pplus=None)
+    with pytest.raises(RoleError, match="'pplus' to no layer"):
+        kits.layer_name(copy_of(base, ROLES=roles), "pplus")
+    roles = dict(base.ROLES, **{"poly.space": None})
+    with pytest.raises(RoleError, match="'poly.space' to no rule"):
+        kits.rule(copy_of(base, ROLES=roles), "poly.space")
+
+
+def deeper(kit):
+    """nokit: the SKY130 stack with one more level between met2 and met3, on a made-up GDS layer."""
+    stack = kit.STACK[:3] + ("metx",) + kit.STACK[3:]
+    cuts = {("li1", "met1"): "mcon", ("met1", "met2"): "via", ("met2", "metx"): "via2", ("metx", "met3"): "viax",
+            ("met3", "met4"): "via3"}
+    roles = {key: value for key, value in kit.ROLES.items() if not key.startswith(("route3", "route4", "cut4"))}
+    roles.update({"route3": "metx", "route3.width": "m2.1", "route3.space": "m2.2", "route3.area": "m2.6",
+                  "cut4": "viax", "route4": "met3", "cut5": "via3", "route5": "met4"})
+    roles.update({f"cut4.{key}": kit.ROLES[f"cut3.{key}"] for key in kits.CUT_RULES})
+    roles.update({f"cut5.{key}": kit.ROLES[f"cut4.{key}"] for key in kits.CUT_RULES})
+    roles.update({f"route{level}.{key}": kit.ROLES[f"route{level - 1}.{key}"] for level in (4, 5)
+                  for key in kits.CONDUCTOR_RULES})
+    layers = dict(kit.LAYERS, metx=(200, 20), viax=(200, 44))
+    return copy_of(kit, STACK=stack, CUTS=cuts, ROLES=roles, LAYERS=layers)
+
+
+@pytest.mark.parametrize("cell", cells.CELLS)
+def test_a_deeper_stack_gets_more_cuts_on_the_way_to_the_capacitor(cell):
+    kit = deeper(load(KIT))
+    drawing = cells.BUILDERS[cell](kit, sizes(KIT))
+    layout, top = drawing.layout, drawing.cell
+
+    def shapes(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS[name])))
+
+    extra, below, landings = shapes("viax"), shapes("via2"), shapes("metx")
+    assert extra.count() and extra.count() == below.count() == landings.count()
+    assert (extra ^ below).is_empty() and (extra - landings).is_empty()
+
+
+def test_climb_draws_a_cut_per_level_and_a_landing_between():
+    kit = load(KIT)
+    d = primitives.Drawing(kit, "climb")
+    landings = primitives.climb(d, 0, 0, "route1", "route4")
+    assert set(landings) == {"route2", "route3"}
+    for level in (2, 3, 4):
+        assert db.Region(d.cell.shapes(d.layer(cut(level)))).count() == 1
+    for level in (2, 3):
+        box = landings[conductor(level)]
+        assert box.width() * box.height() >= d.area(f"{conductor(level)}.area")
+        for via, side in ((cut(level), "above"), (cut(level + 1), "below")):
+            half = d.r(f"{via}.size") // 2 + max(d.r(f"{via}.enclosure_{side}"), d.r(f"{via}.enclosure_{side}_end"))
+            assert box.contains(db.Point(half, half)) and box.contains(db.Point(-half, -half)), (level, via)
+    with pytest.raises(primitives.LayoutError, match="route3 does not lie under route1"):
+        primitives.climb(d, 0, 0, "route3", "route1")
