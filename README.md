@@ -41,12 +41,12 @@ rather than gdstk.
 
 | path | contents |
 |---|---|
-| `bandspread/kits/` | one module per kit: layers, rule values keyed by rule name, devices, units |
+| `bandspread/kits/` | one module per kit: layers, rule values keyed by rule name, the roles they take, devices, units |
 | `bandspread/primitives.py` | `mos`, `device_array`, `guard_ring`, `poly_resistor`, `mim_capacitor` |
 | `bandspread/cells.py` | layouts of the delay stage and the bias |
 | `bandspread/delay_line.py` | the size table |
 | `bandspread/netlist.py` | xschem netlist to kit netlist |
-| `bandspread/layout_check.py` | dummies at both ends of every device row, and the layers under capm (capm.10), read from the GDS |
+| `bandspread/layout_check.py` | dummies at both ends of every device row, and the layers under the MIM (capm.10 on SKY130), read from the GDS |
 | `bandspread/wiring.py` | wiring capacitance of the extracted stage against the sizing allowance (`make wiring`) |
 | `bandspread/stretch.py` | stretch rows of a sign-off report that have no figure |
 | `bandspread/sizing.py` | the schematic sizing study over the specification's corners, on settled edges (`make sizing`) |
@@ -55,3 +55,11 @@ rather than gdstk.
 | `xschem/` | symbols, schematics and `xschemrc` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `docs/` | datasheets, studies and the review table |
+
+The generators name no kit's layers or rules. They draw on roles such as `diffusion`, `contact`, `local` (the
+first conductor over the contacts), `route1` and `cut1` up the stack, and `mim_bottom`, `mim`, `mim_cut` and
+`mim_top`, and they read rules such as `contact.size` or `cut2.enclosure_above_end`. Each kit module maps every
+role in its `ROLES` table to its own layer or rule name. A kit that lacks an implant or the low-Vt layer
+(`nplus`, `poly_block`, `low_vt`) maps it and its rules to None, and nothing is drawn for it. Conductor and cut
+roles are numbered from the kit's `STACK`, so a stack with more levels between the routing and the MIM plates
+gets more cuts. The vocabulary of roles is in `bandspread/kits/__init__.py`.
