@@ -7,7 +7,7 @@ import pytest
 
 from bandspread import cells, kits, layout_check, primitives
 from bandspread.delay_line import sizes
-from bandspread.kits import RoleError, conductor, cut, load
+from bandspread.kits import KitError, RoleError, conductor, cut, load
 
 KIT = "sky130"
 GENERATORS = ("primitives.py", "cells.py", "layout_check.py")
@@ -136,6 +136,24 @@ def test_only_an_optional_layer_may_be_left_out():
     roles = dict(base.ROLES, **{"poly.space": None})
     with pytest.raises(RoleError, match="'poly.space' to no rule"):
         kits.rule(copy_of(base, ROLES=roles), "poly.space")
+
+
+def test_a_level_without_a_minimum_area_reads_zero():
+    kit = copy_of(load(KIT))
+    kit.ROLES["route4.area"] = None
+    assert kits.rule(kit, "route4.area") == 0.0
+    kit.ROLES["route4.width"] = None
+    with pytest.raises(RoleError, match="'route4.width' to no rule"):
+        kits.rule(kit, "route4.width")
+
+
+def test_kit_check_names_unknown_roles_and_unstated_names():
+    kit = copy_of(load(KIT))
+    kits.check(kit)
+    kit.ROLES.update({"met9": "met9", "local": "li2", "local.space": "li.9"})
+    with pytest.raises(KitError, match=r"kit nokit maps unknown roles met9; roles local \(li2\), local.space \(li.9\) "
+                                       "on layers or rules it does not state"):
+        kits.check(kit)
 
 
 def deeper(kit):

@@ -34,6 +34,17 @@ def check(kit):
     if found:
         raise KitError(f"kit {kit.NAME} lacks the {'; the '.join(found)}")
 
+    # a role table, where the kit has one, names only roles and only layers and rules that the kit states
+    table = getattr(kit, "ROLES", {})
+    layer_roles, rule_roles = roles(kit)
+    unknown = sorted(set(table) - set(layer_roles) - set(rule_roles))
+    dangling = sorted(f"{role} ({name})" for role, name in table.items() if name is not None and
+                      name not in (kit.LAYERS if role in layer_roles else kit.RULES) and role not in unknown)
+    if unknown or dangling:
+        found = [f"unknown roles {', '.join(unknown)}"] if unknown else []
+        found += [f"roles {', '.join(dangling)} on layers or rules it does not state"] if dangling else []
+        raise KitError(f"kit {kit.NAME} maps {'; '.join(found)}")
+
 
 # layers the generators draw by role; the conductors and cuts of the stack follow from each kit's STACK
 LAYER_ROLES = (
@@ -62,7 +73,8 @@ RULE_ROLES = (
 CONDUCTOR_RULES = ("width", "space", "area")
 CUT_RULES = ("size", "space", "enclosure_below", "enclosure_below_end", "enclosure_above", "enclosure_above_end")
 
-# a kit may lack these layers: it maps them and their rules to None, and nothing is drawn for them
+# a kit may lack these layers: it maps them and their rules to None, and nothing is drawn for them;
+# a level without a minimum area maps its area rule to None
 OPTIONAL = ("nplus", "poly_block", "low_vt")
 
 
@@ -127,10 +139,12 @@ def layer(kit, role):
 
 
 def rule_name(kit, role):
-    """The kit's name of the rule behind a role, or None for a rule of an optional layer the kit lacks."""
+    """The kit's name of the rule behind a role, or None for a rule of an optional layer or an area that it lacks."""
     name = _mapped(kit, role, "rule")
     if name is None:
-        owner = role.split(".")[0]
+        owner, quantity = role.split(".")
+        if quantity == "area" and owner in roles(kit)[0]:
+            return None
         if owner not in OPTIONAL or layer_name(kit, owner) is not None:
             raise RoleError(f"kit {name_of(kit)} maps the role {role!r} to no rule")
         return None
@@ -140,7 +154,7 @@ def rule_name(kit, role):
 
 
 def rule(kit, role):
-    """Value of a role's rule; a rule of a layer that the kit lacks holds nothing, and reads 0."""
+    """Value of a role's rule; a rule of a layer that the kit lacks, or a missing area, holds nothing and reads 0."""
     name = rule_name(kit, role)
     return 0.0 if name is None else kit.RULES[name]
 
