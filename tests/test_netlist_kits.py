@@ -92,7 +92,10 @@ def test_sizes_in_the_kit_units(mapped, kit, fingers, factor):
 
 
 def test_metres_written_as_ngspice_reads_them(mapped):
-    assert re.search(r"^Xinv_n out in nn vss sg13_lv_nmos w=2e-06 l=1\.3e-07 ng=1$",
+    inv_n = sizes("sg13g2")["inv_n"]
+    width = re.escape(f"{inv_n['w'] * 1e-6:g}")
+    assert re.fullmatch(r"\d(\.\d+)?e-06", f"{inv_n['w'] * 1e-6:g}")
+    assert re.search(rf"^Xinv_n out in nn vss sg13_lv_nmos w={width} l=1\.3e-07 ng=1$",
                      mapped["sg13g2"]["delay_stage"], re.M)
 
 
