@@ -42,12 +42,13 @@ SIZES = {
         "diode_p": {"w": 2.0, "l": 0.13, "nf": 1},
         "mirror_p": {"w": 2.0, "l": 0.13, "nf": 1},
         "diode_n": {"w": 1.0, "l": 0.13, "nf": 1},
-        # floor referenced to the clock
+        # floor referenced to the clock; floor_n is far longer than its diode, so the kit's reverse short-channel
+        # effect raises the floor at the cold corners, where the stage needs more current
         "charge_p": {"w": 1.0, "l": 0.13, "nf": 1},
         "dump_n": {"w": 1.0, "l": 0.13, "nf": 1},
-        "floor_cap": {"w": 1.15, "l": 1.15, "count": 4},
-        "dump_d": {"w": 5.0, "l": 1.0, "nf": 2},
-        "floor_n": {"w": 2.0, "l": 1.0, "nf": 2},
+        "floor_cap": {"w": 1.25, "l": 1.25, "count": 4},
+        "dump_d": {"w": 5.0, "l": 0.13, "nf": 16},
+        "floor_n": {"w": 4.0, "l": 2.0, "nf": 2},
     },
 }
 
