@@ -18,8 +18,8 @@ from bandspread.delay_line import sizes
 from bandspread.kits import conductor, cut
 from bandspread.primitives import (Drawing, Finger, LayoutError, capacitor_line, climb, contact_column,
                                    draw_guard_ring, draw_mim_capacitor, draw_row, drawn_devices, gate_poly,
-                                   island_width, merge_poly_block, nm, pad_offset, pad_x, poly_pad, route1_via,
-                                   route2_via, snap, stack_to_route2)
+                                   implant_grow, island_width, merge_poly_block, nm, pad_offset, pad_x, poly_pad,
+                                   route1_via, route2_via, snap, stack_to_route2)
 
 CELLS = ("delay_stage", "delay_bias")
 
@@ -28,10 +28,33 @@ P_MIDDLE = ("inv_p", "buf_p")
 N_MIDDLE = ("inv_n", "buf_n")
 N_DEVICES = ("starve_n", "inv_n", "buf_n", "ctrl_n", "diode_n", "dump_n")
 
-# ring tap and rail widths, and the route1 gap each side of the in/out track, um
-RING_TAP = 0.29
-RAIL = 0.34
-IO_GAP = 0.625
+# route1 rail width and the route1 gap each side of the in/out track, per kit, um
+PLAN = {
+    "sky130": {"rail": 0.34, "io_gap": 0.625},
+    "sg13g2": {"rail": 0.30, "io_gap": 0.625},
+}
+
+
+def plan(d, key):
+    if d.kit.NAME not in PLAN:
+        raise LayoutError(f"no cell plan for kit {d.kit.NAME}; plans: {', '.join(PLAN)}")
+    return nm(PLAN[d.kit.NAME][key])
+
+
+def ring_tap(d):
+    """Width of the guard ring's tap: a contact in its diffusion, and a cut1 in the local and route1 over it."""
+    cut1 = d.r("cut1.size")
+    return max(d.r("contact.size") + 2 * d.r("contact.diffusion_enclosure_end"),
+               cut1 + 2 * d.r("cut1.enclosure_below"), cut1 + 2 * d.r("cut1.enclosure_above"), d.r("route1.width"))
+
+
+def pad_clearance(d):
+    """Pitch of two pad tracks of different nets: their poly blocks, their local pads or their poly apart."""
+    size = d.r("contact.size")
+    along = d.pad_grow()[1]
+    return max(size + 2 * d.r("poly_block.contact_enclosure") + d.r("poly_block.space"),
+               size + 2 * along + d.r("local.space"),
+               size + 2 * d.r("contact.poly_enclosure_end") + d.r("poly.space"))
 
 
 @dataclass
@@ -54,15 +77,18 @@ class Heights:
     top: int
 
 
-def heights(d, table, base=0):
-    """Vertical positions in nanometres; row heights come from the widest device of each type in either cell."""
+def heights(d, table, base=0, ring=True):
+    """Vertical positions in nanometres; row heights come from the widest device of each type in either cell.
+
+    With `ring`, base is the guard ring's inner edge, and the n-row keeps its gates clear of the ring's p implant.
+    """
     r = d.r
     size = r("contact.size")
     wp = max(nm(table[name]["w"]) for name in P_DEVICES)
     wn = max(nm(table[name]["w"]) for name in N_DEVICES)
-    rail, track = nm(RAIL), r("cut1.size") + 2 * r("cut1.enclosure_above_end")
-    pad = size + 2 * r("poly_block.contact_enclosure")
-    clear = pad + r("poly_block.space")
+    rail, track = plan(d, "rail"), r("cut1.size") + 2 * r("cut1.enclosure_above_end")
+    clear = pad_clearance(d)
+    io_gap = plan(d, "io_gap")
     step = pad_offset(d) + size // 2
     middle_n = max(nm(table[name]["w"]) for name in N_MIDDLE)
     middle_p = max(nm(table[name]["w"]) for name in P_MIDDLE)
@@ -70,17 +96,19 @@ def heights(d, table, base=0):
     beyond_pads = max(step, size // 2 + r("contact.poly_enclosure_end") + r("poly.space") + r("poly.endcap"))
 
     n_bottom = base + r("diffusion.space")
+    if ring:
+        n_bottom = max(n_bottom, base + r("pplus.tap_enclosure") + r("pplus.nfet_gate_space"))
     n_top = n_bottom + wn
     n_pads = n_top + pad_offset(d) + size // 2
     vbn = n_pads
     # the stage's middle rows fit between the starving gates' pads and the in/out pads
-    io = vbn + max(clear, rail // 2 + nm(IO_GAP) + track // 2, step + middle_n + beyond_pads)
-    vctrl = io + max(clear, track // 2 + nm(IO_GAP) + rail // 2)
+    io = vbn + max(clear, rail // 2 + io_gap + track // 2, step + middle_n + beyond_pads)
+    vctrl = io + max(clear, track // 2 + io_gap + rail // 2)
     vbp = max(vctrl + rail + r("route1.space"), io + step + middle_p + beyond_pads)
     p_pads = vbp
     p_bottom = p_pads + size // 2 + pad_offset(d)
     p_top = p_bottom + wp
-    tap_bottom = p_top + r("diffusion.space")
+    tap_bottom = p_top + max(r("diffusion.space"), implant_grow(d, "pplus") + r("pplus.ntap_space"))
     tap_top = tap_bottom + size + 2 * r("contact.diffusion_enclosure_end")
     well_bottom = p_bottom - r("nwell.diffusion_enclosure")
     well_top = tap_top + r("nwell.tap_enclosure")
@@ -117,8 +145,8 @@ class Cell:
     def __init__(self, kit, name, table, base=0):
         self.d = Drawing(kit, name)
         self.table = table
-        self.level = heights(self.d, table, base)
-        self.tw = nm(RING_TAP)
+        self.level = heights(self.d, table, base, ring=base == 0)
+        self.tw = ring_tap(self.d)
         self.blocks = []
         self.route2_lines = []
 
@@ -181,7 +209,8 @@ class Cell:
         size = self.r("cut1.size")
         for gate, poly, li in pads:
             if gate.finger.gate == net:
-                self.d.box("cut1", li.left, li.center().y - size // 2, li.left + size, li.center().y + size // 2)
+                x = li.left + self.d.cut1_inset(li.width())
+                self.d.box("cut1", x, li.center().y - size // 2, x + size, li.center().y + size // 2)
 
     def hrail(self, y_center, height, right, net=None):
         box = self.d.box("route1", -self.tw, y_center - height // 2, right + self.tw, y_center + height // 2)
@@ -208,15 +237,18 @@ class Cell:
                 return abs(y - toward)
             return sum(max(0, t.y1 - y, y + size - t.y2) for t in others)
 
-        y = min(anchor[0].cuts, key=reach)
-        for t in others:
-            if t.y1 > y or t.y2 < y + size:
-                self.d.box("local", t.x1, min(t.y1, y), t.x2, max(t.y2, y + size))
         cut1 = self.r("cut1.size")
+        y = min(anchor[0].cuts, key=reach) + (size - cut1) // 2
+        end = self.r("cut1.enclosure_below_end")
+        low, high = y - end, y + cut1 + end
+        for t in others:
+            if t.y1 > low or t.y2 < high:
+                self.d.box("local", t.x1, min(t.y1, low), t.x2, max(t.y2, high))
+        inset = self.d.cut1_inset()
         for t in terminals:
-            self.d.box("cut1", t.x1, y, t.x1 + cut1, y + cut1)
+            self.d.box("cut1", t.x1 + inset, y, t.x1 + inset + cut1, y + cut1)
         e, f = self.r("cut1.enclosure_above"), self.r("cut1.enclosure_above_end")
-        xs = [t.x1 for t in terminals]
+        xs = [t.x1 + inset for t in terminals]
         return self.d.box("route1", min(xs) - e, y - f, max(xs) + cut1 + e, y + cut1 + f)
 
     def ntap(self, x1, x2, right):
@@ -233,15 +265,17 @@ class Cell:
         first = start + snap((stop - start - (count * pitch - r("contact.space"))) // 2)
         for k in range(count):
             d.box("contact", first + k * pitch, y, first + k * pitch + size, y + size)
-        d.box("local", x1, y, x2, y + size)
+        grow = d.column_grow()
+        d.box("local", x1, y - grow, x2, y + size + grow)
         cut1 = r("cut1.size")
         mpitch = cut1 + r("cut1.space")
         mstart, mstop = x1 + r("cut1.enclosure_above_end"), x2 - r("cut1.enclosure_above_end")
         mcount = (mstop - mstart + r("cut1.space")) // mpitch
         mfirst = mstart + snap((mstop - mstart - (mcount * mpitch - r("cut1.space"))) // 2)
+        low = y + (size - cut1) // 2
         for k in range(mcount):
-            d.box("cut1", mfirst + k * mpitch, y, mfirst + k * mpitch + cut1, y + cut1)
-        self.hrail(y + size // 2, nm(RAIL), right, "vdd")
+            d.box("cut1", mfirst + k * mpitch, low, mfirst + k * mpitch + cut1, low + cut1)
+        self.hrail(y + size // 2, plan(d, "rail"), right, "vdd")
         return y, y + size
 
     def wells_and_implants(self, rows, right):
@@ -249,7 +283,7 @@ class Cell:
         level, r, d = self.level, self.r, self.d
         prows, nrows = rows
         for row in prows:
-            implant_boxes(d, row, "pplus", r("pplus.diffusion_enclosure"), r("pplus.space"), 0, right)
+            implant_boxes(d, row, "pplus", implant_grow(d, "pplus"), r("pplus.space"), 0, right)
         for row in nrows:
             implant_boxes(d, row, "nplus", r("nplus.diffusion_enclosure"), r("nplus.space"))
         bottom = min(box.bottom for row in prows for box in row.islands) - r("nwell.diffusion_enclosure")
@@ -321,7 +355,7 @@ def delay_stage(kit, table=None):
     size = r("contact.size")
     gap = r("diffusion.space")
     step = pad_offset(d) + size // 2
-    offset = (size - r("cut2.size")) // 2
+    offset = d.cut1_inset() + (r("cut1.size") - r("cut2.size")) // 2
     left = max(r("nwell.substrate_tap_space") + r("nwell.diffusion_enclosure"), r("diffusion.space"))
 
     # starving rows: four fingers between two dummies, gate pads on the bias rails
@@ -345,8 +379,8 @@ def delay_stage(kit, table=None):
     cell.dummy_links(nrow, n_pads, "vss", "below")
     cell.rail_cuts(p_pads, "vbp")
     cell.rail_cuts(n_pads, "vbn")
-    cell.hrail(level.vbp, nm(RAIL), right, "vbp")
-    cell.hrail(level.vbn, nm(RAIL), right, "vbn")
+    cell.hrail(level.vbp, plan(d, "rail"), right, "vbp")
+    cell.hrail(level.vbn, plan(d, "rail"), right, "vbn")
 
     # middle rows: a dummy, the inverter and the buffer with its dummy, one pad's clearance from the
     # in/out track; the dummies sit on the starving rows' end dummies and share their poly and pads
@@ -402,10 +436,11 @@ def delay_stage(kit, table=None):
     pmid, nmid = middle["pch"], middle["nch"]
 
     # internal nodes: route1 track in the starving row, route2 up or down to the inverter's column
-    for row, mid, net, toward in ((prow, pmid, "np", level.p_bottom), (nrow, nmid, "nn", level.n_top)):
+    for row, mid, net, toward, grow in ((prow, pmid, "np", level.p_bottom, "up"),
+                                        (nrow, nmid, "nn", level.n_top, "down")):
         track = cell.track([t for t in row.terminals if t.net == net], toward)
         column = next(t for t in mid.terminals if t.net == net)
-        stack = stack_to_route2(d, column.x1, column.cuts[0])
+        stack = stack_to_route2(d, column.x1, column.cuts[0], grow)
         y = track.center().y - r("cut2.size") // 2
         land = route2_via(d, column.x1 + offset, y)
         reach = r("cut2.enclosure_below")
@@ -423,8 +458,13 @@ def delay_stage(kit, table=None):
     if (out_p.x1, out_p.x2) != (out_n.x1, out_n.x2):
         raise LayoutError("the inverter drains do not line up")
 
-    # the in pad leaves route1 room for the out cut on the drain column beside it
-    x_in = min(pad_x(d, in_p), out_p.x1 - size - 2 * r("cut1.enclosure_above") - r("route1.space"))
+    # the in pad leaves route1 room for the out cut on the drain column beside it, and local room for the column
+    across = d.pad_grow()[0]
+    pad_inset = d.cut1_inset(size + 2 * across)
+    cut1 = r("cut1.size")
+    x_in = min(pad_x(d, in_p),
+               out_p.x1 + d.cut1_inset() - 2 * r("cut1.enclosure_above") - r("route1.space") - cut1 + across - pad_inset,
+               out_p.x1 - r("local.space") - size - across)
     in_poly, in_li = cell.pad_at(in_p, level.io, x=x_in)
     gate_poly(d, in_p, in_poly.bottom, in_p.y2)
     gate_poly(d, in_n, in_n.y1, in_poly.top)
@@ -434,9 +474,9 @@ def delay_stage(kit, table=None):
 
     # out: one local column from drain to drain, then route1 past the buffer gate to the right edge
     d.box("local", out_p.x1, out_n.y1, out_p.x2, out_p.y2)
-    m_in = route1_via(d, in_li.left, level.io - size // 2)
-    m_drain = route1_via(d, out_p.x1, level.io - size // 2)
-    route1_via(d, buf_li.left, level.io - size // 2)
+    m_in = route1_via(d, in_li.left + pad_inset, level.io - cut1 // 2)
+    m_drain = route1_via(d, out_p.x1 + d.cut1_inset(), level.io - cut1 // 2)
+    route1_via(d, buf_li.left + pad_inset, level.io - cut1 // 2)
     # in and out run at the minimum route1 width, since a wider track only loads the stage node
     half = r("route1.width") // 2
     d.box("route1", -cell.tw, level.io - half, m_in.right, level.io + half)
@@ -444,22 +484,22 @@ def delay_stage(kit, table=None):
     d.label("route1", "in", -cell.tw // 2, level.io)
     d.label("route1", "out", right + cell.tw // 2, level.io)
 
-    load = load_capacitor(cell, table["load_cap"], pmid)
+    load = load_capacitor(cell, table["load_cap"], pmid) if table["load_cap"].get("count", 1) else None
 
     # tap: both buffer drains up to route2, which leaves at the top edge
     tap_p = next(t for t in pmid.terminals if t.net == "tap")
     tap_n = next(t for t in nmid.terminals if t.net == "tap")
     if (tap_p.x1, tap_p.x2) != (tap_n.x1, tap_n.x2):
         raise LayoutError("the buffer drains do not line up")
-    stack_to_route2(d, tap_p.x1, tap_p.cuts[0])
-    stack_n = stack_to_route2(d, tap_n.x1, tap_n.cuts[0])
+    stack_to_route2(d, tap_p.x1, tap_p.cuts[0], "up")
+    stack_n = stack_to_route2(d, tap_n.x1, tap_n.cuts[0], "down")
     top_edge = level.top + cell.tw
     cell.route2_line(stack_n.left, stack_n.bottom, stack_n.right, top_edge, "tap")
     d.label("route2", "tap", stack_n.center().x, top_edge - cell.tw // 2)
 
     cell.finish(right, ([prow, pmid], [nrow, nmid]))
     d.rows = [prow, nrow, pmid, nmid]
-    d.netlist = drawn_devices(kit, d.rows) + [capacitor_line(kit, load, ("out", "vss"))]
+    d.netlist = drawn_devices(kit, d.rows) + ([capacitor_line(kit, load, ("out", "vss"))] if load else [])
     return d
 
 
@@ -490,7 +530,7 @@ def load_capacitor(cell, size, pmid):
     if left < inverter.right or left + w > buffer.left:
         raise LayoutError(f"the load capacitor, {size['w']} um wide, does not fit between the inverter "
                           f"and the buffer ({(buffer.left - inverter.right) / 1000:g} um)")
-    if bottom + l > level.vbp - nm(RAIL) // 2:
+    if bottom + l > level.vbp - plan(d, "rail") // 2:
         raise LayoutError(f"the load capacitor, {size['l']} um long, does not fit between the out track "
                           "and the vbp rail")
     capacitor = draw_mim_capacitor(d, left, bottom, size["w"], size["l"])
@@ -551,15 +591,12 @@ def delay_bias(kit, table=None):
     table = table or sizes(kit.NAME)
     one_finger(table, "charge_p", "dump_n")
     floor_n, dump_d = table["floor_n"], table["dump_d"]
-    if floor_n["w"] != dump_d["w"]:
-        raise LayoutError(f"floor_n is {floor_n['w']} um wide and dump_d {dump_d['w']} um; "
-                          "the layout draws the two in one island")
     rules = Drawing(kit, "rules")
     r = rules.r
     size = r("contact.size")
     gap = r("diffusion.space")
-    rail = nm(RAIL)
-    tw = nm(RING_TAP)
+    rail = plan(rules, "rail")
+    tw = ring_tap(rules)
 
     # islands: the mirrors at the ends of their rows, the clocked switches between them, the floor mirror alone
     diode_p, mirror_p, charge_p = table["diode_p"], table["mirror_p"], table["charge_p"]
@@ -575,11 +612,15 @@ def delay_bias(kit, table=None):
         fingers("diode_n", diode_n, "nch", "vbn", "vss", "vbn", "right", "above") + [dummy("vss", diode_n, "nch", "above")],
     ]
     # the floor row's dummies take the minimum length; the mirror's outer fingers see the same poly pitch either way
-    floor_dummy = {"w": floor_n["w"], "l": rules.um("poly.width")}
-    floor_island = ([dummy("vss", floor_dummy, "nchlvt", "above")]
-                    + fingers("floor_n", floor_n, "nchlvt", "fd", "vss", "vbp", "left", "above")
-                    + fingers("dump_d", dump_d, "nchlvt", "fd", "vss", "fd", "left", "above")
-                    + [dummy("vss", floor_dummy, "nchlvt", "above")])
+    # floor_n and dump_d share one island where they are of one width, else each takes an island and a dummy
+    minimum = rules.um("poly.width")
+    floor_islands = [[dummy("vss", {"w": floor_n["w"], "l": minimum}, "nchlvt", "above")]
+                     + fingers("floor_n", floor_n, "nchlvt", "fd", "vss", "vbp", "left", "above"),
+                     fingers("dump_d", dump_d, "nchlvt", "fd", "vss", "fd", "left", "above")
+                     + [dummy("vss", {"w": dump_d["w"], "l": minimum}, "nchlvt", "above")]]
+    if floor_n["w"] == dump_d["w"]:
+        floor_islands = [floor_islands[0] + floor_islands[1]]
+    floor_island = floor_islands[0]
 
     # the capacitor units along the bottom, each plate tied down to the ring's route1
     cap = table["floor_cap"]
@@ -592,14 +633,15 @@ def delay_bias(kit, table=None):
     plates_right = grow + (cap["count"] - 1) * pitch + nm(cap["w"]) + grow
 
     # vertical plan: a vss bar over the plates, the floor row and its pads, a vss bar, then the stage's plan
-    floor_w, n_w = nm(floor_n["w"]), max(nm(table[name]["w"]) for name in N_DEVICES)
+    floor_w, n_w = max(nm(floor_n["w"]), nm(dump_d["w"])), max(nm(table[name]["w"]) for name in N_DEVICES)
     lower_bar = cap_y + nm(cap["l"]) + grow
     lower_bar_top = lower_bar + rail
     edge = r("contact.enclosure_above_end")
-    floor_bottom = lower_bar_top + r("local.space") + edge - contact_column(rules, 0, floor_w)[0]
+    first_cut = min(contact_column(rules, 0, nm(device["w"]))[0] for device in (floor_n, dump_d))
+    floor_bottom = lower_bar_top + r("local.space") + edge - first_cut
     floor_top = floor_bottom + floor_w
     floor_pad_y = floor_top + pad_offset(rules) + size // 2
-    upper_bar = floor_pad_y + size // 2 + r("contact.enclosure_above_end") + r("local.space")
+    upper_bar = floor_pad_y + size // 2 + rules.pad_grow()[1] + r("local.space")
     upper_bar_top = upper_bar + rail
     n_bottom = max(upper_bar_top + r("local.space") + edge - contact_column(rules, 0, n_w)[0],
                    floor_top + r("low_vt.gate_enclosure") + r("low_vt.gate_space"))
@@ -616,7 +658,10 @@ def delay_bias(kit, table=None):
     widths_n = [island_width(d, island) for island in n_islands]
     switch = max(p_left + widths_p[0], n_start + widths_n[0]) + gap
     last = switch + max(widths_p[1], widths_n[1]) + gap
-    floor_width = island_width(d, floor_island)
+    floor_starts = [floor_start]
+    for island in floor_islands[:-1]:
+        floor_starts.append(floor_starts[-1] + island_width(d, island) + gap)
+    floor_width = floor_starts[-1] + island_width(d, floor_islands[-1]) - floor_start
     right = max(last + widths_p[2] + p_left, last + widths_n[2] + n_left, floor_start + floor_width + n_left,
                 plates_right)
 
@@ -629,8 +674,8 @@ def delay_bias(kit, table=None):
 
     prow = draw_row(d, "pch", p_islands, [p_left, switch, last], level.p_bottom, "bottom")
     nrow = draw_row(d, "nch", n_islands, [n_start, switch, last], level.n_top, "top")
-    floor_row = draw_row(d, "nchlvt", [floor_island], [floor_start], floor_bottom, "bottom")
-    island = floor_row.islands[0]
+    floor_row = draw_row(d, "nchlvt", floor_islands, floor_starts, floor_bottom, "bottom")
+    island = floor_row.bbox()
     grow = r("low_vt.gate_enclosure")
     d.box("low_vt", island.left - grow, island.bottom - grow, island.right + grow, island.top + grow)
 
@@ -667,8 +712,11 @@ def delay_bias(kit, table=None):
 
     # control gates: their local bar steps up to the vctrl rail
     stub = next(li for g, _, li in n_pads if g.finger.device == "ctrl_n")
-    d.box("local", stub.left, stub.top - size, stub.left + size, level.vctrl + size // 2)
-    d.box("cut1", stub.left, level.vctrl - size // 2, stub.left + size, level.vctrl + size // 2)
+    column, cut1 = d.column_width(), r("cut1.size")
+    x = stub.left + (stub.width() - column) // 2
+    d.box("local", x, stub.top - size, x + column, level.vctrl + cut1 // 2 + r("cut1.enclosure_below_end"))
+    x += d.cut1_inset()
+    d.box("cut1", x, level.vctrl - cut1 // 2, x + cut1, level.vctrl + cut1 // 2)
 
     # clk: one local column joins the switch gates' pads and meets a route1 track from the left edge at the
     # in/out height
@@ -677,7 +725,7 @@ def delay_bias(kit, table=None):
     if (clk_p.left, clk_p.right) != (clk_n.left, clk_n.right):
         raise LayoutError("the gate pads of charge_p and dump_n do not line up")
     d.box("local", clk_n.left, clk_n.bottom, clk_n.right, clk_p.top)
-    landing = route1_via(d, clk_n.left, level.io - size // 2)
+    landing = route1_via(d, clk_n.left + d.cut1_inset(clk_n.width()), level.io - r("cut1.size") // 2)
     half = r("route1.width") // 2
     d.box("route1", -tw, level.io - half, landing.right, level.io + half)
     d.label("route1", "clk", -tw // 2, level.io)
@@ -696,14 +744,14 @@ def delay_bias(kit, table=None):
     d.box("local", fd.x2 + r("local.space"), upper_bar, right, upper_bar_top)
 
     # the mirror's drains down to vbn, and the control and floor drains up to vbp, on route2
-    offset = (size - r("cut2.size")) // 2
+    offset = d.cut1_inset() + (r("cut1.size") - r("cut2.size")) // 2
     for t in (t for t in prow.terminals if t.net == "vbn"):
-        stack = stack_to_route2(d, t.x1, t.cuts[0])
+        stack = stack_to_route2(d, t.x1, t.cuts[0], "up")
         land = route2_via(d, t.x1 + offset, level.vbn - r("cut2.size") // 2)
         cell.route2_line(stack.left, land.bottom, stack.right, stack.top, "vbn")
     columns = {}
     for t in (t for row in (nrow, floor_row) for t in row.terminals if t.net == "vbp"):
-        columns.setdefault(t.x1, []).append(stack_to_route2(d, t.x1, t.cuts[-1]))
+        columns.setdefault(t.x1, []).append(stack_to_route2(d, t.x1, t.cuts[-1], "down"))
     for x, stacks in columns.items():
         land = route2_via(d, x + offset, level.vbp - r("cut2.size") // 2)
         cell.route2_line(stacks[0].left, min(stack.bottom for stack in stacks), stacks[0].right, land.top, "vbp")
@@ -713,8 +761,8 @@ def delay_bias(kit, table=None):
     fx_n = next(t for t in nrow.terminals if t.net == "fx")
     if (fx_p.x1, fx_p.x2) != (fx_n.x1, fx_n.x2):
         raise LayoutError("the drains of charge_p and dump_n do not line up")
-    low = stack_to_route2(d, fx_n.x1, fx_n.cuts[-1])
-    high = stack_to_route2(d, fx_p.x1, fx_p.cuts[0])
+    low = stack_to_route2(d, fx_n.x1, fx_n.cuts[-1], "down")
+    high = stack_to_route2(d, fx_p.x1, fx_p.cuts[0], "up")
     cell.route2_line(low.left, low.bottom, low.right, high.top, "fx")
     x, y = low.center().x, level.io
     half = r("cut3.size") // 2
@@ -727,7 +775,7 @@ def delay_bias(kit, table=None):
     along = max(across, -(-d.area(f"{conductor(plate_level)}.area") // across))
     along += -along % 10
     d.box(conductor(plate_level), x - across // 2, y - along // 2, x + across // 2, y + along // 2)
-    edge = r(f"{top_cut}.size") // 2 + r(f"{top_cut}.enclosure_above")
+    edge = max(r(f"{top_cut}.size") // 2 + r(f"{top_cut}.enclosure_above"), r(f"{conductor(top_level)}.width") // 2)
     tops = [unit.top for unit in units]
     strap_y = tops[0].center().y
     d.box("mim_top", min(tops[0].left, x - edge), strap_y - edge, max(tops[-1].right, x + edge), strap_y + edge)

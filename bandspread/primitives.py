@@ -93,6 +93,42 @@ class Drawing:
         self.cell.shapes(pin).insert(db.Text(text, db.Trans(x, y)))
         self.cell.shapes(self.layout.layer(*self.kit.LABELS[name])).insert(db.Text(text, db.Trans(x, y)))
 
+    def column_grow(self):
+        """Local beyond each side of a contact column, so that the column holds a cut1 across it."""
+        size, cut1 = self.r("contact.size"), self.r("cut1.size")
+        grow = max(0, cut1 + 2 * self.r("cut1.enclosure_below") - size)
+        return (grow + 1) // 2 + -((grow + 1) // 2) % 5
+
+    def column_width(self):
+        return self.r("contact.size") + 2 * self.column_grow()
+
+    def cut1_inset(self, width=None):
+        """Offset of a cut1 centred across a local of `width`, the column width unless given."""
+        width = self.column_width() if width is None else width
+        return (width - self.r("cut1.size")) // 2
+
+    def pad_grow(self):
+        """Local beyond a gate pad's contact at its sides and ends: room for a cut1 and the local's minimum area."""
+        if "pad_grow" not in self._rules:
+            size, cut1 = self.r("contact.size"), self.r("cut1.size")
+            across = self.column_grow()
+            along = max(self.r("contact.enclosure_above_end"),
+                        (cut1 + 2 * self.r("cut1.enclosure_below_end") - size + 1) // 2)
+            along += -along % 5
+            while (size + 2 * across) * (size + 2 * along) < self.area("local.area"):
+                if across <= along:
+                    across += 5
+                else:
+                    along += 5
+            self._rules["pad_grow"] = (across, along)
+        return self._rules["pad_grow"]
+
+    def column_height(self):
+        """Shortest local strap over a contact column; it takes the local's minimum area."""
+        width = self.column_width()
+        height = max(2 * self.r("contact.size"), -(-self.area("local.area") // width))
+        return height + -height % 5
+
     def write(self, path):
         self.layout.write(str(path))
 
@@ -118,21 +154,36 @@ def route1_via(d, x, y, long="y"):
     return d.box("route1", x - ex, y - ey, x + size + ex, y + size + ey)
 
 
-def route2_via(d, x, y):
-    """A cut between route1 and route2, with both landings; (x, y) is the cut's lower left corner."""
+def route2_via(d, x, y, grow=None):
+    """A cut between route1 and route2, with both landings; (x, y) is the cut's lower left corner.
+
+    A route1 landing that stands alone takes route1's minimum area by running on "up" or "down" as `grow` says;
+    with no `grow` it is the caller's to join it to more route1.
+    """
     size = d.r("cut2.size")
     d.box("cut2", x, y, x + size, y + size)
     e1, f1 = d.r("cut2.enclosure_below"), d.r("cut2.enclosure_below_end")
     e2, f2 = d.r("cut2.enclosure_above"), d.r("cut2.enclosure_above_end")
-    d.box("route1", x - e1, y - f1, x + size + e1, y + size + f1)
+    low, high = y - f1, y + size + f1
+    while grow and (size + 2 * e1) * (high - low) < d.area("route1.area"):
+        if grow == "up":
+            high += 5
+        else:
+            low -= 5
+    d.box("route1", x - e1, low, x + size + e1, high)
     return d.box("route2", x - e2, y - f2, x + size + e2, y + size + f2)
 
 
-def stack_to_route2(d, x, y):
-    """Cuts up to route2 with their landings over a local column whose left edge is x; y is the first cut's bottom."""
+def stack_to_route2(d, x, y, grow):
+    """Cuts up to route2 with their landings over a local column whose left edge is x, centred on the contact at y.
+
+    The route1 landing runs on "up" or "down" to its minimum area, as `grow` says.
+    """
+    x += d.cut1_inset()
+    y += (d.r("contact.size") - d.r("cut1.size")) // 2
     route1_via(d, x, y)
     offset = (d.r("cut1.size") - d.r("cut2.size")) // 2
-    return route2_via(d, x + offset, y + offset)
+    return route2_via(d, x + offset, y + offset, grow)
 
 
 def climb(d, x, y, lower, upper):
@@ -169,8 +220,8 @@ def poly_pad(d, x, y):
     contact(d, x, y)
     ex, ey = d.r("contact.poly_enclosure"), d.r("contact.poly_enclosure_end")
     poly = d.box("poly", x - ex, y - ey, x + size + ex, y + size + ey)
-    edge = d.r("contact.enclosure_above_end")
-    li = d.box("local", x, y - edge, x + size, y + size + edge)
+    across, along = d.pad_grow()
+    li = d.box("local", x - across, y - along, x + size + across, y + size + along)
     grow = d.r("poly_block.contact_enclosure")
     block = db.Box(x - grow, y - grow, x + size + grow, y + size + grow)
     return poly, li, block
@@ -307,13 +358,13 @@ def draw_row(d, kind, islands, starts, edges, align):
         cuts = contact_column(d, y1, width)
         edge = d.r("contact.enclosure_above_end")
         li_y1, li_y2 = cuts[0] - edge, cuts[-1] + size + edge
-        if li_y2 - li_y1 < 2 * size:
-            li_y2 = li_y1 + 2 * size
+        li_y2 = max(li_y2, li_y1 + d.column_height())
+        grow = d.column_grow()
 
         def column(net, cx):
             for cy in cuts:
                 contact(d, cx, cy)
-            row.terminals.append(Terminal(net, cx, cx + size, li_y1, li_y2, cuts, index))
+            row.terminals.append(Terminal(net, cx - grow, cx + size + grow, li_y1, li_y2, cuts, index))
 
         x = x0
         column(fingers[0].left, x + d.r("contact.diffusion_enclosure"))
@@ -344,7 +395,8 @@ def pad_offset(d):
     """Distance from a row's diffusion edge to the near edge of a gate pad's contact."""
     return max(d.r("contact.pad_implant_space") + d.r("pplus.diffusion_enclosure"),
                d.r("contact.pad_diffusion_space"),
-               d.r("local.space") + 2 * d.r("contact.enclosure_above_end") - d.r("contact.diffusion_enclosure_end"))
+               d.r("local.space") + d.r("contact.enclosure_above_end") + d.pad_grow()[1]
+               - d.r("contact.diffusion_enclosure_end"))
 
 
 def pad_x(d, gate):
@@ -352,8 +404,14 @@ def pad_x(d, gate):
     return snap(gate.x1 + (gate.x2 - gate.x1 - d.r("contact.size")) // 2)
 
 
-def implant(d, row, role):
+def implant_grow(d, role):
+    """Implant beyond the diffusion it covers; a p implant also keeps its enclosure of the pfet gates."""
     grow = d.r(f"{role}.diffusion_enclosure")
+    return max(grow, d.r("pplus.gate_enclosure")) if role == "pplus" else grow
+
+
+def implant(d, row, role):
+    grow = implant_grow(d, role)
     box = row.bbox().enlarged(grow, grow)
     d.box(role, box.left, box.bottom, box.right, box.top)
     return box
@@ -438,6 +496,8 @@ def draw_poly_resistor(d, x, y, w, l):
 
     The body between the two contact slots is l long, which is what Magic extracts as l.
     """
+    if kits.layer_name(d.kit, "resistor_body") is None or not hasattr(d.kit, "RESISTOR"):
+        raise LayoutError(f"kit {d.kit.NAME} has no poly resistor to draw: it maps no resistor body layer")
     spec = d.kit.RESISTOR
     if round(w, 3) not in spec["widths"]:
         raise LayoutError(f"resistor width {w} um is not one of {spec['widths']}")
@@ -569,8 +629,12 @@ def draw_mim_capacitor(d, x, y, w, l):
         for cy in rows:
             d.box("mim_cut", x + cx, y + cy, x + cx + size, y + cy + size)
     edge = d.r("mim_cut.enclosure_above")
-    top = d.box("mim_top", x + columns[0] - edge, y + rows[0] - edge, x + columns[-1] + size + edge,
-                y + rows[-1] + size + edge)
+    top = db.Box(x + columns[0] - edge, y + rows[0] - edge, x + columns[-1] + size + edge, y + rows[-1] + size + edge)
+    # a top metal wider than the array, such as TopMetal1, runs out past the MIM on both sides
+    width = d.r(f"{conductor(d.level('mim_top'))}.width")
+    grow = [max(0, (width - side + 1) // 2) for side in (top.width(), top.height())]
+    top = top.enlarged(grow[0] + -grow[0] % 5, grow[1] + -grow[1] % 5)
+    d.box("mim_top", top.left, top.bottom, top.right, top.top)
     return Capacitor(bottom, top, mim)
 
 
@@ -668,7 +732,7 @@ def _strapped_row(d, kind, fingers, body):
             y = terminal.cuts[0] + tracks.index(terminal.net) * pitch
             if y + size > terminal.y2:
                 raise LayoutError(f"no room for the route2 track of {terminal.net} on its column")
-            stack_to_route2(d, terminal.x1, y)
+            stack_to_route2(d, terminal.x1, y, "up")
     if rail:
         xs = [t.x1 for t in row.terminals if t.net == rail]
         cut1, edge, end = d.r("cut1.size"), d.r("cut1.enclosure_above"), d.r("cut1.enclosure_above_end")

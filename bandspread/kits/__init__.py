@@ -40,9 +40,11 @@ def check(kit):
     unknown = sorted(set(table) - set(layer_roles) - set(rule_roles))
     dangling = sorted(f"{role} ({name})" for role, name in table.items() if name is not None and
                       name not in (kit.LAYERS if role in layer_roles else kit.RULES) and role not in unknown)
-    if unknown or dangling:
+    stated = sorted(role for role in lacks(kit) if table.get(role) is not None)
+    if unknown or dangling or stated:
         found = [f"unknown roles {', '.join(unknown)}"] if unknown else []
         found += [f"roles {', '.join(dangling)} on layers or rules it does not state"] if dangling else []
+        found += [f"roles {', '.join(stated)} that it lacks"] if stated else []
         raise KitError(f"kit {kit.NAME} maps {'; '.join(found)}")
 
 
@@ -63,6 +65,7 @@ RULE_ROLES = (
     "nwell.space", "nwell.diffusion_enclosure", "nwell.tap_enclosure", "nwell.substrate_tap_space",
     "nplus.space", "nplus.diffusion_enclosure", "nplus.tap_enclosure",
     "pplus.space", "pplus.diffusion_enclosure", "pplus.tap_enclosure", "pplus.resistor_enclosure",
+    "pplus.gate_enclosure", "pplus.nfet_gate_space", "pplus.ntap_space",
     "poly_block.space", "poly_block.contact_enclosure", "poly_block.resistor_enclosure",
     "low_vt.gate_enclosure", "low_vt.gate_space",
     "resistor_implant.width", "resistor_implant.poly_enclosure",
@@ -76,6 +79,11 @@ CUT_RULES = ("size", "space", "enclosure_below", "enclosure_below_end", "enclosu
 # a kit may lack these layers: it maps them and their rules to None, and nothing is drawn for them;
 # a level without a minimum area maps its area rule to None
 OPTIONAL = ("nplus", "poly_block", "low_vt")
+
+
+def lacks(kit):
+    """Roles that a kit names in LACKS: layers and rules it does not have, each mapped to None."""
+    return tuple(getattr(kit, "LACKS", ()))
 
 
 def load(name):
@@ -123,9 +131,9 @@ def layer_name(kit, role):
     """The kit's name of the layer that takes a role, or None where the kit lacks an optional layer."""
     name = _mapped(kit, role, "layer")
     if name is None:
-        if role not in OPTIONAL:
+        if role not in OPTIONAL and role not in lacks(kit):
             raise RoleError(f"kit {name_of(kit)} maps the role {role!r} to no layer; only "
-                            f"{', '.join(OPTIONAL)} may be left out")
+                            f"{', '.join(OPTIONAL + lacks(kit))} may be left out")
         return None
     if name not in getattr(kit, "LAYERS", {}):
         raise RoleError(f"kit {name_of(kit)} maps the role {role!r} to {name!r}, a layer it does not state")
@@ -143,7 +151,7 @@ def rule_name(kit, role):
     name = _mapped(kit, role, "rule")
     if name is None:
         owner, quantity = role.split(".")
-        if quantity == "area" and owner in roles(kit)[0]:
+        if quantity == "area" and owner in roles(kit)[0] or role in lacks(kit):
             return None
         if owner not in OPTIONAL or layer_name(kit, owner) is not None:
             raise RoleError(f"kit {name_of(kit)} maps the role {role!r} to no rule")

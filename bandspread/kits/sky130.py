@@ -231,6 +231,10 @@ RESISTOR = {
 # capm.10, which neither sign-off deck checks: each of these layers lies wholly under capm or not at all
 UNDER_MIM = {"rule": "capm.10", "layers": ("nwell", "diff", "tap", "poly", "li1", "met1")}
 
+# psdm and nsdm are both drawn here, so the p implant keeps no spacing of its own to n diffusion or nfet gates,
+# and it encloses a pfet gate as it does the diffusion
+LACKS = ("pplus.gate_enclosure", "pplus.nfet_gate_space", "pplus.ntap_space")
+
 # the generators' layer and rule roles, each with the layer or rule of this kit that takes it
 ROLES = {
     # front end
@@ -261,6 +265,9 @@ ROLES = {
     "pplus.diffusion_enclosure": "psd.5a",
     "pplus.tap_enclosure": "psd.5b",
     "pplus.resistor_enclosure": "rpm.4",
+    "pplus.gate_enclosure": None,
+    "pplus.nfet_gate_space": None,
+    "pplus.ntap_space": None,
     "poly_block": "npc",
     "poly_block.space": "npc.2",
     "poly_block.contact_enclosure": "licon.15",
