@@ -284,6 +284,10 @@ class Cell:
         prows, nrows = rows
         for row in prows:
             implant_boxes(d, row, "pplus", implant_grow(d, "pplus"), r("pplus.space"), 0, right)
+        # implants of neighbouring p rows closer than their spacing are joined
+        half = r("pplus.space") // 2
+        implant = db.Region(d.cell.shapes(d.layer("pplus"))).merged()
+        d.region("pplus", implant.sized(half).sized(-half) - implant)
         for row in nrows:
             implant_boxes(d, row, "nplus", r("nplus.diffusion_enclosure"), r("nplus.space"))
         bottom = min(box.bottom for row in prows for box in row.islands) - r("nwell.diffusion_enclosure")
@@ -333,6 +337,30 @@ def implant_boxes(d, row, name, grow, space, left=None, right=None):
         d.box(name, box.left, box.bottom, box.right, box.top)
 
 
+def stack_contact(d, terminal, side, bound):
+    """y of a contact on a local column for a stack up to route2 whose route1 landings keep route1's spacing
+    from a shape edge at `bound`: the lowest such place above it (side "above") or the highest below it.
+
+    The column's contacts come first; failing them, the column's far end, where its local runs on past them.
+    """
+    size, cut1, cut2 = d.r("contact.size"), d.r("cut1.size"), d.r("cut2.size")
+    shift = (size - cut1) // 2
+    reach = max(d.r("cut1.enclosure_above_end"), d.r("cut2.enclosure_below_end") - (cut1 - cut2) // 2)
+    end = d.r("cut1.enclosure_below_end")
+    space = d.r("route1.space")
+    lowest = terminal.y1 + end - shift
+    highest = terminal.y2 - end - cut1 - shift
+    if side == "above":
+        places = sorted(terminal.cuts) + [highest]
+        found = [y for y in places if y + shift - reach >= bound + space]
+    else:
+        places = sorted(terminal.cuts, reverse=True) + [lowest]
+        found = [y for y in places if y + shift + cut1 + reach <= bound - space]
+    if not found:
+        raise LayoutError(f"the {terminal.net} column at x={terminal.x1} has no room for a stack {side} y={bound}")
+    return found[0]
+
+
 def column_straps(cell, row, rail, rail_to):
     """Local over every contact column; rail columns run on to the rail's local at y=rail_to."""
     d = cell.d
@@ -369,7 +397,7 @@ def delay_stage(kit, table=None):
     width = max(island_width(d, p_starve), island_width(d, n_starve))
     right = 2 * left + width
     prow = draw_row(d, "pch", [p_starve], [left], level.p_bottom, "bottom")
-    nrow = draw_row(d, "nch", [n_starve], [left], level.n_top, "top")
+    nrow = draw_row(d, "nch", [n_starve], [left], level.n_top, "top", extend="down")
     tap_y = cell.ntap(left, right - left, right)
     column_straps(cell, prow, "vdd", tap_y[1])
     column_straps(cell, nrow, "vss", -cell.tw // 2)
@@ -403,7 +431,8 @@ def delay_stage(kit, table=None):
         if inverter_left + widths[1] + gap > buffer_left:
             raise LayoutError(f"the {kind} middle row needs {sum(widths) + 2 * gap} nm, "
                               f"more than the starving row's {row_width} nm")
-        mid = draw_row(d, kind, islands, [left, inverter_left, buffer_left], edge, align)
+        mid = draw_row(d, kind, islands, [left, inverter_left, buffer_left], edge, align,
+                       extend="down" if align == "top" else "up")
         middle[kind] = mid
         for t in mid.terminals:
             d.box("local", t.x1, t.y1, t.x2, t.y2)
@@ -437,7 +466,7 @@ def delay_stage(kit, table=None):
 
     # internal nodes: route1 track in the starving row, route2 up or down to the inverter's column
     for row, mid, net, toward, grow in ((prow, pmid, "np", level.p_bottom, "up"),
-                                        (nrow, nmid, "nn", level.n_top, "down")):
+                                        (nrow, nmid, "nn", level.n_top, "up")):
         track = cell.track([t for t in row.terminals if t.net == net], toward)
         column = next(t for t in mid.terminals if t.net == net)
         stack = stack_to_route2(d, column.x1, column.cuts[0], grow)
@@ -491,8 +520,9 @@ def delay_stage(kit, table=None):
     tap_n = next(t for t in nmid.terminals if t.net == "tap")
     if (tap_p.x1, tap_p.x2) != (tap_n.x1, tap_n.x2):
         raise LayoutError("the buffer drains do not line up")
-    stack_to_route2(d, tap_p.x1, tap_p.cuts[0], "up")
-    stack_n = stack_to_route2(d, tap_n.x1, tap_n.cuts[0], "down")
+    io_landing = r("cut1.size") // 2 + r("cut1.enclosure_above_end")
+    stack_to_route2(d, tap_p.x1, stack_contact(d, tap_p, "above", level.io + io_landing), "up")
+    stack_n = stack_to_route2(d, tap_n.x1, stack_contact(d, tap_n, "below", level.io - io_landing), "down")
     top_edge = level.top + cell.tw
     cell.route2_line(stack_n.left, stack_n.bottom, stack_n.right, top_edge, "tap")
     d.label("route2", "tap", stack_n.center().x, top_edge - cell.tw // 2)
@@ -581,6 +611,8 @@ def plate_tie(d, x, y):
     end1, near1 = d.r("cut2.enclosure_below_end"), d.r("cut2.enclosure_below")
     d.box("route1", x - half1 - end1, y - half1 - near1, x + half1 + end1, y + half1 + near1)
     end2, near2 = d.r("cut3.enclosure_below_end"), d.r("cut3.enclosure_below")
+    while (2 * half2 + 2 * end2) * (2 * half2 + 2 * near2) < d.area("route2.area"):
+        end2 += 5
     d.box("route2", x - half2 - end2, y - half2 - near2, x + half2 + end2, y + half2 + near2)
     plate_cut = cut(d.level("mim_bottom"))
     half = d.r(f"{plate_cut}.size") // 2 + d.r(f"{plate_cut}.enclosure_above")
@@ -636,7 +668,7 @@ def delay_bias(kit, table=None):
     floor_w, n_w = max(nm(floor_n["w"]), nm(dump_d["w"])), max(nm(table[name]["w"]) for name in N_DEVICES)
     lower_bar = cap_y + nm(cap["l"]) + grow
     lower_bar_top = lower_bar + rail
-    edge = r("contact.enclosure_above_end")
+    edge = rules.column_end()
     first_cut = min(contact_column(rules, 0, nm(device["w"]))[0] for device in (floor_n, dump_d))
     floor_bottom = lower_bar_top + r("local.space") + edge - first_cut
     floor_top = floor_bottom + floor_w
@@ -673,7 +705,7 @@ def delay_bias(kit, table=None):
     d.box("local", 0, lower_bar, right, lower_bar_top)
 
     prow = draw_row(d, "pch", p_islands, [p_left, switch, last], level.p_bottom, "bottom")
-    nrow = draw_row(d, "nch", n_islands, [n_start, switch, last], level.n_top, "top")
+    nrow = draw_row(d, "nch", n_islands, [n_start, switch, last], level.n_top, "top", extend="down")
     floor_row = draw_row(d, "nchlvt", floor_islands, floor_starts, floor_bottom, "bottom")
     island = floor_row.bbox()
     grow = r("low_vt.gate_enclosure")
@@ -746,12 +778,12 @@ def delay_bias(kit, table=None):
     # the mirror's drains down to vbn, and the control and floor drains up to vbp, on route2
     offset = d.cut1_inset() + (r("cut1.size") - r("cut2.size")) // 2
     for t in (t for t in prow.terminals if t.net == "vbn"):
-        stack = stack_to_route2(d, t.x1, t.cuts[0], "up")
+        stack = stack_to_route2(d, t.x1, stack_contact(d, t, "above", level.vbp + rail // 2), "up")
         land = route2_via(d, t.x1 + offset, level.vbn - r("cut2.size") // 2)
         cell.route2_line(stack.left, land.bottom, stack.right, stack.top, "vbn")
     columns = {}
     for t in (t for row in (nrow, floor_row) for t in row.terminals if t.net == "vbp"):
-        columns.setdefault(t.x1, []).append(stack_to_route2(d, t.x1, t.cuts[-1], "down"))
+        columns.setdefault(t.x1, []).append(stack_to_route2(d, t.x1, stack_contact(d, t, "below", level.vbn - rail // 2), "down"))
     for x, stacks in columns.items():
         land = route2_via(d, x + offset, level.vbp - r("cut2.size") // 2)
         cell.route2_line(stacks[0].left, min(stack.bottom for stack in stacks), stacks[0].right, land.top, "vbp")
@@ -761,8 +793,8 @@ def delay_bias(kit, table=None):
     fx_n = next(t for t in nrow.terminals if t.net == "fx")
     if (fx_p.x1, fx_p.x2) != (fx_n.x1, fx_n.x2):
         raise LayoutError("the drains of charge_p and dump_n do not line up")
-    low = stack_to_route2(d, fx_n.x1, fx_n.cuts[-1], "down")
-    high = stack_to_route2(d, fx_p.x1, fx_p.cuts[0], "up")
+    low = stack_to_route2(d, fx_n.x1, stack_contact(d, fx_n, "below", level.vbn - rail // 2), "down")
+    high = stack_to_route2(d, fx_p.x1, stack_contact(d, fx_p, "above", level.vbp + rail // 2), "up")
     cell.route2_line(low.left, low.bottom, low.right, high.top, "fx")
     x, y = low.center().x, level.io
     half = r("cut3.size") // 2

@@ -123,6 +123,12 @@ class Drawing:
             self._rules["pad_grow"] = (across, along)
         return self._rules["pad_grow"]
 
+    def column_end(self):
+        """Local past the end contacts of a column, enough for a cut1 centred on either of them."""
+        end = (self.r("cut1.size") - self.r("contact.size") + 1) // 2 + self.r("cut1.enclosure_below_end")
+        end = max(self.r("contact.enclosure_above_end"), end)
+        return end + -end % 5
+
     def column_height(self):
         """Shortest local strap over a contact column; it takes the local's minimum area."""
         width = self.column_width()
@@ -337,11 +343,13 @@ def contact_column(d, y_bottom, width):
     return [start + k * (size + space) for k in range(count)]
 
 
-def draw_row(d, kind, islands, starts, edges, align):
+def draw_row(d, kind, islands, starts, edges, align, extend="up"):
     """Draws diffusion, gates, contacts and local columns of one row.
 
     islands: lists of Finger, each a diffusion island; starts: x of each island's left edge;
     edges: the bottom (align "bottom") or top (align "top") edge of every island, or one for all.
+    A column too short for the local's minimum area runs on up; with extend "down" it runs up no further than
+    it would past a contact at the island's top, and on down from there.
     """
     row = Row(kind)
     end = diffusion_end(d)
@@ -356,9 +364,13 @@ def draw_row(d, kind, islands, starts, edges, align):
         row.islands.append(db.Box(x0, y1, x2, y2))
         d.box("diffusion", x0, y1, x2, y2)
         cuts = contact_column(d, y1, width)
-        edge = d.r("contact.enclosure_above_end")
+        edge = d.column_end()
         li_y1, li_y2 = cuts[0] - edge, cuts[-1] + size + edge
-        li_y2 = max(li_y2, li_y1 + d.column_height())
+        need = d.column_height()
+        if li_y2 - li_y1 < need:
+            limit = y2 - d.r("contact.diffusion_enclosure_end") + edge if extend == "down" else li_y1 + need
+            li_y2 = min(li_y1 + need, max(li_y2, limit))
+            li_y1 = min(li_y1, li_y2 - need)
         grow = d.column_grow()
 
         def column(net, cx):
@@ -395,8 +407,7 @@ def pad_offset(d):
     """Distance from a row's diffusion edge to the near edge of a gate pad's contact."""
     return max(d.r("contact.pad_implant_space") + d.r("pplus.diffusion_enclosure"),
                d.r("contact.pad_diffusion_space"),
-               d.r("local.space") + d.r("contact.enclosure_above_end") + d.pad_grow()[1]
-               - d.r("contact.diffusion_enclosure_end"))
+               d.r("local.space") + d.column_end() + d.pad_grow()[1] - d.r("contact.diffusion_enclosure_end"))
 
 
 def pad_x(d, gate):
