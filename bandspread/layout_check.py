@@ -4,7 +4,7 @@ Sign-off drops shorted dummies in LVS, so nothing there notices a row that has l
 This module reads the GDS with klayout.db, traces poly, diffusion and the contacts and
 metals above them, and finds every transistor gate with the nets on its three sides.
 Neither SKY130 sign-off deck checks capm.10 either, so the layers under a MIM capacitor are checked here too,
-as far as the kit lists them.
+as far as the kit lists them. A kit that lists none, as SG13G2, whose deck has no such rule, is refused.
 """
 
 from dataclasses import dataclass
@@ -70,9 +70,13 @@ def layer_numbers(kit):
     needed = ["diffusion", "resistor_body"] + [name for name in conductors if name != "sd"]
     needed += [join[1] for join in joins]
     try:
-        return {role: kits.layer(kit, role) for role in dict.fromkeys(needed)}
+        numbers = {role: kits.layer(kit, role) for role in dict.fromkeys(needed)}
     except kits.RoleError as error:
         raise CheckError(str(error)) from None
+    absent = [role for role, number in numbers.items() if number is None and role != "resistor_body"]
+    if absent:
+        raise CheckError(f"kit {kits.name_of(kit)} maps no layer to {', '.join(absent)}")
+    return numbers
 
 
 def gate_sites(layout, kit):
@@ -81,13 +85,16 @@ def gate_sites(layout, kit):
     top = layout.top_cell()
     top.flatten(-1, True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {role: l2n.make_layer(layout.layer(*numbers[role]), role) for role in numbers}
+    layers = {role: l2n.make_layer(layout.layer(*numbers[role]), role) for role in numbers if numbers[role]}
 
-    # a poly resistor's body is no wire
-    layers["poly"] = layers["poly"] - layers["resistor_body"]
-    l2n.register(layers["poly"], "poly_wire")
+    # a poly resistor's body is no wire; where tap and diffusion share a layer, the tap under a gate is channel
+    if "resistor_body" in layers:
+        layers["poly"] = layers["poly"] - layers["resistor_body"]
+        l2n.register(layers["poly"], "poly_wire")
     layers["sd"] = layers["diffusion"] - layers["poly"]
     l2n.register(layers["sd"], "sd")
+    layers["tap"] = layers["tap"] - layers["poly"]
+    l2n.register(layers["tap"], "tap_wire")
     conductors, joins = stack(kit)
     for role in conductors:
         l2n.connect(layers[role])
@@ -166,7 +173,8 @@ def mim_faults(path, kit_name):
     top = layout.top_cell()
     under = getattr(kit, "UNDER_MIM", None)
     if not under:
-        raise CheckError(f"kit {kit.NAME} lists no layers under its MIM")
+        raise CheckError(f"kit {kit.NAME} lists no layers under its MIM, and no rule bounds them; "
+                         "the layers under its MIM are not judged here")
     try:
         mim_name = kits.layer_name(kit, "mim")
     except kits.RoleError as error:

@@ -560,10 +560,11 @@ def drawn_devices(kit, rows, bodies=(("nch", "vss"), ("pch", "vdd"))):
                 raise LayoutError(f"a finger of {finger.device} has {finger.left} on both sides")
             entry[1] += 1
     lines = []
+    scale = kit.UNIT_SCALE
     for device, ((kind, gate, nets, w, l), count) in found.items():
         drain, source = sorted(nets)
         lines.append(f"X{device} {drain} {gate} {source} {body[kind]} {kit.DEVICES[kind]} "
-                     f"w={w * count:g} l={l:g} nf={count}")
+                     f"w={w * count * scale:g} l={l * scale:g} {kit.FINGERS}={count}")
     return lines
 
 
@@ -651,8 +652,8 @@ def draw_mim_capacitor(d, x, y, w, l):
 
 def capacitor_line(kit, capacitor, nets, name="load_cap"):
     """Netlist line of a drawn MIM capacitor, top plate first, its w and l read off the MIM layer."""
-    w = capacitor.mim.width() * kit.DBU
-    l = capacitor.mim.height() * kit.DBU
+    w = capacitor.mim.width() * kit.DBU * kit.UNIT_SCALE
+    l = capacitor.mim.height() * kit.DBU * kit.UNIT_SCALE
     return f"X{name} {' '.join(nets)} {kit.DEVICES['cmim']} w={w:g} l={l:g}"
 
 
@@ -784,7 +785,7 @@ def mos(kit, type, w, l, nf, nets=None, name="mos"):
         fingers.append(Finger(nets["g"], left, right, w, l, device="M0", kind=type, pad="below"))
     _strapped_row(d, type, fingers, nets["s"])
     line = (f"XM0 {nets['d']} {nets['g']} {nets['s']} {nets['b']} {kit.DEVICES[type]} "
-            f"w={w * nf:g} l={l:g} nf={nf}")
+            f"w={w * nf * kit.UNIT_SCALE:g} l={l * kit.UNIT_SCALE:g} {kit.FINGERS}={nf}")
     d.netlist.append(line)
     return d.result()
 
@@ -864,5 +865,6 @@ def device_array(kit, pattern, unit, rows=1, nets=None, rail=None, name="device_
     for letter, count in all_lines.items():
         net = nets[letter]
         d.netlist.append(f"X{letter} {net['d']} {net['g']} {net['s']} {body} {kit.DEVICES[kind]} "
-                         f"w={unit['w'] * count:g} l={unit['l']:g} nf={count}")
+                         f"w={unit['w'] * count * kit.UNIT_SCALE:g} l={unit['l'] * kit.UNIT_SCALE:g} "
+                         f"{kit.FINGERS}={count}")
     return d.result()
