@@ -1,8 +1,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 KITS := sky130 sg13g2
-# the sg13g2 layers and rules are not in yet, so gds builds only these kits
-LAYOUT_KITS := sky130
+LAYOUT_KITS := sky130 sg13g2
 CELLS_sky130 := delay_stage delay_bias
 NETLISTS_sky130 := delay_stage delay_bias delay_line
 CELLS_sg13g2 := delay_stage delay_bias

@@ -28,17 +28,12 @@ P_MIDDLE = ("inv_p", "buf_p")
 N_MIDDLE = ("inv_n", "buf_n")
 N_DEVICES = ("starve_n", "inv_n", "buf_n", "ctrl_n", "diode_n", "dump_n")
 
-# route1 rail width and the route1 gap each side of the in/out track, per kit, um
-PLAN = {
-    "sky130": {"rail": 0.34, "io_gap": 0.625},
-    "sg13g2": {"rail": 0.30, "io_gap": 0.625},
-}
-
-
 def plan(d, key):
-    if d.kit.NAME not in PLAN:
-        raise LayoutError(f"no cell plan for kit {d.kit.NAME}; plans: {', '.join(PLAN)}")
-    return nm(PLAN[d.kit.NAME][key])
+    """A value of the kit's cell plan (PLAN), in nanometres."""
+    values = getattr(d.kit, "PLAN", {})
+    if key not in values:
+        raise LayoutError(f"kit {d.kit.NAME} states no {key} in its cell plan")
+    return nm(values[key])
 
 
 def ring_tap(d):

@@ -7,6 +7,7 @@ from bandspread.kits import load
 from bandspread.layout_check import CheckError, read
 
 KIT = "sky130"
+KITS = ("sky130", "sg13g2")
 MINIMUM = "kit minimum"
 
 DEVICES = {
@@ -31,12 +32,12 @@ DUMMIES = {
 }
 
 
-def table_copy():
-    return {name: dict(values) for name, values in sizes(KIT).items()}
+def table_copy(kit=KIT):
+    return {name: dict(values) for name, values in sizes(kit).items()}
 
 
-def build(folder, cell, table=None):
-    drawing = cells.BUILDERS[cell](load(KIT), table)
+def build(folder, cell, table=None, kit=KIT):
+    drawing = cells.BUILDERS[cell](load(kit), table)
     path = folder / f"{cell}.gds"
     drawing.write(path)
     return path, drawing
@@ -61,9 +62,9 @@ def crosses(box, over, under, sides):
     return True
 
 
-def gds_gates(path):
+def gds_gates(path, kit_name=KIT):
     """Gate boxes of a GDS (diffusion AND poly, merged) whose poly runs vertically, and faults of the others."""
-    kit = load(KIT)
+    kit = load(kit_name)
     layout = read(path)
     top = layout.top_cell()
     diff, poly = (db.Region(top.begin_shapes_rec(layout.layer(*kits.layer(kit, role))))
@@ -95,9 +96,9 @@ def rows(items):
     return [sorted(group["items"], key=lambda item: item[0].left) for group in groups]
 
 
-def gate_faults(path, drawing, table, cell):
+def gate_faults(path, drawing, table, cell, kit=KIT):
     """Faults of GDS gates whose W or L differs from the size table, or that match no drawn gate; empty when clean."""
-    dbu, boxes, faults = gds_gates(path)
+    dbu, boxes, faults = gds_gates(path, kit)
     if dbu != drawing.layout.dbu:
         return faults + [f"{cell}: the GDS has a database unit of {dbu} um, the drawing {drawing.layout.dbu} um"]
     drawn = [gate for row in drawing.rows for gate in row.gates]
@@ -151,7 +152,7 @@ def gate_faults(path, drawing, table, cell):
     expected = DUMMIES[cell]
     if len(found) != len(expected):
         faults.append(f"{cell}: the GDS has {len(found)} rows of gates, expected {len(expected)}")
-    minimum = kits.rule(load(KIT), "poly.width")
+    minimum = kits.rule(load(kit), "poly.width")
     for number, (row, intended) in enumerate(zip(found, expected)):
         dummies = [box for box, device in row if device is None]
         if len(dummies) != len(intended):
@@ -173,30 +174,33 @@ def edited(source, target, change):
     return target
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("cell", cells.CELLS)
-def test_gds_gates_have_the_table_sizes(tmp_path, cell):
-    path, drawing = build(tmp_path, cell)
-    assert gate_faults(path, drawing, sizes(KIT), cell) == []
+def test_gds_gates_have_the_table_sizes(tmp_path, kit, cell):
+    path, drawing = build(tmp_path, cell, kit=kit)
+    assert gate_faults(path, drawing, sizes(kit), cell, kit) == []
 
 
 # the ctrl_n row's dummy takes ctrl_n's L, the floor row's take the minimum
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("device, length, dummies", [("floor_n", 8.5, 0), ("ctrl_n", 0.6, 1)])
-def test_a_length_changed_in_the_layout_only_is_caught(tmp_path, device, length, dummies):
-    table = table_copy()
+def test_a_length_changed_in_the_layout_only_is_caught(tmp_path, kit, device, length, dummies):
+    table = table_copy(kit)
     table[device]["l"] = length
-    path, drawing = build(tmp_path, "delay_bias", table)
-    faults = gate_faults(path, drawing, sizes(KIT), "delay_bias")
+    path, drawing = build(tmp_path, "delay_bias", table, kit)
+    faults = gate_faults(path, drawing, sizes(kit), "delay_bias", kit)
     fingers = [fault for fault in faults if fault.startswith(f"delay_bias: {device} at ")]
     assert len(fingers) == table[device]["nf"] and len(faults) == len(fingers) + dummies, faults
     assert all(f"L {length:.3f} um" in fault for fault in faults), faults
 
 
 # the stage is patched in the GDS instead, since it refuses a length change on one side alone
+@pytest.mark.parametrize("kit_name", KITS)
 @pytest.mark.parametrize("device, start", [("inv_n", "delay_stage: inv_n at "),
                                            (None, "delay_stage: the dummy of row 3 ")])
-def test_a_gate_widened_in_the_gds_is_caught(tmp_path, device, start):
-    path, drawing = build(tmp_path, "delay_stage")
-    kit = load(KIT)
+def test_a_gate_widened_in_the_gds_is_caught(tmp_path, kit_name, device, start):
+    path, drawing = build(tmp_path, "delay_stage", kit=kit_name)
+    kit = load(kit_name)
     gate = next(gate for row in drawing.rows for gate in row.gates if gate.finger.device == device)
     endcap = round(kits.rule(kit, "poly.endcap") / kit.DBU)
     wider = db.Box(gate.x2, gate.y1 - endcap, gate.x2 + 30, gate.y2 + endcap)
@@ -204,7 +208,8 @@ def test_a_gate_widened_in_the_gds_is_caught(tmp_path, device, start):
     def widen(layout, top):
         top.shapes(layout.layer(*kits.layer(kit, "poly"))).insert(wider)
 
-    faults = gate_faults(edited(path, tmp_path / "wider.gds", widen), drawing, sizes(KIT), "delay_stage")
+    faults = gate_faults(edited(path, tmp_path / "wider.gds", widen), drawing, sizes(kit_name), "delay_stage",
+                         kit_name)
     length = (gate.x2 - gate.x1 + 30) * kit.DBU
     assert len(faults) == 1 and faults[0].startswith(start) and f"L {length:.3f} um" in faults[0], faults
 
@@ -228,9 +233,10 @@ def test_floor_dummies_at_a_wrong_length_are_caught(tmp_path, monkeypatch, lengt
         assert fault.startswith("delay_bias: the dummy of row 0 ") and f"L {length:.3f} um" in fault
 
 
-def test_a_gate_missing_from_the_gds_is_caught(tmp_path):
-    path, drawing = build(tmp_path, "delay_bias")
-    kit = load(KIT)
+@pytest.mark.parametrize("kit_name", KITS)
+def test_a_gate_missing_from_the_gds_is_caught(tmp_path, kit_name):
+    path, drawing = build(tmp_path, "delay_bias", kit=kit_name)
+    kit = load(kit_name)
     gate = next(gate for row in drawing.rows for gate in row.gates if gate.finger.device == "mirror_p")
     box = db.Box(gate.x1, gate.y1, gate.x2, gate.y2)
 
@@ -240,17 +246,18 @@ def test_a_gate_missing_from_the_gds_is_caught(tmp_path):
             if shape.bbox().overlaps(box):
                 top.shapes(poly).erase(shape)
 
-    faults = gate_faults(edited(path, tmp_path / "erased.gds", erase), drawing, sizes(KIT), "delay_bias")
+    faults = gate_faults(edited(path, tmp_path / "erased.gds", erase), drawing, sizes(kit_name), "delay_bias", kit_name)
     assert any(fault.startswith("delay_bias: mirror_p drawn at") for fault in faults), faults
-    fingers = sizes(KIT)["mirror_p"]["nf"]
+    fingers = sizes(kit_name)["mirror_p"]["nf"]
     assert f"delay_bias: mirror_p has {fingers - 1} gates in the GDS, the table gives nf={fingers}" in faults
 
 
+@pytest.mark.parametrize("kit_name", KITS)
 @pytest.mark.parametrize("direction, message", [("vertical", "matches 0 drawn gates"),
                                                  ("horizontal", "does not run vertically")])
-def test_an_extra_gds_gate_is_caught(tmp_path, direction, message):
-    path, drawing = build(tmp_path, "delay_stage")
-    kit = load(KIT)
+def test_an_extra_gds_gate_is_caught(tmp_path, kit_name, direction, message):
+    path, drawing = build(tmp_path, "delay_stage", kit=kit_name)
+    kit = load(kit_name)
     x = drawing.cell.bbox().right + 5000
     long, short = db.Box(x, 0, x + 1000, 420), db.Box(x + 400, -200, x + 550, 620)
     if direction == "horizontal":
@@ -260,13 +267,14 @@ def test_an_extra_gds_gate_is_caught(tmp_path, direction, message):
         top.shapes(layout.layer(*kits.layer(kit, "diffusion"))).insert(long)
         top.shapes(layout.layer(*kits.layer(kit, "poly"))).insert(short)
 
-    faults = gate_faults(edited(path, tmp_path / "extra.gds", add), drawing, sizes(KIT), "delay_stage")
+    faults = gate_faults(edited(path, tmp_path / "extra.gds", add), drawing, sizes(kit_name), "delay_stage", kit_name)
     assert len(faults) == 1 and message in faults[0], faults
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("damage", ["absent", "empty", "truncated", "text"])
-def test_a_missing_or_garbled_gds_fails(tmp_path, damage):
-    path, drawing = build(tmp_path, "delay_stage")
+def test_a_missing_or_garbled_gds_fails(tmp_path, kit, damage):
+    path, drawing = build(tmp_path, "delay_stage", kit=kit)
     target = tmp_path / f"{damage}.gds"
     if damage == "empty":
         target.write_bytes(b"")
@@ -275,4 +283,4 @@ def test_a_missing_or_garbled_gds_fails(tmp_path, damage):
     elif damage == "text":
         target.write_text("delay_stage\n")
     with pytest.raises(CheckError):
-        gate_faults(target, drawing, sizes(KIT), "delay_stage")
+        gate_faults(target, drawing, sizes(kit), "delay_stage", kit)

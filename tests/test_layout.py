@@ -12,30 +12,36 @@ from bandspread.primitives import Finger, Gate, LayoutError, Row, drawn_devices
 from bandspread.sizing import cells_netlist
 
 KIT = "sky130"
+KITS = ("sky130", "sg13g2")
 UNIT = {"type": "nch", "w": 1.0, "l": 0.3}
 MIRROR = {"A": {"d": "da", "g": "ga", "s": "vss"}, "B": {"d": "db", "g": "gb", "s": "vss"}}
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
+def builds(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
-    return {cell: cells.build(KIT, cell, out) for cell in cells.CELLS}
+    return {kit: {cell: cells.build(kit, cell, out) for cell in cells.CELLS} for kit in KITS}
 
 
 @pytest.fixture
-def row_gds(tmp_path):
-    cell, _ = primitives.device_array(load(KIT), "DABBAD", UNIT, nets=MIRROR)
+def built(builds):
+    return builds[KIT]
+
+
+@pytest.fixture(params=KITS)
+def row_gds(tmp_path, request):
+    cell, _ = primitives.device_array(load(request.param), "DABBAD", UNIT, nets=MIRROR)
     path = tmp_path / "row.gds"
     cell.layout().write(str(path))
-    return path
+    return request.param, path
 
 
-def without_end_gate(source, target, side):
+def without_end_gate(source, target, side, kit_name):
     """A copy of a one-row layout with the gate poly at one end taken out."""
     layout = db.Layout()
     layout.read(str(source))
     top = layout.top_cell()
-    kit = load(KIT)
+    kit = load(kit_name)
     poly, diff = layout.layer(*kits.layer(kit, "poly")), layout.layer(*kits.layer(kit, "diffusion"))
     gates = (db.Region(top.begin_shapes_rec(diff)) & db.Region(top.begin_shapes_rec(poly))).merged()
     boxes = sorted((polygon.bbox() for polygon in gates.each()), key=lambda box: box.left)
@@ -48,47 +54,78 @@ def without_end_gate(source, target, side):
 
 
 def test_clean_row_has_a_dummy_at_each_end(row_gds):
-    assert layout_check.dummy_faults(row_gds, KIT) == []
+    kit, path = row_gds
+    assert layout_check.dummy_faults(path, kit) == []
 
 
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_row_without_an_end_dummy_is_caught(row_gds, tmp_path, side):
-    faults = layout_check.dummy_faults(without_end_gate(row_gds, tmp_path / f"no_{side}.gds", side), KIT)
+    kit, path = row_gds
+    faults = layout_check.dummy_faults(without_end_gate(path, tmp_path / f"no_{side}.gds", side, kit), kit)
     assert len(faults) == 1 and f"no dummy at its {side} end" in faults[0]
     with pytest.raises(CheckError, match=side):
-        layout_check.check_dummies(tmp_path / f"no_{side}.gds", KIT)
+        layout_check.check_dummies(tmp_path / f"no_{side}.gds", kit)
 
 
-def test_garbled_or_missing_layout_fails(tmp_path):
+@pytest.mark.parametrize("kit", KITS)
+def test_garbled_or_missing_layout_fails(tmp_path, kit):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58 not a stream")
     with pytest.raises(CheckError):
-        layout_check.dummy_faults(garbled, KIT)
+        layout_check.dummy_faults(garbled, kit)
     with pytest.raises(CheckError, match="no layout file"):
-        layout_check.dummy_faults(tmp_path / "absent.gds", KIT)
+        layout_check.dummy_faults(tmp_path / "absent.gds", kit)
 
 
 def test_unknown_kit_fails(row_gds):
     with pytest.raises(KitError):
-        layout_check.dummy_faults(row_gds, "nokit")
+        layout_check.dummy_faults(row_gds[1], "nokit")
 
 
-def test_layout_without_gates_fails(tmp_path):
-    cell, _ = primitives.guard_ring(load(KIT), (0, 0, 3, 3), 0.29)
+@pytest.mark.parametrize("kit", KITS)
+def test_layout_without_gates_fails(tmp_path, kit):
+    cell, _ = primitives.guard_ring(load(kit), (0, 0, 3, 3), 0.3)
     path = tmp_path / "ring.gds"
     cell.layout().write(str(path))
     with pytest.raises(CheckError, match="no transistor gate"):
-        layout_check.dummy_faults(path, KIT)
+        layout_check.dummy_faults(path, kit)
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("cell", cells.CELLS)
-def test_cells_end_every_row_in_dummies(built, cell):
-    assert layout_check.dummy_faults(built[cell], KIT) == []
+def test_cells_end_every_row_in_dummies(builds, kit, cell):
+    assert layout_check.dummy_faults(builds[kit][cell], kit) == []
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_cells_without_an_end_dummy_are_caught(builds, tmp_path, kit):
+    """The stage's starving n-row loses the gate at its left end, with its poly up to the pad."""
+    path = builds[kit]["delay_stage"]
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    module = load(kit)
+    poly, diff = layout.layer(*kits.layer(module, "poly")), layout.layer(*kits.layer(module, "diffusion"))
+    gates = (db.Region(top.begin_shapes_rec(diff)) & db.Region(top.begin_shapes_rec(poly))).merged()
+    first = min((polygon.bbox() for polygon in gates.each()), key=lambda box: (box.bottom, box.left))
+    for shape in list(top.shapes(poly).each()):
+        if shape.bbox().overlaps(first):
+            top.shapes(poly).erase(shape)
+    target = tmp_path / "no_dummy.gds"
+    layout.write(str(target))
+    faults = layout_check.dummy_faults(target, kit)
+    assert len(faults) == 1 and "no dummy at its left end" in faults[0], faults
 
 
 @pytest.mark.parametrize("cell", cells.CELLS)
 def test_mim_straddles_nothing(built, cell):
     assert layout_check.mim_faults(built[cell], KIT) == []
+
+
+@pytest.mark.parametrize("cell", cells.CELLS)
+def test_mim_check_refuses_a_kit_that_lists_nothing_under_its_mim(builds, cell):
+    with pytest.raises(CheckError, match="kit sg13g2 lists no layers under its MIM"):
+        layout_check.mim_faults(builds["sg13g2"][cell], "sg13g2")
 
 
 def with_box_at_mim(source, target, role, place):
@@ -127,17 +164,21 @@ def test_route1_over_the_whole_mim_passes(built, tmp_path):
     assert layout_check.mim_faults(path, KIT) == []
 
 
-def test_mim_check_needs_a_mim(row_gds):
+def test_mim_check_needs_a_mim(tmp_path):
+    cell, _ = primitives.device_array(load(KIT), "DABBAD", UNIT, nets=MIRROR)
+    path = tmp_path / "row.gds"
+    cell.layout().write(str(path))
     with pytest.raises(CheckError, match=f"no {kits.layer_name(load(KIT), 'mim')} found"):
-        layout_check.mim_faults(row_gds, KIT)
+        layout_check.mim_faults(path, KIT)
 
 
+@pytest.mark.parametrize("kit_name", KITS)
 @pytest.mark.parametrize("cell", cells.CELLS)
-def test_build_labels_every_port_on_metal(built, cell):
+def test_build_labels_every_port_on_metal(builds, kit_name, cell):
     layout = db.Layout()
-    layout.read(str(built[cell]))
+    layout.read(str(builds[kit_name][cell]))
     top = layout.top_cell()
-    kit = load(KIT)
+    kit = load(kit_name)
     found = set()
     for metal, (number, purpose) in kit.LABELS.items():
         drawn = db.Region(top.shapes(layout.layer(*kit.LAYERS[metal])))
@@ -174,24 +215,35 @@ def test_drawn_devices_refuse_fingers_that_disagree():
     assert drawn_devices(kit, [row]) == [f"Xm a g b vss {kit.DEVICES['nch']} w=2 l=0.15 nf=2"]
 
 
-def test_drawn_devices_are_the_reference_netlist():
-    reference = devices(cells_netlist(KIT).splitlines())
-    drawn = devices(cells.draw(KIT, "delay_stage").netlist + cells.draw(KIT, "delay_bias").netlist)
+@pytest.mark.parametrize("kit", KITS)
+def test_drawn_devices_are_the_reference_netlist(kit):
+    reference = devices(cells_netlist(kit).splitlines())
+    drawn = devices(cells.draw(kit, "delay_stage").netlist + cells.draw(kit, "delay_bias").netlist)
     assert drawn == reference
 
 
-def test_stage_refuses_an_inverter_of_two_fingers():
-    table = {name: dict(values) for name, values in sizes(KIT).items()}
+def test_stage_without_a_load_capacitor_draws_no_mim():
+    kit = load("sg13g2")
+    assert sizes("sg13g2")["load_cap"]["count"] == 0
+    drawing = cells.draw("sg13g2", "delay_stage")
+    assert drawing.cell.bbox_per_layer(drawing.layout.layer(*kits.layer(kit, "mim"))).empty()
+    assert not [line for line in drawing.netlist if kit.DEVICES["cmim"] in line]
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_stage_refuses_an_inverter_of_two_fingers(kit):
+    table = {name: dict(values) for name, values in sizes(kit).items()}
     table["inv_p"]["nf"] = 2
     with pytest.raises(LayoutError, match="inv_p"):
-        cells.delay_stage(load(KIT), table)
+        cells.delay_stage(load(kit), table)
 
 
-def test_stage_refuses_an_odd_count_of_starving_fingers():
-    table = {name: dict(values) for name, values in sizes(KIT).items()}
+@pytest.mark.parametrize("kit", KITS)
+def test_stage_refuses_an_odd_count_of_starving_fingers(kit):
+    table = {name: dict(values) for name, values in sizes(kit).items()}
     table["starve_n"]["nf"] = 3
     with pytest.raises(LayoutError, match="starve_n"):
-        cells.delay_stage(load(KIT), table)
+        cells.delay_stage(load(kit), table)
 
 
 @pytest.mark.parametrize("fingers, length, refusal", [(6, 0.25, None), (6, 0.2, "load capacitor"),
@@ -207,17 +259,38 @@ def test_stage_middle_row_and_capacitor_fit_over_the_starving_row(fingers, lengt
             cells.delay_stage(load(KIT), table)
 
 
-@pytest.mark.parametrize("device, key, value", [("charge_p", "nf", 2), ("dump_n", "nf", 2), ("floor_n", "w", 4.5)])
-def test_bias_refuses_floor_devices_it_cannot_draw(device, key, value):
-    table = {name: dict(values) for name, values in sizes(KIT).items()}
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("device, key, value", [("charge_p", "nf", 2), ("dump_n", "nf", 2)])
+def test_bias_refuses_floor_devices_it_cannot_draw(kit, device, key, value):
+    table = {name: dict(values) for name, values in sizes(kit).items()}
     table[device][key] = value
     with pytest.raises(LayoutError, match=device):
-        cells.delay_bias(load(KIT), table)
+        cells.delay_bias(load(kit), table)
+
+
+# floor_n and dump_d share an island at one width, and take one each with a dummy apiece at two
+@pytest.mark.parametrize("kit, floor_w, islands", [("sky130", 5.0, 1), ("sky130", 4.5, 2), ("sg13g2", 5.0, 1),
+                                                    ("sg13g2", 2.0, 2)])
+def test_bias_floor_row_takes_an_island_per_width(kit, floor_w, islands):
+    table = {name: dict(values) for name, values in sizes(kit).items()}
+    table["floor_n"]["w"] = floor_w
+    table["dump_d"]["w"] = 5.0
+    drawing = cells.delay_bias(load(kit), table)
+    floor_row = drawing.rows[2]
+    assert {gate.finger.device for gate in floor_row.gates} == {"floor_n", "dump_d", None}
+    assert len(floor_row.islands) == islands
+    assert floor_row.gates[0].finger.dummy and floor_row.gates[-1].finger.dummy
+    assert sum(gate.finger.dummy for gate in floor_row.gates) == 2
 
 
 def test_isolated_guard_ring_is_not_drawn_yet():
     with pytest.raises(NotImplementedError):
         primitives.guard_ring(load(KIT), (0, 0, 5, 5), 0.29, isolation=True)
+
+
+def test_resistor_is_refused_on_a_kit_without_one():
+    with pytest.raises(LayoutError, match="kit sg13g2 has no poly resistor to draw"):
+        primitives.poly_resistor(load("sg13g2"), 0.35, 5)
 
 
 def test_resistor_width_the_models_lack_fails():
@@ -338,3 +411,24 @@ def test_bias_low_vt_gates_lie_inside_the_low_vt_implant(built):
             assert (box.sized(grow) - implant).is_empty(), gate.finger.device
         else:
             assert (box.sized(space) & implant).is_empty(), gate.finger.device
+
+
+def test_mim_top_takes_the_width_of_its_metal():
+    kit = load("sg13g2")
+    d = primitives.Drawing(kit, "mim")
+    plates = primitives.draw_mim_capacitor(d, 0, 0, 1.15, 1.15)
+    width = d.r(f"{kits.conductor(d.level('mim_top'))}.width")
+    assert plates.top.width() >= width and plates.top.height() >= width
+    assert plates.top.center() == plates.mim.center()
+    cuts = region(d.cell, kit, "mim_cut")
+    assert cuts.count() == 1
+    assert (cuts - region(d.cell, kit, "mim").sized(-d.r("mim_cut.enclosure_below"))).is_empty()
+
+
+@pytest.mark.parametrize("key", ["rail", "io_gap"])
+def test_a_kit_without_a_cell_plan_value_fails(key):
+    base = load("sg13g2")
+    kit = types.SimpleNamespace(**{name: getattr(base, name) for name in dir(base) if name.isupper()})
+    kit.PLAN = {name: value for name, value in base.PLAN.items() if name != key}
+    with pytest.raises(LayoutError, match=f"states no {key} in its cell plan"):
+        cells.delay_stage(kit)

@@ -10,6 +10,7 @@ from bandspread.delay_line import sizes
 from bandspread.kits import KitError, RoleError, conductor, cut, load
 
 KIT = "sky130"
+KITS = ("sky130", "sg13g2")
 GENERATORS = ("primitives.py", "cells.py", "layout_check.py")
 
 
@@ -26,7 +27,7 @@ def copy_of(kit, **changes):
     return module
 
 
-def used_roles(monkeypatch, tmp_path):
+def used_roles(monkeypatch, tmp_path, kit_name=KIT):
     """Every layer and rule role asked for while the cells and primitives are drawn and checked."""
     asked = set()
     for name in ("layer_name", "rule_name"):
@@ -37,47 +38,67 @@ def used_roles(monkeypatch, tmp_path):
             return original(kit, role)
 
         monkeypatch.setattr(kits, name, record)
-    kit = load(KIT)
+    kit = load(kit_name)
     for cell in cells.CELLS:
         path = tmp_path / f"{cell}.gds"
-        cells.draw(KIT, cell).write(path)
-        layout_check.dummy_faults(path, KIT)
-        layout_check.mim_faults(path, KIT)
+        cells.draw(kit_name, cell).write(path)
+        layout_check.dummy_faults(path, kit_name)
+        if getattr(kit, "UNDER_MIM", None):
+            layout_check.mim_faults(path, kit_name)
     primitives.mos(kit, "nch", 1.0, 0.15, 2)
     primitives.mos(kit, "pch", 1.0, 0.15, 2)
     mirror = {letter: {"d": f"d{letter}", "g": f"g{letter}", "s": "vss"} for letter in "AB"}
     primitives.device_array(kit, "DABBAD", {"type": "nch", "w": 1.0, "l": 0.3}, nets=mirror)
-    primitives.guard_ring(kit, (0, 0, 3, 3), 0.29)
-    primitives.poly_resistor(kit, 0.35, 5)
+    primitives.guard_ring(kit, (0, 0, 3, 3), 0.3)
+    if kits.layer_name(kit, "resistor_body"):
+        primitives.poly_resistor(kit, 0.35, 5)
     primitives.mim_capacitor(kit, 2.0, 2.0)
     return asked
 
 
-def test_every_role_the_generators_use_is_mapped_by_sky130(monkeypatch, tmp_path):
-    kit = load(KIT)
-    asked = used_roles(monkeypatch, tmp_path)
+@pytest.mark.parametrize("name", KITS)
+def test_every_role_the_generators_use_is_mapped(monkeypatch, tmp_path, name):
+    kit = load(name)
+    asked = used_roles(monkeypatch, tmp_path, name)
     layers, rules = kits.roles(kit)
     assert asked and asked <= set(layers) | set(rules), asked - set(layers) - set(rules)
     for role in asked:
-        if role in layers:
-            assert kit.ROLES[role] in kit.LAYERS or (kit.ROLES[role] is None and role in kits.OPTIONAL), role
+        if kit.ROLES[role] is None:
+            assert role in kits.OPTIONAL + kits.lacks(kit) or role.split(".")[0] in kits.OPTIONAL, role
         else:
-            assert kit.ROLES[role] in kit.RULES, role
+            assert kit.ROLES[role] in (kit.LAYERS if role in layers else kit.RULES), role
 
 
-def test_sky130_maps_every_role_and_no_other():
-    kit = load(KIT)
+@pytest.mark.parametrize("name", KITS)
+def test_a_kit_maps_every_role_and_no_other(name):
+    kit = load(name)
     layers, rules = kits.roles(kit)
     assert set(kit.ROLES) == set(layers) | set(rules)
-    assert all(kits.layer_name(kit, role) in kit.LAYERS for role in layers)
-    assert all(kits.rule_name(kit, role) in kit.RULES for role in rules)
+    absent = set(kits.lacks(kit)) | {role for role in layers + rules if role.split(".")[0] in kits.OPTIONAL
+                                     and kits.layer_name(kit, role.split(".")[0]) is None}
+    assert all(kits.layer_name(kit, role) in kit.LAYERS for role in layers if role not in absent)
+    assert all(kits.rule_name(kit, role) in kit.RULES for role in rules if role not in absent
+               and kit.ROLES[role] is not None)
+    assert all(kits.rule(kit, role) == 0.0 for role in rules if role in absent)
 
 
-def test_sky130_stack_roles_follow_its_stack():
-    kit = load(KIT)
+def test_a_role_that_a_kit_lacks_reads_nothing_and_only_there():
+    kit = load("sg13g2")
+    assert kits.layer(kit, "resistor_body") is None and kits.rule(kit, "contact.slot_width") == 0.0
+    roles = dict(kit.ROLES, **{"contact.gate_space": None})
+    with pytest.raises(RoleError, match="'contact.gate_space' to no rule"):
+        kits.rule(copy_of(kit, ROLES=roles), "contact.gate_space")
+    roles = dict(kit.ROLES, **{"contact.slot_width": "Cnt.a"})
+    with pytest.raises(KitError, match=r"kit nokit maps roles contact.slot_width that it lacks"):
+        kits.check(copy_of(kit, ROLES=roles))
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_stack_roles_follow_the_stack(name):
+    kit = load(name)
     for level, name in enumerate(kit.STACK):
         assert kit.ROLES[conductor(level)] == name
-        assert {kit.ROLES[f"{conductor(level)}.{key}"] for key in ("width", "space", "area")} == \
+        assert {kit.ROLES[f"{conductor(level)}.{key}"] for key in ("width", "space", "area")} - {None} == \
             set(kit.ROUTING[name].values())
         if level:
             via = kit.CUTS[(kit.STACK[level - 1], name)]
@@ -85,6 +106,8 @@ def test_sky130_stack_roles_follow_its_stack():
             spec = kit.VIAS[via]
             assert [kit.ROLES[f"{cut(level)}.{key}"] for key in kits.CUT_RULES] == \
                 [spec["size"], spec["space"], *spec["below"], *spec["above"]]
+    if "area" not in kit.ROUTING[kit.STACK[-1]]:
+        assert kit.ROLES[f"{conductor(len(kit.STACK) - 1)}.area"] is None
     assert kits.level(kit, "mim_bottom") < kits.level(kit, "mim_top")
 
 

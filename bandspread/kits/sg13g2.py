@@ -232,6 +232,9 @@ VIAS = {
 # refuses to judge the layers under a MIM here
 UNDER_MIM = None
 
+# the cells' plan: width of the route1 rails, and the route1 gap each side of the stage's in/out track, um
+PLAN = {"rail": 0.30, "io_gap": 0.625}
+
 # no rhigh is drawn on this kit, no rule bounds Cont on GatPoly against pSD, and none bounds a via under the MIM
 LACKS = (
     "resistor_body", "resistor_implant", "resistor_implant.width", "resistor_implant.poly_enclosure",
