@@ -482,14 +482,16 @@ def delay_stage(kit, table=None):
     if (out_p.x1, out_p.x2) != (out_n.x1, out_n.x2):
         raise LayoutError("the inverter drains do not line up")
 
-    # the in pad leaves route1 room for the out cut on the drain column beside it, and local room for the column
+    # the in pad leaves route1 room for the out cut on the drain column beside it, and the kit's clearance
+    # of local to the column
     across = d.pad_grow()[0]
     pad_inset = d.cut1_inset(size + 2 * across)
     cut1 = r("cut1.size")
     x_in = min(pad_x(d, in_p),
                out_p.x1 + d.cut1_inset() - 2 * r("cut1.enclosure_above") - r("route1.space") - cut1 + across - pad_inset,
-               out_p.x1 - r("local.space") - size - across)
+               out_p.x1 - max(r("local.space"), plan(d, "in_clearance")) - size - across)
     in_poly, in_li = cell.pad_at(in_p, level.io, x=x_in)
+    d.box("poly", min(in_poly.left, in_p.x1), in_poly.bottom, max(in_poly.right, in_p.x2), in_poly.top)
     gate_poly(d, in_p, in_poly.bottom, in_p.y2)
     gate_poly(d, in_n, in_n.y1, in_poly.top)
     buf_poly, buf_li = cell.pad_at(out_gate_p, level.io)

@@ -425,7 +425,7 @@ def test_mim_top_takes_the_width_of_its_metal():
     assert (cuts - region(d.cell, kit, "mim").sized(-d.r("mim_cut.enclosure_below"))).is_empty()
 
 
-@pytest.mark.parametrize("key", ["rail", "io_gap"])
+@pytest.mark.parametrize("key", ["rail", "io_gap", "in_clearance"])
 def test_a_kit_without_a_cell_plan_value_fails(key):
     base = load("sg13g2")
     kit = types.SimpleNamespace(**{name: getattr(base, name) for name in dir(base) if name.isupper()})

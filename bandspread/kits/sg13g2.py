@@ -232,8 +232,11 @@ VIAS = {
 # refuses to judge the layers under a MIM here
 UNDER_MIM = None
 
-# the cells' plan: width of the route1 rails, and the route1 gap each side of the stage's in/out track, um
-PLAN = {"rail": 0.30, "io_gap": 0.625}
+# the cells' plan, um: width of the route1 rails, the route1 gap each side of the stage's in/out track, and the
+# local gap from the stage's in pad to its out column
+# with the in pad a pad width past M1.b from the out column, the extracted stage carried 2.80 fF on in and out,
+# against 2.98 fF at M1.b and 2.85 fF at two pad widths
+PLAN = {"rail": 0.30, "io_gap": 0.625, "in_clearance": 0.48}
 
 # no rhigh is drawn on this kit, no rule bounds Cont on GatPoly against pSD, and none bounds a via under the MIM
 LACKS = (

@@ -231,8 +231,9 @@ RESISTOR = {
 # capm.10, which neither sign-off deck checks: each of these layers lies wholly under capm or not at all
 UNDER_MIM = {"rule": "capm.10", "layers": ("nwell", "diff", "tap", "poly", "li1", "met1")}
 
-# the cells' plan: width of the route1 rails, and the route1 gap each side of the stage's in/out track, um
-PLAN = {"rail": 0.34, "io_gap": 0.625}
+# the cells' plan, um: width of the route1 rails, the route1 gap each side of the stage's in/out track, and the
+# local gap from the stage's in pad to its out column
+PLAN = {"rail": 0.34, "io_gap": 0.625, "in_clearance": 0.17}
 
 # psdm and nsdm are both drawn here, so the p implant keeps no spacing of its own to n diffusion or nfet gates,
 # and it encloses a pfet gate as it does the diffusion
