@@ -18,7 +18,7 @@ from bandspread.delay_line import sizes
 from bandspread.kits import conductor, cut
 from bandspread.primitives import (Drawing, Finger, LayoutError, capacitor_line, climb, contact_column,
                                    draw_guard_ring, draw_mim_capacitor, draw_row, drawn_devices, gate_poly,
-                                   implant_grow, island_width, merge_poly_block, nm, pad_offset, pad_x, poly_pad,
+                                   cut1_landing, implant_grow, island_width, merge_poly_block, nm, pad_offset, pad_x, poly_pad,
                                    route1_via, route2_via, snap, stack_to_route2)
 
 CELLS = ("delay_stage", "delay_bias")
@@ -241,7 +241,7 @@ class Cell:
                 self.d.box("local", t.x1, min(t.y1, low), t.x2, max(t.y2, high))
         inset = self.d.cut1_inset()
         for t in terminals:
-            self.d.box("cut1", t.x1 + inset, y, t.x1 + inset + cut1, y + cut1)
+            cut1_landing(self.d, t.x1 + inset, y)
         e, f = self.r("cut1.enclosure_above"), self.r("cut1.enclosure_above_end")
         xs = [t.x1 + inset for t in terminals]
         return self.d.box("route1", min(xs) - e, y - f, max(xs) + cut1 + e, y + cut1 + f)
@@ -744,7 +744,7 @@ def delay_bias(kit, table=None):
     column, cut1 = d.column_width(), r("cut1.size")
     x = stub.left + (stub.width() - column) // 2
     d.box("local", x, stub.top - size, x + column, level.vctrl + cut1 // 2 + r("cut1.enclosure_below_end"))
-    x += d.cut1_inset()
+    x += d.cut1_inset(column)
     d.box("cut1", x, level.vctrl - cut1 // 2, x + cut1, level.vctrl + cut1 // 2)
 
     # clk: one local column joins the switch gates' pads and meets a route1 track from the left edge at the

@@ -94,7 +94,7 @@ class Drawing:
         self.cell.shapes(self.layout.layer(*self.kit.LABELS[name])).insert(db.Text(text, db.Trans(x, y)))
 
     def column_grow(self):
-        """Local beyond each side of a contact column, so that the column holds a cut1 across it."""
+        """Local beyond each side of a contact, so that a column or strip holds a cut1 across it."""
         size, cut1 = self.r("contact.size"), self.r("cut1.size")
         grow = max(0, cut1 + 2 * self.r("cut1.enclosure_below") - size)
         return (grow + 1) // 2 + -((grow + 1) // 2) % 5
@@ -103,8 +103,8 @@ class Drawing:
         return self.r("contact.size") + 2 * self.column_grow()
 
     def cut1_inset(self, width=None):
-        """Offset of a cut1 centred across a local of `width`, the column width unless given."""
-        width = self.column_width() if width is None else width
+        """Offset of a cut1 centred across a local of `width`, a contact's unless given."""
+        width = self.r("contact.size") if width is None else width
         return (width - self.r("cut1.size")) // 2
 
     def pad_grow(self):
@@ -131,7 +131,7 @@ class Drawing:
 
     def column_height(self):
         """Shortest local strap over a contact column; it takes the local's minimum area."""
-        width = self.column_width()
+        width = self.r("contact.size")
         height = max(2 * self.r("contact.size"), -(-self.area("local.area") // width))
         return height + -height % 5
 
@@ -154,10 +154,22 @@ def contact(d, x, y):
 def route1_via(d, x, y, long="y"):
     """A cut from the local conductor up to route1 with its landing, which takes the end enclosure along `long`."""
     size = d.r("cut1.size")
-    d.box("cut1", x, y, x + size, y + size)
+    cut1_landing(d, x, y, long)
     near, far = d.r("cut1.enclosure_above"), d.r("cut1.enclosure_above_end")
     ex, ey = (near, far) if long == "y" else (far, near)
     return d.box("route1", x - ex, y - ey, x + size + ex, y + size + ey)
+
+
+def cut1_landing(d, x, y, long="y"):
+    """A cut1 with its lower left corner at (x, y) and the local that encloses it, the end enclosure along `long`.
+
+    Contact columns are a contact wide, so a cut1 wider than a contact takes its own local round it.
+    """
+    size = d.r("cut1.size")
+    d.box("cut1", x, y, x + size, y + size)
+    near, far = d.r("cut1.enclosure_below"), d.r("cut1.enclosure_below_end")
+    ex, ey = (near, far) if long == "y" else (far, near)
+    d.box("local", x - ex, y - ey, x + size + ex, y + size + ey)
 
 
 def route2_via(d, x, y, grow=None):
@@ -371,12 +383,11 @@ def draw_row(d, kind, islands, starts, edges, align, extend="up"):
             limit = y2 - d.r("contact.diffusion_enclosure_end") + edge if extend == "down" else li_y1 + need
             li_y2 = min(li_y1 + need, max(li_y2, limit))
             li_y1 = min(li_y1, li_y2 - need)
-        grow = d.column_grow()
 
         def column(net, cx):
             for cy in cuts:
                 contact(d, cx, cy)
-            row.terminals.append(Terminal(net, cx - grow, cx + size + grow, li_y1, li_y2, cuts, index))
+            row.terminals.append(Terminal(net, cx, cx + size, li_y1, li_y2, cuts, index))
 
         x = x0
         column(fingers[0].left, x + d.r("contact.diffusion_enclosure"))
