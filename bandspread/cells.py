@@ -5,7 +5,9 @@ the p-row sits over the n-row, vdd runs along the top, vss along the bottom, and
 vbn, in/out, vctrl and vbp tracks run across the middle, bottom to top. The stage's
 inverters and buffers form a row of each type between the starving gates' pads and the
 in/out track, over the starving rows, which keeps the out node short and the cell narrow.
-The stage's MIM load capacitor fills the p middle row's gap between the inverter and the buffer.
+Where the size table gives the stage a MIM load capacitor, it fills the p middle row's gap between the
+inverter and the buffer. The bias's floor row takes one island, or one per device where floor_n and dump_d
+differ in width.
 """
 
 from dataclasses import dataclass

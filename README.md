@@ -60,6 +60,14 @@ The generators name no kit's layers or rules. They draw on roles such as `diffus
 first conductor over the contacts), `route1` and `cut1` up the stack, and `mim_bottom`, `mim`, `mim_cut` and
 `mim_top`, and they read rules such as `contact.size` or `cut2.enclosure_above_end`. Each kit module maps every
 role in its `ROLES` table to its own layer or rule name. A kit that lacks an implant or the low-Vt layer
-(`nplus`, `poly_block`, `low_vt`) maps it and its rules to None, and nothing is drawn for it. Conductor and cut
-roles are numbered from the kit's `STACK`, so a stack with more levels between the routing and the MIM plates
-gets more cuts. The vocabulary of roles is in `bandspread/kits/__init__.py`.
+(`nplus`, `poly_block`, `low_vt`) maps it and its rules to None, and nothing is drawn for it. Other roles that a
+kit does not have, such as the SG13G2 resistor layers or a rule its deck does not state, are named in its `LACKS`
+tuple and mapped to None, where a layer draws nothing and a rule reads 0; the poly resistor is refused on a kit
+without its body layer. Conductor and cut roles are numbered from the kit's `STACK`, so a stack with more levels
+between the routing and the MIM plates gets more cuts. The vocabulary of roles is in `bandspread/kits/__init__.py`.
+
+Contact columns, gate pads, rails and the guard ring take their widths from the rules of the contact, the first
+cut and the local's minimum area, so the same code draws the 0.17 um contacts and cuts of SKY130 and the 0.16 um
+contacts and 0.19 um vias of SG13G2. The few values that are the cells' choice rather than a rule, such as the
+width of the bias rails, stand in each kit's `PLAN`. On SG13G2 the layers under a MIM are not judged by the
+layout check, since that kit's DRC deck states no rule on them.
