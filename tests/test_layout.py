@@ -432,3 +432,38 @@ def test_a_kit_without_a_cell_plan_value_fails(key):
     kit.PLAN = {name: value for name, value in base.PLAN.items() if name != key}
     with pytest.raises(LayoutError, match=f"states no {key} in its cell plan"):
         cells.delay_stage(kit)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_stack_contact_takes_the_nearest_clear_place_and_fails_without_one(kit):
+    d = primitives.Drawing(load(kit), "stack")
+    size, cut1 = d.r("contact.size"), d.r("cut1.size")
+    reach = max(d.r("cut1.enclosure_above_end"), d.r("cut2.enclosure_below_end") - (cut1 - d.r("cut2.size")) // 2)
+    shift, space = (size - cut1) // 2, d.r("route1.space")
+    cuts = [0, 500, 1000]
+    column = primitives.Terminal("n", 0, size, -100, 1000 + size + 100, cuts, 0)
+    clear = cuts[1] + shift - reach - space
+    assert cells.stack_contact(d, column, "above", clear) == cuts[1]
+    assert cells.stack_contact(d, column, "above", clear + 5) == cuts[2]
+    clear = cuts[1] + shift + cut1 + reach + space
+    assert cells.stack_contact(d, column, "below", clear) == cuts[1]
+    assert cells.stack_contact(d, column, "below", clear - 5) == cuts[0]
+    with pytest.raises(LayoutError, match="no room for a stack above"):
+        cells.stack_contact(d, column, "above", 5000)
+    with pytest.raises(LayoutError, match="no room for a stack below"):
+        cells.stack_contact(d, column, "below", -5000)
+
+
+@pytest.mark.parametrize("grow", [None, "up", "down"])
+def test_a_lone_route1_landing_runs_on_to_its_minimum_area(grow):
+    kit = load("sg13g2")
+    d = primitives.Drawing(kit, "landing")
+    primitives.route2_via(d, 0, 0, grow)
+    (landing,) = [polygon.bbox() for polygon in region(d.cell, kit, "route1").each()]
+    size, end = d.r("cut2.size"), d.r("cut2.enclosure_below_end")
+    if grow is None:
+        assert landing.height() == size + 2 * end
+    else:
+        assert landing.width() * landing.height() >= d.area("route1.area")
+        assert landing.width() * (landing.height() - 5) < d.area("route1.area")
+        assert (landing.bottom == -end) == (grow == "up") and (landing.top == size + end) == (grow == "down")
