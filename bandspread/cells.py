@@ -20,8 +20,8 @@ from bandspread.delay_line import sizes
 from bandspread.kits import conductor, cut
 from bandspread.primitives import (Drawing, Finger, LayoutError, capacitor_line, climb, contact_column,
                                    draw_guard_ring, draw_mim_capacitor, draw_row, drawn_devices, gate_poly,
-                                   cut1_landing, implant_grow, island_width, merge_poly_block, nm, pad_offset, pad_x, poly_pad,
-                                   route1_via, route2_via, snap, stack_to_route2)
+                                   cut1_landing, implant_grow, island_width, merge_poly_block, nm, pad_offset, pad_x,
+                                   poly_pad, route1_via, route2_via, snap, stack_to_route2)
 
 CELLS = ("delay_stage", "delay_bias")
 
@@ -490,7 +490,8 @@ def delay_stage(kit, table=None):
     pad_inset = d.cut1_inset(size + 2 * across)
     cut1 = r("cut1.size")
     x_in = min(pad_x(d, in_p),
-               out_p.x1 + d.cut1_inset() - 2 * r("cut1.enclosure_above") - r("route1.space") - cut1 + across - pad_inset,
+               out_p.x1 + d.cut1_inset() - 2 * r("cut1.enclosure_above") - r("route1.space") - cut1
+               + across - pad_inset,
                out_p.x1 - max(r("local.space"), plan(d, "in_clearance")) - size - across)
     in_poly, in_li = cell.pad_at(in_p, level.io, x=x_in)
     d.box("poly", min(in_poly.left, in_p.x1), in_poly.bottom, max(in_poly.right, in_p.x2), in_poly.top)
@@ -782,7 +783,8 @@ def delay_bias(kit, table=None):
         cell.route2_line(stack.left, land.bottom, stack.right, stack.top, "vbn")
     columns = {}
     for t in (t for row in (nrow, floor_row) for t in row.terminals if t.net == "vbp"):
-        columns.setdefault(t.x1, []).append(stack_to_route2(d, t.x1, stack_contact(d, t, "below", level.vbn - rail // 2), "down"))
+        y = stack_contact(d, t, "below", level.vbn - rail // 2)
+        columns.setdefault(t.x1, []).append(stack_to_route2(d, t.x1, y, "down"))
     for x, stacks in columns.items():
         land = route2_via(d, x + offset, level.vbp - r("cut2.size") // 2)
         cell.route2_line(stacks[0].left, min(stack.bottom for stack in stacks), stacks[0].right, land.top, "vbp")
