@@ -492,7 +492,8 @@ def delay_stage(kit, table=None):
     x_in = min(pad_x(d, in_p),
                out_p.x1 + d.cut1_inset() - 2 * r("cut1.enclosure_above") - r("route1.space") - cut1
                + across - pad_inset,
-               out_p.x1 - max(r("local.space"), plan(d, "in_clearance")) - size - across)
+               out_p.x1 + min(0, d.cut1_inset() - r("cut1.enclosure_below"))
+               - max(r("local.space"), plan(d, "in_clearance")) - size - across)
     in_poly, in_li = cell.pad_at(in_p, level.io, x=x_in)
     d.box("poly", min(in_poly.left, in_p.x1), in_poly.bottom, max(in_poly.right, in_p.x2), in_poly.top)
     gate_poly(d, in_p, in_poly.bottom, in_p.y2)

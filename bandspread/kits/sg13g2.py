@@ -233,9 +233,9 @@ VIAS = {
 UNDER_MIM = None
 
 # the cells' plan, um: width of the route1 rails, the route1 gap each side of the stage's in/out track, and the
-# local gap from the stage's in pad to its out column
-# with the in pad a pad width past M1.b from the out column, the extracted stage carried 2.80 fF on in and out,
-# against 2.98 fF at M1.b and 2.85 fF at two pad widths
+# local gap from the stage's in pad to its out column's cut
+# with 0.48 um of local gap, a pad width past M1.b, the extracted stage carried 2.67 fF on in and out, against
+# 2.85 fF at 0.18, 2.74 fF at 0.33, 2.68 fF at 0.63 and 2.72 fF at 0.78 um
 PLAN = {"rail": 0.30, "io_gap": 0.625, "in_clearance": 0.48}
 
 # no rhigh is drawn on this kit, no rule bounds Cont on GatPoly against pSD, and none bounds a via under the MIM

@@ -232,7 +232,7 @@ RESISTOR = {
 UNDER_MIM = {"rule": "capm.10", "layers": ("nwell", "diff", "tap", "poly", "li1", "met1")}
 
 # the cells' plan, um: width of the route1 rails, the route1 gap each side of the stage's in/out track, and the
-# local gap from the stage's in pad to its out column
+# local gap from the stage's in pad to its out column's cut
 PLAN = {"rail": 0.34, "io_gap": 0.625, "in_clearance": 0.17}
 
 # psdm and nsdm are both drawn here, so the p implant keeps no spacing of its own to n diffusion or nfet gates,
