@@ -226,3 +226,160 @@ VIAS = {
     "Via4": {"size": "V4.a", "space": "V4.b", "below": ("V4.c", "V4.c1"), "above": ("M5.c", "M5.c1")},
     "TopVia1": {"size": "TV1.a", "space": "TV1.b", "below": ("TV1.c", "TV1.c"), "above": ("TV1.d", "TV1.d")},
 }
+
+# the kit's DRC deck states no rule on what lies under a MIM: its MIM rules, MIM.a to MIM.h, bound the MIM,
+# its Metal5 plate, TopMetal1 beside it and the vias on it; so no UNDER_MIM is stated, and the layout check
+# refuses to judge the layers under a MIM here
+UNDER_MIM = None
+
+# the cells' plan, um: width of the route1 rails, the route1 gap each side of the stage's in/out track, and the
+# local gap from the stage's in pad to its out column's cut
+# with 0.48 um of local gap, a pad width past M1.b, the extracted stage carried 2.67 fF on in and out, against
+# 2.85 fF at 0.18, 2.74 fF at 0.33, 2.68 fF at 0.63 and 2.72 fF at 0.78 um
+PLAN = {"rail": 0.30, "io_gap": 0.625, "in_clearance": 0.48}
+
+# no rhigh is drawn on this kit, no rule bounds Cont on GatPoly against pSD, and none bounds a via under the MIM
+LACKS = (
+    "resistor_body", "resistor_implant", "resistor_implant.width", "resistor_implant.poly_enclosure",
+    "pplus.resistor_enclosure", "contact.slot_width", "contact.slot_length", "contact.pad_implant_space",
+    "mim.cut_below_space",
+)
+
+# the generators' layer and rule roles, each with the layer or rule of this kit that takes it
+ROLES = {
+    # front end; taps are Activ, n-type where no pSD covers them
+    "diffusion": "Activ",
+    "diffusion.space": "Act.b",
+    "diffusion.beyond_gate": "Act.c",
+    "tap": "Activ",
+    "poly": "GatPoly",
+    "poly.width": "Gat.a",
+    "poly.space": "Gat.b",
+    "poly.endcap": "Gat.c",
+    "nwell": "NWell",
+    "nwell.space": "NW.b",
+    "nwell.diffusion_enclosure": "NW.c",
+    "nwell.tap_enclosure": "NW.e",
+    "nwell.substrate_tap_space": "NW.f",
+    "low_vt": None,
+    "low_vt.gate_enclosure": None,
+    "low_vt.gate_space": None,
+
+    # implants
+    "nplus": None,
+    "nplus.space": None,
+    "nplus.diffusion_enclosure": None,
+    "nplus.tap_enclosure": None,
+    "pplus": "pSD",
+    "pplus.space": "pSD.b",
+    "pplus.diffusion_enclosure": "pSD.c",
+    "pplus.tap_enclosure": "pSD.c1",
+    "pplus.resistor_enclosure": None,
+    "pplus.gate_enclosure": "pSD.i",
+    "pplus.nfet_gate_space": "pSD.j",
+    "pplus.ntap_space": "pSD.d1",
+    "poly_block": None,
+    "poly_block.space": None,
+    "poly_block.contact_enclosure": None,
+    "poly_block.resistor_enclosure": None,
+
+    # contacts to diffusion, tap and poly
+    "contact": "Cont",
+    "contact.size": "Cnt.a",
+    "contact.space": "Cnt.b",
+    "contact.diffusion_enclosure": "Cnt.c",
+    "contact.diffusion_enclosure_end": "Cnt.c",
+    "contact.tap_enclosure_end": "Cnt.c",
+    "contact.poly_enclosure": "Cnt.d",
+    "contact.poly_enclosure_end": "Cnt.d",
+    "contact.gate_space": "Cnt.f",
+    "contact.pad_diffusion_space": "Cnt.e",
+    "contact.pad_implant_space": None,
+    "contact.enclosure_above_end": "M1.c1",
+    "contact.slot_width": None,
+    "contact.slot_length": None,
+
+    # poly resistor
+    "resistor_body": None,
+    "resistor_implant": None,
+    "resistor_implant.width": None,
+    "resistor_implant.poly_enclosure": None,
+
+    # the stack by level, as STACK, CUTS, ROUTING and VIAS give it
+    "local": "Metal1",
+    "local.width": "M1.a",
+    "local.space": "M1.b",
+    "local.area": "M1.d",
+    "cut1": "Via1",
+    "cut1.size": "V1.a",
+    "cut1.space": "V1.b",
+    "cut1.enclosure_below": "V1.c",
+    "cut1.enclosure_below_end": "V1.c1",
+    "cut1.enclosure_above": "M2.c",
+    "cut1.enclosure_above_end": "M2.c1",
+    "route1": "Metal2",
+    "route1.width": "M2.a",
+    "route1.space": "M2.b",
+    "route1.area": "M2.d",
+    "cut2": "Via2",
+    "cut2.size": "V2.a",
+    "cut2.space": "V2.b",
+    "cut2.enclosure_below": "V2.c",
+    "cut2.enclosure_below_end": "V2.c1",
+    "cut2.enclosure_above": "M3.c",
+    "cut2.enclosure_above_end": "M3.c1",
+    "route2": "Metal3",
+    "route2.width": "M3.a",
+    "route2.space": "M3.b",
+    "route2.area": "M3.d",
+    "cut3": "Via3",
+    "cut3.size": "V3.a",
+    "cut3.space": "V3.b",
+    "cut3.enclosure_below": "V3.c",
+    "cut3.enclosure_below_end": "V3.c1",
+    "cut3.enclosure_above": "M4.c",
+    "cut3.enclosure_above_end": "M4.c1",
+    "route3": "Metal4",
+    "route3.width": "M4.a",
+    "route3.space": "M4.b",
+    "route3.area": "M4.d",
+    "cut4": "Via4",
+    "cut4.size": "V4.a",
+    "cut4.space": "V4.b",
+    "cut4.enclosure_below": "V4.c",
+    "cut4.enclosure_below_end": "V4.c1",
+    "cut4.enclosure_above": "M5.c",
+    "cut4.enclosure_above_end": "M5.c1",
+    "route4": "Metal5",
+    "route4.width": "M5.a",
+    "route4.space": "M5.b",
+    "route4.area": "M5.d",
+    "cut5": "TopVia1",
+    "cut5.size": "TV1.a",
+    "cut5.space": "TV1.b",
+    "cut5.enclosure_below": "TV1.c",
+    "cut5.enclosure_below_end": "TV1.c",
+    "cut5.enclosure_above": "TV1.d",
+    "cut5.enclosure_above_end": "TV1.d",
+    "route5": "TopMetal1",
+    "route5.width": "TM1.a",
+    "route5.space": "TM1.b",
+    "route5.area": None,
+
+    # mim capacitor; Vmim lands on the MIM as the kit's own cap_cmim draws it, and TopVia1 joins Metal5 to
+    # TopMetal1 elsewhere
+    "mim_bottom": "Metal5",
+    "mim_bottom.space": "M5.b",
+    "mim": "MIM",
+    "mim.width": "MIM.a",
+    "mim.space": "MIM.b",
+    "mim.enclosure_below": "MIM.c",
+    "mim.cut_below_space": None,
+    "mim.unrelated_metal_space": "MIM.e",
+    "mim_cut": "Vmim",
+    "mim_cut.size": "TV1.a",
+    "mim_cut.space": "TV1.b",
+    "mim_cut.enclosure_below": "MIM.d",
+    "mim_cut.enclosure_above": "TV1.d",
+    "mim_top": "TopMetal1",
+}
