@@ -30,24 +30,24 @@ SIZES = {
     },
     "sg13g2": {
         # stage; no load capacitor, since every fF on a stage node costs about 43 ps of fast end
-        "inv_n": {"w": 2.5, "l": 0.13, "nf": 1},
-        "inv_p": {"w": 5.0, "l": 0.13, "nf": 1},
-        "starve_n": {"w": 2.5, "l": 0.13, "nf": 12},
-        "starve_p": {"w": 5.0, "l": 0.13, "nf": 12},
+        "inv_n": {"w": 3.0, "l": 0.13, "nf": 1},
+        "inv_p": {"w": 6.0, "l": 0.13, "nf": 1},
+        "starve_n": {"w": 3.0, "l": 0.13, "nf": 12},
+        "starve_p": {"w": 6.0, "l": 0.13, "nf": 12},
         "buf_n": {"w": 0.3, "l": 0.13, "nf": 1},
         "buf_p": {"w": 0.6, "l": 0.13, "nf": 1},
         "load_cap": {"w": 1.5, "l": 1.5, "count": 0},
-        # bias; diodes of the starving devices' length, one to thirty
+        # bias; diodes of the starving devices' length, one to thirty-six
         "ctrl_n": {"w": 2.0, "l": 0.13, "nf": 2},
         "diode_p": {"w": 2.0, "l": 0.13, "nf": 1},
-        "mirror_p": {"w": 2.0, "l": 0.13, "nf": 1},
+        "mirror_p": {"w": 2.0, "l": 0.13, "nf": 2},
         "diode_n": {"w": 1.0, "l": 0.13, "nf": 1},
         # floor referenced to the clock; floor_n is far longer than its diode, so the kit's reverse short-channel
         # effect raises the floor at the cold corners, where the stage needs more current
         "charge_p": {"w": 1.0, "l": 0.13, "nf": 1},
         "dump_n": {"w": 1.0, "l": 0.13, "nf": 1},
         "floor_cap": {"w": 1.25, "l": 1.25, "count": 4},
-        "dump_d": {"w": 5.0, "l": 0.13, "nf": 8},
+        "dump_d": {"w": 10.0, "l": 0.13, "nf": 4},
         "floor_n": {"w": 2.0, "l": 2.0, "nf": 2},
     },
 }

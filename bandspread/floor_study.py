@@ -13,7 +13,7 @@ A variant takes the place of the bias's floor:
   follow:N          N load capacitors charged from a follower held one Vgs above vss, whose current is mirrored
                     (needs a low-Vt pfet, sky130 only)
 
-Every run holds vctrl at the bottom of the range for a hundred periods and prints the delay from tap 0 to tap 16
+Every run holds vctrl at the bottom of the range for 100 periods on sky130 and 200 on sg13g2 and prints the delay from tap 0 to tap 16
 on the third rising edge and on two edges of the last periods, and the swing of the last stage node there.
 """
 
@@ -137,7 +137,7 @@ def run(kit, corner, variant, allowance=None, table=None):
     table = table or sizing.sizes(kit)
     leg = floor_leg(kit, variant, table["load_cap"])
     wiring = sizing.kit_allowance(kit) if allowance is None else allowance
-    text = sizing.deck(kit, corner, sizing.line_netlist(wiring), sizing.end_control(corner, sizing.BOTTOM), table)
+    text = sizing.deck(kit, corner, sizing.line_netlist(wiring), sizing.end_control(corner, sizing.BOTTOM[kit]), table)
     if leg is not None:
         text = with_floor(text, leg)
     with tempfile.TemporaryDirectory() as workdir:

@@ -16,14 +16,15 @@ from bandspread.kits import load
 
 ROOT = Path(__file__).resolve().parent.parent
 STAGES = 16
-# wiring on every stage node: the drawn sky130 stage's out and in together extract at 3.042 fF (make wiring).
-# The sg13g2 value is a placeholder until its drawn stage is extracted.
-ALLOWANCE = {"sky130": 3.1e-15, "sg13g2": 1.0e-15}
+# wiring on every stage node: the drawn stage's out and in together extract at 3.042 fF on sky130 and
+# 2.911 fF on sg13g2 (make wiring)
+ALLOWANCE = {"sky130": 3.1e-15, "sg13g2": 3.0e-15}
 SWEEP_POINTS = 13
 # periods before the sweep and the lock run read the line, and the length of the runs at either end
 SETTLE = 20
 TOP = 20
-BOTTOM = 100
+# the floor starts from nothing and slews the starving gates at a few uA, which takes longer at 1 GHz
+BOTTOM = {"sky130": 100, "sg13g2": 200}
 # two successive periods agree within this share of the period once the line has settled
 RESIDUAL = 0.001
 
@@ -385,7 +386,7 @@ def study(kit, corner, table=None, allowance=None, keep=None):
         delays = [first(found, f"sweep{i}") for i in range(len(points))]
         result = {"corner": corner["name"], "sweep": list(zip(points, delays))}
         result["top"] = run_end(kit, corner, body, high, TOP, table, workdir)
-        result["bottom"] = run_end(kit, corner, body, low, BOTTOM, table, workdir)
+        result["bottom"] = run_end(kit, corner, body, low, BOTTOM[kit], table, workdir)
         result["delay_fast"] = settled(result["top"], period)
         result["delay_slow"] = settled(result["bottom"], period)
         lock = lock_point(result["sweep"], period)
