@@ -40,13 +40,13 @@ SIZES = {
         # bias; diodes of the starving devices' length, one to thirty-six
         "ctrl_n": {"w": 2.0, "l": 0.13, "nf": 2},
         "diode_p": {"w": 2.0, "l": 0.13, "nf": 1},
-        "mirror_p": {"w": 2.0, "l": 0.13, "nf": 2},
+        "mirror_p": {"w": 2.0, "l": 0.13, "nf": 1},
         "diode_n": {"w": 1.0, "l": 0.13, "nf": 1},
         # floor referenced to the clock; floor_n is far longer than its diode, so the kit's reverse short-channel
         # effect raises the floor at the cold corners, where the stage needs more current
         "charge_p": {"w": 1.0, "l": 0.13, "nf": 1},
         "dump_n": {"w": 1.0, "l": 0.13, "nf": 1},
-        "floor_cap": {"w": 1.25, "l": 1.25, "count": 4},
+        "floor_cap": {"w": 1.185, "l": 1.185, "count": 4},
         "dump_d": {"w": 10.0, "l": 0.13, "nf": 4},
         "floor_n": {"w": 2.0, "l": 2.0, "nf": 2},
     },
