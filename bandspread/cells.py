@@ -606,6 +606,7 @@ def first_column(kit, fingers, net):
 
 def plate_tie(d, x, y):
     """Cuts centred at (x, y) that tie a mim_bottom plate to route1 below, with their landings."""
+    x, y = snap(x), snap(y)
     half1, half2 = d.r("cut2.size") // 2, d.r("cut3.size") // 2
     d.box("cut2", x - half1, y - half1, x + half1, y + half1)
     climb(d, x, y, "route2", "mim_bottom")

@@ -211,6 +211,7 @@ def climb(d, x, y, lower, upper):
     grown to the level's minimum width and area. The landings on `lower` and `upper` are the caller's.
     Returns the landings drawn, by conductor role.
     """
+    x, y = snap(x), snap(y)
     low, high = d.level(lower), d.level(upper)
     if low >= high:
         raise LayoutError(f"{lower} does not lie under {upper} in the stack of kit {d.kit.NAME}")

@@ -467,3 +467,37 @@ def test_a_lone_route1_landing_runs_on_to_its_minimum_area(grow):
         assert landing.width() * landing.height() >= d.area("route1.area")
         assert landing.width() * (landing.height() - 5) < d.area("route1.area")
         assert (landing.bottom == -end) == (grow == "up") and (landing.top == size + end) == (grow == "down")
+
+
+def off_grid(cell, grid):
+    """Points of every shape in the cell that lie off the grid (database units)."""
+    found = []
+    for index in cell.layout().layer_indexes():
+        for shape in cell.each_shape(index):
+            if shape.is_text():
+                continue
+            for point in shape.polygon.each_point_hull():
+                if point.x % grid or point.y % grid:
+                    found.append((point.x, point.y))
+    return found
+
+
+def test_off_grid_finds_a_point_off_the_grid():
+    drawing = primitives.Drawing(load(KIT), "grid")
+    drawing.box("local", 0, 0, 170, 172)
+    assert sorted(off_grid(drawing.cell, 5)) == [(0, 172), (170, 172)]
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+@pytest.mark.parametrize("cell", cells.CELLS)
+def test_cells_lie_on_the_grid(kit_name, cell):
+    drawing = cells.draw(kit_name, cell)
+    assert off_grid(drawing.cell, primitives.nm(load(kit_name).GRID)) == []
+
+
+@pytest.mark.parametrize("kit_name, unit", [("sky130", 1.505), ("sg13g2", 1.185), ("sg13g2", 1.195)])
+def test_floor_units_of_an_odd_grid_count_stay_on_the_grid(kit_name, unit):
+    table = {name: dict(values) for name, values in sizes(kit_name).items()}
+    table["floor_cap"].update(w=unit, l=unit)
+    drawing = cells.delay_bias(load(kit_name), table)
+    assert off_grid(drawing.cell, primitives.nm(load(kit_name).GRID)) == []
