@@ -30,8 +30,8 @@ SIZES = {
     },
     "sg13g2": {
         # stage; no load capacitor, since every fF on a stage node costs about 43 ps of fast end
-        "inv_n": {"w": 3.0, "l": 0.13, "nf": 1},
-        "inv_p": {"w": 6.0, "l": 0.13, "nf": 1},
+        "inv_n": {"w": 3.5, "l": 0.13, "nf": 1},
+        "inv_p": {"w": 5.5, "l": 0.13, "nf": 1},
         "starve_n": {"w": 3.0, "l": 0.13, "nf": 12},
         "starve_p": {"w": 6.0, "l": 0.13, "nf": 12},
         "buf_n": {"w": 0.3, "l": 0.13, "nf": 1},
@@ -46,7 +46,7 @@ SIZES = {
         # effect raises the floor at the cold corners, where the stage needs more current
         "charge_p": {"w": 1.0, "l": 0.13, "nf": 1},
         "dump_n": {"w": 1.0, "l": 0.13, "nf": 1},
-        "floor_cap": {"w": 1.185, "l": 1.185, "count": 4},
+        "floor_cap": {"w": 1.15, "l": 1.15, "count": 4},
         "dump_d": {"w": 10.0, "l": 0.13, "nf": 4},
         "floor_n": {"w": 2.0, "l": 2.0, "nf": 2},
     },
