@@ -67,7 +67,7 @@ def main(argv=None):
     parser.add_argument("--nominal", action="store_true", help="the same runs without the mismatch models")
     parser.add_argument("--set", action="append", default=[], metavar="DEVICE.KEY=VALUE")
     parser.add_argument("--allowance", type=float, metavar="FF",
-                        help="wiring capacitance on every stage node, in fF (3.1 on sky130, 1.0 on sg13g2)")
+                        help="wiring capacitance on every stage node, in fF (3.1 on sky130, 3.0 on sg13g2)")
     parser.add_argument("points", nargs="+", metavar="CORNER:VCTRL")
     args = parser.parse_args(argv)
     table = sizing.table_with(args.kit, args.set, parser.error)

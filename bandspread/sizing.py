@@ -443,7 +443,7 @@ def study_arguments(parser):
     parser.add_argument("--corners", default="")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--allowance", type=float, metavar="FF",
-                        help="wiring capacitance on every stage node, in fF (3.1 on sky130, 1.0 on sg13g2)")
+                        help="wiring capacitance on every stage node, in fF (3.1 on sky130, 3.0 on sg13g2)")
     parser.add_argument("--set", action="append", default=[], metavar="DEVICE.KEY=VALUE",
                         help="try a size other than the table's, e.g. starve_n.l=0.6")
 
