@@ -35,7 +35,7 @@ SIZES = {
         "starve_n": {"w": 3.0, "l": 0.13, "nf": 12},
         "starve_p": {"w": 6.0, "l": 0.13, "nf": 12},
         "buf_n": {"w": 0.3, "l": 0.13, "nf": 1},
-        "buf_p": {"w": 0.6, "l": 0.13, "nf": 1},
+        "buf_p": {"w": 0.45, "l": 0.13, "nf": 1},
         "load_cap": {"w": 1.5, "l": 1.5, "count": 0},
         # bias; diodes of the starving devices' length, one to thirty-six
         "ctrl_n": {"w": 2.0, "l": 0.13, "nf": 2},
@@ -43,12 +43,13 @@ SIZES = {
         "mirror_p": {"w": 2.0, "l": 0.13, "nf": 1},
         "diode_n": {"w": 1.0, "l": 0.13, "nf": 1},
         # floor referenced to the clock; floor_n is far longer than its diode, so the kit's reverse short-channel
-        # effect raises the floor at the cold corners, where the stage needs more current
+        # effect raises the floor at the cold corners, where the stage needs more current, and its 1.5 um sets
+        # that rise between ss_n40C_1v08 and ff_n40C_1v20
         "charge_p": {"w": 1.0, "l": 0.13, "nf": 1},
         "dump_n": {"w": 1.0, "l": 0.13, "nf": 1},
         "floor_cap": {"w": 1.15, "l": 1.15, "count": 4},
         "dump_d": {"w": 10.0, "l": 0.13, "nf": 4},
-        "floor_n": {"w": 2.0, "l": 2.0, "nf": 2},
+        "floor_n": {"w": 1.6, "l": 1.5, "nf": 2},
     },
 }
 

@@ -17,7 +17,7 @@ from bandspread.kits import load
 ROOT = Path(__file__).resolve().parent.parent
 STAGES = 16
 # wiring on every stage node: the drawn stage's out and in together extract at 3.042 fF on sky130 and
-# 2.952 fF on sg13g2 (make wiring)
+# 2.956 fF on sg13g2 (make wiring)
 ALLOWANCE = {"sky130": 3.1e-15, "sg13g2": 3.0e-15}
 SWEEP_POINTS = 13
 # periods before the sweep and the lock run read the line, and the length of the runs at either end
