@@ -25,6 +25,9 @@ SETTLE = 20
 TOP = 20
 # the floor starts from nothing and slews the starving gates at a few uA, which takes longer at 1 GHz
 BOTTOM = {"sky130": 100, "sg13g2": 200}
+# simulator options after method=gear; the sg13g2 operating point at the top of the range fails at ss_n40C_1v20
+# without a shunt, and 1 Tohm on every node carries about a pA
+OPTIONS = {"sky130": "", "sg13g2": " rshunt=1e12"}
 # two successive periods agree within this share of the period once the line has settled
 RESIDUAL = 0.001
 
@@ -224,7 +227,7 @@ def deck(kit, corner, body, control, table=None):
         cells_netlist(kit, table),
         f".param vdd={vdd} fclk={params['fclk']} tap_load={params['tap_load']} ctrl={params['ctrl_margin']}",
         f".temp {corner['temp']}",
-        ".option method=gear",
+        f".option method=gear{OPTIONS[kit]}",
         "Vdd vdd 0 {vdd}",
         "Vctrl vctrl 0 {ctrl}",
         f"Vclk clk 0 pulse(0 {vdd} 0.2n 20p 20p {period / 2 - 20e-12:g} {period:g})",
