@@ -337,6 +337,10 @@ def end_control(corner, periods):
         "echo swing_n16 = $&hi16",
         "echo swing_tap16 = $&lot",
         "echo swing_tap16 = $&hit",
+        f"meas tran gate_p avg v(vbp) from={last:g} to={stop:g}",
+        f"meas tran gate_n avg v(vbn) from={last:g} to={stop:g}",
+        "echo gate_p = $&gate_p",
+        "echo gate_n = $&gate_n",
     ]
     return "\n".join(body)
 
@@ -374,7 +378,8 @@ def run_end(kit, corner, body, vctrl, periods, table, workdir):
     found = figures(run_ngspice(kit, text, workdir))
     return {"third": first(found, "third"), "late": first(found, "late"), "last": first(found, "last"),
             "swing_n16": found.get("swing_n16", [math.nan, math.nan]),
-            "swing_tap16": found.get("swing_tap16", [math.nan, math.nan])}
+            "swing_tap16": found.get("swing_tap16", [math.nan, math.nan]),
+            "gate_p": first(found, "gate_p"), "gate_n": first(found, "gate_n")}
 
 
 def study(kit, corner, table=None, allowance=None, keep=None):
@@ -424,18 +429,21 @@ def share(value, reference, period):
 
 def report(results, kit):
     rows = ["| corner | fast (ns) | fast, third edge (% of period) | slow (ns) | slow, third edge (% of period) "
-            "| tap 16 at bottom (V) | lock vctrl (V) | rise - fall (ps) | supply (mA) | duty (%) |",
-            "|---|---|---|---|---|---|---|---|---|---|"]
+            "| tap 16 at bottom (V) | top, vbp and vdd - vbn (V) | lock vctrl (V) | rise - fall (ps) | supply (mA) "
+            "| duty (%) |",
+            "|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in results:
         period = 1 / next(c for c in corners(kit) if c["name"] == r["corner"])["params"]["fclk"]
         imbalance = (r.get("stage_rise", math.nan) - r.get("stage_fall", math.nan)) * 1e12
         duty = r.get("duty") or [math.nan]
         lock = r["vctrl_lock"]
         swing = r["bottom"]["swing_tap16"]
+        vdd = next(c for c in corners(kit) if c["name"] == r["corner"])["vdd"]
+        gates = f"{r['top'].get('gate_p', math.nan):.3f}, {vdd - r['top'].get('gate_n', math.nan):.3f}"
         rows.append(
             f"| {r['corner']} | {r['delay_fast'] * 1e9:.3f} | {share(r['top']['third'], r['delay_fast'], period):+.2f} | "
             f"{r['delay_slow'] * 1e9:.3f} | {share(r['bottom']['third'], r['delay_slow'], period):+.2f} | "
-            f"{swing[0]:.2f} to {swing[1]:.2f} | {'none' if lock is None else f'{lock:.3f}'} | {imbalance:.1f} | "
+            f"{swing[0]:.2f} to {swing[1]:.2f} | {gates} | {'none' if lock is None else f'{lock:.3f}'} | {imbalance:.1f} | "
             f"{r.get('supply', math.nan) * 1e3:.3f} | {min(duty) * 100:.1f} to {max(duty) * 100:.1f} |")
     return "\n".join(rows)
 

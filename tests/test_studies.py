@@ -1,5 +1,6 @@
 import copy
 import math
+import re
 import tempfile
 
 import pytest
@@ -171,3 +172,20 @@ def test_mismatch_edges_follow_the_line_after_it_settles():
     assert f"meas tran b0 when v(n0)=0.81 fall=1 td={start:g}" in lines
     assert "meas tran b1 when v(n1)=0.81 rise=1 td=$&b0" in lines
     assert "echo edge 16 $&a16 $&b16" in lines
+
+
+def test_gate_voltages_at_the_top_agree_with_the_bias_alone():
+    # a second simulation: the bias without its stages at its operating point, clock low, control at the top
+    corner = next(c for c in sizing.corners("sky130") if c["name"] == "tt_125C_1v80")
+    vctrl = corner["vdd"] - corner["params"]["ctrl_margin"]
+    body = sizing.line_netlist(sizing.kit_allowance("sky130"))
+    with tempfile.TemporaryDirectory() as workdir:
+        top = sizing.run_end("sky130", corner, body, vctrl, sizing.TOP, None, workdir)
+        alone = sizing.deck("sky130", corner, "Xbias clk vctrl vbn vbp vdd 0 delay_bias",
+                            "op\nprint v(vbp) v(vbn)").replace(
+            f"ctrl={corner['params']['ctrl_margin']}", f"ctrl={vctrl:.5f}")
+        text = sizing.run_ngspice("sky130", alone, workdir)
+    found = dict(re.findall(r"^v\((vb[np])\) = ([-+0-9.eE]+)", text, re.M))
+    assert top["gate_p"] == pytest.approx(float(found["vbp"]), abs=0.02)
+    assert top["gate_n"] == pytest.approx(float(found["vbn"]), abs=0.02)
+    assert top["gate_p"] < 0.3 * corner["vdd"] < top["gate_n"]
