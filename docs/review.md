@@ -14,7 +14,7 @@ project, or the part that is not built yet. A finding whose part is not built ye
 | DR-3 | noise sized once, wrong at hot corners | the jitter bench and the `noise_static` study | not built yet |
 | DR-4 | odd taps inverted, wrong edge pairing | the sizing study pairs stage edges by edge number (`bandspread/sizing.py`, lock run); the lock bench's pairing and its tests come with the lock bench | partly: sizing study only |
 | DR-5 | rise and fall imbalance | the sizing study at all twelve corners, column rise - fall, and duty on five taps (delay line datasheet, Sizing); the 20 ps rule is retired in the plan, because the imbalance changes sign with temperature | open: -35.8 to +33.1 ps, duty 48.1 to 52.0 %; tap error and duty on every tap come with the lock bench |
-| DR-6 | SG13G2 fast end | the SG13G2 sizing | not built yet |
+| DR-6 | SG13G2 fast end | the SG13G2 sizing study at all twelve corners with the drawn stage's 2.956 fF of wiring (delay line datasheet, SG13G2, Sizing) | covered on the schematic: 0.793 ns at ss_125C_1v08 against 0.8075 ns; the range bench comes with the whole line |
 | DR-7 | a MOS floor leg cannot hold the bottom of the range | the floor is now referenced to the clock (four units of the stage's load capacitor, charged to `vdd` and emptied into a low-Vt diode, mirrored onto `vbp`); the floor study's attempts and the sizing study's bottom run at all twelve corners, on settled edges and the swing of tap 16 (delay line datasheet, Bottom of the control range) | partly: the clock passes at every corner and the slow end meets 2.415 ns everywhere, 2.470 ns at tt_125C_1v80; below two periods is missed at ss_n40C_1v62 (4.456 ns) |
 | DR-8 | primitives and charge pump could never pass `spec` | the primitives and charge pump configurations | not built yet |
 | DR-9 | a crashed stretch bench passes as a note | `make test` runs `python -m bandspread.stretch` on each report; `tests/test_stretch.py` | covered; a stretch row whose bench does not exist yet is printed as not built, because signoff refuses a pending row for it |
@@ -27,7 +27,7 @@ project, or the part that is not built yet. A finding whose part is not built ye
 
 | id | case | result | covered by |
 |---|---|---|---|
-| R2-1 | mismatch is sampled only at SS, where the starving devices matter least | held: with the first stage the mismatch probe gave 0.706 % of the period at `ff_n40C_1v62` against 0.452 % at `ss_n40C_1v62`; with the present stage it gives 0.252 % at `ff_n40C_1v80`, 0.188 % at `ff_n40C_1v62` and 0.120 % at `ss_n40C_1v62` (delay line datasheet, Mismatch) | pending row `delay_line_sky130:spec:tap_error_mismatch` asks for a project row with 40 samples at `ff_n40C_1v80` with the lock bench |
+| R2-1 | mismatch is sampled only at SS, where the starving devices matter least | held: with the first stage the mismatch probe gave 0.706 % of the period at `ff_n40C_1v62` against 0.452 % at `ss_n40C_1v62`; with the present stage it gives 0.252 % at `ff_n40C_1v80`, 0.188 % at `ff_n40C_1v62` and 0.120 % at `ss_n40C_1v62` (delay line datasheet, Mismatch); on SG13G2 0.183 % at `ff_125C_1v20` against 0.103 % at `ss_n40C_1v08` and 0.098 % at `ss_125C_1v08` | pending rows `delay_line_sky130:spec:tap_error_mismatch` and `delay_line_sg13g2:spec:tap_error_mismatch` ask for project rows with 40 samples at `ff_n40C_1v80` and `ff_125C_1v20` with the lock bench |
 | R2-2 | jitter leaves out bias noise, which moves all stages together | held for the plan | pending row `delay_line_sky130:spec:jitter`: one shared trnoise source on each bias rail, sized from `.noise` of the bias |
 | R2-3 | a line that stops passing the clock at the bottom can pass `delay_slow` | held, and shown on the schematic with the first stage: the third rising edge at `ff_n40C_1v80` crossed the line in 2.798 ns while the fifteenth never reached tap 16 | the sizing and floor studies judge the bottom on late edges and on the swing of the last node; pending row `delay_line_sky130:spec:delay_slow` sets the rule for the range bench |
 | R2-4 | the pump's up input is naturally active low, with no idle check | held for the plan | pending rows `charge_pump_*`: port `up_n`, active low, and an idle check with both inputs off |
@@ -37,8 +37,8 @@ project, or the part that is not built yet. A finding whose part is not built ye
 
 | id | finding | covered by | state |
 |---|---|---|---|
-| SR-1 | the bias settles over many periods | the sizing study's third-edge rule at both ends of the range; benches read settled edges by following one edge through every tap (delay line datasheet, Settling) | partly: met at the top, 0.04 % of the period at most; missed at the bottom, where the clocked floor starts from nothing at the operating point (1.8 to 3.7 periods off) |
+| SR-1 | the bias settles over many periods | the sizing study's third-edge rule at both ends of the range; benches read settled edges by following one edge through every tap (delay line datasheet, Settling, on both kits) | partly: met at the top, 0.04 % of the period at most on SKY130 and 0.05 % on SG13G2; missed at the bottom, where the clocked floor starts from nothing at the operating point (1.8 to 3.7 periods off on SKY130, 0.5 to 66 on SG13G2) |
 | SR-2 | the load capacitor's own corners | the studies place the kit's MIM device at the corner's capacitor model with the drawn stage's extracted 3.1 fF of wiring (`bandspread/sizing.py`, `make wiring`, `tests/test_wiring.py`) | covered |
-| SR-3 | no resistor floor holds the window | the clocked floor and three recorded attempts in the floor study (delay line datasheet, Bottom of the control range) | partly: as DR-7 |
-| SR-4 | SG13G2 cannot carry a load capacitor | the load capacitor is a row of the size table; the SG13G2 table | not built yet |
+| SR-3 | no resistor floor holds the window | the clocked floor and three recorded attempts in the floor study (delay line datasheet, Bottom of the control range); on SG13G2 the same floor with a short diode and a long floor_n (delay line datasheet, SG13G2, Bottom of the control range) | partly: as DR-7 on SKY130; met on the SG13G2 schematic |
+| SR-4 | SG13G2 cannot carry a load capacitor | the load capacitor is a row of the size table with a count of 0 on SG13G2, left out by the netlist mapper and the layout (`tests/test_netlist_kits.py`, `tests/test_layout.py`); the same clocked floor with a short diode and a long floor_n; the SG13G2 sizing study (delay line datasheet, SG13G2) | covered on the schematic: slow end 1.238 to 1.969 ns, fast end 0.793 ns at most; the starving gates at the top stand near but not at the rails (SG13G2, Sizing) |
 | SR-5 | bias noise in the jitter figure | the jitter bench, with trnoise sources on the bias devices | not built yet |
