@@ -47,7 +47,7 @@ wiring: all
 		$(PYTHON) -m bandspread.wiring --kit $(kit) build/extracted/delay_stage.spice &&) true
 
 sizing:
-	$(PYTHON) -m bandspread.sizing --kit sky130 --jobs 4
+	$(foreach kit,$(KITS),$(PYTHON) -m bandspread.sizing --kit $(kit) --jobs 4 &&) true
 
 clean:
 	rm -rf build

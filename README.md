@@ -28,7 +28,7 @@ code imports today (pytest, klayout).
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification benches |
 | xschem 3.4.7 | schematics and their netlists |
 | Magic, Netgen, KLayout | run by `signoff` for DRC, LVS and extraction |
-| ngspice 45 | the sizing study and the benches |
+| ngspice 45 | the sizing study and the benches; on SG13G2 with the kit's PSP models as OSDI, from a `.spiceinit` that every run writes |
 
 `signoff` is required. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything still failing is listed, with its reason, in `signoff/pending`, which CI prints.

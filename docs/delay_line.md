@@ -217,3 +217,167 @@ Figures from `signoff run signoff/delay_line_sky130.toml` at commits 0b21d8b and
 The stage node of the line is this stage's `out` joined to the next stage's `in`. In the extracted stage
 (`make wiring`, commit 84e7dd2) `out` carries 2.362 fF and `in` 0.680 fF of wiring, 3.042 fF together, besides the
 load capacitor. The studies carry 3.1 fF on every stage node, and `make wiring` fails if the drawn stage exceeds it.
+
+## SG13G2
+
+### Size table
+
+W is the width of one finger. The table is `SIZES["sg13g2"]` in `bandspread/delay_line.py`. Every device is the
+kit's `sg13_lv_nmos` or `sg13_lv_pmos`, and the floor capacitor is `cap_cmim`.
+
+| device | W (um) | L (um) | fingers |
+|---|---|---|---|
+| starve_n | 3.0 | 0.13 | 12 |
+| starve_p | 6.0 | 0.13 | 12 |
+| inv_n | 3.5 | 0.13 | 1 |
+| inv_p | 5.5 | 0.13 | 1 |
+| buf_n | 0.3 | 0.13 | 1 |
+| buf_p | 0.45 | 0.13 | 1 |
+| load_cap | not placed (count 0) | | |
+| ctrl_n | 2.0 | 0.13 | 2 |
+| diode_p, mirror_p | 2.0 | 0.13 | 1 |
+| diode_n | 1.0 | 0.13 | 1 |
+| charge_p, dump_n | 1.0 | 0.13 | 1 |
+| floor_cap (cap_cmim, four units) | 1.15 | 1.15 | |
+| dump_d | 10.0 | 0.13 | 4 |
+| floor_n | 1.6 | 1.5 | 2 |
+
+Each starving device is 36 times the bias diode on its side, all at the minimum length, so that a small ctrl_n can
+pull `vbp` near `vss` against a small diode at the top of the range. ctrl_n is kept
+small because at 0.2 V and ff_125C_1v20 its 4 um conduct 1.37 uA (a scratch DC deck at 0.7 V on the drain), which
+the mirror multiplies into the stages. With that leakage alone (floor study, `current:0`) the line at ff_125C_1v20
+runs at about 3.1 ns and has not settled in 200 periods, far slower than the floor holds it.
+
+The stage node carries no load capacitor. The tap buffer's pfet of 0.45 um against the nfet's 0.3 um sets the duty
+cycle of the taps; with a pfet of 0.6 um the sizing study read up to 53.6 % at ss_n40C_1v08 (commit b8a9b1a).
+
+### Sizing
+
+The study is the one of the SKY130 line, with the PSP models loaded as OSDI from a `.spiceinit` that every run
+writes. Every stage node carries 3.0 fF of wiring, the drawn stage's 2.956 fF (Layout), and every node has a
+1 Tohm shunt, without which ngspice finds no operating point at the top of the range at ss_n40C_1v20. The bottom
+of the range runs for 200 periods.
+
+    python -m bandspread.sizing --kit sg13g2 --jobs 8    # commit a64557b
+
+| corner | fast (ns) | fast, third edge (% of period) | slow (ns) | slow, third edge (% of period) | tap 16 at bottom (V) | top, vbp and vdd - vbn (V) | lock vctrl (V) | rise - fall (ps) | supply (mA) | duty (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_n40C_1v20 | 0.493 | +0.00 | 1.313 | +920.03 | -0.02 to 1.23 | 0.087, 0.240 | 0.462 | -2.5 | 0.812 | 50.2 to 50.9 |
+| tt_n40C_1v08 | 0.632 | -0.05 | 1.559 | +1115.26 | -0.03 to 1.12 | 0.087, 0.200 | 0.492 | -1.9 | 0.741 | 50.0 to 51.1 |
+| tt_125C_1v20 | 0.523 | -0.00 | 1.558 | +4128.34 | -0.01 to 1.22 | 0.096, 0.267 | 0.333 | -0.8 | 0.831 | 50.1 to 50.8 |
+| tt_125C_1v08 | 0.633 | +0.00 | 1.748 | +6621.89 | -0.01 to 1.10 | 0.092, 0.228 | 0.362 | 0.1 | 0.742 | 50.0 to 51.0 |
+| ss_n40C_1v20 | 0.594 | +0.00 | 1.391 | +719.10 | -0.04 to 1.25 | 0.079, 0.227 | 0.537 | -1.0 | 0.806 | 50.2 to 51.5 |
+| ss_n40C_1v08 | 0.785 | +0.01 | 1.969 | +1300.51 | -0.04 to 1.13 | 0.081, 0.189 | 0.590 | 0.1 | 0.745 | 49.8 to 51.9 |
+| ss_125C_1v20 | 0.640 | +0.00 | 1.708 | +1706.87 | -0.02 to 1.23 | 0.085, 0.253 | 0.432 | 2.0 | 0.810 | 50.1 to 51.3 |
+| ss_125C_1v08 | 0.793 | +0.00 | 1.956 | +1735.58 | -0.02 to 1.11 | 0.083, 0.216 | 0.475 | 2.5 | 0.742 | 49.9 to 51.7 |
+| ff_n40C_1v20 | 0.404 | -0.00 | 1.238 | +5491.77 | -0.02 to 1.22 | 0.099, 0.249 | 0.389 | -3.6 | 0.831 | 50.1 to 50.6 |
+| ff_n40C_1v08 | 0.504 | +0.00 | 1.437 | +1608.21 | -0.02 to 1.11 | 0.095, 0.209 | 0.414 | -3.1 | 0.746 | 50.1 to 50.7 |
+| ff_125C_1v20 | 0.430 | +0.00 | 1.278 | +47.97 | -0.01 to 1.22 | 0.114, 0.270 | 0.256 | -3.9 | 0.889 | 50.1 to 50.6 |
+| ff_125C_1v08 | 0.510 | +0.00 | 1.402 | +137.27 | -0.01 to 1.10 | 0.106, 0.233 | 0.276 | -2.7 | 0.770 | 50.2 to 50.8 |
+
+The starving gates at the top of the range are the averages of `vbp` and `vdd` less `vbn` over the last four
+periods of the top run.
+
+| rule | figure | result |
+|---|---|---|
+| fast end at most 0.8075 ns | 0.793 ns at ss_125C_1v08, 0.785 ns at ss_n40C_1v08 | met |
+| slow end at least 1.2075 ns | 1.238 ns at ff_n40C_1v20, 1.278 ns at ff_125C_1v20 | met |
+| slow end below 2.0 ns | 1.969 ns at ss_n40C_1v08 | met |
+| line passes the clock at the bottom, full swing, settled edges | every corner | met |
+| lock to one period inside the control range | 0.256 to 0.590 V | met at every corner |
+| supply current at most 0.9 mA | 0.889 mA at ff_125C_1v20 | met |
+| stage delay spread under mismatch at most 0.3 % of the period | 0.183 % at ff_125C_1v20 (Mismatch) | met |
+| third edge within 0.1 % of the period of the settled delay, top of the range | 0.05 % at tt_n40C_1v08 | met |
+| the same at the bottom of the range | 48 to 6622 % of the period | missed, see Settling |
+
+The starving gates do not reach the rails at the top of the range: `vbp` stands 0.08 to 0.11 V above `vss` and
+`vbn` 0.19 to 0.27 V below `vdd`. The fast end meets its rule with the gates there. In scratch decks a mirror_p of two
+fingers raised `vbn` to 0.13 V below `vdd` and gained about 6 ps at ss_125C_1v08, but it doubles the n side's gain
+at the bottom, and then no ideal floor current held ff_n40C_1v20 over 1.2075 ns and ss_n40C_1v08 under two periods.
+
+Rise minus fall of a stage lies within ±4 ps and the duty of taps 0, 1, 8, 15 and 16 within 49.8 to 51.9 %.
+
+Earlier tables, each run with the same command at its commit, show how the table came about.
+
+| commit | change | fast end, worst (ns) | slow end, least to most (ns) | supply, most (mA) |
+|---|---|---|---|---|
+| a06e7ad | first table: SKY130's bias shape, four starving fingers, 1.0 fF of wiring | 1.206 at ss_n40C_1v08, no lock there and at ss_125C_1v08 | stops at every corner | 1.077 |
+| 2d3cdfa | stage of 2.5 and 5 um with twelve starving fingers, bias one to thirty at 0.13 um, floor diode of 80 um at 0.13 um and floor_n of 8 um at 2 um; 1.5 fF (`--allowance 1.5`) | 0.796 at ss_125C_1v08 | 0.759 at ff_n40C_1v20 to 1.354 at ss_125C_1v08 | 0.748 |
+| a5a190a | floor diode of 40 um and floor_n of 4 um, as the floor probes had them; 1.5 fF | 0.796 | 1.024 at ff_n40C_1v20; not settled in 100 periods at four corners | 0.747 |
+| 8dcaa4d | stage of 3 and 6 um with its extracted 2.911 fF, floor units of 1.185 um, 200 periods at the bottom | 0.815 at ss_125C_1v08 | 1.169 at ff_n40C_1v20 to 1.905 at ss_125C_1v08 | 0.890 |
+| b8a9b1a | inverter of 3.5 and 5.5 um, floor units of 1.15 um | 0.798 | 1.173 at ff_n40C_1v20 to 1.905 | 0.899, duty 53.6 % at ss_n40C_1v08 |
+| c013418 | tap buffer pfet of 0.45 um, floor_n of 1.6 by 1.5 um, the 1 Tohm shunt | 0.793 | 1.238 to 1.969 | 0.889 |
+
+### Bottom of the control range
+
+The floor window on SG13G2 is narrow. With an ideal current in place of the floor, the line at the cold low-supply
+corner needs about 1.7 times the current that keeps the hot fast corner over 1.2075 ns.
+
+    python -m bandspread.floor_study --kit sg13g2 --jobs 6 design current:3 current:5 current:7    # commit c013418
+    python -m bandspread.floor_study --kit sg13g2 --jobs 2 --set dump_d.l=1.0 --set floor_n.l=1.0 --set floor_n.w=4.0 design    # commit c013418
+    python -m bandspread.floor_study --kit sg13g2 --corners ff_125C_1v20,ff_n40C_1v20 --jobs 2 current:0    # commit a64557b
+
+Settled delay in ns after 200 periods, "stops" where the last stage node swings by less than 1 V in the last four
+periods, and "not settled" where it swings but two successive periods differ by more than 0.1 % of the period.
+`current:I` is an ideal current of I uA from `vbp` to `vss` in place of the floor.
+
+| floor | tt_n40C_1v20 | tt_n40C_1v08 | tt_125C_1v20 | tt_125C_1v08 | ss_n40C_1v20 | ss_n40C_1v08 | ss_125C_1v20 | ss_125C_1v08 | ff_n40C_1v20 | ff_n40C_1v08 | ff_125C_1v20 | ff_125C_1v08 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| design | 1.313 | 1.559 | 1.558 | 1.748 | 1.391 | 1.969 | 1.708 | 1.956 | 1.238 | 1.437 | 1.278 | 1.402 |
+| current:3 | 1.869 | 2.164 | 1.557 | 1.704 | 2.105 | not settled | 1.822 | 2.033 | 1.647 | 1.849 | 1.225 | 1.316 |
+| current:5 | 1.476 | 1.694 | 1.239 | 1.366 | 1.690 | 1.958 | 1.468 | 1.647 | 1.279 | 1.436 | 0.997 | 1.083 |
+| current:7 | 1.220 | 1.406 | 1.056 | 1.171 | 1.411 | 1.646 | 1.243 | 1.409 | 1.054 | 1.186 | 0.869 | 0.950 |
+| design, dump_d and floor_n both 1.0 um long | stops | stops | 1.597 | 1.844 | stops | stops | 1.886 | stops | stops | stops | 1.230 | 1.388 |
+
+At 3 uA ff_125C_1v20 reads 1.225 ns while ss_n40C_1v08 has not settled, and it takes 5 uA to bring ss_n40C_1v08
+under two periods (1.958 ns), where ff_125C_1v20 falls to 0.997 ns.
+
+The clocked floor of SKY130 gives the opposite spread, because C (VDD - Vgs) is smallest where the supply is low
+and the diode's threshold is high. With its diode and mirror of one length the cold corners stop (last row
+above). The SG13G2 floor therefore takes a short diode and a long floor_n. In this kit a 0.13 um device has a higher
+threshold than a long one at the same current, and the difference grows in the cold, so a long device mirrored
+from a short diode carries more current at -40 °C. In scratch decks of the floor alone into a fixed `vbp`, a 0.13 um
+diode of 80 um mirrored by a floor_n of 4 by 2 um gave 5.08 uA at ss_n40C_1v08 and 2.29 uA at ff_125C_1v20,
+against 2.26 and 4.88 uA for a 1 um diode of 20 um. floor_n's 1.5 um balances two pairs of corners: the cold
+low-supply corners against the hot fast ones, which want more of this rise, and ff_n40C_1v20 against
+ss_125C_1v08, which want less of it. The chosen table leaves 2.5 % at ff_n40C_1v20 and 1.6 % at ss_n40C_1v08.
+
+### Settling
+
+The top of the range settles by the third edge at every corner, 0.05 % of the period at most. At the bottom the
+line starts from ctrl_n's leakage alone, as on SKY130, and the floor slews `vbp` across the gates of 18 starving
+pfets of 72 um by 0.13 um at a few uA, so the third edge lies 0.5 to 66 periods from the settled delay. Every corner
+settles within the 200 periods of the study. The range bench must read settled edges there.
+
+### Mismatch
+
+    python -m bandspread.mismatch_probe --kit sg13g2 --seeds 1,2,3,4,5,6,7,8 --jobs 8 ff_n40C_1v20:0.389 ff_125C_1v20:0.256 ss_n40C_1v08:0.590 ss_125C_1v08:0.475 tt_125C_1v20:0.333    # commit c013418
+
+    python -m bandspread.mismatch_probe --kit sg13g2 --nominal --seeds 1 --jobs 5 (the same points)    # commit c013418
+
+| corner | vctrl (V) | stage delay (ps) | sigma, 8 samples (% of period) | sigma without mismatch (% of period) |
+|---|---|---|---|---|
+| ff_n40C_1v20 | 0.389 | 62.0 | 0.182 | 0.093 |
+| ff_125C_1v20 | 0.256 | 62.1 | 0.183 | 0.098 |
+| ss_n40C_1v08 | 0.590 | 61.6 | 0.103 | 0.050 |
+| ss_125C_1v08 | 0.475 | 61.6 | 0.098 | 0.038 |
+| tt_125C_1v20 | 0.333 | 62.7 | 0.147 | 0.067 |
+
+The spread is largest at the FF corners, where the line locks nearest the bottom of the range and the starving
+devices run at the least overdrive: 0.183 % of the period at ff_125C_1v20, inside the 0.3 % rule. About half of it
+is there without the mismatch models, as on SKY130.
+
+### Layout
+
+The cells are drawn by the same generators as on SKY130, through the kit's roles (Metal1 as the local conductor,
+Metal2 upward for routing, the floor units between Metal5 and TopMetal1). Each cell has its substrate guard ring and
+a dummy at both ends of every device row. The kit's DRC deck states no rule on what lies under a MIM, so the layout
+check's MIM test does not run on SG13G2.
+
+| cell | size (um) | area (um²) | drc | lvs | pex |
+|---|---|---|---|---|---|
+| delay_stage | 9.20 × 22.92 | 210.86 | pass | pass | pass |
+| delay_bias | 10.69 × 36.06 | 385.43 | pass | pass | pass |
+
+Figures from `signoff run signoff/delay_line_sg13g2.toml` at commit 0e27194. In the extracted stage (`make wiring`,
+the same commit) `out` carries 2.253 fF and `in` 0.703 fF of wiring, 2.956 fF together, and the studies carry 3.0 fF.
