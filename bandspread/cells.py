@@ -380,7 +380,7 @@ def delay_stage(kit, table=None):
     size = r("contact.size")
     gap = r("diffusion.space")
     step = pad_offset(d) + size // 2
-    offset = d.cut1_inset() + (r("cut1.size") - r("cut2.size")) // 2
+    offset = d.cut2_inset()
     left = max(r("nwell.substrate_tap_space") + r("nwell.diffusion_enclosure"), r("diffusion.space"))
 
     # starving rows: four fingers between two dummies, gate pads on the bias rails
@@ -778,7 +778,7 @@ def delay_bias(kit, table=None):
     d.box("local", fd.x2 + r("local.space"), upper_bar, right, upper_bar_top)
 
     # the mirror's drains down to vbn, and the control and floor drains up to vbp, on route2
-    offset = d.cut1_inset() + (r("cut1.size") - r("cut2.size")) // 2
+    offset = d.cut2_inset()
     for t in (t for t in prow.terminals if t.net == "vbn"):
         stack = stack_to_route2(d, t.x1, stack_contact(d, t, "above", level.vbp + rail // 2), "up")
         land = route2_via(d, t.x1 + offset, level.vbn - r("cut2.size") // 2)

@@ -107,6 +107,10 @@ class Drawing:
         width = self.r("contact.size") if width is None else width
         return (width - self.r("cut1.size")) // 2
 
+    def cut2_inset(self):
+        """Offset of a cut2 centred over a cut1 that is centred on a contact column."""
+        return self.cut1_inset() + (self.r("cut1.size") - self.r("cut2.size")) // 2
+
     def pad_grow(self):
         """Local beyond a gate pad's contact at its sides and ends: room for a cut1 and the local's minimum area."""
         if "pad_grow" not in self._rules:
@@ -197,10 +201,9 @@ def stack_to_route2(d, x, y, grow):
 
     The route1 landing runs on "up" or "down" to its minimum area, as `grow` says.
     """
-    x += d.cut1_inset()
-    y += (d.r("contact.size") - d.r("cut1.size")) // 2
-    route1_via(d, x, y)
-    offset = (d.r("cut1.size") - d.r("cut2.size")) // 2
+    inset = d.cut1_inset()
+    route1_via(d, x + inset, y + inset)
+    offset = d.cut2_inset()
     return route2_via(d, x + offset, y + offset, grow)
 
 
@@ -552,6 +555,13 @@ def draw_poly_resistor(d, x, y, w, l):
     return Resistor(body, tuple(heads), poly)
 
 
+def device_line(kit, name, drain, gate, source, body, kind, w, l, fingers):
+    """Netlist line of a transistor of `fingers` fingers, each w um wide, in the kit's unit and finger name."""
+    scale = kit.UNIT_SCALE
+    return (f"X{name} {drain} {gate} {source} {body} {kit.DEVICES[kind]} "
+            f"w={w * fingers * scale:g} l={l * scale:g} {kit.FINGERS}={fingers}")
+
+
 def drawn_devices(kit, rows, bodies=(("nch", "vss"), ("pch", "vdd"))):
     """Netlist lines of the transistors that the rows' gates form, dummies left out.
 
@@ -572,11 +582,9 @@ def drawn_devices(kit, rows, bodies=(("nch", "vss"), ("pch", "vdd"))):
                 raise LayoutError(f"a finger of {finger.device} has {finger.left} on both sides")
             entry[1] += 1
     lines = []
-    scale = kit.UNIT_SCALE
     for device, ((kind, gate, nets, w, l), count) in found.items():
         drain, source = sorted(nets)
-        lines.append(f"X{device} {drain} {gate} {source} {body[kind]} {kit.DEVICES[kind]} "
-                     f"w={w * count * scale:g} l={l * scale:g} {kit.FINGERS}={count}")
+        lines.append(device_line(kit, device, drain, gate, source, body[kind], kind, w, l, count))
     return lines
 
 
@@ -796,9 +804,7 @@ def mos(kit, type, w, l, nf, nets=None, name="mos"):
         left, right = (nets["s"], nets["d"]) if k % 2 == 0 else (nets["d"], nets["s"])
         fingers.append(Finger(nets["g"], left, right, w, l, device="M0", kind=type, pad="below"))
     _strapped_row(d, type, fingers, nets["s"])
-    line = (f"XM0 {nets['d']} {nets['g']} {nets['s']} {nets['b']} {kit.DEVICES[type]} "
-            f"w={w * nf * kit.UNIT_SCALE:g} l={l * kit.UNIT_SCALE:g} {kit.FINGERS}={nf}")
-    d.netlist.append(line)
+    d.netlist.append(device_line(kit, "M0", nets["d"], nets["g"], nets["s"], nets["b"], type, w, l, nf))
     return d.result()
 
 
@@ -876,7 +882,6 @@ def device_array(kit, pattern, unit, rows=1, nets=None, rail=None, name="device_
     body = rail
     for letter, count in all_lines.items():
         net = nets[letter]
-        d.netlist.append(f"X{letter} {net['d']} {net['g']} {net['s']} {body} {kit.DEVICES[kind]} "
-                         f"w={unit['w'] * count * kit.UNIT_SCALE:g} l={unit['l'] * kit.UNIT_SCALE:g} "
-                         f"{kit.FINGERS}={count}")
+        d.netlist.append(device_line(kit, letter, net["d"], net["g"], net["s"], body, kind,
+                                     unit["w"], unit["l"], count))
     return d.result()
