@@ -462,11 +462,10 @@ def delay_stage(kit, table=None):
     pmid, nmid = middle["pch"], middle["nch"]
 
     # internal nodes: route1 track in the starving row, route2 up or down to the inverter's column
-    for row, mid, net, toward, grow in ((prow, pmid, "np", level.p_bottom, "up"),
-                                        (nrow, nmid, "nn", level.n_top, "up")):
+    for row, mid, net, toward in ((prow, pmid, "np", level.p_bottom), (nrow, nmid, "nn", level.n_top)):
         track = cell.track([t for t in row.terminals if t.net == net], toward)
         column = next(t for t in mid.terminals if t.net == net)
-        stack = stack_to_route2(d, column.x1, column.cuts[0], grow)
+        stack = stack_to_route2(d, column.x1, column.cuts[0], "up")
         y = track.center().y - r("cut2.size") // 2
         land = route2_via(d, column.x1 + offset, y)
         reach = r("cut2.enclosure_below")

@@ -13,8 +13,9 @@ A variant takes the place of the bias's floor:
   follow:N          N load capacitors charged from a follower held one Vgs above vss, whose current is mirrored
                     (needs a low-Vt pfet, sky130 only)
 
-Every run holds vctrl at the bottom of the range for 100 periods on sky130 and 200 on sg13g2 and prints the delay from tap 0 to tap 16
-on the third rising edge and on two edges of the last periods, and the swing of the last stage node there.
+Every run holds vctrl at the bottom of the range for 100 periods on sky130 and 200 on sg13g2 and prints the
+delay from tap 0 to tap 16 on the third rising edge and on two edges of the last periods, and the swing of the
+last stage node there.
 """
 
 import argparse

@@ -432,14 +432,15 @@ def report(results, kit):
             "| tap 16 at bottom (V) | top, vbp and vdd - vbn (V) | lock vctrl (V) | rise - fall (ps) | supply (mA) "
             "| duty (%) |",
             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    by_name = {corner["name"]: corner for corner in corners(kit)}
     for r in results:
-        period = 1 / next(c for c in corners(kit) if c["name"] == r["corner"])["params"]["fclk"]
+        corner = by_name[r["corner"]]
+        period = 1 / corner["params"]["fclk"]
         imbalance = (r.get("stage_rise", math.nan) - r.get("stage_fall", math.nan)) * 1e12
         duty = r.get("duty") or [math.nan]
         lock = r["vctrl_lock"]
         swing = r["bottom"]["swing_tap16"]
-        vdd = next(c for c in corners(kit) if c["name"] == r["corner"])["vdd"]
-        gates = f"{r['top'].get('gate_p', math.nan):.3f}, {vdd - r['top'].get('gate_n', math.nan):.3f}"
+        gates = f"{r['top'].get('gate_p', math.nan):.3f}, {corner['vdd'] - r['top'].get('gate_n', math.nan):.3f}"
         rows.append(
             f"| {r['corner']} | {r['delay_fast'] * 1e9:.3f} | {share(r['top']['third'], r['delay_fast'], period):+.2f} | "
             f"{r['delay_slow'] * 1e9:.3f} | {share(r['bottom']['third'], r['delay_slow'], period):+.2f} | "
