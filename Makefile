@@ -1,11 +1,8 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 KITS := sky130 sg13g2
-LAYOUT_KITS := sky130 sg13g2
-CELLS_sky130 := delay_stage delay_bias
-NETLISTS_sky130 := delay_stage delay_bias delay_line
-CELLS_sg13g2 := delay_stage delay_bias
-NETLISTS_sg13g2 := delay_stage delay_bias delay_line
+CELLS := delay_stage delay_bias
+NETLISTS := delay_stage delay_bias delay_line
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TIMEFORMAT := cpu %U s user, %S s sys, wall %R s
 
@@ -14,10 +11,10 @@ export TIMEFORMAT := cpu %U s user, %S s sys, wall %R s
 all: gds netlist
 
 gds:
-	$(foreach kit,$(LAYOUT_KITS),$(PYTHON) -m bandspread build --kit $(kit) $(CELLS_$(kit)) &&) true
+	$(foreach kit,$(KITS),$(PYTHON) -m bandspread build --kit $(kit) $(CELLS) &&) true
 
 netlist:
-	$(foreach kit,$(KITS),$(PYTHON) -m bandspread netlist --kit $(kit) $(NETLISTS_$(kit)) &&) true
+	$(foreach kit,$(KITS),$(PYTHON) -m bandspread netlist --kit $(kit) $(NETLISTS) &&) true
 
 test: pytest signoff
 
@@ -43,7 +40,7 @@ signoff: all
 	exit $$status
 
 wiring: all
-	$(foreach kit,$(LAYOUT_KITS),signoff extract signoff/delay_line_$(kit).toml delay_stage && \
+	$(foreach kit,$(KITS),signoff extract signoff/delay_line_$(kit).toml delay_stage && \
 		$(PYTHON) -m bandspread.wiring --kit $(kit) build/extracted/delay_stage.spice &&) true
 
 sizing:
