@@ -36,21 +36,28 @@ def row_gds(tmp_path, request):
     return request.param, path
 
 
-def without_end_gate(source, target, side, kit_name):
-    """A copy of a one-row layout with the gate poly at one end taken out."""
+def without_gate(source, target, kit_name, pick):
+    """A copy of a layout with the poly over one gate taken out; `pick` chooses it from the gates' boxes."""
     layout = db.Layout()
     layout.read(str(source))
     top = layout.top_cell()
     kit = load(kit_name)
     poly, diff = layout.layer(*kits.layer(kit, "poly")), layout.layer(*kits.layer(kit, "diffusion"))
     gates = (db.Region(top.begin_shapes_rec(diff)) & db.Region(top.begin_shapes_rec(poly))).merged()
-    boxes = sorted((polygon.bbox() for polygon in gates.each()), key=lambda box: box.left)
-    end = boxes[0] if side == "left" else boxes[-1]
+    chosen = pick([polygon.bbox() for polygon in gates.each()])
     for shape in list(top.shapes(poly).each()):
-        if shape.bbox().overlaps(end):
+        if shape.bbox().overlaps(chosen):
             top.shapes(poly).erase(shape)
     layout.write(str(target))
     return target
+
+
+def without_end_gate(source, target, side, kit_name):
+    """A copy of a one-row layout with the gate poly at one end taken out."""
+    def end(boxes):
+        boxes = sorted(boxes, key=lambda box: box.left)
+        return boxes[0] if side == "left" else boxes[-1]
+    return without_gate(source, target, kit_name, end)
 
 
 def test_clean_row_has_a_dummy_at_each_end(row_gds):
@@ -100,19 +107,8 @@ def test_cells_end_every_row_in_dummies(builds, kit, cell):
 @pytest.mark.parametrize("kit", KITS)
 def test_cells_without_an_end_dummy_are_caught(builds, tmp_path, kit):
     """The stage's starving n-row loses the gate at its left end, with its poly up to the pad."""
-    path = builds[kit]["delay_stage"]
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    module = load(kit)
-    poly, diff = layout.layer(*kits.layer(module, "poly")), layout.layer(*kits.layer(module, "diffusion"))
-    gates = (db.Region(top.begin_shapes_rec(diff)) & db.Region(top.begin_shapes_rec(poly))).merged()
-    first = min((polygon.bbox() for polygon in gates.each()), key=lambda box: (box.bottom, box.left))
-    for shape in list(top.shapes(poly).each()):
-        if shape.bbox().overlaps(first):
-            top.shapes(poly).erase(shape)
-    target = tmp_path / "no_dummy.gds"
-    layout.write(str(target))
+    target = without_gate(builds[kit]["delay_stage"], tmp_path / "no_dummy.gds", kit,
+                          lambda boxes: min(boxes, key=lambda box: (box.bottom, box.left)))
     faults = layout_check.dummy_faults(target, kit)
     assert len(faults) == 1 and "no dummy at its left end" in faults[0], faults
 
