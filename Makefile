@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 KITS := sky130 sg13g2
-CELLS := delay_stage delay_bias
+CELLS := delay_stage delay_bias delay_line
 NETLISTS := delay_stage delay_bias delay_line
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TIMEFORMAT := cpu %U s user, %S s sys, wall %R s

@@ -24,6 +24,7 @@ from bandspread.primitives import (Drawing, Finger, LayoutError, capacitor_line,
                                    poly_pad, route1_via, route2_via, snap, stack_to_route2)
 
 CELLS = ("delay_stage", "delay_bias")
+STAGES = 16
 
 P_DEVICES = ("starve_p", "inv_p", "buf_p", "diode_p", "mirror_p", "charge_p")
 P_MIDDLE = ("inv_p", "buf_p")
@@ -209,8 +210,9 @@ class Cell:
                 x = li.left + self.d.cut1_inset(li.width())
                 self.d.box("cut1", x, li.center().y - size // 2, x + size, li.center().y + size // 2)
 
-    def hrail(self, y_center, height, right, net=None):
-        box = self.d.box("route1", -self.tw, y_center - height // 2, right + self.tw, y_center + height // 2)
+    def hrail(self, y_center, height, right, net=None, left=None):
+        left = -self.tw if left is None else left
+        box = self.d.box("route1", left, y_center - height // 2, right + self.tw, y_center + height // 2)
         if net:
             self.d.label("route1", net, -self.tw // 2, y_center)
         return box
@@ -300,11 +302,36 @@ class Cell:
         self.route2_lines.append((box, net))
         return box
 
-    def finish(self, right, rows):
+    def finish(self, right, rows, ring=True):
         self.wells_and_implants(rows, right)
         merge_poly_block(self.d, self.blocks)
-        draw_guard_ring(self.d, db.Box(0, 0, right, self.level.top), self.tw, metal=("bottom",))
-        self.d.label("route1", "vss", -self.tw // 2, -self.tw // 2)
+        if ring:
+            draw_guard_ring(self.d, db.Box(0, 0, right, self.level.top), self.tw, metal=("bottom",))
+            self.d.label("route1", "vss", -self.tw // 2, -self.tw // 2)
+
+    def tap_strip(self, right):
+        """The substrate tap under the n-row, x from 0 to right, for a cell that abuts its neighbours in a row.
+
+        Contacts and cuts keep half their spacing from either end, so strips of abutted cells keep it across the join.
+        """
+        r, d, tw = self.r, self.d, self.tw
+        d.box("tap", 0, -tw, right, 0)
+        grow = r("pplus.tap_enclosure")
+        d.box("pplus", -grow, -tw - grow, right + grow, grow)
+        d.box("local", 0, -tw, right, 0)
+        d.box("route1", 0, -tw, right, 0)
+        for cut_role, size, space, ends, across in (
+                ("contact", r("contact.size"), r("contact.space"), r("contact.tap_enclosure_end"),
+                 (tw - r("contact.size")) // 2),
+                ("cut1", r("cut1.size"), r("cut1.space"), max(r("cut1.enclosure_below_end"),
+                                                              r("cut1.enclosure_above_end")),
+                 (tw - r("cut1.size")) // 2)):
+            margin = -(-max(-(-space // 2), ends) // 5) * 5
+            pitch = size + space
+            count = (right - 2 * margin + space) // pitch
+            first = margin + snap((right - 2 * margin - (count * pitch - space)) // 2)
+            for k in range(count):
+                d.box(cut_role, first + k * pitch, -tw + across, first + k * pitch + size, -tw + across + size)
 
 
 def implant_boxes(d, row, name, grow, space, left=None, right=None):
@@ -368,7 +395,7 @@ def column_straps(cell, row, rail, rail_to):
             d.box("local", t.x1, t.y1, t.x2, t.y2)
 
 
-def delay_stage(kit, table=None):
+def delay_stage(kit, table=None, ring=True):
     table = table or sizes(kit.NAME)
     one_finger(table, "inv_p", "inv_n", "buf_p", "buf_n")
     for name in ("starve_p", "starve_n"):
@@ -527,8 +554,11 @@ def delay_stage(kit, table=None):
     cell.route2_line(stack_n.left, stack_n.bottom, stack_n.right, top_edge, "tap")
     d.label("route2", "tap", stack_n.center().x, top_edge - cell.tw // 2)
 
-    cell.finish(right, ([prow, pmid], [nrow, nmid]))
+    cell.finish(right, ([prow, pmid], [nrow, nmid]), ring)
+    if not ring:
+        cell.tap_strip(right)
     d.rows = [prow, nrow, pmid, nmid]
+    d.width, d.level, d.tap_x, d.vdd_y = right, level, stack_n.center().x, sum(tap_y) // 2
     d.netlist = drawn_devices(kit, d.rows) + ([capacitor_line(kit, load, ("out", "vss"))] if load else [])
     return d
 
@@ -620,7 +650,7 @@ def plate_tie(d, x, y):
     return d.box("mim_bottom", x - half, y - half, x + half, y + half)
 
 
-def delay_bias(kit, table=None):
+def delay_bias(kit, table=None, ring=True):
     table = table or sizes(kit.NAME)
     one_finger(table, "charge_p", "dump_n")
     floor_n, dump_d = table["floor_n"], table["dump_d"]
@@ -741,7 +771,8 @@ def delay_bias(kit, table=None):
     cell.rail_cuts(n_pads, "vbn")
     cell.hrail(level.vbp, rail, right, "vbp")
     cell.hrail(level.vbn, rail, right, "vbn")
-    cell.hrail(level.vctrl, rail, right, "vctrl")
+    # in a line the stages abut the bias's left side, which vctrl leaves alone
+    cell.hrail(level.vctrl, rail, right, "vctrl", left=-tw if ring else 0)
 
     # control gates: their local bar steps up to the vctrl rail
     stub = next(li for g, _, li in n_pads if g.finger.device == "ctrl_n")
@@ -815,22 +846,82 @@ def delay_bias(kit, table=None):
     d.box("mim_top", min(tops[0].left, x - edge), strap_y - edge, max(tops[-1].right, x + edge), strap_y + edge)
     d.box("mim_top", x - edge, strap_y - edge, x + edge, y + edge)
 
-    cell.finish(right, ([prow], [nrow, floor_row]))
+    cell.finish(right, ([prow], [nrow, floor_row]), ring)
     d.rows = [prow, nrow, floor_row]
+    d.width, d.level = right, level
     d.netlist = drawn_devices(kit, d.rows, bodies=(("nch", "vss"), ("pch", "vdd"), ("nchlvt", "vss")))
     d.netlist += [capacitor_line(kit, unit, ("fx", "vss"), name=f"floor_cap_{k}") for k, unit in enumerate(units)]
     return d
 
 
-BUILDERS = {"delay_stage": delay_stage, "delay_bias": delay_bias}
+def place(line, drawing, trans):
+    """Every shape of a drawing but its pins and labels, moved into the line's cell."""
+    kit = drawing.kit
+    skip = {drawing.layout.layer(*purpose) for purposes in (kit.PINS, kit.LABELS) for purpose in purposes.values()}
+    for index in drawing.layout.layer_indexes():
+        if index in skip:
+            continue
+        info = drawing.layout.get_info(index)
+        target = line.layout.layer(info.layer, info.datatype)
+        for shape in drawing.cell.shapes(index).each():
+            if not shape.is_text():
+                line.cell.shapes(target).insert(shape, trans)
+
+
+def delay_line(kit, table=None):
+    """The bias at the clock end, mirrored so that its clk track meets the front stage's in, then the front dummy,
+    16 stages and the load dummy abutted in one row, all in one guard ring."""
+    table = table or sizes(kit.NAME)
+    stage = delay_stage(kit, table, ring=False)
+    bias = delay_bias(kit, table, ring=False)
+    d = Drawing(kit, "delay_line")
+    tw = ring_tap(d)
+    stage_level, bias_level = stage.level, bias.level
+    stage_width, bias_width = stage.width, bias.width
+    lift = bias_level.n_bottom - stage_level.n_bottom
+    if bias_level.top != lift + stage_level.top:
+        raise LayoutError("the stage and the bias do not share one top edge")
+
+    place(d, bias, db.Trans(db.Trans.M90, bias_width, 0))
+    count = STAGES + 2
+    for k in range(count):
+        place(d, stage, db.Trans(bias_width + k * stage_width, lift))
+    right = bias_width + count * stage_width
+
+    # wells and implants of neighbouring cells closer than their spacing are joined
+    for role in ("nwell", "nplus"):
+        if d.layer(role) is None:
+            continue
+        half = -(-d.r(f"{role}.space") // 2)
+        drawn = db.Region(d.cell.shapes(d.layer(role))).merged()
+        d.region(role, drawn.sized(half).sized(-half) - drawn)
+
+    draw_guard_ring(d, db.Box(0, 0, right, bias_level.top), tw, metal=("bottom",))
+
+    # ports
+    io = lift + stage_level.io
+    d.label("route1", "clk", bias_width, io)
+    d.label("route1", "vctrl", -tw // 2, bias_level.vctrl)
+    d.label("route1", "vbn", -tw // 2, bias_level.vbn)
+    d.label("route1", "vbp", -tw // 2, bias_level.vbp)
+    d.label("route1", "vdd", -tw // 2, stage.vdd_y + lift)
+    d.label("route1", "vss", -tw // 2, -tw // 2)
+    for k in range(STAGES + 1):
+        d.label("route2", f"tap{k}", bias_width + k * stage_width + stage.tap_x, bias_level.top + tw // 2)
+    d.stage, d.bias = stage, bias
+    return d
+
+
+BUILDERS = {"delay_stage": delay_stage, "delay_bias": delay_bias, "delay_line": delay_line}
 PORTS = {"delay_stage": ("in", "out", "tap", "vbn", "vbp", "vdd", "vss"),
-         "delay_bias": ("clk", "vctrl", "vbn", "vbp", "vdd", "vss")}
+         "delay_bias": ("clk", "vctrl", "vbn", "vbp", "vdd", "vss"),
+         "delay_line": ("clk", "vctrl", *(f"tap{k}" for k in range(17)), "vdd", "vss")}
 
 
 def draw(kit_name, cell):
     kit = kits.load(kit_name)
     if cell not in BUILDERS:
-        raise LayoutError(f"unknown cell {cell!r}; cells: {', '.join(CELLS)}")
+        raise LayoutError(f"unknown cell {cell!r}; cells: {', '.join(BUILDERS)}")
     return BUILDERS[cell](kit)
 
 
