@@ -385,6 +385,28 @@ def stack_contact(d, terminal, side, bound):
     return found[0]
 
 
+def strap_column(d, terminal, taken=(), low=None, high=None):
+    """route1 along a local column between y low and high, with a cut1 on each contact that keeps the cut spacing
+    from its neighbours and from the cut1s at `taken`."""
+    size, cut1, space = d.r("contact.size"), d.r("cut1.size"), d.r("cut1.space")
+    x = terminal.x1 + d.cut1_inset()
+    placed = []
+    for contact_y in terminal.cuts:
+        y = contact_y + (size - cut1) // 2
+        if (low is not None and y < low) or (high is not None and y + cut1 > high):
+            continue
+        if any(abs(y - other) < cut1 + space for other in list(taken) + placed):
+            continue
+        placed.append(y)
+    ends = sorted(placed + [y for y in taken if terminal.y1 <= y <= terminal.y2])
+    if not placed:
+        return None
+    for y in placed:
+        cut1_landing(d, x, y)
+    near, far = d.r("cut1.enclosure_above"), d.r("cut1.enclosure_above_end")
+    return d.box("route1", x - near, ends[0] - far, x + cut1 + near, ends[-1] + cut1 + far)
+
+
 def column_straps(cell, row, rail, rail_to):
     """Local over every contact column; rail columns run on to the rail's local at y=rail_to."""
     d = cell.d
@@ -499,6 +521,12 @@ def delay_stage(kit, table=None, ring=True):
         d.box("route1", min(track.left, column.x1 + offset - reach), track.bottom,
               max(track.right, column.x1 + offset + r("cut2.size") + reach), track.top)
         cell.route2_line(stack.left, min(stack.bottom, land.bottom), stack.right, max(stack.top, land.top), net)
+
+        # the starving drains strapped on route1, since local alone puts a few hundred ohms in the stage's current
+        # path; the inverter's column stays on local, where route1 would load in and out
+        taken = [track.center().y - r("cut1.size") // 2]
+        for t in (t for t in row.terminals if t.net == net):
+            strap_column(d, t, taken)
 
     # inverter and buffer gates run through the middle as one poly column each
     in_p, in_n = (next(g for g in mid.gates if g.finger.device == name)
