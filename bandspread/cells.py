@@ -24,6 +24,7 @@ from bandspread.primitives import (Drawing, Finger, LayoutError, capacitor_line,
                                    poly_pad, route1_via, route2_via, snap, stack_to_route2)
 
 CELLS = ("delay_stage", "delay_bias")
+LAYOUTS = CELLS + ("delay_line",)
 STAGES = 16
 
 P_DEVICES = ("starve_p", "inv_p", "buf_p", "diode_p", "mirror_p", "charge_p")
@@ -943,7 +944,9 @@ def delay_line(kit, table=None):
 BUILDERS = {"delay_stage": delay_stage, "delay_bias": delay_bias, "delay_line": delay_line}
 PORTS = {"delay_stage": ("in", "out", "tap", "vbn", "vbp", "vdd", "vss"),
          "delay_bias": ("clk", "vctrl", "vbn", "vbp", "vdd", "vss"),
-         "delay_line": ("clk", "vctrl", *(f"tap{k}" for k in range(17)), "vdd", "vss")}
+         "delay_line": ("clk", "vctrl", *(f"tap{k}" for k in range(STAGES + 1)), "vdd", "vss")}
+# nets labelled in the top cell besides the ports, so that benches can probe them
+PROBES = {"delay_line": ("vbn", "vbp")}
 
 
 def draw(kit_name, cell):

@@ -20,7 +20,7 @@ MIRROR = {"A": {"d": "da", "g": "ga", "s": "vss"}, "B": {"d": "db", "g": "gb", "
 @pytest.fixture(scope="module")
 def builds(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
-    return {kit: {cell: cells.build(kit, cell, out) for cell in cells.CELLS} for kit in KITS}
+    return {kit: {cell: cells.build(kit, cell, out) for cell in cells.LAYOUTS} for kit in KITS}
 
 
 @pytest.fixture
@@ -99,7 +99,7 @@ def test_layout_without_gates_fails(tmp_path, kit):
 
 
 @pytest.mark.parametrize("kit", KITS)
-@pytest.mark.parametrize("cell", cells.CELLS)
+@pytest.mark.parametrize("cell", cells.LAYOUTS)
 def test_cells_end_every_row_in_dummies(builds, kit, cell):
     assert layout_check.dummy_faults(builds[kit][cell], kit) == []
 
@@ -113,7 +113,7 @@ def test_cells_without_an_end_dummy_are_caught(builds, tmp_path, kit):
     assert len(faults) == 1 and "no dummy at its left end" in faults[0], faults
 
 
-@pytest.mark.parametrize("cell", cells.CELLS)
+@pytest.mark.parametrize("cell", cells.LAYOUTS)
 def test_mim_straddles_nothing(built, cell):
     assert layout_check.mim_faults(built[cell], KIT) == []
 
@@ -169,7 +169,7 @@ def test_mim_check_needs_a_mim(tmp_path):
 
 
 @pytest.mark.parametrize("kit_name", KITS)
-@pytest.mark.parametrize("cell", cells.CELLS)
+@pytest.mark.parametrize("cell", cells.LAYOUTS)
 def test_build_labels_every_port_on_metal(builds, kit_name, cell):
     layout = db.Layout()
     layout.read(str(builds[kit_name][cell]))
@@ -183,7 +183,34 @@ def test_build_labels_every_port_on_metal(builds, kit_name, cell):
                 point = shape.text.trans.disp
                 assert drawn.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count(), shape.text.string
                 found.add(shape.text.string)
-    assert found == set(cells.PORTS[cell])
+    assert found == set(cells.PORTS[cell]) | set(cells.PROBES.get(cell, ()))
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_line_taps_leave_on_route2_at_the_top_edge_in_order(builds, kit_name):
+    layout = db.Layout()
+    layout.read(str(builds[kit_name]["delay_line"]))
+    top = layout.top_cell()
+    kit = load(kit_name)
+    route2 = kits.layer_name(kit, "route2")
+    places = {shape.text.string: shape.text.trans.disp
+              for shape in top.shapes(layout.layer(*kit.LABELS[route2])).each() if shape.is_text()}
+    taps = [places[f"tap{k}"] for k in range(cells.STAGES + 1)]
+    assert [point.x for point in taps] == sorted(point.x for point in taps)
+    edge = top.bbox().top
+    assert all(edge - point.y < cells.ring_tap(primitives.Drawing(kit, "rules")) for point in taps)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_line_has_one_tap_ring_and_no_ring_round_any_cell(builds, kit_name):
+    """Stages abut with no tap between them, and one ring runs round the whole line."""
+    layout = db.Layout()
+    layout.read(str(builds[kit_name]["delay_line"]))
+    kit = load(kit_name)
+    tap = db.Region(layout.top_cell().shapes(layout.layer(*kit.LAYERS[kits.layer_name(kit, "tap")]))).merged()
+    ring = max(tap.each(), key=lambda polygon: polygon.bbox().area())
+    assert ring.holes() == 1
+    assert ring.bbox() == tap.bbox()
 
 
 def devices(lines):
