@@ -6,7 +6,7 @@ NETLISTS := delay_stage delay_bias delay_line
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TIMEFORMAT := cpu %U s user, %S s sys, wall %R s
 
-.PHONY: all gds netlist test pytest signoff wiring sizing clean
+.PHONY: all gds netlist test pytest signoff wiring sizing picture clean
 
 all: gds netlist
 
@@ -42,6 +42,9 @@ signoff: all
 wiring: all
 	$(foreach kit,$(KITS),signoff extract signoff/delay_line_$(kit).toml delay_stage && \
 		$(PYTHON) -m bandspread.wiring --kit $(kit) build/extracted/delay_stage.spice &&) true
+
+picture: gds
+	$(PYTHON) -m bandspread.picture --kit sky130 build/sky130/gds/delay_line.gds docs/delay_line_sky130.png
 
 sizing:
 	$(foreach kit,$(KITS),$(PYTHON) -m bandspread.sizing --kit $(kit) --jobs 4 &&) true

@@ -1,0 +1,33 @@
+import pytest
+
+from bandspread import cells, picture
+
+
+def test_picture_takes_the_layout_aspect(tmp_path):
+    import klayout.db as db
+    gds = cells.build("sky130", "delay_stage", tmp_path)
+    png = picture.draw("sky130", gds, tmp_path / "stage.png", width=400)
+    layout = db.Layout()
+    layout.read(str(gds))
+    box = layout.top_cell().dbbox()
+    header = png.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    width, height = int.from_bytes(header[16:20], "big"), int.from_bytes(header[20:24], "big")
+    assert width == 400 and abs(height / width - box.height() / box.width()) < 0.05
+
+
+def test_picture_refuses_a_missing_layout(tmp_path):
+    with pytest.raises(picture.PictureError, match="no layout"):
+        picture.draw("sky130", tmp_path / "missing.gds", tmp_path / "out.png")
+
+
+def test_picture_refuses_an_unknown_kit(tmp_path):
+    with pytest.raises(picture.PictureError, match="no layer colours for kit 'nokit'"):
+        picture.draw("nokit", tmp_path / "missing.gds", tmp_path / "out.png")
+
+
+def test_picture_needs_the_kit_root(tmp_path, monkeypatch):
+    gds = cells.build("sky130", "delay_stage", tmp_path)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(picture.PictureError, match="PDK_ROOT is not set"):
+        picture.draw("sky130", gds, tmp_path / "out.png")
