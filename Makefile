@@ -6,7 +6,7 @@ NETLISTS := delay_stage delay_bias delay_line
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TIMEFORMAT := cpu %U s user, %S s sys, wall %R s
 
-.PHONY: all gds netlist test pytest signoff wiring sizing picture clean
+.PHONY: all gds netlist extracted test pytest signoff wiring sizing picture clean
 
 all: gds netlist
 
@@ -22,7 +22,12 @@ pytest:
 	@echo "== pytest"
 	@time $(PYTHON) -m pytest -q tests
 
-signoff: all
+# the line as signoff's Magic extracts it with C only, each group of equal fingers merged into one device
+extracted: all
+	signoff extract signoff/delay_line_sky130.toml delay_line
+	$(PYTHON) -m bandspread.fingers --kit sky130 build/extracted/delay_line.spice build/sky130/extracted/delay_line.spice
+
+signoff: all extracted
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \

@@ -1,0 +1,58 @@
+from pathlib import Path
+
+import pytest
+
+from bandspread import fingers
+from bandspread.fingers import FingerError
+
+CASES = Path(__file__).parent / "cases"
+MODELS = fingers.mos_models("sky130")
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("Xm"):
+            sizes = dict(item.split("=") for item in fields[6:])
+            found[(*fields[1:5], float(sizes["w"]))] = {key: float(sizes[key]) for key in ("ad", "as", "pd", "ps", "m")}
+    return found
+
+
+def test_equal_fingers_become_one_device_whatever_their_orientation():
+    text, before, after = fingers.merge((CASES / "fingers_line.spice").read_text(), MODELS)
+    assert (before, after) == (7, 4)
+    merged = devices(text)
+    starving = merged[("np", "vbp", "vdd", "vdd", 4.0)]
+    assert starving["m"] == 4
+    # areas follow the drain, so the swapped fingers give theirs back in the drain's place
+    assert starving["ad"] == pytest.approx(0.56) and starving["as"] == pytest.approx((0.3 + 0.3 + 0.56 + 0.56) / 4)
+    assert starving["pd"] == pytest.approx(4.28) and starving["ps"] == pytest.approx((2.28 * 2 + 4.28 * 2) / 4)
+    assert merged[("vdd", "vdd", "vdd", "vdd", 4.0)]["ps"] == pytest.approx(1474.35)
+
+
+def test_a_finger_of_another_width_or_gate_stays_apart():
+    merged = devices(fingers.merge((CASES / "fingers_line.spice").read_text(), MODELS)[0])
+    assert merged[("np", "clk", "vdd", "vdd", 4.0)]["m"] == 1
+    assert merged[("np", "vbp", "vdd", "vdd", 4.01)]["m"] == 1
+
+
+def test_other_lines_pass_unchanged():
+    text = fingers.merge((CASES / "fingers_line.spice").read_text(), MODELS)[0]
+    assert "X7 np vss sky130_fd_pr__cap_mim_m3_1 l=1.5 w=1.5" in text.splitlines()
+    assert "C0 np vbp 1.2e-16" in text.splitlines()
+    assert text.splitlines()[-1] == ".ends cut"
+
+
+@pytest.mark.parametrize("case, message", [("fingers_multiplied", "takes 'm'"), ("fingers_garbled", "is not a number"),
+                                           ("fingers_no_mos", "holds no device")])
+def test_a_netlist_it_cannot_merge_is_refused(case, message):
+    with pytest.raises(FingerError, match=message):
+        fingers.merge((CASES / f"{case}.spice").read_text(), MODELS)
+
+
+def test_missing_netlist_and_unknown_kit_are_refused(tmp_path):
+    with pytest.raises(FingerError, match="no extracted netlist"):
+        fingers.write("sky130", tmp_path / "missing.spice", tmp_path / "out.spice")
+    with pytest.raises(FingerError, match="no MOS devices for kit 'nokit'"):
+        fingers.mos_models("nokit")
