@@ -56,3 +56,25 @@ def test_missing_netlist_and_unknown_kit_are_refused(tmp_path):
         fingers.write("sky130", tmp_path / "missing.spice", tmp_path / "out.spice")
     with pytest.raises(FingerError, match="no MOS devices for kit 'nokit'"):
         fingers.mos_models("nokit")
+
+
+def test_merged_inverter_switches_as_its_fingers(tmp_path):
+    """A second simulation: the merged netlist gives the fingers' own delays at ss, -40 C and 1.62 V."""
+    from bandspread import sizing
+    corner = {"name": "ss_n40C_1v62", "process": "ss", "res": "high", "cap": "high"}
+    source = (CASES / "fingers_inverter.spice").read_text()
+    delays = []
+    for name, netlist in (("fingers", source), ("merged", fingers.merge(source, MODELS)[0])):
+        workdir = tmp_path / name
+        workdir.mkdir()
+        deck = "\n".join([f"* fingers against merged, {name}", sizing.model_lines("sky130", corner), ".temp -40",
+                          netlist, "x1 in out vdd 0 inverter", "vdd vdd 0 1.62",
+                          "vin in 0 pulse(0 1.62 0.1n 50p 50p 0.95n 2n)",
+                          ".control", "set num_threads=1", "tran 1p 2.2n",
+                          "meas tran fall trig v(in) val=0.81 rise=1 targ v(out) val=0.81 fall=1",
+                          "meas tran rise trig v(in) val=0.81 fall=1 targ v(out) val=0.81 rise=1",
+                          "quit", ".endc", ".end"])
+        found = sizing.figures(sizing.run_ngspice("sky130", deck, workdir))
+        delays.append((found["fall"][0], found["rise"][0]))
+    assert delays[0][0] > 10e-12 and delays[0][1] > 10e-12
+    assert delays[1] == pytest.approx(delays[0], rel=1e-4)
