@@ -24,7 +24,7 @@ pytest:
 
 # the line as signoff's Magic extracts it with C only, each group of equal fingers merged into one device
 extracted: all
-	signoff extract signoff/delay_line_sky130.toml delay_line
+	signoff extract signoff/delay_line_sky130.toml delay_line -D line_extracted=
 	$(PYTHON) -m bandspread.fingers --kit sky130 build/extracted/delay_line.spice build/sky130/extracted/delay_line.spice
 
 signoff: all extracted
