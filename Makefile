@@ -6,7 +6,7 @@ NETLISTS := delay_stage delay_bias delay_line
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TIMEFORMAT := cpu %U s user, %S s sys, wall %R s
 
-.PHONY: all gds netlist test pytest signoff wiring sizing clean
+.PHONY: all gds netlist test pytest signoff wiring sizing lock-table clean
 
 all: gds netlist
 
@@ -45,6 +45,12 @@ wiring: all
 
 sizing:
 	$(foreach kit,$(KITS),$(PYTHON) -m bandspread.sizing --kit $(kit) --jobs 4 &&) true
+
+# the first table came from the schematic; on the extracted line use LOCK_TABLE_FLAGS=
+LOCK_TABLE_FLAGS ?= --schematic
+
+lock-table: netlist
+	@time $(PYTHON) -m bandspread.lock_table $(LOCK_TABLE_FLAGS)
 
 clean:
 	rm -rf build
