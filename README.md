@@ -19,7 +19,7 @@ On a machine with the tools below and `PDK_ROOT` pointing at the process kits:
     make test   # pytest, then signoff run on every configuration in signoff/
 
 `.ci/run` does the same from a fresh checkout and an empty `HOME`, after installing the Python packages that the
-code imports today (pytest, klayout).
+code imports today (pytest, klayout, numpy).
 
 ## Tools
 
@@ -33,8 +33,8 @@ code imports today (pytest, klayout).
 `signoff` is required. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything still failing is listed, with its reason, in `signoff/pending`, which CI prints.
 
-`pyproject.toml` also names numpy, scipy and gdstk, which the plan lists. No code imports them yet, so CI does not
-install them: numpy and scipy come with the EMI model, and every layout is drawn and read with `klayout.db`
+`pyproject.toml` also names scipy and gdstk, which the plan lists. No code imports them yet, so CI does not
+install them: scipy comes with the EMI model, and every layout is drawn and read with `klayout.db`
 rather than gdstk.
 
 ## Contents
@@ -52,6 +52,11 @@ rather than gdstk.
 | `bandspread/sizing.py` | the schematic sizing study over the specification's corners, on settled edges (`make sizing`) |
 | `bandspread/floor_study.py` | floors of the bias at the bottom of the control range, the clocked floor and its alternatives |
 | `bandspread/mismatch_probe.py` | spread of the stage delay under device mismatch |
+| `bandspread/bench.py` | the `range` and `lock` command benches, which drive one ngspice process in pipe mode |
+| `bandspread/edges.py` | crossings, edge pairing by edge number, settling, tap error, duty and supply current |
+| `bandspread/lock_search.py` | the lock search and the start table's rows |
+| `bandspread/lock_table.py` | the start table from a full search at every corner (`make lock-table`) |
+| `benches/` | the test circuit `line.sp` and the generated lock start table |
 | `xschem/` | symbols, schematics and `xschemrc` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `docs/` | datasheets, studies and the review table |
