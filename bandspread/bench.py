@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -237,7 +238,9 @@ def measure(data, settings, rows):
         duties.append(edges.duty(data["edges"][k]["rise"], data["edges"][k]["fall"], start, start + MEASURED * period))
     start = rise[rows[0], 0]
     current = -edges.mean(data["time"], data["supply"], start, start + MEASURED * period)
-    return {"delay": float(delays.mean()), "residual": float(max(abs(delays - period))), "errors": errors,
+    # the search judges the measured period farthest from one clock period, as the figure does
+    farthest = delays[np.argmax(abs(delays - period))]
+    return {"delay": float(farthest), "residual": float(abs(farthest - period)), "errors": errors,
             "duty": duties, "idd": current, "rows": rows}
 
 
@@ -381,6 +384,8 @@ def main(argv=None):
     finally:
         if spice is not None:
             spice.close()
+            used = resource.getrusage(resource.RUSAGE_CHILDREN)
+            note(f"ngspice CPU {used.ru_utime + used.ru_stime:.1f} s")
 
 
 if __name__ == "__main__":

@@ -290,3 +290,15 @@ def test_points_closer_than_the_noise_keep_the_start_slope():
     assert chosen == pytest.approx(0.801 + 0.0095 / 10)
     wide = [(0.800, 2.1000e-9), (0.810, 2.0500e-9)]
     assert lock_search.next_control(wide, -10e-9, 0.2, 1.42, PERIOD, 0.15, 4 * TOLERANCE) == pytest.approx(0.820)
+
+
+@pytest.mark.parametrize("name", ["edges_residual_later_third.txt", "edges_residual_later_second.txt"])
+def test_lock_measure_judges_the_period_farthest_from_the_clock(name):
+    taps = edge_case(name)
+    time = np.linspace(0, 10e-9, 101)
+    data = {"edges": taps, "table": edges.paired(taps, PERIOD), "time": time, "supply": np.full(101, -0.4e-3)}
+    result = bench.measure(data, {"period": PERIOD}, [1, 2])
+    assert result["residual"] == pytest.approx(3e-12, abs=1e-16)
+    assert result["delay"] == pytest.approx(PERIOD - 3e-12, abs=1e-16)
+    assert result["idd"] == pytest.approx(0.4e-3)
+    assert result["errors"]["rise"][-1] == pytest.approx(0.15)
