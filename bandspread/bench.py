@@ -12,7 +12,7 @@ import numpy as np
 
 from bandspread import edges, lock_search
 from bandspread.edges import EdgeError, STAGES, TAPS
-from bandspread.lock_search import COLUMNS, SearchError, bracket, search, start_point, start_row
+from bandspread.lock_search import COLUMNS, NOISE, SearchError, bracket, search, start_point, start_row
 
 ROOT = Path(__file__).resolve().parent.parent
 LINE = ROOT / "benches" / "line.sp"
@@ -362,7 +362,8 @@ def main(argv=None):
         if os.environ.get(FULL_SEARCH) == "full":
             start = ((settings["low"] + settings["high"]) / 2, None)
             found, measured, used = lock(settings, spice, args.max_step, start, FULL_TRANSIENTS)
-            for name, value in zip(COLUMNS[1:], (x for point in bracket(found.points, settings["period"])
+            for name, value in zip(COLUMNS[1:], (x for point in bracket(found.points, settings["period"],
+                                                                         NOISE * RESIDUAL * settings["period"])
                                                  for x in point)):
                 show(f"start_{name}", value * (1e9 if name.startswith("delay") else 1))
         else:

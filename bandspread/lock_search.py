@@ -129,13 +129,17 @@ def start_point(row, target):
     return v0 + (target - d0) / slope, slope
 
 
-def bracket(points, target):
-    """The two measured points nearest the target on either side, or the two nearest where all lie on one side."""
-    above = sorted((p for p in points if p[1] >= target), key=lambda p: p[1] - target)
-    below = sorted((p for p in points if p[1] < target), key=lambda p: target - p[1])
-    if above and below:
-        return sorted([above[0], below[0]])
-    nearest = sorted(points, key=lambda p: abs(p[1] - target))[:2]
-    if len(nearest) < 2:
+def bracket(points, target, spread=0.0):
+    """The measured point nearest the target and a partner for the slope, in order of control voltage.
+
+    The partner is the point nearest the target among those whose delay differs from the first by more than
+    `spread`, so that the slope between them holds more than settling noise.
+    """
+    if len(points) < 2:
         raise SearchError("a start pair needs two measured points")
-    return sorted(nearest)
+    nearest = min(points, key=lambda p: abs(p[1] - target))
+    others = [p for p in points if abs(p[1] - nearest[1]) > spread and p[0] != nearest[0]]
+    if not others:
+        raise SearchError(f"no two measured points differ in delay by more than {spread * 1e12:.1f} ps")
+    partner = min(others, key=lambda p: abs(p[1] - target))
+    return sorted([nearest, partner])

@@ -99,12 +99,18 @@ def test_start_row_of_a_corner_and_its_refusals():
         lock_search.start_row(CASES / "lock_start_missing.csv", "ss_n40C_1v62")
 
 
-def test_bracket_takes_the_nearest_point_on_each_side():
-    points = [(0.81, 2.27e-9), (0.96, 1.34e-9), (0.836, 1.9917e-9), (0.8352, 2.0001e-9)]
-    assert lock_search.bracket(points, PERIOD) == [(0.8352, 2.0001e-9), (0.836, 1.9917e-9)]
-    assert lock_search.bracket(list(reversed(points)), PERIOD) == [(0.8352, 2.0001e-9), (0.836, 1.9917e-9)]
+def test_start_pair_takes_the_nearest_partner_past_the_noise():
+    points = [(0.81, 2.27e-9), (0.96, 1.34e-9), (0.836, 1.9937e-9), (0.8352, 2.0001e-9), (0.8349, 2.0045e-9)]
+    spread = 4 * TOLERANCE
+    assert lock_search.bracket(points, PERIOD, spread) == [(0.81, 2.27e-9), (0.8352, 2.0001e-9)]
+    assert lock_search.bracket(list(reversed(points)), PERIOD, spread) == [(0.81, 2.27e-9), (0.8352, 2.0001e-9)]
+    assert lock_search.bracket(points, PERIOD) == [(0.8349, 2.0045e-9), (0.8352, 2.0001e-9)]
+    one_side = [(0.80, 2.30e-9), (0.83, 2.05e-9), (0.831, 2.045e-9), (0.8315, 2.0412e-9)]
+    assert lock_search.bracket(one_side, PERIOD, spread) == [(0.83, 2.05e-9), (0.8315, 2.0412e-9)]
     with pytest.raises(SearchError):
         lock_search.bracket([(0.8, 2e-9)], PERIOD)
+    with pytest.raises(SearchError, match="differ in delay"):
+        lock_search.bracket([(0.8, 2e-9), (0.801, 2.001e-9)], PERIOD, spread)
 
 
 def test_table_rows_come_from_the_logs(tmp_path):
