@@ -96,7 +96,7 @@ def search(measure, start, slope, low, high, target, tolerance, count, step=None
             return result
         control = following
     worst = min(abs(d - target) for _, d in result.points)
-    result.reason = f"no lock within {count} transients: the residual is still {worst * 1e12:.2f} ps"
+    result.reason = f"no lock within {count} control voltages: the residual is still {worst * 1e12:.2f} ps"
     return result
 
 

@@ -308,3 +308,23 @@ def test_lock_measure_judges_the_period_farthest_from_the_clock(name):
     assert result["delay"] == pytest.approx(PERIOD - 3e-12, abs=1e-16)
     assert result["idd"] == pytest.approx(0.4e-3)
     assert result["errors"]["rise"][-1] == pytest.approx(0.15)
+
+
+def test_ngspice_that_cannot_load_the_deck_fails(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    deck = tmp_path / "broken.sp"
+    deck.write_text(f'* broken deck\n.include "{tmp_path / "nokit_models.spice"}"\nr1 a 0 1k\n.end\n')
+    with pytest.raises(bench.BenchError, match="Could not find include file"):
+        bench.Ngspice(deck, tmp_path).close()
+
+
+def test_ngspice_command_error_fails(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    deck = tmp_path / "small.sp"
+    deck.write_text("* small deck\nv1 a 0 1\nr1 a 0 1k\n.end\n")
+    spice = bench.Ngspice(deck, tmp_path)
+    try:
+        with pytest.raises(bench.BenchError, match="nosuchcommand"):
+            spice.command("nosuchcommand")
+    finally:
+        spice.close()
