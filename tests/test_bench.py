@@ -1,0 +1,330 @@
+import csv
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bandspread import bench, edges, lock_search, lock_table
+from bandspread.edges import EdgeError
+from bandspread.lock_search import SearchError
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 2e-9
+TOLERANCE = 0.001 * PERIOD
+
+
+def edge_case(name):
+    """Edge times of a case file, as the crossing finder gives them, one dict per tap."""
+    taps = [{} for _ in range(edges.TAPS)]
+    for line in (CASES / name).read_text().splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        tap, sense, *times = line.split()
+        taps[int(tap[3:])][sense] = np.array([float(t) * 1e-9 for t in times])
+    return taps
+
+
+def curve():
+    """The line delay against the control voltage, from a case table, linear between its points."""
+    with open(CASES / "lock_curve.csv") as handle:
+        rows = [(float(r["vctrl"]), float(r["delay_ns"]) * 1e-9) for r in csv.DictReader(
+            line for line in handle if not line.startswith("#"))]
+    controls, delays = zip(*rows)
+    return lambda v: float(np.interp(v, controls, delays))
+
+
+# lock search
+
+def test_search_converges_on_a_monotonic_case_within_its_count():
+    delay = curve()
+    found = lock_search.search(delay, 0.845, -9e-9, 0.2, 1.42, PERIOD, TOLERANCE, 4)
+    assert found.locked
+    assert abs(delay(found.control) - PERIOD) <= TOLERANCE
+    assert len(found.points) <= 4
+
+
+def test_search_from_the_middle_without_a_slope():
+    delay = curve()
+    found = lock_search.search(delay, 0.81, None, 0.2, 1.42, PERIOD, TOLERANCE, 10)
+    assert found.locked and abs(found.delay - PERIOD) <= TOLERANCE
+
+
+def test_search_gives_no_figure_for_a_target_outside_the_range():
+    delay = curve()
+    slow = lock_search.search(delay, 0.85, -4e-9, 0.2, 1.42, 0.3e-9, TOLERANCE, 4)
+    fast = lock_search.search(delay, 0.85, -4e-9, 0.2, 1.42, 9e-9, TOLERANCE, 4)
+    for found in (slow, fast):
+        assert not found.locked and found.control is None
+        assert "outside the control range" in found.reason
+
+
+def test_search_that_runs_out_of_count_gives_no_figure():
+    delay = curve()
+    found = lock_search.search(delay, 0.3, -1e-9, 0.2, 1.42, PERIOD, TOLERANCE, 2)
+    assert not found.locked and len(found.points) == 2
+    assert "no lock within 2" in found.reason
+
+
+def test_search_that_does_not_settle_gives_no_figure():
+    found = lock_search.search(lambda v: None, 0.85, -4e-9, 0.2, 1.42, PERIOD, TOLERANCE, 4)
+    assert not found.locked and "did not settle" in found.reason
+
+
+def test_search_clamps_every_voltage_to_the_range():
+    tried = []
+
+    def delay(v):
+        tried.append(v)
+        return curve()(v)
+
+    lock_search.search(delay, 1.9, -4e-9, 0.2, 1.42, PERIOD, TOLERANCE, 4)
+    assert tried[0] == 1.42
+    tried.clear()
+    lock_search.search(delay, 0.85, -1e-12, 0.2, 1.42, 0.3e-9, TOLERANCE, 4)
+    assert tried[1] == 1.42 and all(0.2 <= v <= 1.42 for v in tried)
+    assert lock_search.clamp(-1.0, 0.2, 1.42) == 0.2
+
+
+def test_start_row_of_a_corner_and_its_refusals():
+    row = lock_search.start_row(CASES / "lock_start.csv", "ss_n40C_1v62")
+    assert row == pytest.approx((0.83, 2.04e-9, 0.84, 1.96e-9))
+    control, slope = lock_search.start_point(row, PERIOD)
+    assert control == pytest.approx(0.835) and slope == pytest.approx(-8e-9)
+    with pytest.raises(SearchError, match="no row for corner nokit_corner"):
+        lock_search.start_row(CASES / "lock_start.csv", "nokit_corner")
+    with pytest.raises(SearchError, match="not four numbers"):
+        lock_search.start_row(CASES / "lock_start.csv", "tt_125C_1v80")
+    with pytest.raises(SearchError, match="no lock start table"):
+        lock_search.start_row(CASES / "lock_start_missing.csv", "ss_n40C_1v62")
+
+
+def test_start_pair_takes_the_nearest_partner_past_the_noise():
+    points = [(0.81, 2.27e-9), (0.96, 1.34e-9), (0.836, 1.9937e-9), (0.8352, 2.0001e-9), (0.8349, 2.0045e-9)]
+    spread = 4 * TOLERANCE
+    assert lock_search.bracket(points, PERIOD, spread) == [(0.81, 2.27e-9), (0.8352, 2.0001e-9)]
+    assert lock_search.bracket(list(reversed(points)), PERIOD, spread) == [(0.81, 2.27e-9), (0.8352, 2.0001e-9)]
+    assert lock_search.bracket(points, PERIOD) == [(0.8349, 2.0045e-9), (0.8352, 2.0001e-9)]
+    one_side = [(0.80, 2.30e-9), (0.83, 2.05e-9), (0.831, 2.045e-9), (0.8315, 2.0412e-9)]
+    assert lock_search.bracket(one_side, PERIOD, spread) == [(0.83, 2.05e-9), (0.8315, 2.0412e-9)]
+    with pytest.raises(SearchError):
+        lock_search.bracket([(0.8, 2e-9)], PERIOD)
+    with pytest.raises(SearchError, match="differ in delay"):
+        lock_search.bracket([(0.8, 2e-9), (0.801, 2.001e-9)], PERIOD, spread)
+
+
+def test_table_rows_come_from_the_logs(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("start_vctrl_low = 0.83\nstart_delay_low_ns = 2.04\nstart_vctrl_high = 0.84\n"
+                   "start_delay_high_ns = 1.96\ntap_error_pct = 0.1\n")
+    assert lock_table.row(log) == ["0.83", "2.04", "0.84", "1.96"]
+    text = lock_table.table([("ss_n40C_1v62", lock_table.row(log))], "schematic")
+    assert text.startswith("# generated by make lock-table; do not edit")
+    log.write_text("start_vctrl_low = 0.83\n")
+    with pytest.raises(lock_table.TableError, match="start_delay_low_ns"):
+        lock_table.row(log)
+    with pytest.raises(lock_table.TableError, match="no log"):
+        lock_table.row(tmp_path / "none.log")
+
+
+# edge pairing
+
+def test_odd_taps_are_paired_inverted():
+    table = edges.paired(edge_case("edges_lock_long.txt"), PERIOD)
+    # tap 0 rises at 0.2 ns; tap 1 falls 125.32 ps later and tap 2 rises after that
+    assert table["rise"][0, 1] == pytest.approx(0.32532e-9)
+    assert table["rise"][0, 2] == pytest.approx(0.45064e-9)
+    assert table["fall"][0, 1] == pytest.approx(1.32532e-9)
+
+
+@pytest.mark.parametrize("name, residual", [("edges_lock_long.txt", 5.12e-12), ("edges_lock_short.txt", -4.80e-12)])
+def test_residual_of_either_sign(name, residual):
+    table = edges.paired(edge_case(name), PERIOD)
+    for sense in edges.SENSES:
+        assert edges.line_delays(table[sense]) - PERIOD == pytest.approx(np.full(4, residual), abs=1e-15)
+        errors = edges.tap_errors(table[sense], [1, 2], PERIOD)
+        assert errors[-1] == pytest.approx(abs(residual) / PERIOD * 100)
+        assert np.all(errors < 1)
+
+
+def test_unequal_taps_worst_first_and_last():
+    first = edges.tap_errors(edges.paired(edge_case("edges_worst_first.txt"), PERIOD)["rise"], [1, 2], PERIOD)
+    last = edges.tap_errors(edges.paired(edge_case("edges_worst_last.txt"), PERIOD)["fall"], [1, 2], PERIOD)
+    assert first[0] == pytest.approx(1.5) and np.allclose(first[1:], 0, atol=1e-9)
+    assert last[-1] == pytest.approx(2.0) and np.allclose(last[:-1], 0, atol=1e-9)
+
+
+def test_greater_of_two_periods_in_both_orders():
+    for name in ("edges_later_second.txt", "edges_later_first.txt"):
+        table = edges.paired(edge_case(name), PERIOD)
+        for sense in edges.SENSES:
+            errors = edges.tap_errors(table[sense], [1, 2], PERIOD)
+            assert errors[7] == pytest.approx(1.5)
+            assert errors[8] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_tap_that_misses_an_edge_is_refused():
+    with pytest.raises(EdgeError, match="tap 9"):
+        edges.paired(edge_case("edges_missed.txt"), PERIOD)
+
+
+def test_a_missing_tap_is_refused():
+    with pytest.raises(EdgeError, match="16 taps"):
+        edges.paired(edge_case("edges_lock_long.txt")[:16], PERIOD)
+
+
+def test_settled_just_inside_and_just_past_the_residual():
+    inside = [1.40e-9, 1.30e-9, 1.30e-9 + 0.999 * TOLERANCE]
+    past = [1.40e-9, 1.30e-9, 1.30e-9 + 1.001 * TOLERANCE]
+    assert edges.settled(inside, TOLERANCE) == 2
+    assert edges.settled(past, TOLERANCE) is None
+    assert edges.settled([2e-9, 2e-9, 3e-9, 3e-9], TOLERANCE, first=2) == 3
+
+
+# crossings, duty and current
+
+def test_crossings_of_a_hand_made_waveform():
+    data = edges.read_waveforms(CASES / "taps_trapezoid.txt", ["v(tap0)", "i(vdd)"])
+    found = edges.crossings(data["time"], data["v(tap0)"], 0.9)
+    assert found["rise"] == pytest.approx([0.25e-9, 2.25e-9, 4.25e-9])
+    assert found["fall"] == pytest.approx([1.35e-9, 3.35e-9, 5.35e-9])
+    high = edges.crossings(data["time"], data["v(tap0)"], 1.35)
+    assert high["rise"] == pytest.approx([0.275e-9, 2.275e-9, 4.275e-9])
+
+
+def test_duty_and_mean_current_over_whole_periods():
+    data = edges.read_waveforms(CASES / "taps_trapezoid.txt", ["v(tap0)", "i(vdd)"])
+    found = edges.crossings(data["time"], data["v(tap0)"], 0.9)
+    assert edges.duty(found["rise"], found["fall"], 0.25e-9, 4.25e-9) == pytest.approx(55.0)
+    assert edges.duty(found["rise"], found["fall"], 1.35e-9, 5.35e-9) == pytest.approx(55.0)
+    # 0.2 ns ramp from -0.4 to -1.2 mA, -1.2 mA for 50 ps, ramp back over 50 ps, -0.4 mA for 1.7 ns
+    assert edges.mean(data["time"], data["i(vdd)"], 0, 2e-9) == pytest.approx(-0.47e-3)
+    with pytest.raises(EdgeError):
+        edges.mean(data["time"], data["i(vdd)"], 0, 7e-9)
+    with pytest.raises(EdgeError):
+        edges.duty(found["rise"], found["fall"], 1.5e-9, 1.6e-9)
+
+
+@pytest.mark.parametrize("name, message", [("taps_garbled.txt", "not a number"), ("taps_cut_short.txt", "fields"),
+                                           ("taps_missing.txt", "no data file")])
+def test_a_missing_or_garbled_data_file_fails(name, message):
+    with pytest.raises(EdgeError, match=message):
+        edges.read_waveforms(CASES / name, ["v(tap0)", "i(vdd)"])
+
+
+def test_a_data_file_without_a_column_fails():
+    with pytest.raises(EdgeError, match="v\\(tap16\\)"):
+        edges.read_waveforms(CASES / "taps_trapezoid.txt", ["v(tap16)"])
+
+
+# full swing at the bottom of the range
+
+def test_tap_16_that_swings_short_in_the_last_periods_is_not_full_swing():
+    full = edges.read_waveforms(CASES / "taps_full_swing.txt", ["v(tap16)"])
+    short = edges.read_waveforms(CASES / "taps_short_swing.txt", ["v(tap16)"])
+    assert edges.full_swing(full["time"], full["v(tap16)"], 6e-9, 10e-9, 1.8)
+    assert not edges.full_swing(short["time"], short["v(tap16)"], 6e-9, 10e-9, 1.8)
+    # the earlier periods of the short case swing fully
+    assert edges.full_swing(short["time"], short["v(tap16)"], 0, 6e-9, 1.8)
+
+
+class FakeTransient:
+    """Stands in for the ngspice transient of the range bench: one data set, already settled."""
+
+    def __init__(self, data, period):
+        self.data, self.period, self.time = data, period, 0.0
+
+    @property
+    def periods(self):
+        return self.time / self.period
+
+    def run_to(self, periods):
+        self.time = min(periods * self.period, self.data["time"][-1])
+        return True
+
+    def alter(self, control):
+        pass
+
+    def read(self):
+        return self.data
+
+
+def range_data(case):
+    """Lock-like edges of every tap and the tap 16 waveform of a swing case."""
+    table = edge_case("edges_lock_long.txt")
+    swing = edges.read_waveforms(CASES / case, ["v(tap16)"])
+    return {"time": swing["time"], "taps": [swing["v(tap16)"]] * edges.TAPS, "edges": table,
+            "table": edges.paired(table, PERIOD)}
+
+
+@pytest.mark.parametrize("case, printed", [("taps_full_swing.txt", True), ("taps_short_swing.txt", False)])
+def test_range_prints_no_slow_delay_when_tap_16_swings_short(monkeypatch, capsys, case, printed):
+    data = range_data(case)
+    monkeypatch.setattr(bench, "Transient", lambda *args: FakeTransient(data, PERIOD))
+    monkeypatch.setattr(bench, "TOP_PERIODS", 5)
+    monkeypatch.setattr(bench, "BOTTOM_PERIODS", 5)
+    settings = {"period": PERIOD, "vdd": 1.8, "low": 0.2, "high": 1.6}
+    figures, _ = bench.range_bench(settings, None, 5e-12)
+    assert "delay_fast_ns" in figures
+    assert ("delay_slow_ns" in figures) is printed
+    if not printed:
+        assert "does not swing" in capsys.readouterr().err
+
+
+def test_bench_without_signoff_settings_fails(monkeypatch, capsys):
+    for name in ("CORNER", "DIR", "HEADER", "NETLIST"):
+        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+    assert bench.main(["lock"]) == 1
+    assert "SIGNOFF_CORNER is not set" in capsys.readouterr().err
+
+
+def test_run_deck_holds_the_test_circuit_without_a_kit(tmp_path):
+    settings = {"corner": "tt_n40C_1v80", "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    text = bench.run_deck(settings, "delay line lock bench")
+    lines = text.splitlines()
+    assert lines[0].startswith("* delay line lock bench")
+    assert lines[1] == f'.include "{tmp_path / "header.spice"}"' and lines[-1] == ".end"
+    assert text.count(".end\n") == 1 and "delay_line" in text
+    for kit in ("sky130", "sg13g2"):
+        assert kit not in bench.LINE.read_text()
+    assert math.isclose(bench.RESIDUAL, 0.001)
+
+
+def test_points_closer_than_the_noise_keep_the_start_slope():
+    points = [(0.800, 2.0100e-9), (0.801, 2.0095e-9)]
+    chosen = lock_search.next_control(points, -10e-9, 0.2, 1.42, PERIOD, 0.15, 4 * TOLERANCE)
+    assert chosen == pytest.approx(0.801 + 0.0095 / 10)
+    wide = [(0.800, 2.1000e-9), (0.810, 2.0500e-9)]
+    assert lock_search.next_control(wide, -10e-9, 0.2, 1.42, PERIOD, 0.15, 4 * TOLERANCE) == pytest.approx(0.820)
+
+
+@pytest.mark.parametrize("name", ["edges_residual_later_third.txt", "edges_residual_later_second.txt"])
+def test_lock_measure_judges_the_period_farthest_from_the_clock(name):
+    taps = edge_case(name)
+    time = np.linspace(0, 10e-9, 101)
+    data = {"edges": taps, "table": edges.paired(taps, PERIOD), "time": time, "supply": np.full(101, -0.4e-3)}
+    result = bench.measure(data, {"period": PERIOD}, [1, 2])
+    assert result["residual"] == pytest.approx(3e-12, abs=1e-16)
+    assert result["delay"] == pytest.approx(PERIOD - 3e-12, abs=1e-16)
+    assert result["idd"] == pytest.approx(0.4e-3)
+    assert result["errors"]["rise"][-1] == pytest.approx(0.15)
+
+
+def test_ngspice_that_cannot_load_the_deck_fails(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    deck = tmp_path / "broken.sp"
+    deck.write_text(f'* broken deck\n.include "{tmp_path / "nokit_models.spice"}"\nr1 a 0 1k\n.end\n')
+    with pytest.raises(bench.BenchError, match="Could not find include file"):
+        bench.Ngspice(deck, tmp_path).close()
+
+
+def test_ngspice_command_error_fails(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    deck = tmp_path / "small.sp"
+    deck.write_text("* small deck\nv1 a 0 1\nr1 a 0 1k\n.end\n")
+    spice = bench.Ngspice(deck, tmp_path)
+    try:
+        with pytest.raises(bench.BenchError, match="nosuchcommand"):
+            spice.command("nosuchcommand")
+    finally:
+        spice.close()
