@@ -20,7 +20,7 @@ SIZES = {
         "ctrl_n": {"w": 2.0, "l": 0.5, "nf": 2},
         "diode_p": {"w": 4.0, "l": 0.3, "nf": 2},
         "mirror_p": {"w": 4.0, "l": 0.3, "nf": 2},
-        "diode_n": {"w": 2.0, "l": 0.3, "nf": 2},
+        "diode_n": {"w": 1.6, "l": 0.3, "nf": 2},
         # floor referenced to the clock
         "charge_p": {"w": 2.0, "l": 0.15, "nf": 1},
         "dump_n": {"w": 2.0, "l": 0.15, "nf": 1},
