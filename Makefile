@@ -54,10 +54,10 @@ picture: gds
 sizing:
 	$(foreach kit,$(KITS),$(PYTHON) -m bandspread.sizing --kit $(kit) --jobs 4 &&) true
 
-# the first table came from the schematic; on the extracted line use LOCK_TABLE_FLAGS=
-LOCK_TABLE_FLAGS ?= --schematic
+# the table comes from the extracted line; LOCK_TABLE_FLAGS=--schematic takes the schematic instead
+LOCK_TABLE_FLAGS ?=
 
-lock-table: netlist
+lock-table: extracted
 	@time $(PYTHON) -m bandspread.lock_table $(LOCK_TABLE_FLAGS)
 
 clean:
