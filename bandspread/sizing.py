@@ -25,9 +25,10 @@ SETTLE = 20
 TOP = 20
 # the floor starts from nothing and slews the starving gates at a few uA, which takes longer at 1 GHz
 BOTTOM = {"sky130": 100, "sg13g2": 200}
-# simulator options after method=gear; the sg13g2 operating point at the top of the range fails at ss_n40C_1v20
-# without a shunt, and 1 Tohm on every node carries about a pA
-OPTIONS = {"sky130": "", "sg13g2": " rshunt=1e12"}
+# simulator options after method=gear; sky130 picks a multi-finger device's model bin by the width of one finger
+# only with wnflag, and the sg13g2 operating point at the top of the range fails at ss_n40C_1v20 without a
+# shunt, where 1 Tohm on every node carries about a pA
+OPTIONS = {"sky130": " wnflag=1", "sg13g2": " rshunt=1e12"}
 # two successive periods agree within this share of the period once the line has settled
 RESIDUAL = 0.001
 
