@@ -6,7 +6,7 @@ NETLISTS := delay_stage delay_bias delay_line
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TIMEFORMAT := cpu %U s user, %S s sys, wall %R s
 
-.PHONY: all gds netlist extracted test pytest signoff wiring sizing picture lock-table clean
+.PHONY: all gds netlist extracted test pytest signoff wiring sizing picture lock-table range-rc clean
 
 all: gds netlist
 
@@ -59,6 +59,13 @@ LOCK_TABLE_FLAGS ?=
 
 lock-table: extracted
 	@time $(PYTHON) -m bandspread.lock_table $(LOCK_TABLE_FLAGS)
+
+# the range bench on the line's RC extraction at the SS low-supply corners, a study outside CI
+range-rc: all
+	signoff extract signoff/delay_line_sky130.toml delay_line -D line_extracted= -D line_parasitics=rc \
+		--to build/sky130/extracted-rc
+	signoff sim signoff/delay_line_sky130.toml range --corner ss_n40C_1v62,ss_125C_1v62 -j 2 --out build/signoff/range-rc \
+		-D line_extracted=build/sky130/extracted-rc/delay_line.spice -D line_parasitics=rc
 
 clean:
 	rm -rf build

@@ -21,7 +21,7 @@ START_TABLE = ROOT / "benches" / "lock_start.csv"
 # two successive periods agree within this share of the period once the line has settled, and the lock
 # residual must come within the same share
 RESIDUAL = 0.001
-MAX_STEP = 5e-12
+MAX_STEP = 10e-12
 TIME_STEP = 2e-12
 
 # period counts: the first look at the edges after a step of the control and from the operating point, the
@@ -36,6 +36,11 @@ LOCK_TRANSIENTS = 4
 FULL_SEARCH = "BANDSPREAD_LOCK_SEARCH"
 FULL_TRANSIENTS = 10
 MEASURED = 2
+# the bias answers a step of the control over a few periods, and the first periods after a small step agree only
+# because it has not moved yet, so the rows compared start this many periods after the step, and the line counts
+# as settled after this many successive agreements
+QUIET = 2
+AGREEMENTS = 2
 # the last periods of the range transient in which tap 16 must swing fully
 SWING_PERIODS = 2
 
@@ -199,8 +204,9 @@ def settle(transient, since, limit, look=FIRST_LOOK):
         more = transient.run_to(min(periods, limit))
         data = transient.read()
         rise = data["table"]["rise"]
-        after = np.flatnonzero(rise[:, 0] > since)
-        index = edges.settled(edges.line_delays(rise), residual, first=after[0] + 1) if len(after) else None
+        after = np.flatnonzero(rise[:, 0] > since + QUIET * transient.period)
+        index = edges.settled(edges.line_delays(rise), residual, first=after[0] + 1, runs=AGREEMENTS) \
+            if len(after) else None
         if index is not None:
             return data, index
         if not more or periods >= limit:

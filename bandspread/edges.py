@@ -96,10 +96,12 @@ def line_delays(table):
     return table[:, STAGES] - table[:, 0]
 
 
-def settled(delays, residual, first=0):
-    """Index of the first delay, from `first` on, that agrees with the one before it within `residual`; None if none."""
-    for index in range(max(first, 1), len(delays)):
-        if abs(delays[index] - delays[index - 1]) <= residual:
+def settled(delays, residual, first=0, runs=1):
+    """Index of the first delay, from `first` on, that ends `runs` successive agreements within `residual` with
+    the delay before it, the first of them from `first` on; None if none."""
+    start = max(first, 1)
+    for index in range(start + runs - 1, len(delays)):
+        if all(abs(delays[k] - delays[k - 1]) <= residual for k in range(index - runs + 1, index + 1)):
             return index
     return None
 

@@ -263,6 +263,9 @@ def test_range_prints_no_slow_delay_when_tap_16_swings_short(monkeypatch, capsys
     monkeypatch.setattr(bench, "Transient", lambda *args: FakeTransient(data, PERIOD))
     monkeypatch.setattr(bench, "TOP_PERIODS", 5)
     monkeypatch.setattr(bench, "BOTTOM_PERIODS", 5)
+    # the case holds four periods, too few for the settling rule's quiet periods, and this test is about the swing
+    monkeypatch.setattr(bench, "QUIET", 0)
+    monkeypatch.setattr(bench, "AGREEMENTS", 1)
     settings = {"period": PERIOD, "vdd": 1.8, "low": 0.2, "high": 1.6}
     figures, _ = bench.range_bench(settings, None, 5e-12)
     assert "delay_fast_ns" in figures
@@ -328,3 +331,11 @@ def test_ngspice_command_error_fails(tmp_path):
             spice.command("nosuchcommand")
     finally:
         spice.close()
+
+
+def test_settled_needs_every_one_of_its_successive_agreements():
+    delays = np.array([2.0, 2.0005, 2.0040, 2.0041, 2.0071, 2.0072, 2.0073]) * 1e-9
+    assert edges.settled(delays, TOLERANCE, runs=1) == 1
+    assert edges.settled(delays, TOLERANCE, runs=2) == 6
+    assert edges.settled(delays, TOLERANCE, first=3, runs=2) == 6
+    assert edges.settled(delays[:6], TOLERANCE, runs=2) is None

@@ -18,6 +18,10 @@ On a machine with the tools below and `PDK_ROOT` pointing at the process kits:
     make        # every layout (build/KIT/gds) and netlist (build/KIT/netlist)
     make test   # pytest, then signoff run on every configuration in signoff/
 
+`make test` extracts the SKY130 line first (`make extracted`). `make lock-table` renews the lock bench's start
+table, `make picture` the layout picture of the datasheet, and `make range-rc` runs the range bench on the line's
+RC extraction, a study outside CI.
+
 `.ci/run` does the same from a fresh checkout and an empty `HOME`, after installing the Python packages that the
 code imports today (pytest, klayout, numpy).
 
@@ -43,7 +47,7 @@ rather than gdstk.
 |---|---|
 | `bandspread/kits/` | one module per kit: layers, rule values keyed by rule name, the roles they take, devices, units |
 | `bandspread/primitives.py` | `mos`, `device_array`, `guard_ring`, `poly_resistor`, `mim_capacitor` |
-| `bandspread/cells.py` | layouts of the delay stage and the bias |
+| `bandspread/cells.py` | layouts of the delay stage, the bias and the whole line |
 | `bandspread/delay_line.py` | the size table |
 | `bandspread/netlist.py` | xschem netlist to kit netlist |
 | `bandspread/layout_check.py` | dummies at both ends of every device row, and the layers under the MIM (capm.10 on SKY130), read from the GDS |
@@ -56,6 +60,8 @@ rather than gdstk.
 | `bandspread/edges.py` | crossings, edge pairing by edge number, settling, tap error, duty and supply current |
 | `bandspread/lock_search.py` | the lock search and the start table's rows |
 | `bandspread/lock_table.py` | the start table from a full search at every corner (`make lock-table`) |
+| `bandspread/fingers.py` | the C-extracted line with each group of equal fingers as one device (`make extracted`), which the sign-off simulates |
+| `bandspread/picture.py` | PNG of a built layout in the kit's layer colours (`make picture`) |
 | `benches/` | the test circuit `line.sp` and the generated lock start table |
 | `xschem/` | symbols, schematics and `xschemrc` |
 | `signoff/` | configurations, locked limits and the pending list |
