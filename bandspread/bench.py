@@ -41,6 +41,9 @@ MEASURED = 2
 # as settled after this many successive agreements
 QUIET = 2
 AGREEMENTS = 2
+# successive periods agree within half the lock residual, so that what is left of the bias's drift stays well
+# inside the residual that the lock search must meet
+AGREEMENT = RESIDUAL / 2
 # the last periods of the range transient in which tap 16 must swing fully
 SWING_PERIODS = 2
 
@@ -198,7 +201,7 @@ class Transient:
 
 def settle(transient, since, limit, look=FIRST_LOOK):
     """Run until two successive line delays launched after `since` agree; the data and the row, or None at the limit."""
-    residual = RESIDUAL * transient.period
+    residual = AGREEMENT * transient.period
     periods = since / transient.period + look
     while True:
         more = transient.run_to(min(periods, limit))
