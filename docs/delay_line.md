@@ -5,9 +5,9 @@ clock that gives tap 0, and a load dummy stage after stage 16. Each stage is an 
 and a starving nfet below, a MIM load capacitor on its output on SKY130, and a minimum inverting tap buffer, so even taps are
 in phase with `clk` and odd taps are inverted. The bias turns `vctrl` into the starving gate voltages `vbp` and
 `vbn`, with a floor current referenced to the clock at the bottom of the control range. Both kits take the same
-schematics and topology; the size table is per kit, and SG13G2 places no load capacitor. This release has the stage
-and the bias as cells on SKY130 (500 MHz, 1.8 V) and SG13G2 (1 GHz, 1.2 V); the whole line, its benches and its
-faults follow.
+schematics and topology; the size table is per kit, and SG13G2 places no load capacitor. This release has the whole
+line on SKY130 (500 MHz, 1.8 V), signed off with its range and lock benches and its planted faults, and the stage and
+the bias as cells on SG13G2 (1 GHz, 1.2 V), whose line follows.
 
 ## Cells
 
@@ -54,7 +54,7 @@ netlist are both written from it.
 | buf_p | 0.84 | 0.15 | 1 |
 | load_cap (cap_mim_m3_1) | 1.5 | 1.5 | |
 | ctrl_n | 2.0 | 0.50 | 2 |
-| diode_n | 2.0 | 0.30 | 2 |
+| diode_n | 1.6 | 0.30 | 2 |
 | diode_p, mirror_p | 4.0 | 0.30 | 2 |
 | charge_p, dump_n | 2.0 | 0.15 | 1 |
 | floor_cap (cap_mim_m3_1, four units) | 1.5 | 1.5 | |
@@ -62,7 +62,9 @@ netlist are both written from it.
 | floor_n (nfet_01v8_lvt) | 5.0 | 1.15 | 2 |
 
 floor_n is 1.15 um long against the diode's 1.0 um, so the floor is about 3.5 C (VDD - Vgs) f with C one unit of
-the load capacitor, and each starving device is four times the bias diode on its side. One load capacitor is
+the load capacitor. Each starving pfet is four times diode_p, and each starving nfet five times diode_n, which lets
+the nfets carry more current than the pfets at the cold corners, where the extracted line otherwise lost its pulses
+at the bottom of the range (Bottom of the control range). One load capacitor is
 5.45 fF at the nominal model, 2 fF/um² on 1.65 × 1.65 um. The starving devices have 4.8 um²
 (nfet) and 9.6 um² (pfet) of gate area.
 
@@ -76,38 +78,43 @@ top of the range for 20 periods and the bottom for 100. Delays are read by follo
 through every tap to tap 16, each tap at its next crossing, so no edge count is needed while the line settles.
 A delay counts as settled when two successive periods agree within 0.1 % of the period.
 
-    python -m bandspread.sizing --kit sky130 --jobs 7    # commit 0cecdd0
+    python -m bandspread.sizing --kit sky130 --jobs 3    # commit b365bd9
+
+The decks set `wnflag`, so that a device of several fingers takes the model bin of one finger, as the kit's own
+testbenches do. Runs before commit b365bd9, the floor study and the mismatch probe below among them, took the bin of
+the whole width, and their figures rank designs but are not the present line's. The sign-off figures of the
+extracted line are in Sign-off.
 
 | corner | fast (ns) | slow (ns) | lock vctrl (V) | rise - fall (ps) | supply (mA) | duty, taps 0 1 8 15 16 (%) |
 |---|---|---|---|---|---|---|
-| tt_n40C_1v80 | 0.903 | 3.184 | 0.784 | 27.6 | 0.493 | 49.1 to 50.2 |
-| tt_n40C_1v62 | 1.165 | 3.988 | 0.822 | 30.8 | 0.461 | 49.5 to 49.8 |
-| tt_125C_1v80 | 0.959 | 2.470 | 0.631 | -23.8 | 0.530 | 50.4 to 51.2 |
-| tt_125C_1v62 | 1.146 | 2.750 | 0.679 | -22.3 | 0.466 | 50.3 to 51.3 |
-| ss_n40C_1v80 | 1.117 | 3.290 | 0.839 | 31.1 | 0.542 | 50.0 to 50.3 |
-| ss_n40C_1v62 | 1.474 | 4.456 | 0.893 | 33.1 | 0.517 | 49.6 to 51.0 |
-| ss_125C_1v80 | 1.171 | 2.553 | 0.699 | -13.4 | 0.549 | 51.0 to 51.9 |
-| ss_125C_1v62 | 1.415 | 2.955 | 0.764 | -9.3 | 0.507 | 50.8 to 52.0 |
-| ff_n40C_1v80 | 0.739 | 3.213 | 0.749 | 19.1 | 0.464 | 48.1 to 50.0 |
-| ff_n40C_1v62 | 0.931 | 3.858 | 0.781 | 21.6 | 0.425 | 48.6 to 49.5 |
-| ff_125C_1v80 | 0.799 | 2.608 | 0.605 | -35.7 | 0.558 | 49.4 to 50.5 |
-| ff_125C_1v62 | 0.942 | 2.726 | 0.632 | -35.8 | 0.462 | 49.5 to 50.5 |
+| tt_n40C_1v80 | 0.902 | 3.207 | 0.773 | 27.8 | 0.490 | 49.3 to 50.2 |
+| tt_n40C_1v62 | 1.163 | 4.039 | 0.807 | 30.1 | 0.456 | 49.7 to 49.9 |
+| tt_125C_1v80 | 0.956 | 2.724 | 0.656 | -21.7 | 0.533 | 50.3 to 50.8 |
+| tt_125C_1v62 | 1.143 | 3.031 | 0.693 | -19.1 | 0.470 | 50.5 to 50.6 |
+| ss_n40C_1v80 | 1.116 | 3.336 | 0.828 | 30.3 | 0.540 | 50.0 to 50.4 |
+| ss_n40C_1v62 | 1.472 | 4.580 | 0.884 | 31.6 | 0.518 | 49.6 to 51.2 |
+| ss_125C_1v80 | 1.167 | 2.742 | 0.713 | -11.0 | 0.553 | 51.1 to 51.4 |
+| ss_125C_1v62 | 1.411 | 3.171 | 0.771 | -7.7 | 0.511 | 50.9 to 51.6 |
+| ff_n40C_1v80 | 0.738 | 3.211 | 0.739 | 20.5 | 0.463 | 48.3 to 50.0 |
+| ff_n40C_1v62 | 0.928 | 3.855 | 0.772 | 21.2 | 0.424 | 48.9 to 49.5 |
+| ff_125C_1v80 | 0.796 | 2.966 | 0.629 | -36.2 | 0.554 | 49.4 to 50.0 |
+| ff_125C_1v62 | 0.939 | 3.089 | 0.651 | -33.8 | 0.464 | 49.7 to 50.0 |
 
-Tap 16 swings rail to rail at the bottom of the range at every corner, past each rail by 0.04 V at most.
+Tap 16 swings rail to rail at the bottom of the range at every corner, past each rail by 0.02 V at most.
 
 | rule | figure | result |
 |---|---|---|
-| fast end at most 1.615 ns | 1.474 ns at ss_n40C_1v62 | met |
-| slow end at least 2.415 ns | 2.470 ns at tt_125C_1v80 | met |
-| slow end below 4.0 ns | 4.456 ns at ss_n40C_1v62, 3.988 ns at tt_n40C_1v62 | missed at ss_n40C_1v62 |
+| fast end at most 1.615 ns | 1.472 ns at ss_n40C_1v62 | met |
+| slow end at least 2.415 ns | 2.724 ns at tt_125C_1v80 | met |
+| slow end below 4.0 ns | 4.580 ns at ss_n40C_1v62, 4.039 ns at tt_n40C_1v62 | missed at both |
 | line passes the clock at the bottom, full swing, settled edges | every corner | met |
-| lock to one period inside the control range | 0.605 to 0.893 V | met at every corner |
-| supply current at most 0.9 mA | 0.558 mA at ff_125C_1v80 | met |
+| lock to one period inside the control range | 0.629 to 0.884 V | met at every corner |
+| supply current at most 0.9 mA | 0.554 mA at ff_125C_1v80 | met |
 | third edge within 0.1 % of the period of the settled delay, top of the range | 0.04 % at ss_125C_1v62 | met |
-| the same at the bottom of the range | 180 to 374 % of the period | missed, see Settling |
+| the same at the bottom of the range | 189 to 462 % of the period | missed, see Settling |
 
 Rise minus fall of a stage is positive when cold and negative when hot, so it is judged by the tap error and duty
-rows of the lock bench, which comes with the whole line.
+rows of the lock bench on the whole line.
 
 ### Bottom of the control range
 
@@ -164,6 +171,26 @@ alone (1.424 ns at ff_125C_1v80), the resistor in series with a long nfet (1.960
 at ss_n40C_1v62), and a threshold-referenced loop with the resistor (stops at most corners). With the load
 capacitor and the extracted wiring the series leg of 10 um and 8 um stops the line at every corner (`series:10:8`).
 
+On the extracted line the table first took diode_n of 2.0 um, and the range bench printed no slow delay at
+ss_n40C_1v62, where the schematic of the same table swung fully. The pulses shrank along the line until they were
+lost: in the last 30 ns of a 100-period run at the bottom, tap 8 reached only 1.09 V and tap 16 stayed at `vss`.
+Scratch decks of the extracted line at that corner, 100 periods after a step from the top of the range to its
+bottom, each with the layout and extraction rebuilt (commit 64d0269 with the table changed):
+
+| change | even taps that still swing fully |
+|---|---|
+| none (diode_n 2.0 um) | tap 8 reaches only 1.09 V and tap 16 none; taps 0 to 6 not read |
+| floor_n 0.9 um long, about 28 % more floor current | up to tap 8; n10 falls only to 0.64 V |
+| floor_n 1.0 um long, about 15 % more | none printed by the range bench |
+| load_cap 1.6 um | up to tap 4 |
+| diode_n 2.2 um | up to tap 2 |
+| diode_n 1.8 um | up to tap 12 |
+| diode_n 1.6 or 1.4 um | all, to tap 16 |
+
+A heavier node and more pfet current against the nfets both made it worse, and more floor current did not mend it,
+so the pulses were lost to the imbalance of the nfet and pfet currents. The table takes diode_n of 1.6 um. The
+sizing study repeated with the kit's model bins (above) meets every rule on this table except the two-period row.
+
 ### Settling
 
 The top of the range settles by the third rising edge of tap 0 at every corner (0.04 % of the period at most
@@ -201,8 +228,8 @@ together.
 
 ### Layout
 
-Each cell is drawn in its own substrate guard ring for this release. Every device row ends in a dummy at both
-sides, and every port is labelled on metal in the top cell. Every capacitor lies where no nwell, diff, tap, poly,
+Drawn alone, each cell stands in its own substrate guard ring; in the whole line they abut inside one ring (Whole
+line). Every device row ends in a dummy at both sides, and every port is labelled on metal in the top cell. Every capacitor lies where no nwell, diff, tap, poly,
 li1 or met1 edge runs under capm (SkyWater capm.10, which neither DRC deck checks), which `tests/test_layout.py`
 holds on the built cells. The stage's capacitor sits in the p middle row's gap between the inverter and the
 buffer, wholly inside the n-well, with its top plate on `out`. The bias's four floor units lie along its bottom.
@@ -215,8 +242,216 @@ buffer, wholly inside the n-well, with its top plate on `out`. The bias's four f
 Figures from `signoff run signoff/delay_line_sky130.toml` at commits 0b21d8b and 0cecdd0.
 
 The stage node of the line is this stage's `out` joined to the next stage's `in`. In the extracted stage
-(`make wiring`, commit 84e7dd2) `out` carries 2.362 fF and `in` 0.680 fF of wiring, 3.042 fF together, besides the
-load capacitor. The studies carry 3.1 fF on every stage node, and `make wiring` fails if the drawn stage exceeds it.
+(`make wiring`, commit a12352d) `out` carries 2.362 fF and `in` 0.680 fF of wiring, 3.041 fF together, besides the
+load capacitor. The starving drains are strapped on metal 1 along their columns since commit aad37e7. The studies carry 3.1 fF on every stage node, and `make wiring` fails if the drawn stage exceeds it.
+
+### Whole line
+
+`delay_line` is drawn by `bandspread.cells.delay_line` and signed off by `signoff run signoff/delay_line_sky130.toml`
+on its extraction at all twelve corners.
+
+| port | direction | function |
+|---|---|---|
+| `clk` | input | clock, 50 % duty cycle |
+| `vctrl` | input | control voltage, 0.2 V to the supply less 0.2 V; the line is faster as it rises |
+| `tap0` to `tap16` | output | buffered stage outputs on metal 2 at the top edge, tap 0 at the clock end |
+| `vdd`, `vss` | supply | line and bias supply; `vss` is the guard ring |
+
+Tap 0 is the front dummy stage's output through its buffer, and tap k follows it by k stages. Even taps are in
+phase with `clk` and odd taps are inverted, so a rising edge of tap 0 reaches tap k as a rising edge for even k and
+as a falling edge for odd k. Locked, tap k lags tap 0 by k/16 of the period. The nets `vbn` and `vbp` are
+labelled in the top cell as well, so that benches can probe them.
+
+The bias stands at the clock end, mirrored so that its `clk` track meets the front stage's `in` track. The front
+dummy stage, the 16 stages and the load dummy stage follow in one row, abutted, each drawn without a ring of its
+own, and the whole line sits in one substrate tap ring with metal 1 along its bottom. The stages share their rails,
+and each stage keeps a tap strip under its n-row, tied to the ring at the right-hand end. The cells' n-wells and n
+implants are joined across the abutments, since each cell leaves a gap at its sides that is narrower than the
+spacing rules. `vctrl` runs only across the bias. Every device row ends in a dummy at both sides
+(`tests/test_layout.py` runs the dummy check on the line). The line has no deep n-well yet, which comes with the
+isolated guard ring primitive.
+
+| cell | size (um) | area (um²) | drc | lvs | pex |
+|---|---|---|---|---|---|
+| delay_line | 131.61 × 23.53 | 3096.13 | pass | pass | pass |
+
+Figures from `signoff run signoff/delay_line_sky130.toml` at commit a12352d. The area meets the 4000 um² row but
+not the plan's target of 2000 um². The bias is 23.5 um tall, because its floor row and capacitors sit under the
+rows that it shares with the stages, so a band about 7.8 um tall under the 18 stages holds nothing.
+
+![delay_line on SKY130](delay_line_sky130.png)
+
+The picture is drawn by KLayout with the kit's layer colours (`make picture`, which runs
+`python -m bandspread.picture`, commit a12352d).
+
+### Extraction
+
+The sign-off simulates the line as Magic extracts it with C only, with each group of fingers that share their four
+nets, width and length written once with `m` (`make extracted`, `bandspread/fingers.py`). Magic writes every finger
+as a device of its own, 524 of them, and the merged netlist holds 125 devices. The merged netlist is the
+configuration's `extracted` netlist, so `signoff` checks it against the schematic and simulates it. At
+ss_n40C_1v62 with `vctrl` at 0.893 V, 25 periods took 19.0 s of ngspice CPU unmerged and 4.3 s merged, and the
+tap 0 to tap 16 delay of the 12th and 22nd periods agreed to 1 fs (2.023177 and 2.022853 ns in both, scratch decks
+on the line of commit 92b6dae). `tests/test_fingers.py` holds the same agreement on an inverter of four fingers.
+
+Magic's RC extraction of the line holds 20,662 resistors, about 17,000 of them on `vdd` and `vss`. A period of the
+line takes about five times the ngspice CPU of the C extraction there, and its fingers cannot be merged, since each
+has its own terminal nodes. The 45 CPU minutes of the sign-off run cannot carry the mismatch samples on it, so the
+sign-off takes C only. `make range-rc` runs the range bench on the RC extraction at the two SS low-supply corners:
+
+| corner | fast end, C (ns) | fast end, RC (ns) | limit (ns) |
+|---|---|---|---|
+| ss_n40C_1v62 | 1.470 | 1.872 | 1.7 |
+| ss_125C_1v62 | 1.409 | 1.723 | 1.7 |
+
+These are the commands of `make range-rc`, run at commit 64d0269 with that commit's bench (5 ps step, the plan's
+settling rule), which took 688 and 1,319 s of ngspice CPU; the C column is the sign-off run at a12352d. With
+resistance the fast end misses its row at both corners, and at the bottom of the range at ss_n40C_1v62 tap 16
+missed an edge, so the bench printed no slow end there (3.312 ns at ss_125C_1v62). Shorting groups of resistors in scratch decks at
+ss_n40C_1v62 (commit f35be0e, 1.898 ns with all of them) gave 1.661 ns with the stages' internal nodes `np` and `nn`
+shorted, 1.815 ns with the stage nodes and taps shorted, and 1.818 ns with `vdd`, `vss`, `vbn` and `vbp` shorted.
+Strapping the starving drains on metal 1 (commit aad37e7) took 14 ps off. A two-finger inverter, tried on a branch (commit ece0c57),
+read 1.750 ns with RC and 1.507 ns with C, against 1.884 and 1.497 ns for one finger, and was not taken. The row
+stays open in `signoff/pending` as a tool row, with these figures.
+
+### Benches
+
+Both benches are `command` benches of `signoff/delay_line_sky130.toml`, `python3 -m bandspread.bench range` and
+`python3 -m bandspread.bench lock`. Each writes a deck from `benches/line.sp` (the line, an ideal 50 % clock at
+`{fclk}`, `{tap_load}` on every tap, `vctrl` from a parameter), with signoff's header and netlist, and drives one
+ngspice process in pipe mode, so the models load once. One transient runs in pieces: ngspice stops at a set time,
+the bench reads the taps with `wrdata`, and `alter` moves `vctrl` before the transient resumes. The transient starts
+from the operating point at the top of the range, because an operating point low in the range swallowed the first
+pulses on the schematic and spoiled the edge count. Neither bench names a kit.
+
+Edges are the crossings of half the supply. The n-th edge of tap k is paired with the n-th edge of tap 0 that it came
+from, counted from the start, odd taps inverted, and every stage must switch after the tap before it and within
+half a period of it, else the bench stops with an error rather than pair edges a period apart. The line counts as
+settled when the tap 0 to tap 16 delays of three successive periods agree within half the lock residual (0.05 % of
+the period), comparing only edges launched at least two periods after the last step of `vctrl`. The bias answers
+a small step over a few periods, and the first periods after it agree only because it has not moved yet. Looser
+rules left drift as large as the residual, and the lock search then failed to meet 2 ps within four control
+voltages at some samples:
+
+| settling rule | commit | samples locked at ff_n40C_1v80 | at the SS low-supply corners |
+|---|---|---|---|
+| two successive periods within the residual, from the step on (the plan's) | 64d0269 | 35 of 40 | 77 of 80 |
+| three successive periods within the residual, two periods after the step | 0164355 | 37 of 40 | 80 of 80 |
+| three successive periods within half the residual, two periods after the step | a12352d | 40 of 40 | 80 of 80 |
+
+With the first rule and a 10 ps step (commit b365bd9 with the step changed) the nominal lock at ff_125C_1v80 failed as well.
+
+| bench | what it does | figures |
+|---|---|---|
+| `range` | settles at the top of the range, steps `vctrl` to the bottom and settles again; prints the bottom's delay only if tap 16 comes within 10 % of each rail between every two crossings in the last two periods | `delay_fast_ns`, `delay_slow_ns` |
+| `lock` | settles at the top, then at most four control voltages, each settled and then measured over two more periods; every voltage clamped to the control range; no figure when the residual stays above 0.1 % of the period or the lock lies outside the range | `tap_error_pct` (32 values, magnitudes), `duty_pct` (17), `idd_ma`, `lock_residual_ps`, `vctrl_lock` |
+
+Tap error is `(t_k - t_0) - k T/16` in % of the period for taps 1 to 16 and both edges of tap 0, the larger of the
+two measured periods. Duty and supply current are taken over the two measured periods, from the tap 0 edge on.
+
+The lock search starts from its corner's row of `benches/lock_start.csv`, the measured point nearest the lock and a
+partner whose delay differs from it by more than four lock residuals, and steps along their slope. Later steps take
+the slope of the latest two points that differ by as much, and interpolate once the lock is bracketed. `make
+lock-table` writes the table from a full search of up to ten control voltages at every corner on the extracted
+line (commit a12352d). Mismatch samples start from their corner's row.
+
+The maximum time step comes from `benches/step_study.sh`, which runs the lock bench at one fixed control voltage
+with each step. At ss_n40C_1v62 and 0.8676 V on the extracted line (commit b365bd9):
+
+| max step (ps) | largest tap error difference from 2 ps (% of period) | ngspice CPU (s) |
+|---|---|---|
+| 20 | 0.130 | 3.4 |
+| 10 | 0.023 | 4.7 |
+| 8 | transient failed, timestep too small | |
+| 6 | 0.003 | 6.3 |
+| 5 | 0.005 | 7.5 |
+| 2 | reference | 16.5 |
+
+The benches take 10 ps, the largest step within 0.05 % of the period of the 2 ps run. The failure at 8 ps is
+ngspice's, at a clock edge; no bench run at 10 ps has failed it in the two sign-off runs at commits 0164355 and
+a12352d, 156 runs each.
+
+The bench figures were compared with a second simulation of the same extracted line at ss_n40C_1v62:
+`benches/meas_check.py` writes a plain ngspice deck with a DC control voltage from the operating point, a 2 ps
+step, and `.meas` lines that find each tap's edge as the next crossing after the tap before it (commit a12352d).
+
+| figure | lock bench or range bench | second simulation |
+|---|---|---|
+| tap error at 0.8679 V, 32 values | 0.006 to 0.250 % | within 0.016 % of the bench on every value, same edges largest |
+| duty at 0.8679 V, 17 taps | 49.4 to 51.0 % | within 0.015 % of the bench on every tap |
+| supply current at 0.8679 V | 0.5318 mA | 0.5322 mA |
+| line delay at 1.42 V, 12 periods | 1.4701 ns | 1.4674 ns |
+| line delay at 0.2 V, 160 periods | 4.5088 ns | 4.517 ns (0.517 ns after the edge two periods on) |
+
+    python3 benches/meas_check.py build/signoff/delay_line_sky130/spec/lock/ss_n40C_1v62 0.86789 60 lock.sp
+
+The other two decks take 1.42 V for 12 periods and 0.2 V for 160. On the schematic, before the line was drawn, a
+deck of the same kind agreed with the lock bench within 0.046 % on all 32 tap errors.
+
+### Sign-off
+
+    signoff run signoff/delay_line_sky130.toml    # commit a12352d
+
+| row | limit | worst figure | corner | result |
+|---|---|---|---|---|
+| delay_fast | at most 1.7 ns | 1.470 ns | ss_n40C_1v62 | met |
+| delay_slow | at least 2.3 ns | 2.481 ns | tt_125C_1v80 | met |
+| tap_error | at most 2.0 % | 1.736 % | ss_125C_1v80 | met |
+| tap_error_mismatch | at most 2.0 %, every one of 40 samples | 5.078 % | ss_125C_1v62, sample 9 | missed, pending |
+| duty | 47 to 53 % | 47.98 % | ff_n40C_1v80 | met |
+| supply_current | at most 1.0 mA | 0.584 mA | ss_125C_1v80 | met |
+| area | at most 4000 um² | 3096.1 um² | | met |
+| jitter | at most 3.0 ps | | | not built, pending |
+| tap_error_mismatch_ff (stretch) | at most 2.0 %, every one of 40 samples | 6.325 % | ff_n40C_1v80, sample 25 | missed |
+| delay_slow_below_two_periods (stretch) | at most 4.0 ns | 4.509 ns | ss_n40C_1v62 | missed |
+
+| corner | fast (ns) | slow (ns) | lock vctrl (V) | tap error, worst (%) | duty (%) | supply (mA) |
+|---|---|---|---|---|---|---|
+| tt_n40C_1v80 | 0.902 | 2.901 | 0.762 | 0.62 | 48.9 to 50.1 | 0.521 |
+| tt_n40C_1v62 | 1.162 | 3.633 | 0.798 | 0.56 | 49.3 to 49.8 | 0.483 |
+| tt_125C_1v80 | 0.957 | 2.481 | 0.637 | 0.87 | 50.1 to 50.9 | 0.563 |
+| tt_125C_1v62 | 1.142 | 2.793 | 0.679 | 0.90 | 50.3 to 51.0 | 0.497 |
+| ss_n40C_1v80 | 1.116 | 3.096 | 0.810 | 0.40 | 49.6 to 50.5 | 0.565 |
+| ss_n40C_1v62 | 1.470 | 4.509 | 0.868 | 0.29 | 49.4 to 51.0 | 0.532 |
+| ss_125C_1v80 | 1.167 | 2.588 | 0.698 | 1.74 | 50.9 to 51.9 | 0.584 |
+| ss_125C_1v62 | 1.409 | 3.019 | 0.756 | 1.63 | 51.0 to 52.0 | 0.535 |
+| ff_n40C_1v80 | 0.740 | 2.752 | 0.720 | 1.39 | 48.0 to 49.8 | 0.492 |
+| ff_n40C_1v62 | 0.928 | 3.337 | 0.751 | 1.19 | 48.4 to 49.4 | 0.446 |
+| ff_125C_1v80 | 0.798 | 2.560 | 0.603 | 0.75 | 49.0 to 50.3 | 0.582 |
+| ff_125C_1v62 | 0.940 | 2.726 | 0.626 | 0.43 | 49.3 to 50.2 | 0.490 |
+
+The stretch row below two periods is missed at ss_n40C_1v62 (4.509 ns). The jitter row waits for its bench.
+
+| fault | patch | caught by |
+|---|---|---|
+| `half_starving_nfet` | stage 9 drawn and netlisted with a starving nfet of half the width | `spec:tap_error`, 10.29 % at ff_n40C_1v80 |
+| `short_taps` | taps 4 and 5 joined by metal 2 along the top edge | `lvs`, tap4 and tap5 shorted |
+| `cut_well_spacing` | the n-well join between stages 8 and 9 left out | `drc`, nwell.2a |
+
+`no_guard_ring` comes with the guard ring part of the layout check.
+
+The run took 31.0 CPU minutes (30.4 user, 0.7 system) and 5 min 11 s of wall time, against a budget of 45. Of
+that, ngspice took 27.4 minutes: 22.6 for the 120 mismatch lock runs (11.3 s and 47 periods each), 1.5 for the 12
+lock runs, 1.7 for the 12 range runs and 1.6 for the lock runs of `half_starving_nfet`. The bench scripts, DRC, LVS,
+extraction and the faults' builds took the rest.
+
+### Mismatch of the whole line
+
+`tap_error_mismatch` runs the lock bench on 40 samples at each SS low-supply corner, and the stretch row
+`tap_error_mismatch_ff` on 40 more at ff_n40C_1v80, where the mismatch probe found the largest stage spread. Every
+sample locks.
+
+| corner | samples over 2 % | median of each sample's worst (%) | worst (%) |
+|---|---|---|---|
+| ss_n40C_1v62 | 25 of 40 | 2.22 | 4.99 |
+| ss_125C_1v62 | 40 of 40 | 3.18 | 5.08 |
+| ff_n40C_1v80 | 35 of 40 | 3.35 | 6.33 |
+
+The row is missed by a wide margin. The mismatch probe's stage spread, 0.12 to 0.25 % of the period, taken before
+the decks set `wnflag` (Sizing), would give a worst tap error near 1 %, so the probe does not describe the extracted
+line, and the cause has not been isolated by a run. The duty of the taps, which the specification does not judge
+under mismatch, ranges from 45.6 to 56.4 % over the samples at ss_n40C_1v62 (commit 64d0269, the first sign-off
+run of the line). The row stays in `signoff/pending` with these figures.
 
 ## SG13G2
 
