@@ -449,7 +449,13 @@ sample locks.
 
 The row is missed by a wide margin. The mismatch probe's stage spread, 0.12 to 0.25 % of the period, taken before
 the decks set `wnflag` (Sizing), would give a worst tap error near 1 %, so the probe does not describe the extracted
-line, and the cause has not been isolated by a run. The duty of the taps, which the specification does not judge
+line, and the cause has not been isolated by a run. The figures of the worst sample, ss_125C_1v62 sample 9, read as
+a pulse width that walks along the line: its duty rises from 51.4 % at tap 0 to 56.4 % at tap 16, and the error of
+the falling edges of the late even taps grows (3.20, 2.00 and 5.08 % at taps 12, 14 and 16), as it would if the
+rise and fall delays of each stage differed at random. That points at the starving pfets and nfets, which set the
+two edges apart, rather than at the tap buffers, whose offsets would not grow along the line. Larger starving
+devices cost gate capacitance on `vbn` and `vbp`, which slows the bias further (Settling), and stage node load,
+which the fast end and the slow end's window must then be sized for again. The duty of the taps, which the specification does not judge
 under mismatch, ranges from 45.6 to 56.4 % over the samples at ss_n40C_1v62 (commit 64d0269, the first sign-off
 run of the line). The row stays in `signoff/pending` with these figures.
 
