@@ -289,7 +289,8 @@ The picture is drawn by KLayout with the kit's layer colours (`make picture`, wh
 The sign-off simulates the line as Magic extracts it with C only, with each group of fingers that share their four
 nets, width and length written once with `m` (`make extracted`, `bandspread/fingers.py`). Magic writes every finger
 as a device of its own, 524 of them, and the merged netlist holds 125 devices. The merged netlist is the
-configuration's `extracted` netlist, so `signoff` checks it against the schematic and simulates it. At
+configuration's `extracted` netlist, which `signoff` requires to match the schematic and to hold at least half of
+Magic's capacitance, and which it simulates. At
 ss_n40C_1v62 with `vctrl` at 0.893 V, 25 periods took 19.0 s of ngspice CPU unmerged and 4.3 s merged, and the
 tap 0 to tap 16 delay of the 12th and 22nd periods agreed to 1 fs (2.023177 and 2.022853 ns in both, scratch decks
 on the line of commit 92b6dae). `tests/test_fingers.py` holds the same agreement on an inverter of four fingers.
@@ -310,8 +311,8 @@ resistance the fast end misses its row at both corners, and at the bottom of the
 missed an edge, so the bench printed no slow end there (3.312 ns at ss_125C_1v62). Shorting groups of resistors in scratch decks at
 ss_n40C_1v62 (commit f35be0e, 1.898 ns with all of them) gave 1.661 ns with the stages' internal nodes `np` and `nn`
 shorted, 1.815 ns with the stage nodes and taps shorted, and 1.818 ns with `vdd`, `vss`, `vbn` and `vbp` shorted.
-Strapping the starving drains on metal 1 (commit aad37e7) took 14 ps off. A two-finger inverter, tried on a branch (commit ece0c57),
-read 1.750 ns with RC and 1.507 ns with C, against 1.884 and 1.497 ns for one finger, and was not taken. The row
+Strapping the starving drains on metal 1 (commit aad37e7) took 14 ps off. A two-finger inverter (2 × 1.68 um and 2 × 0.84 um), drawn on a side
+branch that was not merged, read 1.750 ns with RC and 1.507 ns with C, against 1.884 and 1.497 ns for one finger. The row
 stays open in `signoff/pending` as a tool row, with these figures.
 
 ### Benches
