@@ -6,17 +6,15 @@ areas and perimeters are averaged, so the junction totals are kept.
 """
 
 import argparse
-import re
 import sys
 from collections import OrderedDict
 from pathlib import Path
 
 from bandspread.kits import KitError, load
+from bandspread.netlist import spice_number
 
 MOS = ("nch", "pch", "nchlvt")
 GEOMETRY = ("w", "l", "ad", "as", "pd", "ps")
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?$", re.I)
 
 
 class FingerError(ValueError):
@@ -24,10 +22,10 @@ class FingerError(ValueError):
 
 
 def value(text, where):
-    match = NUMBER.match(text)
-    if not match:
-        raise FingerError(f"{where}: {text!r} is not a number")
-    return float(match.group(1)) * SUFFIX.get((match.group(2) or "").lower(), 1.0)
+    try:
+        return spice_number(text)
+    except ValueError:
+        raise FingerError(f"{where}: {text!r} is not a number") from None
 
 
 def mos_models(kit):

@@ -1,17 +1,14 @@
 import argparse
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from bandspread import kits
+from bandspread.netlist import spice_number
 from bandspread.sizing import SizingError, kit_allowance
 
 NETLIST = Path("build/extracted/delay_stage.spice")
 STAGE_PORTS = ("out", "in")
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
-          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?f?", re.I)
 
 
 class WiringError(RuntimeError):
@@ -40,10 +37,7 @@ class StageNodes:
 
 
 def farads(text):
-    match = VALUE.fullmatch(text)
-    if not match:
-        raise ValueError(text)
-    value = float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+    value = spice_number(text, "f")
     if value < 0:
         raise ValueError(text)
     return value
