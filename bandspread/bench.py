@@ -18,8 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LINE = ROOT / "benches" / "line.sp"
 START_TABLE = ROOT / "benches" / "lock_start.csv"
 
-# two successive periods agree within this share of the period once the line has settled, and the lock
-# residual must come within the same share
+# the lock residual, as a share of the period
 RESIDUAL = 0.001
 MAX_STEP = 10e-12
 TIME_STEP = 2e-12
@@ -200,7 +199,8 @@ class Transient:
 
 
 def settle(transient, since, limit, look=FIRST_LOOK):
-    """Run until two successive line delays launched after `since` agree; the data and the row, or None at the limit."""
+    """Run until successive line delays launched after `since` agree as AGREEMENTS and AGREEMENT ask; the data and
+    the row, or None at the limit."""
     residual = AGREEMENT * transient.period
     periods = since / transient.period + look
     while True:
