@@ -25,7 +25,7 @@ pytest:
 # the line as signoff's Magic extracts it with C only, each group of equal fingers merged into one device
 extracted: all
 	signoff extract signoff/delay_line_sky130.toml delay_line -D line_extracted=
-	$(PYTHON) -m bandspread.fingers --kit sky130 build/extracted/delay_line.spice build/sky130/extracted/delay_line.spice
+	$(PYTHON) -m bandspread.netlist.fingers --kit sky130 build/extracted/delay_line.spice build/sky130/extracted/delay_line.spice
 
 signoff: all extracted
 	@status=0; \
@@ -39,26 +39,26 @@ signoff: all extracted
 			*) echo "$$config: $$verdict"; status=1 ;; \
 		esac; \
 		echo "== stretch rows of $$config"; \
-		$(PYTHON) -m bandspread.stretch build/signoff/$$(basename $$config .toml)/report.json \
+		$(PYTHON) -m bandspread.checks.stretch build/signoff/$$(basename $$config .toml)/report.json \
 			--pending signoff/pending || status=1; \
 	done; \
 	exit $$status
 
 wiring: all
 	$(foreach kit,$(KITS),signoff extract signoff/delay_line_$(kit).toml delay_stage && \
-		$(PYTHON) -m bandspread.wiring --kit $(kit) build/extracted/delay_stage.spice &&) true
+		$(PYTHON) -m bandspread.studies.wiring --kit $(kit) build/extracted/delay_stage.spice &&) true
 
 picture: gds
-	$(PYTHON) -m bandspread.picture --kit sky130 build/sky130/gds/delay_line.gds docs/delay_line_sky130.png
+	$(PYTHON) -m bandspread.layout.picture --kit sky130 build/sky130/gds/delay_line.gds doc/delay_line_sky130.png
 
 sizing:
-	$(foreach kit,$(KITS),$(PYTHON) -m bandspread.sizing --kit $(kit) --jobs 4 &&) true
+	$(foreach kit,$(KITS),$(PYTHON) -m bandspread.studies.sizing --kit $(kit) --jobs 4 &&) true
 
 # the table comes from the extracted line; LOCK_TABLE_FLAGS=--schematic takes the schematic instead
 LOCK_TABLE_FLAGS ?=
 
 lock-table: extracted
-	@time $(PYTHON) -m bandspread.lock_table $(LOCK_TABLE_FLAGS)
+	@time $(PYTHON) -m bandspread.bench.lock_table $(LOCK_TABLE_FLAGS)
 
 # the range bench on the line's RC extraction at the SS low-supply corners, a study outside CI
 range-rc: all

@@ -14,9 +14,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     from bandspread.kits import KitError
-    from bandspread.netlist import NetlistError, write
-    from bandspread.primitives import LayoutError
-    from bandspread.cells import build
+    from bandspread.netlist.xschem import NetlistError, write
+    from bandspread.layout.drawing import LayoutError
+    from bandspread.layout.cells import build
     step = build if args.command == "build" else write
     try:
         for cell in args.cells:

@@ -5,9 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bandspread import bench, edges, lock_search, lock_table
-from bandspread.edges import EdgeError
-from bandspread.lock_search import SearchError
+from bandspread.bench import edges, lock_search, lock_table
+from bandspread.bench import line as bench
+from bandspread.bench.edges import EdgeError
+from bandspread.bench.lock_search import SearchError
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 2e-9

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from bandspread import fingers
-from bandspread.fingers import FingerError
+from bandspread.netlist import fingers
+from bandspread.netlist.fingers import FingerError
 
 CASES = Path(__file__).parent / "cases"
 MODELS = fingers.mos_models("sky130")
@@ -60,7 +60,7 @@ def test_missing_netlist_and_unknown_kit_are_refused(tmp_path):
 
 def test_merged_inverter_switches_as_its_fingers(tmp_path):
     """A second simulation: the merged netlist gives the fingers' own delays at ss, -40 C and 1.62 V."""
-    from bandspread import sizing
+    from bandspread.studies import sizing
     corner = {"name": "ss_n40C_1v62", "process": "ss", "res": "high", "cap": "high"}
     source = (CASES / "fingers_inverter.spice").read_text()
     delays = []

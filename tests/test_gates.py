@@ -1,10 +1,12 @@
 import klayout.db as db
 import pytest
 
-from bandspread import cells, kits
-from bandspread.delay_line import sizes
+from bandspread import kits
+from bandspread.checks.layout import CheckError, read
 from bandspread.kits import load
-from bandspread.layout_check import CheckError, read
+from bandspread.layout import cells, delay_bias
+from bandspread.layout.plan import dummy
+from bandspread.sizes import sizes
 
 KIT = "sky130"
 KITS = ("sky130", "sg13g2")
@@ -218,14 +220,13 @@ def test_a_gate_widened_in_the_gds_is_caught(tmp_path, kit_name, device, start):
 @pytest.mark.parametrize("length", [150, 8.0])
 def test_floor_dummies_at_a_wrong_length_are_caught(tmp_path, monkeypatch, length):
     minimum = kits.rule(load(KIT), "poly.width")
-    dummy = cells.dummy
 
     def wrong(net, size, kind, pad):
         if size["l"] == minimum:
             size = dict(size, l=length)
         return dummy(net, size, kind, pad)
 
-    monkeypatch.setattr(cells, "dummy", wrong)
+    monkeypatch.setattr(delay_bias, "dummy", wrong)
     path, drawing = build(tmp_path, "delay_bias")
     faults = gate_faults(path, drawing, sizes(KIT), "delay_bias")
     assert len(faults) == 2, faults

@@ -4,12 +4,22 @@ import types
 import klayout.db as db
 import pytest
 
-from bandspread import cells, kits, layout_check, primitives
-from bandspread.delay_line import sizes
+from bandspread import kits
+from bandspread.checks import layout as layout_check
+from bandspread.checks.layout import CheckError
 from bandspread.kits import KitError, load
-from bandspread.layout_check import CheckError
-from bandspread.primitives import Finger, Gate, LayoutError, Row, drawn_devices
-from bandspread.sizing import cells_netlist
+from bandspread.layout import cells
+from bandspread.layout.delay_bias import delay_bias
+from bandspread.layout.delay_stage import delay_stage
+from bandspread.layout.device_array import device_array
+from bandspread.layout.drawing import (Drawing, Finger, Gate, LayoutError, Row, Terminal, drawn_devices, nm,
+                                       route2_via)
+from bandspread.layout.guard_ring import guard_ring
+from bandspread.layout.mim_capacitor import draw_mim_capacitor, mim_capacitor
+from bandspread.layout.plan import ring_tap, stack_contact
+from bandspread.layout.poly_resistor import poly_resistor
+from bandspread.sizes import sizes
+from bandspread.studies.sizing import cells_netlist
 
 KIT = "sky130"
 KITS = ("sky130", "sg13g2")
@@ -30,7 +40,7 @@ def built(builds):
 
 @pytest.fixture(params=KITS)
 def row_gds(tmp_path, request):
-    cell, _ = primitives.device_array(load(request.param), "DABBAD", UNIT, nets=MIRROR)
+    cell, _ = device_array(load(request.param), "DABBAD", UNIT, nets=MIRROR)
     path = tmp_path / "row.gds"
     cell.layout().write(str(path))
     return request.param, path
@@ -91,7 +101,7 @@ def test_unknown_kit_fails(row_gds):
 
 @pytest.mark.parametrize("kit", KITS)
 def test_layout_without_gates_fails(tmp_path, kit):
-    cell, _ = primitives.guard_ring(load(kit), (0, 0, 3, 3), 0.3)
+    cell, _ = guard_ring(load(kit), (0, 0, 3, 3), 0.3)
     path = tmp_path / "ring.gds"
     cell.layout().write(str(path))
     with pytest.raises(CheckError, match="no transistor gate"):
@@ -161,7 +171,7 @@ def test_route1_over_the_whole_mim_passes(built, tmp_path):
 
 
 def test_mim_check_needs_a_mim(tmp_path):
-    cell, _ = primitives.device_array(load(KIT), "DABBAD", UNIT, nets=MIRROR)
+    cell, _ = device_array(load(KIT), "DABBAD", UNIT, nets=MIRROR)
     path = tmp_path / "row.gds"
     cell.layout().write(str(path))
     with pytest.raises(CheckError, match=f"no {kits.layer_name(load(KIT), 'mim')} found"):
@@ -198,7 +208,7 @@ def test_line_taps_leave_on_route2_at_the_top_edge_in_order(builds, kit_name):
     taps = [places[f"tap{k}"] for k in range(cells.STAGES + 1)]
     assert [point.x for point in taps] == sorted(point.x for point in taps)
     edge = top.bbox().top
-    assert all(edge - point.y < cells.ring_tap(primitives.Drawing(kit, "rules")) for point in taps)
+    assert all(edge - point.y < ring_tap(Drawing(kit, "rules")) for point in taps)
 
 
 @pytest.mark.parametrize("kit_name", KITS)
@@ -258,7 +268,7 @@ def test_stage_refuses_an_inverter_of_two_fingers(kit):
     table = {name: dict(values) for name, values in sizes(kit).items()}
     table["inv_p"]["nf"] = 2
     with pytest.raises(LayoutError, match="inv_p"):
-        cells.delay_stage(load(kit), table)
+        delay_stage(load(kit), table)
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -266,7 +276,7 @@ def test_stage_refuses_an_odd_count_of_starving_fingers(kit):
     table = {name: dict(values) for name, values in sizes(kit).items()}
     table["starve_n"]["nf"] = 3
     with pytest.raises(LayoutError, match="starve_n"):
-        cells.delay_stage(load(kit), table)
+        delay_stage(load(kit), table)
 
 
 @pytest.mark.parametrize("fingers, length, refusal", [(6, 0.25, None), (6, 0.2, "load capacitor"),
@@ -276,10 +286,10 @@ def test_stage_middle_row_and_capacitor_fit_over_the_starving_row(fingers, lengt
     table["starve_n"]["nf"] = table["starve_p"]["nf"] = fingers
     table["starve_n"]["l"] = table["starve_p"]["l"] = length
     if refusal is None:
-        cells.delay_stage(load(KIT), table)
+        delay_stage(load(KIT), table)
     else:
         with pytest.raises(LayoutError, match=refusal):
-            cells.delay_stage(load(KIT), table)
+            delay_stage(load(KIT), table)
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -288,7 +298,7 @@ def test_bias_refuses_floor_devices_it_cannot_draw(kit, device, key, value):
     table = {name: dict(values) for name, values in sizes(kit).items()}
     table[device][key] = value
     with pytest.raises(LayoutError, match=device):
-        cells.delay_bias(load(kit), table)
+        delay_bias(load(kit), table)
 
 
 # floor_n and dump_d share an island at one width, and take one each with a dummy apiece at two
@@ -298,7 +308,7 @@ def test_bias_floor_row_takes_an_island_per_width(kit, floor_w, islands):
     table = {name: dict(values) for name, values in sizes(kit).items()}
     table["floor_n"]["w"] = floor_w
     table["dump_d"]["w"] = 5.0
-    drawing = cells.delay_bias(load(kit), table)
+    drawing = delay_bias(load(kit), table)
     floor_row = drawing.rows[2]
     assert {gate.finger.device for gate in floor_row.gates} == {"floor_n", "dump_d", None}
     assert len(floor_row.islands) == islands
@@ -308,23 +318,23 @@ def test_bias_floor_row_takes_an_island_per_width(kit, floor_w, islands):
 
 def test_isolated_guard_ring_is_not_drawn_yet():
     with pytest.raises(NotImplementedError):
-        primitives.guard_ring(load(KIT), (0, 0, 5, 5), 0.29, isolation=True)
+        guard_ring(load(KIT), (0, 0, 5, 5), 0.29, isolation=True)
 
 
 def test_resistor_is_refused_on_a_kit_without_one():
     with pytest.raises(LayoutError, match="kit sg13g2 has no poly resistor to draw"):
-        primitives.poly_resistor(load("sg13g2"), 0.35, 5)
+        poly_resistor(load("sg13g2"), 0.35, 5)
 
 
 def test_resistor_width_the_models_lack_fails():
     with pytest.raises(LayoutError, match="0.5"):
-        primitives.poly_resistor(load(KIT), 0.5, 10)
+        poly_resistor(load(KIT), 0.5, 10)
 
 
 @pytest.mark.parametrize("width, slots", [(0.35, 1), (1.41, 2)])
 def test_resistor_heads_take_the_kit_count_of_slots(width, slots):
     kit = load(KIT)
-    cell, lines = primitives.poly_resistor(kit, width, 5)
+    cell, lines = poly_resistor(kit, width, 5)
     cuts = db.Region(cell.begin_shapes_rec(cell.layout().layer(*kits.layer(kit, "contact"))))
     assert cuts.count() == 2 * slots
     assert lines == [f"Xres r0 r1 sub sky130_fd_pr__res_xhigh_po w={width:g} l=5"]
@@ -338,12 +348,12 @@ def region(cell, kit, role):
 def test_mim_capacitor_under_its_minimum_width_fails(w, l):
     kit = load(KIT)
     with pytest.raises(LayoutError, match=re.escape(f"under {kits.rule_name(kit, 'mim.width')} ")):
-        primitives.mim_capacitor(kit, w, l)
+        mim_capacitor(kit, w, l)
 
 
 def test_mim_capacitor_off_the_grid_fails():
     with pytest.raises(LayoutError, match="grid"):
-        primitives.mim_capacitor(load(KIT), 1.002, 2.0)
+        mim_capacitor(load(KIT), 1.002, 2.0)
 
 
 def test_mim_capacitor_needs_the_kit_layers():
@@ -351,19 +361,19 @@ def test_mim_capacitor_needs_the_kit_layers():
     bare = types.SimpleNamespace(**{key: getattr(kit, key) for key in dir(kit) if key.isupper()})
     bare.LAYERS = {key: value for key, value in kit.LAYERS.items() if key != kits.layer_name(kit, "mim")}
     with pytest.raises(LayoutError, match="no MIM capacitor: mim "):
-        primitives.mim_capacitor(bare, 2.0, 2.0)
+        mim_capacitor(bare, 2.0, 2.0)
 
 
 @pytest.mark.parametrize("w, l", [(1.0, 1.0), (2.0, 2.0), (1.5, 3.0)])
 def test_mim_capacitor_netlist_line(w, l):
-    _, lines = primitives.mim_capacitor(load(KIT), w, l, nets=("stage", "vss"), name="load")
+    _, lines = mim_capacitor(load(KIT), w, l, nets=("stage", "vss"), name="load")
     assert lines == [f"Xload stage vss sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g}"]
 
 
 def test_mim_capacitor_layers():
     kit = load(KIT)
-    d = primitives.Drawing(kit, "mim")
-    plates = primitives.draw_mim_capacitor(d, 500, 1000, 2.0, 1.5)
+    d = Drawing(kit, "mim")
+    plates = draw_mim_capacitor(d, 500, 1000, 2.0, 1.5)
     rule = d.r
     mim, bottom, mim_cut, top = (region(d.cell, kit, role) for role in ("mim", "mim_bottom", "mim_cut", "mim_top"))
     assert plates.mim == db.Box(500, 1000, 2500, 2500)
@@ -380,7 +390,7 @@ def test_mim_capacitor_layers():
 
 def test_mim_capacitor_labels_its_plates_on_metal():
     kit = load(KIT)
-    cell, _ = primitives.mim_capacitor(kit, 1.0, 1.0, nets=("stage", "vss"))
+    cell, _ = mim_capacitor(kit, 1.0, 1.0, nets=("stage", "vss"))
     layout = cell.layout()
     mim = region(cell, kit, "mim")
     found = {}
@@ -438,8 +448,8 @@ def test_bias_low_vt_gates_lie_inside_the_low_vt_implant(built):
 
 def test_mim_top_takes_the_width_of_its_metal():
     kit = load("sg13g2")
-    d = primitives.Drawing(kit, "mim")
-    plates = primitives.draw_mim_capacitor(d, 0, 0, 1.15, 1.15)
+    d = Drawing(kit, "mim")
+    plates = draw_mim_capacitor(d, 0, 0, 1.15, 1.15)
     width = d.r(f"{kits.conductor(d.level('mim_top'))}.width")
     assert plates.top.width() >= width and plates.top.height() >= width
     assert plates.top.center() == plates.mim.center()
@@ -454,34 +464,34 @@ def test_a_kit_without_a_cell_plan_value_fails(key):
     kit = types.SimpleNamespace(**{name: getattr(base, name) for name in dir(base) if name.isupper()})
     kit.PLAN = {name: value for name, value in base.PLAN.items() if name != key}
     with pytest.raises(LayoutError, match=f"states no {key} in its cell plan"):
-        cells.delay_stage(kit)
+        delay_stage(kit)
 
 
 @pytest.mark.parametrize("kit", KITS)
 def test_stack_contact_takes_the_nearest_clear_place_and_fails_without_one(kit):
-    d = primitives.Drawing(load(kit), "stack")
+    d = Drawing(load(kit), "stack")
     size, cut1 = d.r("contact.size"), d.r("cut1.size")
     reach = max(d.r("cut1.enclosure_above_end"), d.r("cut2.enclosure_below_end") - (cut1 - d.r("cut2.size")) // 2)
     shift, space = (size - cut1) // 2, d.r("route1.space")
     cuts = [0, 500, 1000]
-    column = primitives.Terminal("n", 0, size, -100, 1000 + size + 100, cuts, 0)
+    column = Terminal("n", 0, size, -100, 1000 + size + 100, cuts, 0)
     clear = cuts[1] + shift - reach - space
-    assert cells.stack_contact(d, column, "above", clear) == cuts[1]
-    assert cells.stack_contact(d, column, "above", clear + 5) == cuts[2]
+    assert stack_contact(d, column, "above", clear) == cuts[1]
+    assert stack_contact(d, column, "above", clear + 5) == cuts[2]
     clear = cuts[1] + shift + cut1 + reach + space
-    assert cells.stack_contact(d, column, "below", clear) == cuts[1]
-    assert cells.stack_contact(d, column, "below", clear - 5) == cuts[0]
+    assert stack_contact(d, column, "below", clear) == cuts[1]
+    assert stack_contact(d, column, "below", clear - 5) == cuts[0]
     with pytest.raises(LayoutError, match="no room for a stack above"):
-        cells.stack_contact(d, column, "above", 5000)
+        stack_contact(d, column, "above", 5000)
     with pytest.raises(LayoutError, match="no room for a stack below"):
-        cells.stack_contact(d, column, "below", -5000)
+        stack_contact(d, column, "below", -5000)
 
 
 @pytest.mark.parametrize("grow", [None, "up", "down"])
 def test_a_lone_route1_landing_runs_on_to_its_minimum_area(grow):
     kit = load("sg13g2")
-    d = primitives.Drawing(kit, "landing")
-    primitives.route2_via(d, 0, 0, grow)
+    d = Drawing(kit, "landing")
+    route2_via(d, 0, 0, grow)
     (landing,) = [polygon.bbox() for polygon in region(d.cell, kit, "route1").each()]
     size, end = d.r("cut2.size"), d.r("cut2.enclosure_below_end")
     if grow is None:
@@ -506,7 +516,7 @@ def off_grid(cell, grid):
 
 
 def test_off_grid_finds_a_point_off_the_grid():
-    drawing = primitives.Drawing(load(KIT), "grid")
+    drawing = Drawing(load(KIT), "grid")
     drawing.box("local", 0, 0, 170, 172)
     assert sorted(off_grid(drawing.cell, 5)) == [(0, 172), (170, 172)]
 
@@ -515,12 +525,12 @@ def test_off_grid_finds_a_point_off_the_grid():
 @pytest.mark.parametrize("cell", cells.CELLS)
 def test_cells_lie_on_the_grid(kit_name, cell):
     drawing = cells.draw(kit_name, cell)
-    assert off_grid(drawing.cell, primitives.nm(load(kit_name).GRID)) == []
+    assert off_grid(drawing.cell, nm(load(kit_name).GRID)) == []
 
 
 @pytest.mark.parametrize("kit_name, unit", [("sky130", 1.505), ("sg13g2", 1.185), ("sg13g2", 1.195)])
 def test_floor_units_of_an_odd_grid_count_stay_on_the_grid(kit_name, unit):
     table = {name: dict(values) for name, values in sizes(kit_name).items()}
     table["floor_cap"].update(w=unit, l=unit)
-    drawing = cells.delay_bias(load(kit_name), table)
-    assert off_grid(drawing.cell, primitives.nm(load(kit_name).GRID)) == []
+    drawing = delay_bias(load(kit_name), table)
+    assert off_grid(drawing.cell, nm(load(kit_name).GRID)) == []

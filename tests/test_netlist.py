@@ -7,10 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from bandspread import netlist, sizing
-from bandspread.delay_line import params
 from bandspread.kits import sky130
-from bandspread.sizing import cells_netlist
+from bandspread.netlist import xschem
+from bandspread.sizes import params
+from bandspread.studies import sizing
+from bandspread.studies.sizing import cells_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -52,7 +53,7 @@ def devices(text):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
-    return {cell: netlist.write(KIT, cell, out).read_text() for cell in CELLS}
+    return {cell: xschem.write(KIT, cell, out).read_text() for cell in CELLS}
 
 
 # refused inputs
@@ -69,18 +70,18 @@ def built(tmp_path_factory):
     ("top_comment", r"outside any subcircuit"),
 ])
 def test_refused(name, message):
-    with pytest.raises(netlist.NetlistError, match=message):
-        netlist.map_netlist(case(name), KIT, "delay_stage")
+    with pytest.raises(xschem.NetlistError, match=message):
+        xschem.map_netlist(case(name), KIT, "delay_stage")
 
 
 def test_missing_top_cell():
-    with pytest.raises(netlist.NetlistError, match=r"no \.subckt delay_bias"):
-        netlist.map_netlist(case("stage"), KIT, "delay_bias")
+    with pytest.raises(xschem.NetlistError, match=r"no \.subckt delay_bias"):
+        xschem.map_netlist(case("stage"), KIT, "delay_bias")
 
 
 def test_unknown_kit():
     with pytest.raises(ValueError, match="nokit"):
-        netlist.map_netlist(case("stage"), "nokit", "delay_stage")
+        xschem.map_netlist(case("stage"), "nokit", "delay_stage")
 
 
 def test_cli_relative_out(tmp_path):
@@ -101,35 +102,35 @@ def test_cli_exit(tmp_path):
 def test_xschem_exit(tmp_path, monkeypatch):
     rcfile = tmp_path / "xschemrc"
     rcfile.write_text("set netlist_type [\n")
-    monkeypatch.setattr(netlist, "RCFILE", rcfile)
-    with pytest.raises(netlist.NetlistError, match="xschem exited with"):
-        netlist.write(KIT, "delay_stage", tmp_path)
+    monkeypatch.setattr(xschem, "RCFILE", rcfile)
+    with pytest.raises(xschem.NetlistError, match="xschem exited with"):
+        xschem.write(KIT, "delay_stage", tmp_path)
 
 
 def test_garbled_schematic(tmp_path, monkeypatch):
     (tmp_path / "delay_stage.sch").write_text("not a schematic\n")
-    monkeypatch.setattr(netlist, "SCHEMATICS", tmp_path)
-    with pytest.raises(netlist.NetlistError, match="delay_stage contains no device"):
-        netlist.write(KIT, "delay_stage", tmp_path / "build")
+    monkeypatch.setattr(xschem, "SCHEMATICS", tmp_path)
+    with pytest.raises(xschem.NetlistError, match="delay_stage contains no device"):
+        xschem.write(KIT, "delay_stage", tmp_path / "build")
 
 
 def test_missing_schematic(tmp_path):
-    with pytest.raises(netlist.NetlistError, match="no schematic"):
-        netlist.write(KIT, "delay_ring", tmp_path)
+    with pytest.raises(xschem.NetlistError, match="no schematic"):
+        xschem.write(KIT, "delay_ring", tmp_path)
 
 
 def test_zero_fingers(monkeypatch):
     table = dict(params(KIT), starve_n_nf=0)
-    monkeypatch.setattr(netlist, "params", lambda kit: table)
-    with pytest.raises(netlist.NetlistError, match="starve_n_nf"):
-        netlist.map_netlist(case("stage"), KIT, "delay_stage")
+    monkeypatch.setattr(xschem, "params", lambda kit: table)
+    with pytest.raises(xschem.NetlistError, match="starve_n_nf"):
+        xschem.map_netlist(case("stage"), KIT, "delay_stage")
 
 
 # units and fingers
 
 def test_total_width():
     table = params(KIT)
-    device = devices(netlist.map_netlist(case("stage"), KIT, "delay_stage"))["delay_stage"]["Xstarve_n"]
+    device = devices(xschem.map_netlist(case("stage"), KIT, "delay_stage"))["delay_stage"]["Xstarve_n"]
     assert device[:2] == (("nn", "vbn", "vss", "vss"), "sky130_fd_pr__nfet_01v8")
     assert device[2] == pytest.approx(table["starve_n_w"] * table["starve_n_nf"])
     assert device[3] == pytest.approx(table["starve_n_l"])
@@ -140,7 +141,7 @@ def test_metre_kit(monkeypatch):
     monkeypatch.setattr(sky130, "UNIT", "m")
     monkeypatch.setattr(sky130, "UNIT_SCALE", 1e-6)
     table = params(KIT)
-    device = devices(netlist.map_netlist(case("stage"), KIT, "delay_stage"))["delay_stage"]["Xinv_p"]
+    device = devices(xschem.map_netlist(case("stage"), KIT, "delay_stage"))["delay_stage"]["Xinv_p"]
     assert device[2] == pytest.approx(table["inv_p_w"] * table["inv_p_nf"] * 1e-6)
     assert device[3] == pytest.approx(table["inv_p_l"] * 1e-6)
     assert device[4] == table["inv_p_nf"]
@@ -148,8 +149,8 @@ def test_metre_kit(monkeypatch):
 
 def test_unit_disagrees(monkeypatch):
     monkeypatch.setattr(sky130, "UNIT", "m")
-    with pytest.raises(netlist.NetlistError, match="scales micrometres by 1.0"):
-        netlist.map_netlist(case("stage"), KIT, "delay_stage")
+    with pytest.raises(xschem.NetlistError, match="scales micrometres by 1.0"):
+        xschem.map_netlist(case("stage"), KIT, "delay_stage")
 
 
 # xschem netlists
@@ -239,7 +240,7 @@ C {iopin.sym} 0 30 0 0 {name=p2 lab=vss}
 def with_rows(monkeypatch, rows):
     """The kit's size table with fixed rows, so these cases do not move with the sizing."""
     table = dict(params(KIT), **rows)
-    monkeypatch.setattr(netlist, "params", lambda kit: table)
+    monkeypatch.setattr(xschem, "params", lambda kit: table)
     return table
 
 
@@ -249,45 +250,45 @@ def load_row(monkeypatch):
 
 
 def test_mim_load_maps_to_the_kit_capacitor(load_row):
-    mapped = devices(netlist.map_netlist(case("stage_load"), KIT, "delay_stage"))["delay_stage"]
+    mapped = devices(xschem.map_netlist(case("stage_load"), KIT, "delay_stage"))["delay_stage"]
     assert mapped["Xload"] == (("out", "vss"), "sky130_fd_pr__cap_mim_m3_1", 2.0, 1.5, None)
     assert len(mapped) == 7
 
 
 @pytest.mark.parametrize("name, count", [("load_three_pins", 3), ("load_one_pin", 1)])
 def test_mim_load_with_the_wrong_pin_count_fails(load_row, name, count):
-    with pytest.raises(netlist.NetlistError, match=rf"Cload has {count} nodes, cmim takes 2"):
-        netlist.map_netlist(case(name), KIT, "delay_stage")
+    with pytest.raises(xschem.NetlistError, match=rf"Cload has {count} nodes, cmim takes 2"):
+        xschem.map_netlist(case(name), KIT, "delay_stage")
 
 
 def test_mim_load_on_another_element_fails(load_row):
     text = case("stage_load").replace("Cload out vss cmim", "Rload out vss cmim")
-    with pytest.raises(netlist.NetlistError, match="cmim on Rload, which is no C element"):
-        netlist.map_netlist(text, KIT, "delay_stage")
+    with pytest.raises(xschem.NetlistError, match="cmim on Rload, which is no C element"):
+        xschem.map_netlist(text, KIT, "delay_stage")
 
 
 def test_mim_load_without_a_size_row_fails():
-    with pytest.raises(netlist.NetlistError, match="unknown size parameter 'load_w'"):
-        netlist.map_netlist(case("stage_load"), KIT, "delay_stage")
+    with pytest.raises(xschem.NetlistError, match="unknown size parameter 'load_w'"):
+        xschem.map_netlist(case("stage_load"), KIT, "delay_stage")
 
 
 def test_kit_without_a_mim_device_fails(monkeypatch):
     monkeypatch.setattr(sky130, "DEVICES", {key: value for key, value in sky130.DEVICES.items() if key != "cmim"})
-    with pytest.raises(netlist.NetlistError, match="no device for placeholder cmim"):
-        netlist.map_netlist(case("stage"), KIT, "delay_stage")
+    with pytest.raises(xschem.NetlistError, match="no device for placeholder cmim"):
+        xschem.map_netlist(case("stage"), KIT, "delay_stage")
 
 
 def test_mim_load_in_metres(load_row, monkeypatch):
     monkeypatch.setattr(sky130, "UNIT", "m")
     monkeypatch.setattr(sky130, "UNIT_SCALE", 1e-6)
-    device = devices(netlist.map_netlist(case("stage_load"), KIT, "delay_stage"))["delay_stage"]["Xload"]
+    device = devices(xschem.map_netlist(case("stage_load"), KIT, "delay_stage"))["delay_stage"]["Xload"]
     assert device[2:4] == pytest.approx((2e-6, 1.5e-6))
 
 
 def test_cmim_symbol_puts_the_top_plate_first(load_row, tmp_path, monkeypatch):
     (tmp_path / "cap_probe.sch").write_text(PROBE)
-    monkeypatch.setattr(netlist, "SCHEMATICS", tmp_path)
-    text = netlist.write(KIT, "cap_probe", tmp_path / "build").read_text()
+    monkeypatch.setattr(xschem, "SCHEMATICS", tmp_path)
+    text = xschem.write(KIT, "cap_probe", tmp_path / "build").read_text()
     assert re.search(r"^\.subckt cap_probe out vss$", text, re.M)
     assert devices(text)["cap_probe"] == {"Xload": (("out", "vss"), "sky130_fd_pr__cap_mim_m3_1", 2.0, 1.5, None)}
 
@@ -324,7 +325,7 @@ def floor_rows(monkeypatch):
 
 
 def test_low_vt_nfet_and_capacitor_units_map_to_the_kit(floor_rows):
-    mapped = devices(netlist.map_netlist(case("floor_units"), KIT, "delay_bias"))["delay_bias"]
+    mapped = devices(xschem.map_netlist(case("floor_units"), KIT, "delay_bias"))["delay_bias"]
     assert mapped == {
         "Xfloor_n": (("vbp", "fd", "vss", "vss"), "sky130_fd_pr__nfet_01v8_lvt", 10.0, 1.0, 2),
         **{f"Xfloor_cap_{k}": (("fx", "vss"), CAP, 1.5, 1.5, None) for k in range(3)},
@@ -333,33 +334,33 @@ def test_low_vt_nfet_and_capacitor_units_map_to_the_kit(floor_rows):
 
 def test_symbols_write_the_low_vt_placeholder_and_every_unit(floor_rows, tmp_path, monkeypatch):
     (tmp_path / "floor_probe.sch").write_text(FLOOR_PROBE)
-    monkeypatch.setattr(netlist, "SCHEMATICS", tmp_path)
-    mapped = devices(netlist.write(KIT, "floor_probe", tmp_path / "build").read_text())["floor_probe"]
+    monkeypatch.setattr(xschem, "SCHEMATICS", tmp_path)
+    mapped = devices(xschem.write(KIT, "floor_probe", tmp_path / "build").read_text())["floor_probe"]
     assert mapped["Xfloor_n"][:2] == (("vbp", "fd", "vss", "vss"), "sky130_fd_pr__nfet_01v8_lvt")
     assert sorted(mapped) == ["Xfloor_cap_0", "Xfloor_cap_1", "Xfloor_cap_2", "Xfloor_n"]
 
 
 def test_fewer_units_than_the_count_fail(floor_rows):
     text = case("floor_units").replace("Cfloor_cap[0] fx vss cmim w=floor_cap_w l=floor_cap_l\n", "")
-    with pytest.raises(netlist.NetlistError, match="the schematic has 2 units of floor_cap, but floor_cap_count is 3"):
-        netlist.map_netlist(text, KIT, "delay_bias")
+    with pytest.raises(xschem.NetlistError, match="the schematic has 2 units of floor_cap, but floor_cap_count is 3"):
+        xschem.map_netlist(text, KIT, "delay_bias")
 
 
 def test_one_instance_of_a_counted_row_fails(floor_rows):
     single = "Cfloor_cap fx vss cmim w=floor_cap_w l=floor_cap_l\n"
     text = re.sub(r"^Cfloor_cap\[2\] .*\n(Cfloor_cap\[\d\] .*\n)*", single, case("floor_units"), flags=re.M)
-    with pytest.raises(netlist.NetlistError, match=r"Cfloor_cap is one instance, but floor_cap_count is 3"):
-        netlist.map_netlist(text, KIT, "delay_bias")
+    with pytest.raises(xschem.NetlistError, match=r"Cfloor_cap is one instance, but floor_cap_count is 3"):
+        xschem.map_netlist(text, KIT, "delay_bias")
 
 
 def test_units_of_a_row_without_a_count_fail(floor_rows):
     del floor_rows["floor_cap_count"]
     message = r"Cfloor_cap\[2\] is a unit of floor_cap, whose entry gives no count"
-    with pytest.raises(netlist.NetlistError, match=message):
-        netlist.map_netlist(case("floor_units"), KIT, "delay_bias")
+    with pytest.raises(xschem.NetlistError, match=message):
+        xschem.map_netlist(case("floor_units"), KIT, "delay_bias")
 
 
 def test_kit_without_a_low_vt_device_fails(monkeypatch):
     monkeypatch.setattr(sky130, "DEVICES", {key: value for key, value in sky130.DEVICES.items() if key != "nchlvt"})
-    with pytest.raises(netlist.NetlistError, match="no device for placeholder nchlvt"):
-        netlist.map_netlist(case("stage"), KIT, "delay_stage")
+    with pytest.raises(xschem.NetlistError, match="no device for placeholder nchlvt"):
+        xschem.map_netlist(case("stage"), KIT, "delay_stage")

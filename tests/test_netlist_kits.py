@@ -6,9 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from bandspread import netlist, sizing
-from bandspread.delay_line import params, sizes
 from bandspread.kits import load
+from bandspread.netlist import xschem
+from bandspread.sizes import params, sizes
+from bandspread.studies import sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -44,7 +45,7 @@ def elements(text):
 @pytest.fixture(scope="module")
 def mapped(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
-    return {kit: {cell: netlist.write(kit, cell, out).read_text() for cell in CELLS} for kit in KITS}
+    return {kit: {cell: xschem.write(kit, cell, out).read_text() for cell in CELLS} for kit in KITS}
 
 
 # both kits from the one schematic
@@ -127,47 +128,47 @@ def test_cli_maps_all_cells_on_sg13g2(tmp_path):
 
 def with_counts(monkeypatch, kit, **counts):
     table = dict(params(kit), **counts)
-    monkeypatch.setattr(netlist, "params", lambda name: table)
+    monkeypatch.setattr(xschem, "params", lambda name: table)
     return table
 
 
 def test_every_unit_of_a_zero_count_left_out(monkeypatch):
     with_counts(monkeypatch, "sg13g2", floor_cap_count=0)
-    text = netlist.map_netlist(case("floor_units"), "sg13g2", "delay_bias")
+    text = xschem.map_netlist(case("floor_units"), "sg13g2", "delay_bias")
     assert "cap_cmim" not in text
     assert text.count("* floor_cap not placed on sg13g2") == 1
 
 
 def test_count_of_one_against_one_instance_fails(monkeypatch):
     with_counts(monkeypatch, "sg13g2", load_cap_count=1)
-    with pytest.raises(netlist.NetlistError, match=r"Cload_cap is one instance, but load_cap_count is 1"):
-        netlist.map_netlist(case("stage_load_cap"), "sg13g2", "delay_stage")
+    with pytest.raises(xschem.NetlistError, match=r"Cload_cap is one instance, but load_cap_count is 1"):
+        xschem.map_netlist(case("stage_load_cap"), "sg13g2", "delay_stage")
 
 
 @pytest.mark.parametrize("count, units", [(2, 3), (4, 3)])
 def test_count_other_than_the_units_fails(monkeypatch, count, units):
     with_counts(monkeypatch, "sg13g2", floor_cap_count=count)
-    with pytest.raises(netlist.NetlistError,
+    with pytest.raises(xschem.NetlistError,
                        match=rf"the schematic has {units} units of floor_cap, but floor_cap_count is {count}"):
-        netlist.map_netlist(case("floor_units"), "sg13g2", "delay_bias")
+        xschem.map_netlist(case("floor_units"), "sg13g2", "delay_bias")
 
 
 def test_zero_count_still_checks_the_pins(monkeypatch):
     with_counts(monkeypatch, "sg13g2")
     text = case("stage_load_cap").replace("Cload_cap out vss cmim", "Cload_cap out cmim")
-    with pytest.raises(netlist.NetlistError, match=r"Cload_cap has 1 nodes, cmim takes 2"):
-        netlist.map_netlist(text, "sg13g2", "delay_stage")
+    with pytest.raises(xschem.NetlistError, match=r"Cload_cap has 1 nodes, cmim takes 2"):
+        xschem.map_netlist(text, "sg13g2", "delay_stage")
 
 
 # kits
 
 def test_unknown_kit_fails():
     with pytest.raises(ValueError, match="nokit"):
-        netlist.map_netlist(case("stage"), "nokit", "delay_stage")
+        xschem.map_netlist(case("stage"), "nokit", "delay_stage")
 
 
 def test_kit_without_a_finger_name_fails(monkeypatch):
     module = load("sg13g2")
     monkeypatch.delattr(module, "FINGERS")
-    with pytest.raises(netlist.NetlistError, match="FINGERS"):
-        netlist.map_netlist(case("stage"), "sg13g2", "delay_stage")
+    with pytest.raises(xschem.NetlistError, match="FINGERS"):
+        xschem.map_netlist(case("stage"), "sg13g2", "delay_stage")

@@ -1,6 +1,6 @@
 import pytest
 
-from bandspread import cells, picture
+from bandspread.layout import cells, picture
 
 
 def test_picture_takes_the_layout_aspect(tmp_path):

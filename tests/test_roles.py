@@ -5,13 +5,22 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from bandspread import cells, kits, layout_check, primitives
-from bandspread.delay_line import sizes
+from bandspread import kits
+from bandspread.checks import layout as layout_check
+from bandspread.layout import cells
+from bandspread.layout.device_array import device_array
+from bandspread.layout.drawing import Drawing, LayoutError, climb
+from bandspread.layout.guard_ring import guard_ring
+from bandspread.layout.mim_capacitor import mim_capacitor
+from bandspread.layout.mos import mos
+from bandspread.layout.poly_resistor import poly_resistor
+from bandspread.sizes import sizes
 from bandspread.kits import KitError, RoleError, conductor, cut, load
 
 KIT = "sky130"
 KITS = ("sky130", "sg13g2")
-GENERATORS = ("primitives.py", "cells.py", "layout_check.py")
+PACKAGE = Path(kits.__file__).parent.parent
+GENERATORS = sorted((PACKAGE / "layout").glob("*.py")) + [PACKAGE / "checks" / "layout.py"]
 
 
 def copy_of(kit, **changes):
@@ -45,14 +54,14 @@ def used_roles(monkeypatch, tmp_path, kit_name=KIT):
         layout_check.dummy_faults(path, kit_name)
         if getattr(kit, "UNDER_MIM", None):
             layout_check.mim_faults(path, kit_name)
-    primitives.mos(kit, "nch", 1.0, 0.15, 2)
-    primitives.mos(kit, "pch", 1.0, 0.15, 2)
+    mos(kit, "nch", 1.0, 0.15, 2)
+    mos(kit, "pch", 1.0, 0.15, 2)
     mirror = {letter: {"d": f"d{letter}", "g": f"g{letter}", "s": "vss"} for letter in "AB"}
-    primitives.device_array(kit, "DABBAD", {"type": "nch", "w": 1.0, "l": 0.3}, nets=mirror)
-    primitives.guard_ring(kit, (0, 0, 3, 3), 0.3)
+    device_array(kit, "DABBAD", {"type": "nch", "w": 1.0, "l": 0.3}, nets=mirror)
+    guard_ring(kit, (0, 0, 3, 3), 0.3)
     if kits.layer_name(kit, "resistor_body"):
-        primitives.poly_resistor(kit, 0.35, 5)
-    primitives.mim_capacitor(kit, 2.0, 2.0)
+        poly_resistor(kit, 0.35, 5)
+    mim_capacitor(kit, 2.0, 2.0)
     return asked
 
 
@@ -115,11 +124,10 @@ def test_generators_name_no_sky130_layer_or_rule():
     kit = load(KIT)
     layers, rules = kits.roles(kit)
     own = (set(kit.LAYERS) | set(kit.RULES)) - set(layers) - set(rules)
-    folder = Path(primitives.__file__).parent
-    for name in GENERATORS:
-        tree = ast.parse((folder / name).read_text())
+    for path in GENERATORS:
+        tree = ast.parse(path.read_text())
         named = {node.value for node in ast.walk(tree) if isinstance(node, ast.Constant) and node.value in own}
-        assert not named, (name, named)
+        assert not named, (path.name, named)
 
 
 @pytest.mark.parametrize("role, ask", [("contact", kits.layer_name), ("contact.size", kits.rule)])
@@ -128,7 +136,7 @@ def test_an_unmapped_role_names_the_role_and_the_kit(role, ask):
     kit = copy_of(load(KIT), ROLES=roles)
     with pytest.raises(RoleError, match=rf"kit nokit maps no \w+ to the role '{role}'"):
         ask(kit, role)
-    drawing = primitives.Drawing(kit, "unmapped")
+    drawing = Drawing(kit, "unmapped")
     with pytest.raises(RoleError, match=f"nokit.*'{role}'"):
         if ask is kits.layer_name:
             drawing.box(role, 0, 0, 100, 100)
@@ -150,9 +158,9 @@ def test_only_an_optional_layer_may_be_left_out():
     roles = dict(base.ROLES, nplus=None, **{f"nplus.{key}": None for key in ("space", "diffusion_enclosure",
                                                                              "tap_enclosure")})
     kit = copy_of(base, ROLES=roles)
-    cell, _ = primitives.mos(kit, "nch", 1.0, 0.15, 2)
+    cell, _ = mos(kit, "nch", 1.0, 0.15, 2)
     assert cell.layout().find_layer(*base.LAYERS["nsdm"]) is None
-    assert primitives.Drawing(kit, "rules").r("nplus.diffusion_enclosure") == 0
+    assert Drawing(kit, "rules").r("nplus.diffusion_enclosure") == 0
     roles = dict(roles, pplus=None)
     with pytest.raises(RoleError, match="'pplus' to no layer"):
         kits.layer_name(copy_of(base, ROLES=roles), "pplus")
@@ -211,8 +219,8 @@ def test_a_deeper_stack_gets_more_cuts_on_the_way_to_the_capacitor(cell):
 
 def test_climb_draws_a_cut_per_level_and_a_landing_between():
     kit = load(KIT)
-    d = primitives.Drawing(kit, "climb")
-    landings = primitives.climb(d, 0, 0, "route1", "route4")
+    d = Drawing(kit, "climb")
+    landings = climb(d, 0, 0, "route1", "route4")
     assert set(landings) == {"route2", "route3"}
     for level in (2, 3, 4):
         assert db.Region(d.cell.shapes(d.layer(cut(level)))).count() == 1
@@ -222,5 +230,5 @@ def test_climb_draws_a_cut_per_level_and_a_landing_between():
         for via, side in ((cut(level), "above"), (cut(level + 1), "below")):
             half = d.r(f"{via}.size") // 2 + max(d.r(f"{via}.enclosure_{side}"), d.r(f"{via}.enclosure_{side}_end"))
             assert box.contains(db.Point(half, half)) and box.contains(db.Point(-half, -half)), (level, via)
-    with pytest.raises(primitives.LayoutError, match="route3 does not lie under route1"):
-        primitives.climb(d, 0, 0, "route3", "route1")
+    with pytest.raises(LayoutError, match="route3 does not lie under route1"):
+        climb(d, 0, 0, "route3", "route1")

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from bandspread import stretch
-from bandspread.stretch import StretchError
+from bandspread.checks import stretch
+from bandspread.checks.stretch import StretchError
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROWS = ("delay_slow_below_two_periods", "emi_attenuation", "emi_period_attenuation")

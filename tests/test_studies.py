@@ -5,7 +5,7 @@ import tempfile
 
 import pytest
 
-from bandspread import floor_study, mismatch_probe, sizing
+from bandspread.studies import floor_study, mismatch_probe, sizing
 
 NAN = math.nan
 PERIOD = 2e-9

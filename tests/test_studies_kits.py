@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from bandspread import floor_study, sizing
+from bandspread.studies import floor_study, sizing
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 NGSPICE = Path("ihp-sg13g2/libs.tech/ngspice")

@@ -3,9 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from bandspread import wiring
-from bandspread.sizing import kit_allowance
-from bandspread.wiring import WiringError
+from bandspread.studies import wiring
+from bandspread.studies.sizing import kit_allowance
+from bandspread.studies.wiring import WiringError
 
 ALLOWANCE = kit_allowance("sky130")
 CASES = Path(__file__).resolve().parent / "cases"

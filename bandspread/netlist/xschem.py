@@ -10,10 +10,11 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from bandspread.delay_line import params, sizes
 from bandspread.kits import load
+from bandspread.netlist.spice import format_number
+from bandspread.sizes import params, sizes
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 SCHEMATICS = ROOT / "xschem"
 RCFILE = SCHEMATICS / "xschemrc"
 XSCHEM_TIMEOUT = 120
@@ -181,24 +182,6 @@ def element(number, tokens):
     if len(positional) < 2:
         raise NetlistError(f"line {number}: {tokens[0]} has no nodes or no model")
     return Element(tokens[0], positional[:-1], positional[-1], values, number)
-
-
-def format_number(value):
-    return f"{value:.6g}"
-
-
-# scale letters of a SPICE number
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
-          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?"
-
-
-def spice_number(text, unit=""):
-    """The value of a SPICE number with its scale letter, and the unit letter after it where one is given."""
-    match = re.fullmatch(NUMBER + (f"(?:{unit})?" if unit else ""), text, re.I)
-    if not match:
-        raise ValueError(text)
-    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
 
 
 def units(subcircuit):

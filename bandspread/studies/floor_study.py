@@ -1,6 +1,6 @@
 """Study of the floor of the delay line's bias at the bottom of the control range.
 
-python -m bandspread.floor_study --kit KIT [--corners NAME,...] [--jobs N] VARIANT...
+python -m bandspread.studies.floor_study --kit KIT [--corners NAME,...] [--jobs N] VARIANT...
 
 A variant takes the place of the bias's floor:
   design            the floor of the size table
@@ -25,7 +25,7 @@ import re
 import sys
 import tempfile
 
-from bandspread import sizing
+from bandspread.studies import sizing
 from bandspread.kits import load
 
 FLOOR = ("floor_n", "charge_p", "dump_n", "floor_cap", "dump_d")
@@ -160,7 +160,7 @@ def report(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m bandspread.floor_study")
+    parser = argparse.ArgumentParser(prog="python -m bandspread.studies.floor_study")
     sizing.study_arguments(parser)
     parser.add_argument("variants", nargs="+")
     args = parser.parse_args(argv)

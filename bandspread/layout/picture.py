@@ -1,4 +1,4 @@
-"""PNG of a built layout, drawn by KLayout with the kit's layer colours (python -m bandspread.picture)."""
+"""PNG of a built layout, drawn by KLayout with the kit's layer colours (python -m bandspread.layout.picture)."""
 
 import argparse
 import os
@@ -43,7 +43,7 @@ def draw(kit, gds, png, width=WIDTH):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m bandspread.picture")
+    parser = argparse.ArgumentParser(prog="python -m bandspread.layout.picture")
     parser.add_argument("--kit", required=True)
     parser.add_argument("gds")
     parser.add_argument("png")
@@ -51,7 +51,7 @@ def main(argv=None):
     try:
         print(draw(args.kit, args.gds, args.png))
     except PictureError as error:
-        print(f"bandspread.picture: {error}", file=sys.stderr)
+        print(f"bandspread.layout.picture: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -4,8 +4,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bandspread import kits
-from bandspread.netlist import spice_number
-from bandspread.sizing import SizingError, kit_allowance
+from bandspread.netlist.spice import spice_number
+from bandspread.studies.sizing import SizingError, kit_allowance
 
 NETLIST = Path("build/extracted/delay_stage.spice")
 STAGE_PORTS = ("out", "in")
@@ -131,7 +131,7 @@ def table(nodes):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m bandspread.wiring",
+    parser = argparse.ArgumentParser(prog="python -m bandspread.studies.wiring",
                                      description="wiring capacitance of the extracted stage against the sizing allowance")
     parser.add_argument("--kit", required=True)
     parser.add_argument("netlist", nargs="?", default=str(NETLIST))

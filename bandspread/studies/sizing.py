@@ -1,4 +1,4 @@
-"""Schematic sizing study of the delay line at the specification's corners (python -m bandspread.sizing)."""
+"""Schematic sizing study of the delay line at the specification's corners (python -m bandspread.studies.sizing)."""
 
 import argparse
 import concurrent.futures
@@ -11,10 +11,10 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from bandspread.delay_line import sizes
+from bandspread.sizes import sizes
 from bandspread.kits import load
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 STAGES = 16
 # wiring on every stage node: the drawn stage's out and in together extract at 3.042 fF on sky130 and
 # 2.956 fF on sg13g2 (make wiring)
@@ -479,7 +479,7 @@ def chosen_corners(kit, names):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m bandspread.sizing")
+    parser = argparse.ArgumentParser(prog="python -m bandspread.studies.sizing")
     study_arguments(parser)
     args = parser.parse_args(argv)
     table = table_with(args.kit, args.set, parser.error)

@@ -8,10 +8,10 @@ import sys
 import tomllib
 from pathlib import Path
 
-from bandspread.bench import FULL_SEARCH, START_TABLE
-from bandspread.lock_search import COLUMNS
+from bandspread.bench.line import FULL_SEARCH, START_TABLE
+from bandspread.bench.lock_search import COLUMNS
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/delay_line_sky130.toml"
 LIMITS = "signoff/delay_line_sky130.limits.toml"
 OUT = "build/lock-table"
@@ -46,7 +46,7 @@ def table(rows, source):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m bandspread.lock_table")
+    parser = argparse.ArgumentParser(prog="python3 -m bandspread.bench.lock_table")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--schematic", action="store_true")
     parser.add_argument("--jobs", type=int, default=2)

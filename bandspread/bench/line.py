@@ -10,11 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-from bandspread import edges, lock_search
-from bandspread.edges import EdgeError, STAGES, TAPS
-from bandspread.lock_search import COLUMNS, NOISE, SearchError, bracket, search, start_point, start_row
+from bandspread.bench import edges, lock_search
+from bandspread.bench.edges import EdgeError, STAGES, TAPS
+from bandspread.bench.lock_search import COLUMNS, NOISE, SearchError, bracket, search, start_point, start_row
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 LINE = ROOT / "benches" / "line.sp"
 START_TABLE = ROOT / "benches" / "lock_start.csv"
 

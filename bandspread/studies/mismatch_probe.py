@@ -1,6 +1,6 @@
 """Spread of the stage delay under device mismatch, at a fixed control voltage.
 
-python -m bandspread.mismatch_probe --kit KIT --seeds 1,2,3 CORNER:VCTRL ...
+python -m bandspread.studies.mismatch_probe --kit KIT --seeds 1,2,3 CORNER:VCTRL ...
 
 Each sample is one transient of the line with the kit's mismatch models. The delay of every stage is read on
 one rising and one falling edge of its input, 32 values a sample, and their spread is printed as a share of the
@@ -15,7 +15,7 @@ import statistics
 import sys
 import tempfile
 
-from bandspread import sizing
+from bandspread.studies import sizing
 
 
 def control(corner):
@@ -60,7 +60,7 @@ def spread(groups):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m bandspread.mismatch_probe")
+    parser = argparse.ArgumentParser(prog="python -m bandspread.studies.mismatch_probe")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--seeds", default="1,2,3")
     parser.add_argument("--jobs", type=int, default=4)

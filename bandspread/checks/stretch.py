@@ -136,7 +136,7 @@ def stretch_rows(path, pending):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m bandspread.stretch",
+    parser = argparse.ArgumentParser(prog="python -m bandspread.checks.stretch",
                                      description="fail on a stretch row of a signoff report that has no figure and is not pending")
     parser.add_argument("reports", nargs="+", metavar="REPORT")
     parser.add_argument("--pending", required=True)

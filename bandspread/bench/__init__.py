@@ -1,0 +1,1 @@
+"""Command benches run by signoff, with their edge arithmetic, lock search and lock start table."""

@@ -1,0 +1,5 @@
+import sys
+
+from bandspread.bench.line import main
+
+sys.exit(main())

@@ -1,0 +1,1 @@
+"""The project's own checks: the layout check and the stretch-row check of a sign-off report."""

@@ -1,0 +1,1 @@
+"""Layout: the primitives, the cells of the delay line, one module each, and the layout picture."""

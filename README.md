@@ -7,7 +7,7 @@ Radiated Emission from High-speed Digital System". A charge pump and a behaviour
 
 Every device is drawn by the library with `klayout.db`. Schematics are drawn in xschem with the project's own
 `nch`, `nchlvt`, `pch`, `rpoly` and `cmim` symbols and mapped to the kit's devices by `python -m bandspread netlist`.
-Sizes live in one table per kit in `bandspread/delay_line.py`, which both the layout and the netlist read. A row
+Sizes live in one table per kit in `bandspread/sizes.py`, which both the layout and the netlist read. A row
 that gives a count of units is drawn in the schematic as a vector instance (`Cfloor_cap[2:0]`), and each unit is
 written as a device of its own.
 
@@ -45,27 +45,32 @@ rather than gdstk.
 
 | path | contents |
 |---|---|
+| `bandspread/__main__.py` | the command line: `python -m bandspread build` and `python -m bandspread netlist` |
+| `bandspread/sizes.py` | the size table of the delay line, one per kit |
 | `bandspread/kits/` | one module per kit: layers, rule values keyed by rule name, the roles they take, devices, units |
-| `bandspread/primitives.py` | `mos`, `device_array`, `guard_ring`, `poly_resistor`, `mim_capacitor` |
-| `bandspread/cells.py` | layouts of the delay stage, the bias and the whole line |
-| `bandspread/delay_line.py` | the size table |
-| `bandspread/netlist.py` | xschem netlist to kit netlist |
-| `bandspread/layout_check.py` | dummies at both ends of every device row, and the layers under the MIM (capm.10 on SKY130), read from the GDS |
-| `bandspread/wiring.py` | wiring capacitance of the extracted stage against the sizing allowance (`make wiring`) |
-| `bandspread/stretch.py` | stretch rows of a sign-off report that have no figure |
-| `bandspread/sizing.py` | the schematic sizing study over the specification's corners, on settled edges (`make sizing`) |
-| `bandspread/floor_study.py` | floors of the bias at the bottom of the control range, the clocked floor and its alternatives |
-| `bandspread/mismatch_probe.py` | spread of the stage delay under device mismatch |
-| `bandspread/bench.py` | the `range` and `lock` command benches, which drive one ngspice process in pipe mode |
-| `bandspread/edges.py` | crossings, edge pairing by edge number, settling, tap error, duty and supply current |
-| `bandspread/lock_search.py` | the lock search and the start table's rows |
-| `bandspread/lock_table.py` | the start table from a full search at every corner (`make lock-table`) |
-| `bandspread/fingers.py` | the C-extracted line with each group of equal fingers as one device (`make extracted`), which the sign-off simulates |
-| `bandspread/picture.py` | PNG of a built layout in the kit's layer colours (`make picture`) |
+| `bandspread/layout/drawing.py` | drawing helpers by role: contacts, vias, gate rows, implants, netlist lines of the drawn devices |
+| `bandspread/layout/mos.py`, `device_array.py`, `guard_ring.py`, `poly_resistor.py`, `mim_capacitor.py` | the primitives, one module each |
+| `bandspread/layout/plan.py` | the vertical plan and drawing steps that the stage and the bias share |
+| `bandspread/layout/delay_stage.py`, `delay_bias.py`, `delay_line.py` | layouts of the delay stage, the bias and the whole line |
+| `bandspread/layout/cells.py` | the cells that are built, their ports, and `build` of a cell's GDS |
+| `bandspread/layout/picture.py` | PNG of a built layout in the kit's layer colours (`make picture`) |
+| `bandspread/netlist/xschem.py` | xschem netlist to kit netlist |
+| `bandspread/netlist/spice.py` | SPICE numbers with their scale letters |
+| `bandspread/netlist/fingers.py` | the C-extracted line with each group of equal fingers as one device (`make extracted`), which the sign-off simulates |
+| `bandspread/bench/line.py` | the `range` and `lock` command benches (`python3 -m bandspread.bench`), which drive one ngspice process in pipe mode |
+| `bandspread/bench/edges.py` | crossings, edge pairing by edge number, settling, tap error, duty and supply current |
+| `bandspread/bench/lock_search.py` | the lock search and the start table's rows |
+| `bandspread/bench/lock_table.py` | the start table from a full search at every corner (`make lock-table`) |
+| `bandspread/studies/sizing.py` | the schematic sizing study over the specification's corners, on settled edges (`make sizing`) |
+| `bandspread/studies/floor_study.py` | floors of the bias at the bottom of the control range, the clocked floor and its alternatives |
+| `bandspread/studies/mismatch_probe.py` | spread of the stage delay under device mismatch |
+| `bandspread/studies/wiring.py` | wiring capacitance of the extracted stage against the sizing allowance (`make wiring`) |
+| `bandspread/checks/layout.py` | dummies at both ends of every device row, and the layers under the MIM (capm.10 on SKY130), read from the GDS |
+| `bandspread/checks/stretch.py` | stretch rows of a sign-off report that have no figure |
 | `benches/` | the test circuit `line.sp` and the generated lock start table |
 | `xschem/` | symbols, schematics and `xschemrc` |
 | `signoff/` | configurations, locked limits and the pending list |
-| `docs/` | datasheets, studies and the review table |
+| `doc/` | the delay line datasheet, its layout picture and the review table |
 
 The generators name no kit's layers or rules. They draw on roles such as `diffusion`, `contact`, `local` (the
 first conductor over the contacts), `route1` and `cut1` up the stack, and `mim_bottom`, `mim`, `mim_cut` and

@@ -37,11 +37,15 @@ fall imbalance (stage rework review). SG13G2 has one thin-oxide nfet, which take
 symbol. Every fF on its stage node cost about 43 ps of fast end in the probes of the stage rework review (SR-4),
 so its table gives the load capacitor a count of 0, and the netlist and the layout leave it out.
 
+Commands recorded here with a commit from before the package was split into sub-packages name the modules as they
+stood at that commit. `bandspread.sizing`, `bandspread.floor_study` and `bandspread.mismatch_probe` are now under
+`bandspread.studies`, and `bandspread.picture` is `bandspread.layout.picture`.
+
 ## SKY130
 
 ### Size table
 
-W is the width of one finger. The table is `SIZES["sky130"]` in `bandspread/delay_line.py`; the layout and the
+W is the width of one finger. The table is `SIZES["sky130"]` in `bandspread/sizes.py`; the layout and the
 netlist are both written from it.
 
 | device | W (um) | L (um) | fingers |
@@ -247,7 +251,7 @@ load capacitor. The starving drains are strapped on metal 1 along their columns 
 
 ### Whole line
 
-`delay_line` is drawn by `bandspread.cells.delay_line` and signed off by `signoff run signoff/delay_line_sky130.toml`
+`delay_line` is drawn by `bandspread.layout.delay_line` and signed off by `signoff run signoff/delay_line_sky130.toml`
 on its extraction at all twelve corners.
 
 | port | direction | function |
@@ -287,7 +291,7 @@ The picture is drawn by KLayout with the kit's layer colours (`make picture`, wh
 ### Extraction
 
 The sign-off simulates the line as Magic extracts it with C only, with each group of fingers that share their four
-nets, width and length written once with `m` (`make extracted`, `bandspread/fingers.py`). Magic writes every finger
+nets, width and length written once with `m` (`make extracted`, `bandspread/netlist/fingers.py`). Magic writes every finger
 as a device of its own, 524 of them, and the merged netlist holds 125 devices. The merged netlist is the
 configuration's `extracted` netlist, which `signoff` requires to match the schematic and to hold at least half of
 Magic's capacitance, and which it simulates. At
@@ -464,7 +468,7 @@ run of the line). The row stays in `signoff/pending` with these figures.
 
 ### Size table
 
-W is the width of one finger. The table is `SIZES["sg13g2"]` in `bandspread/delay_line.py`. Every device is the
+W is the width of one finger. The table is `SIZES["sg13g2"]` in `bandspread/sizes.py`. Every device is the
 kit's `sg13_lv_nmos` or `sg13_lv_pmos`, and the floor capacitor is `cap_cmim`.
 
 | device | W (um) | L (um) | fingers |
