@@ -5,8 +5,9 @@ import os
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
+
+from bandspread.checks.layout import CheckError, read
 
 LAYER_PROPERTIES = {"sky130": "sky130A/libs.tech/klayout/tech/sky130A.lyp",
                     "sg13g2": "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"}
@@ -22,8 +23,10 @@ def draw(kit, gds, png, width=WIDTH):
     gds, png = Path(gds), Path(png)
     if kit not in LAYER_PROPERTIES:
         raise PictureError(f"no layer colours for kit {kit!r}; known kits: {', '.join(LAYER_PROPERTIES)}")
-    if not gds.is_file():
-        raise PictureError(f"no layout {gds}")
+    try:
+        read(gds)
+    except CheckError as error:
+        raise PictureError(str(error)) from None
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise PictureError("PDK_ROOT is not set, so the kit's layer colours cannot be found")
