@@ -70,7 +70,7 @@ rather than gdstk.
 | `benches/` | the test circuit `line.sp` and the generated lock start table |
 | `xschem/` | symbols, schematics and `xschemrc` |
 | `signoff/` | configurations, locked limits and the pending list |
-| `doc/` | the delay line datasheet, its layout picture and the review table |
+| `doc/` | the delay line datasheet, its layout picture and the design review table (`design_review.rst`) |
 
 The generators name no kit's layers or rules. They draw on roles such as `diffusion`, `contact`, `local` (the
 first conductor over the contacts), `route1` and `cut1` up the stack, and `mim_bottom`, `mim`, `mim_cut` and
