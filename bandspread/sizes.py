@@ -9,8 +9,8 @@ read this table, so the two views cannot drift apart.
 SIZES = {
     "sky130": {
         # stage
-        "inv_n": {"w": 1.68, "l": 0.15, "nf": 1},
-        "inv_p": {"w": 3.36, "l": 0.15, "nf": 1},
+        "inv_n": {"w": 0.84, "l": 0.15, "nf": 2},
+        "inv_p": {"w": 1.68, "l": 0.15, "nf": 2},
         "starve_n": {"w": 2.0, "l": 0.3, "nf": 8},
         "starve_p": {"w": 4.0, "l": 0.3, "nf": 8},
         "buf_n": {"w": 0.42, "l": 0.15, "nf": 1},

@@ -264,9 +264,9 @@ def test_stage_without_a_load_capacitor_draws_no_mim():
 
 
 @pytest.mark.parametrize("kit", KITS)
-def test_stage_refuses_an_inverter_of_two_fingers(kit):
+def test_stage_refuses_an_inverter_of_three_fingers(kit):
     table = {name: dict(values) for name, values in sizes(kit).items()}
-    table["inv_p"]["nf"] = 2
+    table["inv_p"]["nf"] = 3
     with pytest.raises(LayoutError, match="inv_p"):
         delay_stage(load(kit), table)
 
@@ -279,8 +279,8 @@ def test_stage_refuses_an_odd_count_of_starving_fingers(kit):
         delay_stage(load(kit), table)
 
 
-@pytest.mark.parametrize("fingers, length, refusal", [(6, 0.25, None), (6, 0.2, "load capacitor"),
-                                                      (4, 0.185, "middle row needs")])
+@pytest.mark.parametrize("fingers, length, refusal", [(8, 0.25, None), (6, 0.3, "load capacitor"),
+                                                      (4, 0.3, "middle row needs")])
 def test_stage_middle_row_and_capacitor_fit_over_the_starving_row(fingers, length, refusal):
     table = {name: dict(values) for name, values in sizes(KIT).items()}
     table["starve_n"]["nf"] = table["starve_p"]["nf"] = fingers

@@ -172,7 +172,7 @@ def test_table_stage_has_no_load_capacitor():
 
 
 def test_allowance_per_kit():
-    assert sizing.kit_allowance("sky130") == pytest.approx(3.1e-15)
+    assert sizing.kit_allowance("sky130") == pytest.approx(3.2e-15)
     assert sizing.kit_allowance("sg13g2") == pytest.approx(1.0e-15)
     assert sizing.kit_allowance("sg13g2", 2.5) == pytest.approx(2.5e-15)
     with pytest.raises(sizing.SizingError, match="nokit"):

@@ -70,7 +70,7 @@ RULE_ROLES = (
     "low_vt.gate_enclosure", "low_vt.gate_space",
     "resistor_implant.width", "resistor_implant.poly_enclosure",
     "mim.width", "mim.space", "mim.enclosure_below", "mim.cut_below_space", "mim.unrelated_metal_space",
-    "mim_bottom.space",
+    "mim_bottom.space", "route1.wide_space",
     "mim_cut.size", "mim_cut.space", "mim_cut.enclosure_below", "mim_cut.enclosure_above",
 )
 CONDUCTOR_RULES = ("width", "space", "area")

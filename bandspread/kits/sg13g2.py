@@ -321,6 +321,7 @@ ROLES = {
     "route1.width": "M2.a",
     "route1.space": "M2.b",
     "route1.area": "M2.d",
+    "route1.wide_space": "M2.f",
     "cut2": "Via2",
     "cut2.size": "V2.a",
     "cut2.space": "V2.b",

@@ -161,6 +161,8 @@ RULES = {
     "m1.2": 0.14,
     "m1.4": 0.03,
     "m1.5": 0.06,
+    # route1 wider than 3 um
+    "m1.3b": 0.28,
     "m1.6": 0.083,
     "via.1a": 0.15,
     "via.2": 0.17,
@@ -315,6 +317,7 @@ ROLES = {
     "route1.width": "m1.1",
     "route1.space": "m1.2",
     "route1.area": "m1.6",
+    "route1.wide_space": "m1.3b",
     "cut2": "via",
     "cut2.size": "via.1a",
     "cut2.space": "via.2",

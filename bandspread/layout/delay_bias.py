@@ -37,6 +37,17 @@ def plate_tie(d, x, y):
     return d.box("mim_bottom", x - half, y - half, x + half, y + half)
 
 
+def bar_cuts(d, x1, x2, y_center):
+    """cut1s at their pitch along a local bar from x1 to x2, centred on y_center."""
+    cut1, space = d.r("cut1.size"), d.r("cut1.space")
+    margin = max(d.r("cut1.enclosure_below_end"), d.r("cut1.enclosure_above_end"))
+    pitch = cut1 + space
+    count = (x2 - x1 - 2 * margin + space) // pitch
+    first = x1 + snap((x2 - x1 - (count * pitch - space)) // 2)
+    for k in range(count):
+        d.box("cut1", first + k * pitch, y_center - cut1 // 2, first + k * pitch + cut1, y_center - cut1 // 2 + cut1)
+
+
 def delay_bias(kit, table=None, ring=True):
     table = table or sizes(kit.NAME)
     one_finger(table, "charge_p", "dump_n")
@@ -193,6 +204,13 @@ def delay_bias(kit, table=None, ring=True):
     d.box("local", fd.x1, gates[0].bottom, fd.x2, fd.y1)
     d.box("local", 0, upper_bar, fd.x1 - r("local.space"), upper_bar_top)
     d.box("local", fd.x2 + r("local.space"), upper_bar, right, upper_bar_top)
+
+    # the vss bars strapped on route1 across the whole cell, which in a line meets the route1 under the stages
+    for y, pieces in ((upper_bar, [(0, fd.x1 - r("local.space")), (fd.x2 + r("local.space"), right)]),
+                      (lower_bar, [(0, right)])):
+        d.box("route1", 0, y, right, y + rail)
+        for x1, x2 in pieces:
+            bar_cuts(d, x1, x2, y + rail // 2)
 
     # the mirror's drains down to vbn, and the control and floor drains up to vbp, on route2
     offset = d.cut2_inset()

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from bandspread.layout.delay_bias import delay_bias
 from bandspread.layout.delay_stage import delay_stage
-from bandspread.layout.drawing import Drawing, LayoutError
+from bandspread.layout.drawing import Drawing, LayoutError, snap
 from bandspread.layout.guard_ring import draw_guard_ring
 from bandspread.layout.plan import ring_tap
 from bandspread.sizes import sizes
@@ -56,6 +56,20 @@ def delay_line(kit, table=None):
         d.region(role, drawn.sized(half).sized(-half) - drawn)
 
     draw_guard_ring(d, db.Box(0, 0, right, bias_level.top), tw, metal=("bottom",))
+
+    # wide rails: vss on route1 over the band under the stages, from the ring's bottom to necks up to each stage's
+    # tap strip, which keep the strip and its neighbours clear of the spacing of wide route1; vdd on route1 from the
+    # cells' top rail over the ring's top side
+    gap = 2 * d.r("route1.wide_space")
+    plate_top = lift - tw - gap
+    d.box("route1", bias_width + gap, -tw, right + tw, plate_top)
+    neck = snap(stage_width // 6)
+    for k in range(count):
+        x = bias_width + k * stage_width
+        for x1 in (x + neck, x + 4 * neck):
+            d.box("route1", x1, plate_top, x1 + neck, lift - tw)
+    rail = stage.vdd_rail
+    d.box("route1", -tw, rail.bottom + lift, right + tw, bias_level.top + tw)
 
     # ports
     io = lift + stage_level.io

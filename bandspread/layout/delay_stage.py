@@ -9,13 +9,18 @@ from bandspread.kits import conductor, cut
 from bandspread.layout.drawing import (Finger, LayoutError, climb, draw_row, drawn_devices, gate_poly, island_width,
                                        nm, pad_offset, pad_x, route1_via, route2_via, snap, stack_to_route2)
 from bandspread.layout.mim_capacitor import capacitor_line, draw_mim_capacitor
-from bandspread.layout.plan import Cell, column_straps, dummy, fingers, one_finger, plan, stack_contact, strap_column
+from bandspread.layout.plan import (Cell, column_straps, dummy, fingers, one_finger, plan, plate_landing, stack_contact,
+                                    strap_column)
 from bandspread.sizes import sizes
 
 
 def delay_stage(kit, table=None, ring=True):
     table = table or sizes(kit.NAME)
-    one_finger(table, "inv_p", "inv_n", "buf_p", "buf_n")
+    one_finger(table, "buf_p", "buf_n")
+    for name in ("inv_p", "inv_n"):
+        if table[name]["nf"] not in (1, 2):
+            raise LayoutError(f"{name} has nf={table[name]['nf']}; the layout draws the inverter with one or two "
+                              "fingers")
     for name in ("starve_p", "starve_n"):
         if table[name]["nf"] % 2:
             raise LayoutError(f"{name} has nf={table[name]['nf']}; the stage layout needs an even count, "
@@ -61,7 +66,8 @@ def delay_stage(kit, table=None, ring=True):
         inv, buf = (table[name + kind[0]] for name in ("inv_", "buf_"))
         islands = [
             [dummy(rail, {"w": inv["w"], "l": starve["l"]}, kind, None)],
-            [Finger("in", inner, "out", inv["w"], inv["l"], device="inv_" + kind[0], kind=kind, pad="io")],
+            [Finger("in", *sides, inv["w"], inv["l"], device="inv_" + kind[0], kind=kind, pad="io")
+             for sides in ((inner, "out"), ("out", inner))[:inv["nf"]]],
             [Finger("out", "tap", rail, buf["w"], buf["l"], device="buf_" + kind[0], kind=kind, pad="io"),
              dummy(rail, {"w": buf["w"], "l": starve["l"]}, kind, None)],
         ]
@@ -109,8 +115,16 @@ def delay_stage(kit, table=None, ring=True):
     # internal nodes: route1 track in the starving row, route2 up or down to the inverter's column
     for row, mid, net, toward in ((prow, pmid, "np", level.p_bottom), (nrow, nmid, "nn", level.n_top)):
         track = cell.track([t for t in row.terminals if t.net == net], toward)
-        column = next(t for t in mid.terminals if t.net == net)
+        columns = sorted((t for t in mid.terminals if t.net == net), key=lambda t: t.x1)
+        column = columns[0]
         stack = stack_to_route2(d, column.x1, column.cuts[0], "up")
+        # the inverter's sources strapped on route1 over every contact, since a local column alone put about
+        # 300 ohm in the stage's current path; a second finger's source joins the first on route2
+        for other in columns:
+            strap_column(d, other, [other.cuts[0] + (size - r("cut1.size")) // 2])
+        for other in columns[1:]:
+            far = stack_to_route2(d, other.x1, other.cuts[0], "up")
+            cell.route2_line(stack.left, stack.bottom, far.right, stack.top, net)
         y = track.center().y - r("cut2.size") // 2
         land = route2_via(d, column.x1 + offset, y)
         reach = r("cut2.enclosure_below")
@@ -119,10 +133,20 @@ def delay_stage(kit, table=None, ring=True):
         cell.route2_line(stack.left, min(stack.bottom, land.bottom), stack.right, max(stack.top, land.top), net)
 
         # the starving drains strapped on route1, since local alone puts a few hundred ohms in the stage's current
-        # path; the inverter's column stays on local, where route1 would load in and out
+        # path, and so are the sources, from the rail up to the drains' track
         taken = [track.center().y - r("cut1.size") // 2]
         for t in (t for t in row.terminals if t.net == net):
             strap_column(d, t, taken)
+        space = r("route1.space")
+        rail_net, rail_y = ("vdd", sum(tap_y) // 2) if net == "np" else ("vss", -cell.tw // 2)
+        for t in (t for t in row.terminals if t.net == rail_net):
+            if net == "np":
+                strap = strap_column(d, t, low=track.top + space)
+            else:
+                strap = strap_column(d, t, high=track.bottom - space)
+            if strap is None:
+                continue
+            d.box("route1", strap.left, min(strap.bottom, rail_y), strap.right, max(strap.top, rail_y))
 
     # inverter and buffer gates run through the middle as one poly column each
     in_p, in_n = (next(g for g in mid.gates if g.finger.device == name)
@@ -146,13 +170,18 @@ def delay_stage(kit, table=None, ring=True):
                - max(r("local.space"), plan(d, "in_clearance")) - size - across)
     in_poly, in_li = cell.pad_at(in_p, level.io, x=x_in)
     d.box("poly", min(in_poly.left, in_p.x1), in_poly.bottom, max(in_poly.right, in_p.x2), in_poly.top)
-    gate_poly(d, in_p, in_poly.bottom, in_p.y2)
-    gate_poly(d, in_n, in_n.y1, in_poly.top)
+    for gate in (g for g in pmid.gates if g.finger.device == "inv_p"):
+        gate_poly(d, gate, in_poly.bottom, gate.y2)
+    for gate in (g for g in nmid.gates if g.finger.device == "inv_n"):
+        gate_poly(d, gate, gate.y1, in_poly.top)
+    last = max((g for g in pmid.gates if g.finger.device == "inv_p"), key=lambda g: g.x1)
+    d.box("poly", in_p.x1, in_poly.bottom, last.x2, in_poly.top)
     buf_poly, buf_li = cell.pad_at(out_gate_p, level.io)
     gate_poly(d, out_gate_p, buf_poly.bottom, out_gate_p.y2)
     gate_poly(d, out_gate_n, out_gate_n.y1, buf_poly.top)
 
-    # out: one local column from drain to drain, then route1 past the buffer gate to the right edge
+    # out: one local column from drain to drain, strapped on route1 over the drains' contacts, then route1 past the
+    # buffer gate to the right edge
     d.box("local", out_p.x1, out_n.y1, out_p.x2, out_p.y2)
     m_in = route1_via(d, in_li.left + pad_inset, level.io - cut1 // 2)
     m_drain = route1_via(d, out_p.x1 + d.cut1_inset(), level.io - cut1 // 2)
@@ -183,6 +212,7 @@ def delay_stage(kit, table=None, ring=True):
         cell.tap_strip(right)
     d.rows = [prow, nrow, pmid, nmid]
     d.width, d.level, d.tap_x, d.vdd_y = right, level, stack_n.center().x, sum(tap_y) // 2
+    d.vdd_rail = cell.vdd_rail
     d.netlist = drawn_devices(kit, d.rows) + ([capacitor_line(kit, load, ("out", "vss"))] if load else [])
     return d
 
@@ -204,10 +234,7 @@ def load_capacitor(cell, size, pmid):
     plate_cut, plate_exit, top_cut = cut(plate_level), cut(plate_level + 1), cut(top_level)
 
     # the out stack's landing on the plate's level takes the minimum area
-    side = max(r(f"{plate_cut}.size") + 2 * r(f"{plate_cut}.enclosure_above"),
-               r(f"{plate_exit}.size") + r(f"{plate_exit}.enclosure_below") + r(f"{plate_exit}.enclosure_below_end"))
-    while side * side < d.area(f"{conductor(plate_level)}.area"):
-        side += 5
+    side = plate_landing(d)
     y = level.io
     left = snap((inverter.right + buffer.left - w) // 2)
     bottom = y + side // 2 + r("mim.unrelated_metal_space")

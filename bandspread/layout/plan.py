@@ -63,6 +63,19 @@ class Heights:
     top: int
 
 
+def plate_landing(d):
+    """Side of the square landing on the MIM's bottom plate level of a stack up to its top plate."""
+    from bandspread.kits import conductor, cut
+    plate_level = d.level("mim_bottom")
+    plate_cut, plate_exit = cut(plate_level), cut(plate_level + 1)
+    side = max(d.r(f"{plate_cut}.size") + 2 * d.r(f"{plate_cut}.enclosure_above"),
+               d.r(f"{plate_exit}.size") + d.r(f"{plate_exit}.enclosure_below")
+               + d.r(f"{plate_exit}.enclosure_below_end"))
+    while side * side < d.area(f"{conductor(plate_level)}.area"):
+        side += 5
+    return side
+
+
 def heights(d, table, base=0, ring=True):
     """Vertical positions in nanometres; row heights come from the widest device of each type in either cell.
 
@@ -91,6 +104,10 @@ def heights(d, table, base=0, ring=True):
     io = vbn + max(clear, rail // 2 + io_gap + track // 2, step + middle_n + beyond_pads)
     vctrl = io + max(clear, track // 2 + io_gap + rail // 2)
     vbp = max(vctrl + rail + r("route1.space"), io + step + middle_p + beyond_pads)
+    # the load capacitor stands over the out track's stack and under the vbp rail
+    load = table.get("load_cap", {})
+    if load and load.get("count", 1):
+        vbp = max(vbp, io + plate_landing(d) // 2 + r("mim.unrelated_metal_space") + nm(load["l"]) + rail // 2)
     p_pads = vbp
     p_bottom = p_pads + size // 2 + pad_offset(d)
     p_top = p_bottom + wp
@@ -262,7 +279,7 @@ class Cell:
         low = y + (size - cut1) // 2
         for k in range(mcount):
             d.box("cut1", mfirst + k * mpitch, low, mfirst + k * mpitch + cut1, low + cut1)
-        self.hrail(y + size // 2, plan(d, "rail"), right, "vdd")
+        self.vdd_rail = self.hrail(y + size // 2, plan(d, "rail"), right, "vdd")
         return y, y + size
 
     def wells_and_implants(self, rows, right):

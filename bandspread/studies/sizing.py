@@ -16,9 +16,9 @@ from bandspread.kits import load
 
 ROOT = Path(__file__).resolve().parents[2]
 STAGES = 16
-# wiring on every stage node: the drawn stage's out and in together extract at 3.042 fF on sky130 and
+# wiring on every stage node: the drawn stage's out and in together extract at 3.122 fF on sky130 and
 # 2.956 fF on sg13g2 (make wiring)
-ALLOWANCE = {"sky130": 3.1e-15, "sg13g2": 3.0e-15}
+ALLOWANCE = {"sky130": 3.2e-15, "sg13g2": 3.0e-15}
 SWEEP_POINTS = 13
 # periods before the sweep and the lock run read the line, and the length of the runs at either end
 SETTLE = 20

@@ -4,5 +4,5 @@ Rw0 out out__label4xt0 123.4
 Rw1 in in__label3xt0 245.5
 C0 out__label4xt0 vss 0.35f
 C1 out vdd 2.0e-16
-C2 in__label3xt0 vss 2551a
+C2 in__label3xt0 vss 2651a
 .ends delay_stage
