@@ -6,7 +6,7 @@ NETLISTS := delay_stage delay_bias delay_line
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TIMEFORMAT := cpu %U s user, %S s sys, wall %R s
 
-.PHONY: all gds netlist extracted test pytest signoff wiring sizing picture lock-table range-rc clean
+.PHONY: all gds netlist extracted rc-extracted rc-shares rc-check test pytest signoff wiring sizing picture lock-table clean
 
 all: gds netlist
 
@@ -60,12 +60,25 @@ LOCK_TABLE_FLAGS ?=
 lock-table: extracted
 	@time $(PYTHON) -m bandspread.bench.lock_table $(LOCK_TABLE_FLAGS)
 
-# the range bench on the line's RC extraction at the SS low-supply corners, a study outside CI
-range-rc: all
-	signoff extract signoff/delay_line_sky130.toml delay_line -D line_extracted= -D line_parasitics=rc \
-		--to build/sky130/extracted-rc
-	signoff sim signoff/delay_line_sky130.toml range --corner ss_n40C_1v62,ss_125C_1v62 -j 2 --out build/signoff/range-rc \
-		-D line_extracted=build/sky130/extracted-rc/delay_line.spice -D line_parasitics=rc
+# the line as signoff's Magic extracts it with R and C, and reduced: equal fingers merged, and the rails' resistors
+# of 2 kohm or more opened where both ends keep a lower one
+RC := build/sky130/extracted-rc
+
+rc-extracted: all
+	signoff extract signoff/delay_line_sky130.toml delay_line -D line_extracted= -D line_parasitics=rc --to $(RC)
+	$(PYTHON) -m bandspread.netlist.reduce --kit sky130 --open vdd,vss --above 2000 $(RC)/delay_line.spice \
+		$(RC)/delay_line.reduced.spice
+
+# the three shares of the line's resistance at ss_n40C_1v62, each group of resistors shorted in the RC netlist
+rc-shares: rc-extracted
+	@time $(PYTHON) -m bandspread.studies.rc_line shares $(RC)/delay_line.spice --jobs 4
+
+# the reduced RC netlist against the unreduced one at the top, the lock point and the bottom at ss_n40C_1v62
+RC_LOCK ?= 0.88
+
+rc-check: rc-extracted
+	@time $(PYTHON) -m bandspread.studies.rc_line check $(RC)/delay_line.spice $(RC)/delay_line.reduced.spice \
+		--lock $(RC_LOCK) --jobs 6
 
 clean:
 	rm -rf build

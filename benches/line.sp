@@ -22,7 +22,7 @@ ctap13 tap13 0 {tap_load}
 ctap14 tap14 0 {tap_load}
 ctap15 tap15 0 {tap_load}
 ctap16 tap16 0 {tap_load}
-.option method=gear
+.option method=gear klu
 .control
 set num_threads=1
 .endc

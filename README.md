@@ -19,8 +19,9 @@ On a machine with the tools below and `PDK_ROOT` pointing at the process kits:
     make test   # pytest, then signoff run on every configuration in signoff/
 
 `make test` extracts the SKY130 line first (`make extracted`). `make lock-table` renews the lock bench's start
-table, `make picture` the layout picture of the datasheet, and `make range-rc` runs the range bench on the line's
-RC extraction, a study outside CI.
+table and `make picture` the layout picture of the datasheet. Outside CI, `make rc-extracted` writes the line's RC
+extraction and its reduction, `make rc-shares` measures what each group of its resistors costs, and `make rc-check`
+holds the reduction against the full RC netlist.
 
 `.ci/run` does the same from a fresh checkout and an empty `HOME`, after installing the Python packages that the
 code imports today (pytest, klayout, numpy).
@@ -57,6 +58,7 @@ rather than gdstk.
 | `bandspread/netlist/xschem.py` | xschem netlist to kit netlist |
 | `bandspread/netlist/spice.py` | SPICE numbers with their scale letters |
 | `bandspread/netlist/fingers.py` | the C-extracted line with each group of equal fingers as one device (`make extracted`), which the sign-off simulates |
+| `bandspread/netlist/reduce.py` | the RC-extracted line with equal fingers merged, rail resistors collapsed or opened as asked, and any group of resistors shorted (`make rc-extracted`) |
 | `bandspread/bench/line.py` | the `range` and `lock` command benches (`python3 -m bandspread.bench`), which drive one ngspice process in pipe mode |
 | `bandspread/bench/edges.py` | crossings, edge pairing by edge number, settling, tap error, duty and supply current |
 | `bandspread/bench/lock_search.py` | the lock search and the start table's rows |
@@ -64,6 +66,7 @@ rather than gdstk.
 | `bandspread/studies/sizing.py` | the schematic sizing study over the specification's corners, on settled edges (`make sizing`) |
 | `bandspread/studies/floor_study.py` | floors of the bias at the bottom of the control range, the clocked floor and its alternatives |
 | `bandspread/studies/mismatch_probe.py` | spread of the stage delay under device mismatch |
+| `bandspread/studies/rc_line.py` | the shares of the RC line's resistance, and a reduced RC netlist held against the full one edge by edge (`make rc-shares`, `make rc-check`) |
 | `bandspread/studies/wiring.py` | wiring capacitance of the extracted stage against the sizing allowance (`make wiring`) |
 | `bandspread/checks/layout.py` | dummies at both ends of every device row, and the layers under the MIM (capm.10 on SKY130), read from the GDS |
 | `bandspread/checks/stretch.py` | stretch rows of a sign-off report that have no figure |
