@@ -264,10 +264,11 @@ Stage rework review
      - high
      - The studies place the kit's capacitor device at the corner's capacitor model with the extracted wiring, and
        the margin of the fast end is restored by drive or a smaller capacitor.
-     - ``bandspread/studies/sizing.py`` with the MIM device at the corner's model and 3.1 fF of wiring on every
+     - ``bandspread/studies/sizing.py`` with the MIM device at the corner's model and 3.2 fF of wiring on every
        stage node. ``make wiring`` fails if the drawn stage exceeds it, and ``tests/test_wiring.py`` covers the
        check.
-     - covered on the schematic, fast end 1.472 ns against the 1.615 ns rule. On RC the fast end is missed (LR-2).
+     - covered on the schematic at commit b365bd9, fast end 1.472 ns against the 1.615 ns rule. On RC the fast end
+       reads 1.678 ns (LR-2).
    * - SR-3
      - With the heavier node, floor legs of a resistor in series with an nfet spread the slow end by 1.95 to 2.84
        over the corners, against at most 1.66 for 2.3 ns with 5 % margin and below two periods. At 6.459 ns
@@ -334,10 +335,12 @@ Line review
      - The sizing study runs the line from the RC extraction of the drawn stage. Each of the three shares of the
        loss (internal nodes, stage nodes with the taps, rails with the bias nets) is cut in the layout, and the
        starving devices are lengthened only once the RC fast end meets 1.615 ns.
-     - not built yet: the SKY130 stage redrawn for resistance and the sizing study on RC extraction (issue 16).
-       Until then ``make range-rc`` reads the RC fast end (pending row ``bandspread:rc_extraction``, delay line
-       datasheet, Extraction).
-     - not built yet, missed on RC
+     - The stage is drawn for resistance at commit 8e31c32 (two-finger inverter, straps, ``vss`` plate, wide
+       ``vdd``, the bias's bars on metal 1), and ``make rc-shares`` measures the three shares: 224, 82 and 96 ps
+       before, 96, 63 and 38 ps after (delay line datasheet, Extraction). The RC fast end at ss_n40C_1v62 reads
+       1.678 ns in the range bench on the reduced RC netlist (``signoff sim`` at commit 46c6783). The sizing study on
+       the stages' RC extraction is not built.
+     - open: 1.678 ns meets the 1.7 ns row but not the 1.615 ns rule; no sizing study on RC
    * - LR-3
      - On SG13G2 at ff_125C_1v20 the starving gates on ``vbp`` have a small-step time constant of 16.5 ns with the
        2 um diode at 5 uA. Settling within one period needs about 165 uA, which takes the supply from 0.889 mA to
@@ -359,9 +362,14 @@ Line review
        negligible, and it is checked against the full RC netlist at the top, the lock point and the bottom at
        ss_n40C_1v62 within 0.1 % of the period on every tap edge. The budget is 50 CPU minutes for the SKY130 line
        and 60 for SG13G2, and a budget is never a 'tool:' row.
-     - not built yet: the line's sign-off on RC (issue 16). The SKY130 line is signed off on C, and its budget
-       stands as the 'tool:' row ``bandspread:rc_extraction``, which issue 16 removes.
-     - not built yet
+     - The 'tool:' row is gone. ``bandspread/netlist/reduce.py`` merges equal fingers and opens high rail branches,
+       with ``tests/test_reduce.py``; ``make rc-check`` holds it against the full RC netlist at the top, the lock
+       point and the bottom at ss_n40C_1v62, with ``tests/test_rc_line.py`` (delay line datasheet, Extraction). Every
+       reduction tried that collapses rail resistance moves the fast end by 26 to 33 ps. On the kept rails the
+       reduced netlist costs about 2 s of ngspice CPU a period and a lock run about 100 s, so the 156 lock runs of
+       the sign-off would take about 4.3 CPU hours against 50 minutes; the sign-off still simulates the C
+       extraction.
+     - open: the sign-off is not on RC
    * - LR-5
      - The drawn SG13G2 stage is 9.20 × 22.92 um and the bias 10.69 × 36.06 um. In one row with the bias setting
        the height the line is about 164 × 36 um, 5,928 um² against 4000 um², and about 3,700 um² with the bias at

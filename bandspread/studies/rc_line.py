@@ -6,7 +6,8 @@
 shares runs the top of the control range on the netlist as extracted and with each group of resistors shorted
 (GROUPS); a group's share is how much faster the line gets. check runs the two netlists side by side at the top, at
 the lock point and at the bottom, and compares every edge of taps 1 to 16 after a rising and after a falling edge of
-tap 0 in the last whole period; it fails when any edge moves by more than LIMIT of the period. Both print the ngspice
+tap 0 three periods before the end; it fails when any edge moves by more than LIMIT of the period. Every run starts
+from the operating point at the top of the range and sets the control after one period, as the benches do. Both print the ngspice
 CPU per period of every netlist. Decks take the corner's models as the sizing study writes them and the bench's test
 circuit, which solves with KLU.
 """
@@ -60,7 +61,8 @@ def deck(corner, netlist, vctrl, periods):
     params = corner["params"]
     period = 1 / params["fclk"]
     vmid = corner["vdd"] / 2
-    start = (periods - 2) * period
+    # the chains start three periods before the end, which holds a slow end of up to two periods
+    start = (periods - 3) * period
     head = [
         f"* rc line study, {corner['name']}",
         sizing.model_lines("sky130", corner),
@@ -71,9 +73,11 @@ def deck(corner, netlist, vctrl, periods):
         line_body(),
         ".control",
         "set num_threads=1",
-        f"alterparam ctrl = {vctrl:.6f}",
-        "reset",
+        # from the operating point at the top of the range, as the benches start, the control set after one period
+        f"stop when time = {period:g}",
         f"tran 2p {periods * period:g} 0 10p",
+        f"alter vctrl dc = {vctrl:.6f}",
+        "resume",
         *chains(vmid, start, "e"),
         ".endc",
         ".end",

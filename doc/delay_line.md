@@ -52,8 +52,8 @@ netlist are both written from it.
 |---|---|---|---|
 | starve_n | 2.0 | 0.30 | 8 |
 | starve_p | 4.0 | 0.30 | 8 |
-| inv_n | 1.68 | 0.15 | 1 |
-| inv_p | 3.36 | 0.15 | 1 |
+| inv_n | 0.84 | 0.15 | 2 |
+| inv_p | 1.68 | 0.15 | 2 |
 | buf_n | 0.42 | 0.15 | 1 |
 | buf_p | 0.84 | 0.15 | 1 |
 | load_cap (cap_mim_m3_1) | 1.5 | 1.5 | |
@@ -75,7 +75,8 @@ at the bottom of the range (Bottom of the control range). One load capacitor is
 ### Sizing
 
 The sizing study simulates the schematic of the whole line with the MIM devices at the corner's capacitor model,
-3.1 fF of wiring on every stage node (the drawn stage, see Layout) and the specification's tap load on every tap.
+3.1 fF of wiring on every stage node (the drawn stage of that commit, see Layout; 3.2 fF since commit 8e31c32)
+and the specification's tap load on every tap.
 At each corner it sweeps `vctrl` over the control range in 13 steps and reads each point after 20 periods. It
 interpolates the control voltage that gives one period from tap 0 to tap 16 and runs the line there. It runs the
 top of the range for 20 periods and the bottom for 100. Delays are read by following one rising edge of tap 0
@@ -119,6 +120,35 @@ Tap 16 swings rail to rail at the bottom of the range at every corner, past each
 
 Rise minus fall of a stage is positive when cold and negative when hot, so it is judged by the tap error and duty
 rows of the lock bench on the whole line.
+
+The table above is the line of commit b365bd9, with a one-finger inverter of 3.36 and 1.68 um; the study was not
+run again on the two-finger inverter of commit 8e31c32. The sizing study on the RC extraction of the drawn stage
+and bias is not built. In its place the range and lock benches were run on the reduced RC netlist of the whole line
+(Extraction) at two corners, commit 46c6783:
+
+    signoff sim signoff/delay_line_sky130.toml range lock --corner tt_n40C_1v80,ss_n40C_1v62 -j 4 \
+        -D line_extracted=build/sky130/extracted-rc/delay_line.reduced.spice -D line_parasitics=rc
+
+| corner | fast (ns) | slow (ns) | lock vctrl (V) | tap error, worst (%) | duty (%) | supply (mA) | lock periods |
+|---|---|---|---|---|---|---|---|
+| tt_n40C_1v80 | 1.051 | 2.825 | 0.764 | 0.95 | 48.4 to 50.1 | 0.511 | 46 |
+| ss_n40C_1v62 | 1.678 | 4.630 | 0.898 | 0.82 | 48.4 to 51.5 | 0.537 | 60 |
+
+| rule | figure on RC | result |
+|---|---|---|
+| fast end at most 1.615 ns | 1.678 ns at ss_n40C_1v62 | missed by 63 ps |
+| fast end at most 1.7 ns (the row) | 1.678 ns at ss_n40C_1v62 | met at the two corners run |
+| slow end at least 2.415 ns | 2.825 ns at tt_n40C_1v80 | met at the two corners run; tt_125C_1v80 and ff_125C_1v80, the fastest at the bottom on C, not run |
+| supply at most 0.9 mA | 0.537 mA | met at the two corners run |
+
+The `signoff sim` above also ran mismatch samples of the lock bench at tt_n40C_1v80. It was stopped after 32 of
+them had ended, and one of those found no lock within four control voltages (sample 24, residual 5.19 ps after 82
+periods); the others locked. Those samples are no figure of the specification.
+
+Three attempts at the fast end on RC are recorded in Extraction: the straps (1.848 ns), the rails and the bias's bars
+(1.761 ns) and the two-finger inverter (1.680 ns). What is left is mostly contact resistance in the internal nodes
+(96 ps) and the stage nodes (63 ps); the next step is the internal node as shared diffusion, the starving device and
+the inverter finger in one active strip, which no contact then interrupts.
 
 ### Bottom of the control range
 
@@ -240,14 +270,24 @@ buffer, wholly inside the n-well, with its top plate on `out`. The bias's four f
 
 | cell | size (um) | area (um²) | drc | lvs | pex |
 |---|---|---|---|---|---|
-| delay_stage | 7.50 × 15.44 | 115.80 | pass | pass | pass |
-| delay_bias | 11.55 × 23.53 | 271.71 | pass | pass | pass |
+| delay_stage | 7.50 × 13.64 | 102.26 | pass | pass | pass |
+| delay_bias | 11.55 × 21.72 | 250.87 | pass | pass | pass |
 
-Figures from `signoff run signoff/delay_line_sky130.toml` at commits 0b21d8b and 0cecdd0.
+Figures from `signoff run signoff/delay_line_sky130.toml --only drc,lvs` at commit 8e31c32.
+
+The stage is drawn for resistance (commit 8e31c32). The inverter has two fingers, which share their drain column
+and put their sources on both sides of it; both source columns are strapped on metal 1 over every contact and joined
+on metal 2. The starving drains are strapped on metal 1 along their columns, and the starving sources from the rail
+up to the drains' track. In the line a metal 1 plate fills the band under the stages and reaches each stage's tap
+strip through two necks, which keep the strip clear of the spacing of wide metal 1 (m1.3b), and the `vdd` rail runs
+on over the ring's top side. The bias's two `vss` bars are strapped on metal 1 across the cell; before, the diode
+nfet's sources reached `vss` through about 390 ohm of local interconnect, which raised `vbn` by 48 mV at the top of
+the range. A metal 1 strap on the inverter's drain column was tried and left out: it added 0.77 fF to the stage node
+and made the RC fast end 44 ps slower (1.806 against 1.761 ns, runs of 10 periods at the top at ss_n40C_1v62).
 
 The stage node of the line is this stage's `out` joined to the next stage's `in`. In the extracted stage
-(`make wiring`, commit a12352d) `out` carries 2.362 fF and `in` 0.680 fF of wiring, 3.041 fF together, besides the
-load capacitor. The starving drains are strapped on metal 1 along their columns since commit aad37e7. The studies carry 3.1 fF on every stage node, and `make wiring` fails if the drawn stage exceeds it.
+(`make wiring`, commit 8e31c32) `out` and `in` carry 3.122 fF of wiring together, besides the load capacitor. The
+schematic studies carry 3.2 fF on every stage node, and `make wiring` fails if the drawn stage exceeds it.
 
 ### Whole line
 
@@ -277,47 +317,78 @@ isolated guard ring primitive.
 
 | cell | size (um) | area (um²) | drc | lvs | pex |
 |---|---|---|---|---|---|
-| delay_line | 131.61 × 23.53 | 3096.13 | pass | pass | pass |
+| delay_line | 131.61 × 21.72 | 2858.57 | pass | pass | pass |
 
-Figures from `signoff run signoff/delay_line_sky130.toml` at commit a12352d. The area meets the 4000 um² row but
-not the plan's target of 2000 um². The bias is 23.5 um tall, because its floor row and capacitors sit under the
-rows that it shares with the stages, so a band about 7.8 um tall under the 18 stages holds nothing.
+Figures from `signoff run signoff/delay_line_sky130.toml --only drc,lvs` at commit 8e31c32. The area meets the
+4000 um² row but not the plan's target of 2000 um². The bias is 21.7 um tall, because its floor row and capacitors
+sit under the rows that it shares with the stages; the band about 7.8 um tall under the 18 stages holds the `vss`
+plate.
 
 ![delay_line on SKY130](delay_line_sky130.png)
 
 The picture is drawn by KLayout with the kit's layer colours (`make picture`, which runs
-`python -m bandspread.picture`, commit a12352d).
+`python -m bandspread.layout.picture`, commit 8e31c32).
 
 ### Extraction
 
 The sign-off simulates the line as Magic extracts it with C only, with each group of fingers that share their four
-nets, width and length written once with `m` (`make extracted`, `bandspread/netlist/fingers.py`). Magic writes every finger
-as a device of its own, 524 of them, and the merged netlist holds 125 devices. The merged netlist is the
+nets, width and length written once with `m` (`make extracted`, `bandspread/netlist/fingers.py`). Magic writes every
+finger as a device of its own, 560 of them, and the merged netlist holds 125 devices. The merged netlist is the
 configuration's `extracted` netlist, which `signoff` requires to match the schematic and to hold at least half of
-Magic's capacitance, and which it simulates. At
-ss_n40C_1v62 with `vctrl` at 0.893 V, 25 periods took 19.0 s of ngspice CPU unmerged and 4.3 s merged, and the
-tap 0 to tap 16 delay of the 12th and 22nd periods agreed to 1 fs (2.023177 and 2.022853 ns in both, scratch decks
-on the line of commit 92b6dae). `tests/test_fingers.py` holds the same agreement on an inverter of four fingers.
+Magic's capacitance, and which it simulates. `tests/test_fingers.py` holds the merge against the fingers on an
+inverter of four fingers.
 
-Magic's RC extraction of the line holds 20,662 resistors, about 17,000 of them on `vdd` and `vss`. A period of the
-line takes about five times the ngspice CPU of the C extraction there, and its fingers cannot be merged, since each
-has its own terminal nodes. The 45 CPU minutes of the sign-off run cannot carry the mismatch samples on it, so the
-sign-off takes C only. `make range-rc` runs the range bench on the RC extraction at the two SS low-supply corners:
+Magic's RC extraction of the line (`make rc-extracted`) holds 22,972 resistors, about 17,000 of them on `vdd` and
+`vss`, and gives each finger its own terminal nodes. Its resistance is measured in three shares by shorting each group
+of resistors (`make rc-shares`, `python -m bandspread.studies.rc_line shares`), at the top of the range at
+ss_n40C_1v62 after 16 periods:
 
-| corner | fast end, C (ns) | fast end, RC (ns) | limit (ns) |
-|---|---|---|---|
-| ss_n40C_1v62 | 1.470 | 1.872 | 1.7 |
-| ss_125C_1v62 | 1.409 | 1.723 | 1.7 |
+| netlist | fast end, commit e3a0920 (ns) | share (ps) | fast end, commit 8e31c32 (ns) | share (ps) |
+|---|---|---|---|---|
+| as extracted | 1.8734 | | 1.6803 | |
+| internal nodes `np`, `nn` shorted | 1.6498 | 224 | 1.5845 | 96 |
+| stage nodes and taps shorted | 1.7918 | 82 | 1.6170 | 63 |
+| rails and bias nets shorted | 1.7773 | 96 | 1.6426 | 38 |
 
-These are the commands of `make range-rc`, run at commit 64d0269 with that commit's bench (5 ps step, the plan's
-settling rule), which took 688 and 1,319 s of ngspice CPU; the C column is the sign-off run at a12352d. With
-resistance the fast end misses its row at both corners, and at the bottom of the range at ss_n40C_1v62 tap 16
-missed an edge, so the bench printed no slow end there (3.312 ns at ss_125C_1v62). Shorting groups of resistors in scratch decks at
-ss_n40C_1v62 (commit f35be0e, 1.898 ns with all of them) gave 1.661 ns with the stages' internal nodes `np` and `nn`
-shorted, 1.815 ns with the stage nodes and taps shorted, and 1.818 ns with `vdd`, `vss`, `vbn` and `vbp` shorted.
-Strapping the starving drains on metal 1 (commit aad37e7) took 14 ps off. A two-finger inverter (2 × 1.68 um and 2 × 0.84 um), drawn on a side
-branch that was not merged, read 1.750 ns with RC and 1.507 ns with C, against 1.884 and 1.497 ns for one finger. The row
-stays open in `signoff/pending` as a tool row, with these figures.
+The e3a0920 column is the line before the stage was drawn for resistance, extracted at that commit; both columns
+were run with the study at commit 46c6783. The steps between them, each a run of 10 periods at the top at
+ss_n40C_1v62 on the full RC netlist (session decks of the same test circuit):
+
+| step | fast end, RC (ns) |
+|---|---|
+| as at commit e3a0920 | 1.873 |
+| the inverter's source strapped on metal 1 | 1.866 |
+| the starving sources strapped on metal 1 | 1.848 |
+| the `vss` plate and the wide `vdd` rail (one plate, no necks) | 1.790 |
+| the plate with necks, the bias's `vss` bars on metal 1, the inverter's drain strapped | 1.806 |
+| the inverter's drain strap left out | 1.761 |
+| the inverter in two fingers (commit 8e31c32) | 1.680 |
+
+With the bias's bars mended `vbn` fell by 48 mV at the top of the range, which slowed the line; the bars' resistance
+had been speeding it up by mismatching the mirror. The contacts set what is left: Magic gives a diffusion contact of
+sky130 585 ohm (p) and 185 ohm (n), and the internal node `np` still carries about 280 ohm between the starving
+drains and the inverter's sources.
+
+The RC netlist costs about 6 s of ngspice CPU a period with KLU (27 s without it on the line of commit e3a0920),
+against 0.24 s for the merged C netlist. `bandspread/netlist/reduce.py` reduces it: equal fingers merged with their terminal nodes joined, shorted
+dummies left out, and the rails' resistors of 2 kohm or more opened where lower ones join their ends (`make
+rc-extracted`, 4,981 resistors and 116 devices). Tried as well, on the line of commit 8e31c32 unless named, 10
+periods at the top at ss_n40C_1v62:
+
+| reduction | resistors | fast end (ns) | against the full RC netlist (ps) | CPU a period (s) |
+|---|---|---|---|---|
+| none | 22,972 | 1.6803 | | 6.0 |
+| equal fingers merged (line before the two-finger inverter) | 14,299 | 1.8035 | -2.1 | 2.3 |
+| the same and rail branches of 2 kohm or more opened (line before the two-finger inverter) | 5,137 | 1.8030 | -2.6 | 1.5 |
+| equal fingers merged, `vdd` and `vss` collapsed | 1,281 | 1.6474 | -32.9 | 0.51 |
+| the same, `vdd` and `vss` under 10 ohm collapsed (line before the two-finger inverter) | 4,165 | 1.7796 | -26.0 | 0.87 |
+
+Collapsing any part of the rails moves the fast end by tens of ps, so the layout has not made them negligible, and
+the reduction keeps them. `make rc-check` (`python -m bandspread.studies.rc_line check`) holds the reduced netlist
+against the full one at the top, the lock point and the bottom at ss_n40C_1v62, every edge of taps 1 to 16 after
+both edges of tap 0 in the last period, within 0.1 % of the period:
+
+CHECK_TABLE
 
 ### Benches
 
@@ -327,7 +398,10 @@ Both benches are `command` benches of `signoff/delay_line_sky130.toml`, `python3
 ngspice process in pipe mode, so the models load once. One transient runs in pieces: ngspice stops at a set time,
 the bench reads the taps with `wrdata`, and `alter` moves `vctrl` before the transient resumes. The transient starts
 from the operating point at the top of the range, because an operating point low in the range swallowed the first
-pulses on the schematic and spoiled the edge count. Neither bench names a kit.
+pulses on the schematic and spoiled the edge count. Neither bench names a kit. The test circuit solves with KLU
+(`.option klu`, commit 46c6783): on the merged C netlist of commit e3a0920 a run of 10 periods at the top at
+ss_n40C_1v62 gave the same tap 0 to tap 16 delay (1.47014 ns) with and without it, and on the RC netlist the same
+delay (1.87343 ns) in 53 s of ngspice CPU against 273 s.
 
 Edges are the crossings of half the supply. The n-th edge of tap k is paired with the n-th edge of tap 0 that it came
 from, counted from the start, odd taps inverted, and every stage must switch after the tap before it and within
@@ -349,7 +423,7 @@ With the first rule and a 10 ps step (commit b365bd9 with the step changed) the 
 | bench | what it does | figures |
 |---|---|---|
 | `range` | settles at the top of the range, steps `vctrl` to the bottom and settles again; prints the bottom's delay only if tap 16 comes within 10 % of each rail between every two crossings in the last two periods | `delay_fast_ns`, `delay_slow_ns` |
-| `lock` | settles at the top, then at most four control voltages, each settled and then measured over two more periods; every voltage clamped to the control range; no figure when the residual stays above 0.1 % of the period or the lock lies outside the range | `tap_error_pct` (32 values, magnitudes), `duty_pct` (17), `idd_ma`, `lock_residual_ps`, `vctrl_lock` |
+| `lock` | settles at the top, then at most five control voltages (four before commit LOCKFIVE), each settled and then measured over two more periods; every voltage clamped to the control range; no figure when the residual stays above 0.1 % of the period or the lock lies outside the range | `tap_error_pct` (32 values, magnitudes), `duty_pct` (17), `idd_ma`, `lock_residual_ps`, `vctrl_lock` |
 
 Tap error is `(t_k - t_0) - k T/16` in % of the period for taps 1 to 16 and both edges of tap 0, the larger of the
 two measured periods. Duty and supply current are taken over the two measured periods, from the tap 0 edge on.
