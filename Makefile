@@ -74,7 +74,7 @@ rc-shares: rc-extracted
 	@time $(PYTHON) -m bandspread.studies.rc_line shares $(RC)/delay_line.spice --jobs 4
 
 # the reduced RC netlist against the unreduced one at the top, the lock point and the bottom at ss_n40C_1v62
-RC_LOCK ?= 0.88
+RC_LOCK ?= 0.8975
 
 rc-check: rc-extracted
 	@time $(PYTHON) -m bandspread.studies.rc_line check $(RC)/delay_line.spice $(RC)/delay_line.reduced.spice \

@@ -365,11 +365,11 @@ Line review
      - The 'tool:' row is gone. ``bandspread/netlist/reduce.py`` merges equal fingers and opens high rail branches,
        with ``tests/test_reduce.py``; ``make rc-check`` holds it against the full RC netlist at the top, the lock
        point and the bottom at ss_n40C_1v62, with ``tests/test_rc_line.py`` (delay line datasheet, Extraction). Every
-       reduction tried that collapses rail resistance moves the fast end by 26 to 33 ps. On the kept rails the
-       reduced netlist costs about 2 s of ngspice CPU a period and a lock run about 100 s, so the 156 lock runs of
-       the sign-off would take about 4.3 CPU hours against 50 minutes; the sign-off still simulates the C
-       extraction.
-     - open: the sign-off is not on RC
+       reduction tried that collapses rail resistance moves the fast end by 26 to 33 ps. The candidate that keeps
+       the rails fails the check: single tap edges move by up to 0.9 % of the period. It costs about 1.6 s of
+       ngspice CPU a period against 6 s unreduced and 0.24 s on C, and a lock run 77 to 165 s, so the lock runs of
+       the sign-off would take about 4 CPU hours against 50 minutes; the sign-off still simulates the C extraction.
+     - open: the sign-off is not on RC, and the reduction fails its check
    * - LR-5
      - The drawn SG13G2 stage is 9.20 × 22.92 um and the bias 10.69 × 36.06 um. In one row with the bias setting
        the height the line is about 164 × 36 um, 5,928 um² against 4000 um², and about 3,700 um² with the bias at

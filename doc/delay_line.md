@@ -124,7 +124,9 @@ rows of the lock bench on the whole line.
 The table above is the line of commit b365bd9, with a one-finger inverter of 3.36 and 1.68 um; the study was not
 run again on the two-finger inverter of commit 8e31c32. The sizing study on the RC extraction of the drawn stage
 and bias is not built. In its place the range and lock benches were run on the reduced RC netlist of the whole line
-(Extraction) at two corners, commit 46c6783:
+(Extraction) at two corners, commit 46c6783. That netlist fails its check against the full RC netlist on single tap
+edges by up to 0.9 % of the period, while its line delay stays within 3 ps: the full netlist reads 1.6803 ns at the
+top at ss_n40C_1v62 against its 1.6777 ns (Extraction).
 
     signoff sim signoff/delay_line_sky130.toml range lock --corner tt_n40C_1v80,ss_n40C_1v62 -j 4 \
         -D line_extracted=build/sky130/extracted-rc/delay_line.reduced.spice -D line_parasitics=rc
@@ -136,7 +138,7 @@ and bias is not built. In its place the range and lock benches were run on the r
 
 | rule | figure on RC | result |
 |---|---|---|
-| fast end at most 1.615 ns | 1.678 ns at ss_n40C_1v62 | missed by 63 ps |
+| fast end at most 1.615 ns | 1.678 ns at ss_n40C_1v62 (1.680 ns on the full RC netlist) | missed by 63 to 65 ps |
 | fast end at most 1.7 ns (the row) | 1.678 ns at ss_n40C_1v62 | met at the two corners run |
 | slow end at least 2.415 ns | 2.825 ns at tt_n40C_1v80 | met at the two corners run; tt_125C_1v80 and ff_125C_1v80, the fastest at the bottom on C, not run |
 | supply at most 0.9 mA | 0.537 mA | met at the two corners run |
@@ -386,9 +388,25 @@ periods at the top at ss_n40C_1v62:
 Collapsing any part of the rails moves the fast end by tens of ps, so the layout has not made them negligible, and
 the reduction keeps them. `make rc-check` (`python -m bandspread.studies.rc_line check`) holds the reduced netlist
 against the full one at the top, the lock point and the bottom at ss_n40C_1v62, every edge of taps 1 to 16 after
-both edges of tap 0 in the last period, within 0.1 % of the period:
+both edges of tap 0 three periods before the end, within 0.1 % of the period:
 
-CHECK_TABLE
+| point | vctrl (V) | line delay, RC (ns) | reduced (ns) | largest edge move (% of period) | edge | CPU per period, RC (s) | reduced (s) |
+|---|---|---|---|---|---|---|---|
+| top | 1.4200 | 1.6803 | 1.6777 | 0.825 | tap 2 after a rising tap 0 | 6.18 | 1.56 |
+| lock | 0.8975 | 2.0084 | 2.0054 | 0.810 | tap 2 after a rising tap 0 | 6.16 | 1.61 |
+| bottom | 0.2000 | 4.6210 | 4.6240 | 0.900 | tap 2 after a rising tap 0 | 5.82 | 1.52 |
+
+    python -m bandspread.studies.rc_line check build/sky130/extracted-rc/delay_line.spice \
+        build/sky130/extracted-rc/delay_line.reduced.spice --lock 0.8975 --jobs 6    # commit 3459379, 18.1 CPU min
+
+(run on the two netlists as `make rc-extracted` writes them, into a scratch folder)
+
+The reduced netlist fails the check, and the sign-off does not take it. Its line delay stays within 3 ps (0.15 % of
+the period) of the full netlist's at all three points, but single tap edges move by up to 0.9 %. A run of 6 periods
+at the top shows the moves tap by tap, after a rising edge of tap 0, in ps: 6.1, 16.5, 5.6, -0.8, 5.0, -1.1, ... ,
+-2.5 at tap 16. They do not add up along the line, so they sit at the taps rather than in the stages, and which part
+of the reduction makes them is not found yet. The lock point is the one of the range and lock benches on the
+reduced netlist (Sizing).
 
 ### Benches
 
@@ -423,7 +441,7 @@ With the first rule and a 10 ps step (commit b365bd9 with the step changed) the 
 | bench | what it does | figures |
 |---|---|---|
 | `range` | settles at the top of the range, steps `vctrl` to the bottom and settles again; prints the bottom's delay only if tap 16 comes within 10 % of each rail between every two crossings in the last two periods | `delay_fast_ns`, `delay_slow_ns` |
-| `lock` | settles at the top, then at most five control voltages (four before commit LOCKFIVE), each settled and then measured over two more periods; every voltage clamped to the control range; no figure when the residual stays above 0.1 % of the period or the lock lies outside the range | `tap_error_pct` (32 values, magnitudes), `duty_pct` (17), `idd_ma`, `lock_residual_ps`, `vctrl_lock` |
+| `lock` | settles at the top, then at most five control voltages (four before commit 3459379), each settled and then measured over two more periods; every voltage clamped to the control range; no figure when the residual stays above 0.1 % of the period or the lock lies outside the range | `tap_error_pct` (32 values, magnitudes), `duty_pct` (17), `idd_ma`, `lock_residual_ps`, `vctrl_lock` |
 
 Tap error is `(t_k - t_0) - k T/16` in % of the period for taps 1 to 16 and both edges of tap 0, the larger of the
 two measured periods. Duty and supply current are taken over the two measured periods, from the tap 0 edge on.
@@ -469,50 +487,56 @@ deck of the same kind agreed with the lock bench within 0.046 % on all 32 tap er
 
 ### Sign-off
 
-    signoff run signoff/delay_line_sky130.toml    # commit a12352d
+    signoff run signoff/delay_line_sky130.toml    # commit 3459379, in .ci/run
+
+The sign-off simulates the merged C extraction (Extraction). The line on RC is judged by the runs in Sizing and
+Extraction, which no CI run repeats.
 
 | row | limit | worst figure | corner | result |
 |---|---|---|---|---|
-| delay_fast | at most 1.7 ns | 1.470 ns | ss_n40C_1v62 | met |
-| delay_slow | at least 2.3 ns | 2.481 ns | tt_125C_1v80 | met |
-| tap_error | at most 2.0 % | 1.736 % | ss_125C_1v80 | met |
-| tap_error_mismatch | at most 2.0 %, every one of 40 samples | 5.078 % | ss_125C_1v62, sample 9 | missed, pending |
-| duty | 47 to 53 % | 47.98 % | ff_n40C_1v80 | met |
-| supply_current | at most 1.0 mA | 0.584 mA | ss_125C_1v80 | met |
-| area | at most 4000 um² | 3096.1 um² | | met |
+| delay_fast | at most 1.7 ns | 1.484 ns | ss_n40C_1v62 | met |
+| delay_slow | at least 2.3 ns | 2.367 ns | tt_125C_1v80 | met |
+| tap_error | at most 2.0 % | 1.603 % | ff_n40C_1v80 | met |
+| tap_error_mismatch | at most 2.0 %, every one of 40 samples | 4.722 % | ss_125C_1v62, sample 32 | missed, pending |
+| duty | 47 to 53 % | 47.72 % | ff_n40C_1v80 | met |
+| supply_current | at most 1.0 mA | 0.573 mA | ff_125C_1v80 | met |
+| area | at most 4000 um² | 2858.6 um² | | met |
 | jitter | at most 3.0 ps | | | not built, pending |
-| tap_error_mismatch_ff (stretch) | at most 2.0 %, every one of 40 samples | 6.325 % | ff_n40C_1v80, sample 25 | missed |
-| delay_slow_below_two_periods (stretch) | at most 4.0 ns | 4.509 ns | ss_n40C_1v62 | missed |
+| tap_error_mismatch_ff (stretch) | at most 2.0 %, every one of 40 samples | 7.470 % | ff_n40C_1v80, sample 24 | missed |
+| delay_slow_below_two_periods (stretch) | at most 4.0 ns | 4.340 ns | ss_n40C_1v62 | missed |
 
-| corner | fast (ns) | slow (ns) | lock vctrl (V) | tap error, worst (%) | duty (%) | supply (mA) |
-|---|---|---|---|---|---|---|
-| tt_n40C_1v80 | 0.902 | 2.901 | 0.762 | 0.62 | 48.9 to 50.1 | 0.521 |
-| tt_n40C_1v62 | 1.162 | 3.633 | 0.798 | 0.56 | 49.3 to 49.8 | 0.483 |
-| tt_125C_1v80 | 0.957 | 2.481 | 0.637 | 0.87 | 50.1 to 50.9 | 0.563 |
-| tt_125C_1v62 | 1.142 | 2.793 | 0.679 | 0.90 | 50.3 to 51.0 | 0.497 |
-| ss_n40C_1v80 | 1.116 | 3.096 | 0.810 | 0.40 | 49.6 to 50.5 | 0.565 |
-| ss_n40C_1v62 | 1.470 | 4.509 | 0.868 | 0.29 | 49.4 to 51.0 | 0.532 |
-| ss_125C_1v80 | 1.167 | 2.588 | 0.698 | 1.74 | 50.9 to 51.9 | 0.584 |
-| ss_125C_1v62 | 1.409 | 3.019 | 0.756 | 1.63 | 51.0 to 52.0 | 0.535 |
-| ff_n40C_1v80 | 0.740 | 2.752 | 0.720 | 1.39 | 48.0 to 49.8 | 0.492 |
-| ff_n40C_1v62 | 0.928 | 3.337 | 0.751 | 1.19 | 48.4 to 49.4 | 0.446 |
-| ff_125C_1v80 | 0.798 | 2.560 | 0.603 | 0.75 | 49.0 to 50.3 | 0.582 |
-| ff_125C_1v62 | 0.940 | 2.726 | 0.626 | 0.43 | 49.3 to 50.2 | 0.490 |
+| corner | fast (ns) | slow (ns) | tap error, worst (%) | duty (%) | supply (mA) |
+|---|---|---|---|---|---|
+| tt_n40C_1v80 | 0.905 | 2.778 | 0.88 | 48.6 to 49.9 | 0.509 |
+| tt_n40C_1v62 | 1.160 | 3.492 | 0.78 | 49.1 to 49.6 | 0.472 |
+| tt_125C_1v80 | 0.952 | 2.367 | 0.49 | 49.8 to 50.6 | 0.551 |
+| tt_125C_1v62 | 1.138 | 2.678 | 0.59 | 50.0 to 50.7 | 0.486 |
+| ss_n40C_1v80 | 1.130 | 3.002 | 0.34 | 49.4 to 50.3 | 0.552 |
+| ss_n40C_1v62 | 1.484 | 4.340 | 0.20 | 49.2 to 50.7 | 0.520 |
+| ss_125C_1v80 | 1.176 | 2.502 | 1.43 | 50.7 to 51.6 | 0.570 |
+| ss_125C_1v62 | 1.420 | 2.928 | 1.34 | 50.8 to 51.7 | 0.523 |
+| ff_n40C_1v80 | 0.744 | 2.626 | 1.60 | 47.7 to 49.7 | 0.482 |
+| ff_n40C_1v62 | 0.930 | 3.189 | 1.39 | 48.1 to 49.2 | 0.436 |
+| ff_125C_1v80 | 0.790 | 2.430 | 1.06 | 48.6 to 50.1 | 0.573 |
+| ff_125C_1v62 | 0.931 | 2.606 | 0.73 | 49.1 to 49.9 | 0.481 |
 
-The stretch row below two periods is missed at ss_n40C_1v62 (4.509 ns). The jitter row waits for its bench.
+The slow end at tt_125C_1v80, 2.367 ns, meets the row but not the sizing rule of 2.415 ns; the stage of commit
+8e31c32 is lighter and faster at the bottom than the one before (2.481 ns at commit a12352d). The jitter row waits
+for its bench.
 
 | fault | patch | caught by |
 |---|---|---|
-| `half_starving_nfet` | stage 9 drawn and netlisted with a starving nfet of half the width | `spec:tap_error`, 10.29 % at ff_n40C_1v80 |
+| `half_starving_nfet` | stage 9 drawn and netlisted with a starving nfet of half the width | `spec:tap_error`, 10.82 % at ff_n40C_1v80 |
 | `short_taps` | taps 4 and 5 joined by metal 2 along the top edge | `lvs`, tap4 and tap5 shorted |
 | `cut_well_spacing` | the n-well join between stages 8 and 9 left out | `drc`, nwell.2a |
 
 `no_guard_ring` comes with the guard ring part of the layout check.
 
-The run took 31.0 CPU minutes (30.4 user, 0.7 system) and 5 min 11 s of wall time, against a budget of 45. Of
-that, ngspice took 27.4 minutes: 22.6 for the 120 mismatch lock runs (11.3 s and 47 periods each), 1.5 for the 12
-lock runs, 1.7 for the 12 range runs and 1.6 for the lock runs of `half_starving_nfet`. The bench scripts, DRC, LVS,
-extraction and the faults' builds took the rest.
+The run took 37.6 CPU minutes (36.1 user, 1.5 system) and 6 min 42 s of wall time, against a budget of 50. The
+132 lock runs of the specification took 1,718 s of ngspice CPU, 13.0 s and 48.2 periods each on the mean and 91
+periods at most; the 12 range runs took 116 s, 36.5 periods each on the mean and 41 at most. On the reduced RC
+netlist a lock run took 77 to 165 s (Sizing), about eight times as much, so the run on RC would take about 4 CPU
+hours.
 
 ### Mismatch of the whole line
 
@@ -522,13 +546,17 @@ sample locks.
 
 | corner | samples over 2 % | median of each sample's worst (%) | worst (%) |
 |---|---|---|---|
-| ss_n40C_1v62 | 25 of 40 | 2.22 | 4.99 |
-| ss_125C_1v62 | 40 of 40 | 3.18 | 5.08 |
-| ff_n40C_1v80 | 35 of 40 | 3.35 | 6.33 |
+| ss_n40C_1v62 | 28 of 40 | 2.43 | 4.28 |
+| ss_125C_1v62 | 40 of 40 | 3.11 | 4.72 |
+| ff_n40C_1v80 | 39 of 40 | 3.62 | 7.47 |
+
+Figures of the sign-off run at commit 3459379; at commit a12352d they were 25, 40 and 35 samples over 2 %, with worst
+figures of 4.99, 5.08 and 6.33 %.
 
 The row is missed by a wide margin. The mismatch probe's stage spread, 0.12 to 0.25 % of the period, taken before
 the decks set `wnflag` (Sizing), would give a worst tap error near 1 %, so the probe does not describe the extracted
-line, and the cause has not been isolated by a run. The figures of the worst sample, ss_125C_1v62 sample 9, read as
+line, and the cause has not been isolated by a run. At commit a12352d the figures of the worst sample, ss_125C_1v62
+sample 9, read as
 a pulse width that walks along the line: its duty rises from 51.4 % at tap 0 to 56.4 % at tap 16, and the error of
 the falling edges of the late even taps grows (3.20, 2.00 and 5.08 % at taps 12, 14 and 16), as it would if the
 rise and fall delays of each stage differed at random. That points at the starving pfets and nfets, which set the
