@@ -180,8 +180,8 @@ def delay_stage(kit, table=None, ring=True):
     gate_poly(d, out_gate_p, buf_poly.bottom, out_gate_p.y2)
     gate_poly(d, out_gate_n, out_gate_n.y1, buf_poly.top)
 
-    # out: one local column from drain to drain, strapped on route1 over the drains' contacts, then route1 past the
-    # buffer gate to the right edge
+    # out: one local column from drain to drain, then route1 past the buffer gate to the right edge; a route1 strap
+    # on the drains loaded the stage node more than it took off its resistance
     d.box("local", out_p.x1, out_n.y1, out_p.x2, out_p.y2)
     m_in = route1_via(d, in_li.left + pad_inset, level.io - cut1 // 2)
     m_drain = route1_via(d, out_p.x1 + d.cut1_inset(), level.io - cut1 // 2)
