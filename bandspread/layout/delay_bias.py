@@ -9,8 +9,8 @@ from bandspread.kits import conductor, cut
 from bandspread.layout.drawing import (Drawing, Finger, LayoutError, climb, contact_column, draw_row, drawn_devices,
                                        island_width, nm, pad_offset, route1_via, route2_via, snap, stack_to_route2)
 from bandspread.layout.mim_capacitor import capacitor_line, draw_mim_capacitor
-from bandspread.layout.plan import (N_DEVICES, Cell, column_straps, dummy, fingers, one_finger, plan, ring_tap,
-                                    stack_contact)
+from bandspread.layout.plan import (N_DEVICES, Cell, column_straps, cut1_row, dummy, fingers, one_finger, plan,
+                                    ring_tap, stack_contact)
 from bandspread.sizes import sizes
 
 
@@ -35,17 +35,6 @@ def plate_tie(d, x, y):
     plate_cut = cut(d.level("mim_bottom"))
     half = d.r(f"{plate_cut}.size") // 2 + d.r(f"{plate_cut}.enclosure_above")
     return d.box("mim_bottom", x - half, y - half, x + half, y + half)
-
-
-def bar_cuts(d, x1, x2, y_center):
-    """cut1s at their pitch along a local bar from x1 to x2, centred on y_center."""
-    cut1, space = d.r("cut1.size"), d.r("cut1.space")
-    margin = max(d.r("cut1.enclosure_below_end"), d.r("cut1.enclosure_above_end"))
-    pitch = cut1 + space
-    count = (x2 - x1 - 2 * margin + space) // pitch
-    first = x1 + snap((x2 - x1 - (count * pitch - space)) // 2)
-    for k in range(count):
-        d.box("cut1", first + k * pitch, y_center - cut1 // 2, first + k * pitch + cut1, y_center - cut1 // 2 + cut1)
 
 
 def delay_bias(kit, table=None, ring=True):
@@ -209,8 +198,9 @@ def delay_bias(kit, table=None, ring=True):
     for y, pieces in ((upper_bar, [(0, fd.x1 - r("local.space")), (fd.x2 + r("local.space"), right)]),
                       (lower_bar, [(0, right)])):
         d.box("route1", 0, y, right, y + rail)
+        margin = max(r("cut1.enclosure_below_end"), r("cut1.enclosure_above_end"))
         for x1, x2 in pieces:
-            bar_cuts(d, x1, x2, y + rail // 2)
+            cut1_row(d, x1, x2, y + rail // 2 - r("cut1.size") // 2, margin)
 
     # the mirror's drains down to vbn, and the control and floor drains up to vbp, on route2
     offset = d.cut2_inset()

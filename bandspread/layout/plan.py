@@ -63,6 +63,17 @@ class Heights:
     top: int
 
 
+def cut1_row(d, x1, x2, low, margin):
+    """cut1s at their pitch along a bar from x1 to x2, each `margin` or more from its ends, bottom edges at low."""
+    cut1, space = d.r("cut1.size"), d.r("cut1.space")
+    pitch = cut1 + space
+    start, stop = x1 + margin, x2 - margin
+    count = (stop - start + space) // pitch
+    first = start + snap((stop - start - (count * pitch - space)) // 2)
+    for k in range(count):
+        d.box("cut1", first + k * pitch, low, first + k * pitch + cut1, low + cut1)
+
+
 def plate_landing(d):
     """Side of the square landing on the MIM's bottom plate level of a stack up to its top plate."""
     from bandspread.kits import conductor, cut
@@ -271,14 +282,7 @@ class Cell:
             d.box("contact", first + k * pitch, y, first + k * pitch + size, y + size)
         grow = d.column_grow()
         d.box("local", x1, y - grow, x2, y + size + grow)
-        cut1 = r("cut1.size")
-        mpitch = cut1 + r("cut1.space")
-        mstart, mstop = x1 + r("cut1.enclosure_above_end"), x2 - r("cut1.enclosure_above_end")
-        mcount = (mstop - mstart + r("cut1.space")) // mpitch
-        mfirst = mstart + snap((mstop - mstart - (mcount * mpitch - r("cut1.space"))) // 2)
-        low = y + (size - cut1) // 2
-        for k in range(mcount):
-            d.box("cut1", mfirst + k * mpitch, low, mfirst + k * mpitch + cut1, low + cut1)
+        cut1_row(d, x1, x2, y + (size - r("cut1.size")) // 2, r("cut1.enclosure_above_end"))
         self.vdd_rail = self.hrail(y + size // 2, plan(d, "rail"), right, "vdd")
         return y, y + size
 
