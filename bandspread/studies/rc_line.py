@@ -7,8 +7,8 @@ shares runs the top of the control range on the netlist as extracted and with ea
 (GROUPS); a group's share is how much faster the line gets. check runs the two netlists side by side at the top, at
 the lock point and at the bottom, and compares every edge of taps 1 to 16 after a rising and after a falling edge of
 tap 0 three periods before the end; it fails when any edge moves by more than LIMIT of the period. Every run starts
-from the operating point at the top of the range and sets the control after one period, as the benches do. Both print the ngspice
-CPU per period of every netlist. Decks take the corner's models as the sizing study writes them and the bench's test
+from the operating point at the top of the range and sets the control after one period, as the benches do. Both
+print the ngspice CPU per period of every netlist. Decks take the corner's models as the sizing study writes them and the bench's test
 circuit, which solves with KLU.
 """
 
