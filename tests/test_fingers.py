@@ -78,3 +78,45 @@ def test_merged_inverter_switches_as_its_fingers(tmp_path):
         delays.append((found["fall"][0], found["rise"][0]))
     assert delays[0][0] > 10e-12 and delays[0][1] > 10e-12
     assert delays[1] == pytest.approx(delays[0], rel=1e-4)
+
+
+def test_merged_device_carries_the_kits_instance_counts(tmp_path):
+    source = tmp_path / "starving.spice"
+    source.write_text((CASES / "fingers_starving.spice").read_text())
+    fingers.write("sky130", source, tmp_path / "merged.spice")
+    merged = [line for line in (tmp_path / "merged.spice").read_text().splitlines() if line.startswith("Xm")]
+    assert len(merged) == 1 and merged[0].endswith(" m=8 mult=8")
+    with pytest.raises(FingerError, match="no instance counts for kit 'nokit'"):
+        fingers.multipliers("nokit")
+
+
+def drain_current_spread(netlist, workdir):
+    """Sigma over mean of the drain current of 40 copies of the `starving` cell at ss with mismatch, 125 C."""
+    from bandspread.studies import sizing
+    corner = {"name": "ss_125C_1v62", "process": "ss", "mismatch": True}
+    copies = 40
+    lines = [f"* drain current spread of {copies} copies", sizing.model_lines("sky130", corner), ".temp 125",
+             ".option seed=7", netlist, "vd d 0 0.5", "vg g 0 0.62"]
+    for index in range(copies):
+        lines += [f"vi{index} d d{index} 0", f"x{index} d{index} g 0 0 starving"]
+    lines += [".control", "set num_threads=1", "op", "let total = 0", "let squares = 0"]
+    for index in range(copies):
+        lines += [f"let total = total + i(vi{index})", f"let squares = squares + i(vi{index}) * i(vi{index})"]
+    lines += [f"let mean = total / {copies}", f"let spread = sqrt(squares / {copies} - mean * mean) / mean",
+              "print spread", "quit", ".endc", ".end"]
+    return sizing.figures(sizing.run_ngspice("sky130", "\n".join(lines), workdir))["spread"][0]
+
+
+def test_merged_fingers_keep_the_mismatch_of_the_fingers(tmp_path):
+    """A second simulation: with mult the merged device spreads as its eight fingers do; with m alone it spreads
+    as one finger, about sqrt(8) times as much."""
+    source = (CASES / "fingers_starving.spice").read_text()
+    spreads = {}
+    for name, netlist in (("fingers", source), ("merged", fingers.merge(source, MODELS, ("m", "mult"))[0]),
+                          ("m_only", fingers.merge(source, MODELS)[0])):
+        workdir = tmp_path / name
+        workdir.mkdir()
+        spreads[name] = drain_current_spread(netlist, workdir)
+    assert 0.01 < spreads["fingers"] < 0.06
+    assert 0.75 < spreads["merged"] / spreads["fingers"] < 1.33
+    assert spreads["m_only"] / spreads["fingers"] > 2

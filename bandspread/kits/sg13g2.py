@@ -16,6 +16,8 @@ GRID = 0.005
 UNIT = "m"
 UNIT_SCALE = 1e-6
 FINGERS = "ng"
+# instance count of a merged device
+MULTIPLIERS = ("m",)
 
 # the kit has one thin-oxide nfet, which also takes the low-Vt role
 DEVICES = {

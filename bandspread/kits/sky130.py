@@ -15,6 +15,9 @@ GRID = 0.005
 UNIT = "um"
 UNIT_SCALE = 1.0
 FINGERS = "nf"
+# instance counts of a merged device; the models divide mismatch by sqrt(mult), which m leaves at 1, as the
+# kit's own schematic symbols write both
+MULTIPLIERS = ("m", "mult")
 
 DEVICES = {
     "nch": "sky130_fd_pr__nfet_01v8",

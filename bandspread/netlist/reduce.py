@@ -134,7 +134,7 @@ def finger_groups(elements, nodes):
     return merged, dummies
 
 
-def reduce(text, models, nets=(), below=0.0, open_nets=(), above=math.inf):
+def reduce(text, models, nets=(), below=0.0, open_nets=(), above=math.inf, multipliers=("m",)):
     """The reduced netlist and a summary of what was done."""
     header, elements, footer = parse(text, models)
     if not any(kind == "M" for kind, *_ in elements):
@@ -174,7 +174,7 @@ def reduce(text, models, nets=(), below=0.0, open_nets=(), above=math.inf):
         body.append(f"{kind}{counts[kind]} {a} {b} {format_number(value)}")
     text = "\n".join(header + body + footer) + "\n"
     try:
-        text, before, after = fingers.merge(text, models)
+        text, before, after = fingers.merge(text, models, multipliers)
     except FingerError as error:
         raise ReduceError(str(error)) from None
     return text, {"fingers": before + dummies, "devices": after, "dummies": dummies, "equal_fingers": merged,
@@ -236,9 +236,10 @@ def write(kit, source, target, nets=(), below=0.0, open_nets=(), above=math.inf)
         raise ReduceError(f"no extracted netlist {source}")
     try:
         models = fingers.mos_models(kit)
+        multipliers = fingers.multipliers(kit)
     except FingerError as error:
         raise ReduceError(str(error)) from None
-    text, summary = reduce(source.read_text(), models, nets, below, open_nets, above)
+    text, summary = reduce(source.read_text(), models, nets, below, open_nets, above, multipliers)
     target.parent.mkdir(parents=True, exist_ok=True)
     collapse = f", resistors of {' '.join(nets)} under {below:g} ohm collapsed" if nets and below > 0 else ""
     if open_nets and above < math.inf:
