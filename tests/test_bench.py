@@ -148,6 +148,20 @@ def test_residual_of_either_sign(name, residual):
         assert np.all(errors < 1)
 
 
+@pytest.mark.parametrize("name, residual", [("edges_lock_long.txt", 5.12e-12), ("edges_lock_short.txt", -4.80e-12)])
+def test_signed_errors_keep_their_sign(name, residual):
+    table = edges.paired(edge_case(name), PERIOD)
+    for sense in edges.SENSES:
+        assert edges.signed_errors(table[sense], [1, 2], PERIOD)[-1] == pytest.approx(residual / PERIOD * 100)
+
+
+def test_signed_errors_are_the_mean_of_the_rows():
+    table = edges.paired(edge_case("edges_later_second.txt"), PERIOD)
+    for sense in edges.SENSES:
+        assert edges.signed_errors(table[sense], [1, 2], PERIOD)[7] == pytest.approx(
+            np.mean([edges.signed_errors(table[sense], [row], PERIOD)[7] for row in (1, 2)]))
+
+
 def test_unequal_taps_worst_first_and_last():
     first = edges.tap_errors(edges.paired(edge_case("edges_worst_first.txt"), PERIOD)["rise"], [1, 2], PERIOD)
     last = edges.tap_errors(edges.paired(edge_case("edges_worst_last.txt"), PERIOD)["fall"], [1, 2], PERIOD)
@@ -312,6 +326,7 @@ def test_lock_measure_judges_the_period_farthest_from_the_clock(name):
     assert result["delay"] == pytest.approx(PERIOD - 3e-12, abs=1e-16)
     assert result["idd"] == pytest.approx(0.4e-3)
     assert result["errors"]["rise"][-1] == pytest.approx(0.15)
+    assert abs(result["signed"]["rise"][-1]) <= 0.15 + 1e-9
 
 
 def test_ngspice_that_cannot_load_the_deck_fails(tmp_path):
@@ -320,6 +335,12 @@ def test_ngspice_that_cannot_load_the_deck_fails(tmp_path):
     deck.write_text(f'* broken deck\n.include "{tmp_path / "nokit_models.spice"}"\nr1 a 0 1k\n.end\n')
     with pytest.raises(bench.BenchError, match="Could not find include file"):
         bench.Ngspice(deck, tmp_path).close()
+
+
+def test_ngspice_without_its_deck_fails(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    with pytest.raises(bench.BenchError, match="No such file"):
+        bench.Ngspice(tmp_path / "missing.sp", tmp_path).close()
 
 
 def test_ngspice_command_error_fails(tmp_path):

@@ -114,6 +114,13 @@ def tap_errors(table, rows, period):
     return np.max(np.abs(errors), axis=0) / period * 100
 
 
+def signed_errors(table, rows, period):
+    """(t_k - t_0) - k T/16 in % of the period, for k = 1..16, the mean over `rows`."""
+    chosen = table[list(rows)]
+    ideal = np.arange(1, TAPS) * period / STAGES
+    return np.mean((chosen[:, 1:] - chosen[:, :1]) - ideal, axis=0) / period * 100
+
+
 def duty(rises, falls, start, stop):
     """High share of [start, stop] in %, from the crossings of one tap; start and stop on whole periods."""
     if stop <= start:

@@ -48,7 +48,7 @@ SWING_PERIODS = 2
 
 TAP_NAMES = [f"tap{k}" for k in range(TAPS)]
 SUPPLY = "i(vdd)"
-ERROR = re.compile(r"error|no such command|not available|aborted|timestep too small|singular matrix|"
+ERROR = re.compile(r"error|no such command|no such file|no circuit loaded|not available|aborted|timestep too small|singular matrix|"
                    r"cannot|could not|unknown", re.I)
 
 
@@ -145,8 +145,9 @@ class Transient:
     no stage misses one, whereas an operating point low in the range can swallow the first pulses.
     """
 
-    def __init__(self, spice, settings, periods, max_step):
+    def __init__(self, spice, settings, periods, max_step, extra=()):
         self.spice = spice
+        self.extra = list(extra)
         self.period = settings["period"]
         self.vdd = settings["vdd"]
         self.stop = periods * self.period
@@ -156,7 +157,7 @@ class Transient:
         self.data_file = spice.workdir / "taps.txt"
         spice.command(f"alterparam ctrl = {settings['high']:.6f}")
         spice.command("reset")
-        spice.command("save " + " ".join(f"v({name})" for name in TAP_NAMES) + f" {SUPPLY}")
+        spice.command("save " + " ".join([f"v({name})" for name in TAP_NAMES] + [SUPPLY] + self.extra))
 
     @property
     def periods(self):
@@ -189,10 +190,11 @@ class Transient:
     def read(self):
         if self.data_file.exists():
             self.data_file.unlink()
-        names = [f"v({n})" for n in TAP_NAMES] + [SUPPLY]
+        names = [f"v({n})" for n in TAP_NAMES] + [SUPPLY] + self.extra
         self.spice.command(f"wrdata {self.data_file.name} " + " ".join(names))
         data = edges.read_waveforms(self.data_file, names)
-        found = {"time": data["time"], "taps": [data[f"v({n})"] for n in TAP_NAMES], "supply": data[SUPPLY]}
+        found = {"time": data["time"], "taps": [data[f"v({n})"] for n in TAP_NAMES], "supply": data[SUPPLY],
+                 "extra": {name: data[name] for name in self.extra}}
         found["edges"] = [edges.crossings(found["time"], tap, self.vdd / 2) for tap in found["taps"]]
         found["table"] = edges.paired(found["edges"], self.period)
         return found
@@ -247,10 +249,13 @@ def measure(data, settings, rows):
         duties.append(edges.duty(data["edges"][k]["rise"], data["edges"][k]["fall"], start, start + MEASURED * period))
     start = rise[rows[0], 0]
     current = -edges.mean(data["time"], data["supply"], start, start + MEASURED * period)
+    means = {name: edges.mean(data["time"], values, start, start + MEASURED * period)
+             for name, values in data.get("extra", {}).items()}
     # the search judges the measured period farthest from one clock period, as the figure does
     farthest = delays[np.argmax(abs(delays - period))]
+    signed = {sense: edges.signed_errors(data["table"][sense], rows, period) for sense in edges.SENSES}
     return {"delay": float(farthest), "residual": float(abs(farthest - period)), "errors": errors,
-            "duty": duties, "idd": current, "rows": rows}
+            "signed": signed, "duty": duties, "idd": current, "means": means, "rows": rows}
 
 
 def top_of_range(transient):
@@ -262,14 +267,14 @@ def top_of_range(transient):
     return edges.line_delays(data["table"]["rise"])[index]
 
 
-def lock(settings, spice, max_step, start=None, count=LOCK_TRANSIENTS):
+def lock(settings, spice, max_step, start=None, count=LOCK_TRANSIENTS, extra=()):
     """The lock search, each control voltage set on the one running transient once the one before is measured."""
     period = settings["period"]
     if start is None:
         control, slope = start_point(start_row(START_TABLE, settings["corner"]), period)
     else:
         control, slope = start
-    transient = Transient(spice, settings, TOP_PERIODS + count * LOCK_PERIODS, max_step)
+    transient = Transient(spice, settings, TOP_PERIODS + count * LOCK_PERIODS, max_step, extra)
     if top_of_range(transient) is None:
         raise BenchError(f"the line did not settle at the top of the range within {TOP_PERIODS} periods")
     measured = {}
