@@ -279,12 +279,15 @@ def test_stage_refuses_an_odd_count_of_starving_fingers(kit):
         delay_stage(load(kit), table)
 
 
-@pytest.mark.parametrize("fingers, length, refusal", [(8, 0.25, None), (6, 0.3, "load capacitor"),
-                                                      (4, 0.3, "middle row needs")])
-def test_stage_middle_row_and_capacitor_fit_over_the_starving_row(fingers, length, refusal):
+@pytest.mark.parametrize("fingers, length, side, refusal", [(8, 0.25, None, None), (6, 0.3, None, None),
+                                                            (6, 0.3, 1.5, "load capacitor"),
+                                                            (4, 0.3, None, "middle row needs")])
+def test_stage_middle_row_and_capacitor_fit_over_the_starving_row(fingers, length, side, refusal):
     table = {name: dict(values) for name, values in sizes(KIT).items()}
     table["starve_n"]["nf"] = table["starve_p"]["nf"] = fingers
     table["starve_n"]["l"] = table["starve_p"]["l"] = length
+    if side is not None:
+        table["load_cap"]["w"] = table["load_cap"]["l"] = side
     if refusal is None:
         delay_stage(load(KIT), table)
     else:

@@ -5,7 +5,7 @@ import tempfile
 
 import pytest
 
-from bandspread.studies import floor_study, mismatch_probe, sizing
+from bandspread.studies import floor_study, sizing
 
 NAN = math.nan
 PERIOD = 2e-9
@@ -50,13 +50,6 @@ def test_size_changes_refuse_unknown_names():
     for bad in ("starve_x.w=1", "starve_n.x=1", "starve_n.w="):
         with pytest.raises(ValueError):
             sizing.table_with("sky130", [bad], refuse)
-
-
-def test_spread_leaves_out_the_edge_means():
-    groups = [[100e-12, 102e-12, 104e-12], [130e-12, 132e-12, 134e-12]]
-    # deviations -2, 0, 2 in both groups: 16 ps^2 over 6 - 2 degrees of freedom
-    assert mismatch_probe.spread(groups) == pytest.approx(2e-12)
-    assert mismatch_probe.spread(list(reversed(groups))) == pytest.approx(2e-12)
 
 
 UNIT = {"w": 1.5, "l": 1.5}
@@ -160,18 +153,6 @@ def test_models_without_pdk_root_fail(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(sizing.SizingError, match="no model library"):
         sizing.model_lines("sky130", corner)
-
-
-def test_mismatch_edges_follow_the_line_after_it_settles():
-    corner = next(c for c in sizing.corners("sky130") if c["name"] == "ss_n40C_1v62")
-    lines = mismatch_probe.control(corner).splitlines()
-    start = sizing.SETTLE * 2e-9
-    assert f"meas tran a0 when v(n0)=0.81 rise=1 td={start:g}" in lines
-    assert "meas tran a1 when v(n1)=0.81 fall=1 td=$&a0" in lines
-    assert "meas tran a16 when v(n16)=0.81 rise=1 td=$&a15" in lines
-    assert f"meas tran b0 when v(n0)=0.81 fall=1 td={start:g}" in lines
-    assert "meas tran b1 when v(n1)=0.81 rise=1 td=$&b0" in lines
-    assert "echo edge 16 $&a16 $&b16" in lines
 
 
 def test_gate_voltages_at_the_top_agree_with_the_bias_alone():

@@ -65,7 +65,8 @@ rather than gdstk.
 | `bandspread/bench/lock_table.py` | the start table from a full search at every corner (`make lock-table`) |
 | `bandspread/studies/sizing.py` | the schematic sizing study over the specification's corners, on settled edges (`make sizing`) |
 | `bandspread/studies/floor_study.py` | floors of the bias at the bottom of the control range, the clocked floor and its alternatives |
-| `bandspread/studies/mismatch_probe.py` | spread of the stage delay under device mismatch |
+| `bandspread/studies/tap_budget.py` | the tap error budget of the extracted line at one corner: the systematic terms, one device group's mismatch at a time, and the predicted worst of 40 samples |
+| `bandspread/studies/device_mismatch.py` | the device mismatch table of starving devices, inverter and tap buffer (`doc/device_mismatch_sky130.md`) |
 | `bandspread/studies/rc_line.py` | the shares of the RC line's resistance, and a reduced RC netlist held against the full one edge by edge (`make rc-shares`, `make rc-check`) |
 | `bandspread/studies/wiring.py` | wiring capacitance of the extracted stage against the sizing allowance (`make wiring`) |
 | `bandspread/checks/layout.py` | dummies at both ends of every device row, and the layers under the MIM (capm.10 on SKY130), read from the GDS |
