@@ -325,8 +325,14 @@ Line review
      - high
      - The budget is ``systematic + 2.5 sqrt(32 s_edge² + 2 s_buffer²)`` with at most 0.6 % systematic and 1.1 %
        random, and every device group (starving, inverter, buffer, bias) is sized from the mismatch study.
-     - not built yet: the tap error budget study and the device mismatch table (issue 17)
-     - not built yet
+     - ``python -m bandspread.studies.tap_budget`` at ss_125C_1v62 and ss_n40C_1v62, 18 seeds, every group and
+       every group at once, with ``tests/test_tap_budget.py``; ``python -m bandspread.studies.device_mismatch``
+       (the device mismatch table) with ``tests/test_device_mismatch.py``; merged fingers carry ``mult``, with
+       ``tests/test_fingers.py``; the sign-off's 40 samples at commit de6551d (delay line datasheet, Mismatch and
+       Mismatch of the whole line)
+     - open: the budget is built and the tap buffer sized from it (4 and 3 of 40 samples over 2 %, worst 3.17 %);
+       the random part is 2.26 to 2.29 % against 1.1 %, set by the inverters, and the systematic part reaches
+       0.98 % at ff_n40C_1v80 against 0.6 %
    * - LR-2
      - At ss_n40C_1v62 the SKY130 line reads 1.470 ns on C and 1.872 ns on RC against 1.7 ns (1.723 ns at
        ss_125C_1v62). With the internal nodes shorted it still reads 1.661 ns, over the 1.615 ns sizing rule, so
@@ -338,9 +344,10 @@ Line review
      - The stage is drawn for resistance at commit 8e31c32 (two-finger inverter, straps, ``vss`` plate, wide
        ``vdd``, the bias's bars on metal 1), and ``make rc-shares`` measures the three shares: 224, 82 and 96 ps
        before, 96, 63 and 38 ps after (delay line datasheet, Extraction). The RC fast end at ss_n40C_1v62 reads
-       1.678 ns in the range bench on the reduced RC netlist (``signoff sim`` at commit 46c6783). The sizing study on
-       the stages' RC extraction is not built.
-     - open: 1.678 ns meets the 1.7 ns row but not the 1.615 ns rule; no sizing study on RC
+       1.678 ns in the range bench on the reduced RC netlist (``signoff sim`` at commit 46c6783), and with the
+       buffer and capacitor of commit de6551d 1.655 ns on the full RC netlist, the range bench run at all twelve
+       corners (delay line datasheet, Sizing). The sizing study on the stages' RC extraction is not built.
+     - open: 1.655 ns meets the 1.7 ns row but not the 1.615 ns rule; no sizing study on RC
    * - LR-3
      - On SG13G2 at ff_125C_1v20 the starving gates on ``vbp`` have a small-step time constant of 16.5 ns with the
        2 um diode at 5 uA. Settling within one period needs about 165 uA, which takes the supply from 0.889 mA to
@@ -350,8 +357,11 @@ Line review
      - The bias current is chosen with the supply row, which the sizing gate counts with the bias. A low-impedance
        driver is allowed with its current counted, and the benches keep judging settled edges, with their periods
        per run measured against the CPU budget.
-     - not built yet: sizes from the budget, with the bias current chosen with the supply row (issue 17)
-     - not built yet
+     - the bias term of the tap error budget, 0.028 to 0.057 % of the period per stage edge and 0.052 to
+       0.065 % on the largest tap edge at the SS low-supply corners; the sign-off's supply row, 0.683 mA at most
+       (ff_125C_1v80, commit de6551d), with the bias's own current
+     - open: the bias current is unchanged, since its mismatch term is small against the inverters'; its settling
+       stays as in SR-1, and the starving devices were not lengthened (LR-2)
    * - LR-4
      - An RC lock period costs about five times the 0.24 s of a C one, so 120 mismatch lock runs of 20 periods
        take about 48 CPU minutes, and the settling rule of the bench needs about 27 periods. A further reduction of
@@ -369,7 +379,11 @@ Line review
        the rails fails the check: single tap edges move by up to 0.9 % of the period. It costs about 1.6 s of
        ngspice CPU a period against 6 s unreduced and 0.24 s on C, and a lock run 77 to 165 s, so the lock runs of
        the sign-off would take about 4 CPU hours against 50 minutes; the sign-off still simulates the C extraction.
-     - open: the sign-off is not on RC, and the reduction fails its check
+       The twelve nominal lock runs on the full RC netlist at commit de6551d took 738 s of ngspice CPU each on the
+       mean (delay line datasheet, Sizing), and the sign-off on C took 70.1 CPU minutes in one session and 35.9 in
+       the session before, with the same periods (delay line datasheet, Sign-off).
+     - open: the sign-off is not on RC, the reduction fails its check, and the sign-off on C misses its 50 CPU
+       minutes on a machine at 0.5 s a period
    * - LR-5
      - The drawn SG13G2 stage is 9.20 × 22.92 um and the bias 10.69 × 36.06 um. In one row with the bias setting
        the height the line is about 164 × 36 um, 5,928 um² against 4000 um², and about 3,700 um² with the bias at

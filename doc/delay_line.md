@@ -2,7 +2,7 @@
 
 The delay line has 16 current-starved inverting stages between tap 0 and tap 16, a front dummy stage driven by the
 clock that gives tap 0, and a load dummy stage after stage 16. Each stage is an inverter with a starving pfet above
-and a starving nfet below, a MIM load capacitor on its output on SKY130, and a minimum inverting tap buffer, so even taps are
+and a starving nfet below, a MIM load capacitor on its output on SKY130, and an inverting tap buffer, so even taps are
 in phase with `clk` and odd taps are inverted. The bias turns `vctrl` into the starving gate voltages `vbp` and
 `vbn`, with a floor current referenced to the clock at the bottom of the control range. Both kits take the same
 schematics and topology; the size table is per kit, and SG13G2 places no load capacitor. This release has the whole
@@ -38,8 +38,9 @@ symbol. Every fF on its stage node cost about 43 ps of fast end in the probes of
 so its table gives the load capacitor a count of 0, and the netlist and the layout leave it out.
 
 Commands recorded here with a commit from before the package was split into sub-packages name the modules as they
-stood at that commit. `bandspread.sizing`, `bandspread.floor_study` and `bandspread.mismatch_probe` are now under
-`bandspread.studies`, and `bandspread.picture` is `bandspread.layout.picture`.
+stood at that commit. `bandspread.sizing` and `bandspread.floor_study` are now under `bandspread.studies`, and
+`bandspread.picture` is `bandspread.layout.picture`. `bandspread.mismatch_probe` was retired at commit de6551d
+(SKY130, Mismatch).
 
 ## SKY130
 
@@ -54,9 +55,9 @@ netlist are both written from it.
 | starve_p | 4.0 | 0.30 | 8 |
 | inv_n | 0.84 | 0.15 | 2 |
 | inv_p | 1.68 | 0.15 | 2 |
-| buf_n | 0.42 | 0.15 | 1 |
-| buf_p | 0.84 | 0.15 | 1 |
-| load_cap (cap_mim_m3_1) | 1.5 | 1.5 | |
+| buf_n | 1.26 | 0.15 | 1 |
+| buf_p | 2.52 | 0.15 | 1 |
+| load_cap (cap_mim_m3_1) | 1.06 | 1.06 | |
 | ctrl_n | 2.0 | 0.50 | 2 |
 | diode_n | 1.6 | 0.30 | 2 |
 | diode_p, mirror_p | 4.0 | 0.30 | 2 |
@@ -65,12 +66,14 @@ netlist are both written from it.
 | dump_d (nfet_01v8_lvt) | 5.0 | 1.0 | 2 |
 | floor_n (nfet_01v8_lvt) | 5.0 | 1.15 | 2 |
 
-floor_n is 1.15 um long against the diode's 1.0 um, so the floor is about 3.5 C (VDD - Vgs) f with C one unit of
-the load capacitor. Each starving pfet is four times diode_p, and each starving nfet five times diode_n, which lets
+floor_n is 1.15 um long against the diode's 1.0 um, so the floor is about 3.5 C (VDD - Vgs) f with C one floor
+unit. Each starving pfet is four times diode_p, and each starving nfet five times diode_n, which lets
 the nfets carry more current than the pfets at the cold corners, where the extracted line otherwise lost its pulses
-at the bottom of the range (Bottom of the control range). One load capacitor is
-5.45 fF at the nominal model, 2 fF/um² on 1.65 × 1.65 um. The starving devices have 4.8 um²
-(nfet) and 9.6 um² (pfet) of gate area.
+at the bottom of the range (Bottom of the control range). One floor unit is
+5.47 fF at the nominal model and one load capacitor 2.93 fF: the model takes 25 nm off its width and its length and counts 2 fF/um²
+of area and 0.19 fF/um of perimeter. The starving devices have 4.8 um² (nfet) and 9.6 um² (pfet) of gate area.
+The tap buffer is three times the width and the load capacitor half the area that they had before commit de6551d
+(0.42 and 0.84 um, 1.5 × 1.5 um), sized from the tap error budget (Mismatch of the whole line).
 
 ### Sizing
 
@@ -86,7 +89,7 @@ A delay counts as settled when two successive periods agree within 0.1 % of the 
     python -m bandspread.sizing --kit sky130 --jobs 3    # commit b365bd9
 
 The decks set `wnflag`, so that a device of several fingers takes the model bin of one finger, as the kit's own
-testbenches do. Runs before commit b365bd9, the floor study and the mismatch probe below among them, took the bin of
+testbenches do. Runs before commit b365bd9, the floor study and the retired mismatch probe among them, took the bin of
 the whole width, and their figures rank designs but are not the present line's. The sign-off figures of the
 extracted line are in Sign-off.
 
@@ -122,30 +125,47 @@ Rise minus fall of a stage is positive when cold and negative when hot, so it is
 rows of the lock bench on the whole line.
 
 The table above is the line of commit b365bd9, with a one-finger inverter of 3.36 and 1.68 um; the study was not
-run again on the two-finger inverter of commit 8e31c32. The sizing study on the RC extraction of the drawn stage
-and bias is not built. In its place the range and lock benches were run on the reduced RC netlist of the whole line
-(Extraction) at two corners, commit 46c6783. That netlist fails its check against the full RC netlist on single tap
-edges by up to 0.9 % of the period, while its line delay stays within 3 ps: the full netlist reads 1.6803 ns at the
-top at ss_n40C_1v62 against its 1.6777 ns (Extraction).
+run again on the two-finger inverter of commit 8e31c32 or the buffer and capacitor of commit de6551d. The sizing
+study on the RC extraction of the drawn stage and bias is not built. In its place the range and lock benches were
+run on the full RC netlist of the whole line (Extraction) at all twelve corners, commit de6551d:
 
-    signoff sim signoff/delay_line_sky130.toml range lock --corner tt_n40C_1v80,ss_n40C_1v62 -j 4 \
-        -D line_extracted=build/sky130/extracted-rc/delay_line.reduced.spice -D line_parasitics=rc
+    signoff sim signoff/delay_line_sky130.toml range --corner <all twelve> -j 6 --out build/rc_range \
+        -D line_extracted=build/sky130/extracted-rc/delay_line.spice -D line_parasitics=rc
+    signoff sim signoff/delay_line_sky130.toml lock --samples 0 -j 6 --out build/rc_lock \
+        -D line_extracted=build/sky130/extracted-rc/delay_line.spice -D line_parasitics=rc
+
+The range run took 10 min 1 s of wall time and 53.7 user CPU minutes, the lock run 27 min 6 s and 148.2 user CPU
+minutes.
 
 | corner | fast (ns) | slow (ns) | lock vctrl (V) | tap error, worst (%) | duty (%) | supply (mA) | lock periods |
 |---|---|---|---|---|---|---|---|
-| tt_n40C_1v80 | 1.051 | 2.825 | 0.764 | 0.95 | 48.4 to 50.1 | 0.511 | 46 |
-| ss_n40C_1v62 | 1.678 | 4.630 | 0.898 | 0.82 | 48.4 to 51.5 | 0.537 | 60 |
+| tt_n40C_1v80 | 1.066 | 2.893 | 0.769 | 0.91 | 48.9 to 49.8 | 0.550 | 44 |
+| tt_n40C_1v62 | 1.344 | 3.611 | 0.808 | 0.61 | 49.1 to 49.9 | 0.509 | 51 |
+| tt_125C_1v80 | 1.104 | 2.527 | 0.653 | 0.53 | 49.2 to 50.4 | 0.615 | 51 |
+| tt_125C_1v62 | 1.303 | 2.838 | 0.697 | 0.18 | 49.4 to 50.5 | 0.535 | 49 |
+| ss_n40C_1v80 | 1.284 | 3.029 | 0.814 | 0.70 | 49.0 to 50.1 | 0.582 | 42 |
+| ss_n40C_1v62 | 1.655 | 4.503 | 0.890 | 0.34 | 48.7 to 50.8 | 0.557 | 58 |
+| ss_125C_1v80 | 1.314 | 2.580 | 0.710 | 0.32 | 49.3 to 50.6 | 0.615 | 56 |
+| ss_125C_1v62 | 1.569 | 3.010 | 0.782 | 0.17 | 49.4 to 50.6 | 0.566 | 65 |
+| ff_n40C_1v80 | 0.908 | 2.833 | 0.732 | 0.99 | 48.6 to 50.0 | 0.532 | 71 |
+| ff_n40C_1v62 | 1.117 | 3.421 | 0.763 | 0.81 | 49.1 to 49.7 | 0.481 | 54 |
+| ff_125C_1v80 | 0.947 | 2.665 | 0.624 | 0.74 | 48.8 to 50.5 | 0.668 | 71 |
+| ff_125C_1v62 | 1.105 | 2.845 | 0.649 | 0.40 | 49.2 to 50.5 | 0.547 | 60 |
 
 | rule | figure on RC | result |
 |---|---|---|
-| fast end at most 1.615 ns | 1.678 ns at ss_n40C_1v62 (1.680 ns on the full RC netlist) | missed by 63 to 65 ps |
-| fast end at most 1.7 ns (the row) | 1.678 ns at ss_n40C_1v62 | met at the two corners run |
-| slow end at least 2.415 ns | 2.825 ns at tt_n40C_1v80 | met at the two corners run; tt_125C_1v80 and ff_125C_1v80, the fastest at the bottom on C, not run |
-| supply at most 0.9 mA | 0.537 mA | met at the two corners run |
+| fast end at most 1.615 ns | 1.655 ns at ss_n40C_1v62 | missed by 40 ps |
+| fast end at most 1.7 ns (the row) | 1.655 ns at ss_n40C_1v62 | met at every corner |
+| slow end at least 2.415 ns | 2.527 ns at tt_125C_1v80 | met at every corner |
+| slow end below 4.0 ns | 4.503 ns at ss_n40C_1v62 | missed there, met at the other eleven |
+| lock inside the control range | 0.624 to 0.890 V | met at every corner |
+| supply current at most 0.9 mA, the bias's own current counted | 0.668 mA at ff_125C_1v80 | met |
+| systematic tap error at most 0.6 % | 0.99 % at ff_n40C_1v80; 0.91, 0.81, 0.74, 0.70 and 0.61 % at tt_n40C_1v80, ff_n40C_1v62, ff_125C_1v80, ss_n40C_1v80 and tt_n40C_1v62 | missed at six corners |
+| line drawn under 4000 um² | 2930.3 um² (Whole line) | met |
 
-The `signoff sim` above also ran mismatch samples of the lock bench at tt_n40C_1v80. It was stopped after 32 of
-them had ended, and one of those found no lock within four control voltages (sample 24, residual 5.19 ps after 82
-periods); the others locked. Those samples are no figure of the specification.
+The RC line is 11 to 17 % slower at the top than the C line of the sign-off at the same commit (Sign-off), and its
+supply current at the lock lies within 3 % of the C line's. The systematic tap error is largest at the cold and fast
+corners, as on C (Mismatch of the whole line).
 
 Three attempts at the fast end on RC are recorded in Extraction: the straps (1.848 ns), the rails and the bias's bars
 (1.761 ns) and the two-finger inverter (1.680 ns). What is left is mostly contact resistance in the internal nodes
@@ -242,25 +262,72 @@ A bench at the bottom of the range must therefore read settled edges (the range 
 
 ### Mismatch
 
-The mismatch probe runs the line at the lock voltage with the kit's mismatch models and reads the delay of every
-stage on one rising and one falling edge after 20 periods. Its spread is taken about the mean of each edge, so the
-rise and fall difference stays out.
+The tap error budget (`python -m bandspread.studies.tap_budget`) runs the lock bench's search on the merged C
+extraction of the line (Extraction) at one corner and reads the signed error of every tap edge at the lock. Its
+systematic terms come from the nominal line: the floor's charge pulse is the difference from a run in which a DC
+current of the floor's own average replaces the clocked floor, the rise and fall imbalance is half the difference
+between the mean falling and the mean rising stage output, and the front and load terms are the excess of stage 1
+and stage 16 over the other stages of their sense. Its random terms switch on the kit's mismatch in one device group
+at a time and give every other device a `mult` of 1e12, since the sky130 models divide a device's mismatch by
+sqrt(l w mult) and use `mult` nowhere else. One seed draws the same numbers for every device whichever group is on,
+so the groups of one seed add up: the sum of the group runs stays within 0.04 % of the period of the run with every
+group on in the median and 0.23 % at most, against tap errors of about 1 %. The prediction of the worst of 40 samples
+is `systematic + 2.5 sqrt(32 s_edge² + 2 s_buffer²)`, with s_edge the stage groups' stage edge sigmas added in
+quadrature and s_buffer one tap buffer's; the falling edge of tap 16 passes 32 stage edges, and a tap error holds
+two buffers. `tests/test_tap_budget.py` holds the formula on a hand-worked case, the worst picks and the refusal of
+missing and garbled runs.
 
-    python -m bandspread.mismatch_probe --kit sky130 --seeds 1,2,3,4,5,6,7,8 --jobs 7 ff_n40C_1v80:0.749 ff_n40C_1v62:0.781 ss_n40C_1v62:0.893    # commit 0cecdd0
+    python -m bandspread.studies.tap_budget --corner ss_125C_1v62 --seeds 1-16,25,29 --every --jobs 4    # commit de6551d
+    python -m bandspread.studies.tap_budget --corner ss_n40C_1v62 --seeds 1-16,25,29 --every --jobs 4    # commit de6551d
+    python -m bandspread.studies.tap_budget --corner ss_n40C_1v62 --seeds 1-16 --every --jobs 4          # commit 3a20e9e
 
-    python -m bandspread.mismatch_probe --kit sky130 --nominal --seeds 1 --jobs 3 ff_n40C_1v80:0.749 ff_n40C_1v62:0.781 ss_n40C_1v62:0.893    # commit 0cecdd0
+Each run took about 5 min 45 s of wall time and 21 to 22 CPU minutes. Figures in % of the period; a stage edge
+sigma is pooled over the 32 stage edges, and the figure in brackets is the largest sigma of one tap edge. Seeds 25
+and 29 were added because those samples were over the limit in the sign-off; the study's seed does not give the
+sign-off's sample of the same number, since the study's header takes the kit's resistor and capacitor models by
+another include than signoff's, which moves the draws, so the two agree only as draws of the same spread.
 
-| corner | vctrl (V) | stage delay (ps) | sigma, 8 samples (% of period) | sigma without mismatch (% of period) |
-|---|---|---|---|---|
-| ff_n40C_1v80 | 0.749 | 126.1 | 0.252 | 0.172 |
-| ff_n40C_1v62 | 0.781 | 120.9 | 0.188 | 0.117 |
-| ss_n40C_1v62 | 0.893 | 121.4 | 0.120 | 0.046 |
+| term | ss_125C_1v62, de6551d | ss_n40C_1v62, de6551d | ss_n40C_1v62, 3a20e9e |
+|---|---|---|---|
+| lock vctrl (V) | 0.7509 | 0.8602 | not kept |
+| nominal worst | 0.207 | 0.415 | 0.214 |
+| floor pulse against its DC average | 0.157 | 0.115 | 0.110 |
+| rise and fall imbalance on odd taps | +0.002 | -0.303 | -0.092 |
+| front dummy's stage 1 excess | +0.130 | -0.051 | -0.051 |
+| load dummy's stage 16 excess | -0.033 | -0.082 | -0.089 |
+| starve_n, stage edge | 0.0281 | 0.0507 | 0.0594 |
+| starve_p, stage edge | 0.0213 | 0.0234 | 0.0316 |
+| inverter, stage edge (largest tap) | 0.1553 (0.969) | 0.1473 (1.023) | 0.1476 (not kept) |
+| load_cap, stage edge | 0.0044 | 0.0047 | 0.0062 |
+| buffer, stage edge (s_buffer) | 0.1537 (0.1087) | 0.1446 (0.1022) | 0.7385 (0.522) |
+| bias, stage edge (largest tap) | 0.0281 (0.0523) | 0.0574 (0.065) | 0.1182 (0.1305) |
+| every group, stage edge (largest tap) | 0.2187 (1.203) | 0.2187 (1.312) | not kept |
+| s_edge | 0.1593 | 0.1576 | 0.1622 |
+| random, 2.5 sqrt(32 s_edge² + 2 s_buffer²) | 2.286 | 2.258 | 2.944 |
+| predicted worst of 40 (with the bias term) | 2.493 (2.497) | 2.672 (2.678) | 3.160 (3.178) |
+| sign-off, worst of 40 samples | 3.17 | 3.15 | 3.05 |
+| floor current (uA) | 19.42 | 14.42 | not kept |
+| vbn, vbp (V) | 0.8107, 0.6412 | 0.8789, 0.3617 | not kept |
 
-The spread is at most 0.252 % of the period, at ff_n40C_1v80, inside the 0.3 % rule at all three corners. Without
-the mismatch models the stages still differ by 0.172 % there, so part of the spread is systematic. The floor's
-charge arrives as a pulse once a period, which would give stages that switch at different times within the period
-different currents; this cause has not been isolated by a run. The tap error of the lock bench will judge the two
-together.
+Before the redraw the tap buffer came first: 0.52 % of the period for one buffer, strongly one-sided, about 0.8 to
+1.35 % on a tap's falling edge (the buffer's input rising on the slow ramp of the stage node) against 0.25 % on its
+rising edge. A buffer three times as wide cut it by about 5, and its rise and fall asymmetry against the stage's ramp,
+32 ps at ss_125C_1v62 and -34 ps at ff_n40C_1v80 with the narrow buffer, gave most of the odd taps' systematic error.
+Now the inverters come first, whose switching thresholds have a sigma of 8 to 9 mV (below). The prediction falls
+below the sign-off's worst by 0.5 to 0.7 % of the period. With every group on, the largest sigma of one tap edge
+is 1.2 to 1.3 %, and 2.5 times that is 3.0 to 3.3 %, near the worst of 40 samples; the formula spreads s_edge evenly
+over 32 stage edges, while the tap edges are not equally spread.
+
+The device mismatch table is generated by `python -m bandspread.studies.device_mismatch` from 40 copies of each
+geometry in one deck, at the starving currents of the lock (`doc/device_mismatch_sky130.md`, commit de6551d). At
+ss_n40C_1v62 a starving nfet of 2 × 8 / 0.3 um gives 1.78 % of drain current and one of 2 × 8 / 1 um 0.52 %; the
+inverter's threshold has a sigma of 8.15 mV and the tap buffer's 10.38 mV, against 6.31 and 4.05 mV at two and four
+times its width. `tests/test_device_mismatch.py` holds the threshold and current reads on hand-built cases.
+
+The mismatch probe of earlier releases (`bandspread.mismatch_probe`, the stage spread after 20 periods) is retired,
+because the budget reads the same spread group by group on the locked line. Its figures on the line of commit
+0cecdd0, taken before the decks set `wnflag` and before merged fingers carried `mult` (Extraction), were a stage
+spread of 0.252, 0.188 and 0.120 % of the period at ff_n40C_1v80, ff_n40C_1v62 and ss_n40C_1v62 over 8 samples.
 
 ### Layout
 
@@ -272,10 +339,11 @@ buffer, wholly inside the n-well, with its top plate on `out`. The bias's four f
 
 | cell | size (um) | area (um²) | drc | lvs | pex |
 |---|---|---|---|---|---|
-| delay_stage | 7.50 × 13.64 | 102.26 | pass | pass | pass |
-| delay_bias | 11.55 × 21.72 | 250.87 | pass | pass | pass |
+| delay_stage | 7.50 × 14.18 | 106.35 | pass | pass | pass |
+| delay_bias | 11.55 × 22.265 | 257.16 | pass | pass | pass |
 
-Figures from `signoff run signoff/delay_line_sky130.toml --only drc,lvs` at commit 8e31c32.
+Figures from `signoff run signoff/delay_line_sky130.toml --only drc,lvs` at commit de6551d; pex passed in the
+whole sign-off run at the same commit.
 
 The stage is drawn for resistance (commit 8e31c32). The inverter has two fingers, which share their drain column
 and put their sources on both sides of it; both source columns are strapped on metal 1 over every contact and joined
@@ -288,8 +356,9 @@ the range. A metal 1 strap on the inverter's drain column was tried and left out
 and made the RC fast end 44 ps slower (1.806 against 1.761 ns, runs of 10 periods at the top at ss_n40C_1v62).
 
 The stage node of the line is this stage's `out` joined to the next stage's `in`. In the extracted stage
-(`make wiring`, commit 8e31c32) `out` and `in` carry 3.122 fF of wiring together, besides the load capacitor. The
-schematic studies carry 3.2 fF on every stage node, and `make wiring` fails if the drawn stage exceeds it.
+(`make wiring`, commit de6551d) `out` carries 2.144 fF of wiring and `in` 0.842 fF, 2.986 fF together besides the
+load capacitor, within the 3.2 fF allowance by 0.214 fF; 0.156 fF of it lies between `out` and `in`. The schematic
+studies carry 3.2 fF on every stage node, and `make wiring` fails if the drawn stage exceeds it.
 
 ### Whole line
 
@@ -319,9 +388,9 @@ isolated guard ring primitive.
 
 | cell | size (um) | area (um²) | drc | lvs | pex |
 |---|---|---|---|---|---|
-| delay_line | 131.61 × 21.72 | 2858.57 | pass | pass | pass |
+| delay_line | 131.61 × 22.265 | 2930.3 | pass | pass | pass |
 
-Figures from `signoff run signoff/delay_line_sky130.toml --only drc,lvs` at commit 8e31c32. The area meets the
+Figures from `signoff run signoff/delay_line_sky130.toml --only drc,lvs` at commit de6551d. The area meets the
 4000 um² row but not the plan's target of 2000 um². The bias is 21.7 um tall, because its floor row and capacitors
 sit under the rows that it shares with the stages; the band about 7.8 um tall under the 18 stages holds the `vss`
 plate.
@@ -335,7 +404,10 @@ The picture is drawn by KLayout with the kit's layer colours (`make picture`, wh
 
 The sign-off simulates the line as Magic extracts it with C only, with each group of fingers that share their four
 nets, width and length written once with `m` (`make extracted`, `bandspread/netlist/fingers.py`). Magic writes every
-finger as a device of its own, 560 of them, and the merged netlist holds 125 devices. The merged netlist is the
+finger as a device of its own, 560 of them, and the merged netlist holds 125 devices. Since commit c86b476 each
+merged device carries the kit's `mult` beside `m`, because the kit's models divide a device's mismatch by the
+square root of `mult`; before, a merged device of eight fingers took the mismatch of one (Mismatch of the whole
+line). The merged netlist is the
 configuration's `extracted` netlist, which `signoff` requires to match the schematic and to hold at least half of
 Magic's capacitance, and which it simulates. `tests/test_fingers.py` holds the merge against the fingers on an
 inverter of four fingers.
@@ -450,7 +522,7 @@ The lock search starts from its corner's row of `benches/lock_start.csv`, the me
 partner whose delay differs from it by more than four lock residuals, and steps along their slope. Later steps take
 the slope of the latest two points that differ by as much, and interpolate once the lock is bracketed. `make
 lock-table` writes the table from a full search of up to ten control voltages at every corner on the extracted
-line (commit a12352d). Mismatch samples start from their corner's row.
+line (commit de6551d, 3 min 45 s wall and 7.0 CPU minutes). Mismatch samples start from their corner's row.
 
 The maximum time step comes from `benches/step_study.sh`, which runs the lock bench at one fixed control voltage
 with each step. At ss_n40C_1v62 and 0.8676 V on the extracted line (commit b365bd9):
@@ -487,84 +559,102 @@ deck of the same kind agreed with the lock bench within 0.046 % on all 32 tap er
 
 ### Sign-off
 
-    signoff run signoff/delay_line_sky130.toml    # commit 3459379, in .ci/run
+    signoff run signoff/delay_line_sky130.toml    # commit de6551d, in .ci/run
 
-The sign-off simulates the merged C extraction (Extraction). The line on RC is judged by the runs in Sizing and
-Extraction, which no CI run repeats.
+The sign-off simulates the merged C extraction (Extraction). The line on RC is judged by the range and lock runs in
+Sizing, which no CI run repeats.
 
 | row | limit | worst figure | corner | result |
 |---|---|---|---|---|
-| delay_fast | at most 1.7 ns | 1.484 ns | ss_n40C_1v62 | met |
-| delay_slow | at least 2.3 ns | 2.367 ns | tt_125C_1v80 | met |
-| tap_error | at most 2.0 % | 1.603 % | ff_n40C_1v80 | met |
-| tap_error_mismatch | at most 2.0 %, every one of 40 samples | 4.722 % | ss_125C_1v62, sample 32 | missed, pending |
-| duty | 47 to 53 % | 47.72 % | ff_n40C_1v80 | met |
-| supply_current | at most 1.0 mA | 0.573 mA | ff_125C_1v80 | met |
-| area | at most 4000 um² | 2858.6 um² | | met |
+| delay_fast | at most 1.7 ns | 1.465 ns | ss_n40C_1v62 | met |
+| delay_slow | at least 2.3 ns | 2.491 ns | tt_125C_1v80 | met |
+| tap_error | at most 2.0 % | 0.977 % | ff_n40C_1v80 | met |
+| tap_error_mismatch | at most 2.0 %, every one of 40 samples | 3.172 % | ss_125C_1v62, sample 12 | missed, pending |
+| duty | 47 to 53 % | 48.46 % | ff_n40C_1v80 | met |
+| supply_current | at most 1.0 mA | 0.683 mA | ff_125C_1v80 | met |
+| area | at most 4000 um² | 2930.3 um² | | met |
 | jitter | at most 3.0 ps | | | not built, pending |
-| tap_error_mismatch_ff (stretch) | at most 2.0 %, every one of 40 samples | 7.470 % | ff_n40C_1v80, sample 24 | missed |
-| delay_slow_below_two_periods (stretch) | at most 4.0 ns | 4.340 ns | ss_n40C_1v62 | missed |
+| tap_error_mismatch_ff (stretch) | at most 2.0 %, every one of 40 samples | 3.487 % | ff_n40C_1v80, sample 4 | missed |
+| delay_slow_below_two_periods (stretch) | at most 4.0 ns | 4.251 ns | ss_n40C_1v62 | missed |
 
 | corner | fast (ns) | slow (ns) | tap error, worst (%) | duty (%) | supply (mA) |
 |---|---|---|---|---|---|
-| tt_n40C_1v80 | 0.905 | 2.778 | 0.88 | 48.6 to 49.9 | 0.509 |
-| tt_n40C_1v62 | 1.160 | 3.492 | 0.78 | 49.1 to 49.6 | 0.472 |
-| tt_125C_1v80 | 0.952 | 2.367 | 0.49 | 49.8 to 50.6 | 0.551 |
-| tt_125C_1v62 | 1.138 | 2.678 | 0.59 | 50.0 to 50.7 | 0.486 |
-| ss_n40C_1v80 | 1.130 | 3.002 | 0.34 | 49.4 to 50.3 | 0.552 |
-| ss_n40C_1v62 | 1.484 | 4.340 | 0.20 | 49.2 to 50.7 | 0.520 |
-| ss_125C_1v80 | 1.176 | 2.502 | 1.43 | 50.7 to 51.6 | 0.570 |
-| ss_125C_1v62 | 1.420 | 2.928 | 1.34 | 50.8 to 51.7 | 0.523 |
-| ff_n40C_1v80 | 0.744 | 2.626 | 1.60 | 47.7 to 49.7 | 0.482 |
-| ff_n40C_1v62 | 0.930 | 3.189 | 1.39 | 48.1 to 49.2 | 0.436 |
-| ff_125C_1v80 | 0.790 | 2.430 | 1.06 | 48.6 to 50.1 | 0.573 |
-| ff_125C_1v62 | 0.931 | 2.606 | 0.73 | 49.1 to 49.9 | 0.481 |
+| tt_n40C_1v80 | 0.921 | 2.860 | 0.86 | 48.8 to 49.9 | 0.548 |
+| tt_n40C_1v62 | 1.178 | 3.551 | 0.70 | 49.2 to 49.8 | 0.505 |
+| tt_125C_1v80 | 0.978 | 2.491 | 0.51 | 49.2 to 50.3 | 0.621 |
+| tt_125C_1v62 | 1.166 | 2.788 | 0.26 | 49.4 to 50.4 | 0.534 |
+| ss_n40C_1v80 | 1.121 | 2.974 | 0.76 | 49.0 to 50.0 | 0.579 |
+| ss_n40C_1v62 | 1.465 | 4.251 | 0.41 | 49.0 to 50.5 | 0.542 |
+| ss_125C_1v80 | 1.176 | 2.523 | 0.36 | 49.3 to 50.5 | 0.614 |
+| ss_125C_1v62 | 1.417 | 2.934 | 0.19 | 49.5 to 50.5 | 0.556 |
+| ff_n40C_1v80 | 0.778 | 2.822 | 0.98 | 48.5 to 50.0 | 0.534 |
+| ff_n40C_1v62 | 0.970 | 3.393 | 0.76 | 48.9 to 49.7 | 0.479 |
+| ff_125C_1v80 | 0.832 | 2.658 | 0.85 | 48.8 to 50.3 | 0.683 |
+| ff_125C_1v62 | 0.979 | 2.821 | 0.46 | 49.2 to 50.3 | 0.553 |
 
-The slow end at tt_125C_1v80, 2.367 ns, meets the row but not the sizing rule of 2.415 ns; the stage of commit
-8e31c32 is lighter and faster at the bottom than the one before (2.481 ns at commit a12352d). The jitter row waits
-for its bench.
+The slow end at tt_125C_1v80, 2.491 ns, meets the row and the sizing rule of 2.415 ns; the wider tap buffer and the
+smaller load capacitor of commit de6551d moved it from 2.367 ns. The jitter row waits for its bench.
 
 | fault | patch | caught by |
 |---|---|---|
-| `half_starving_nfet` | stage 9 drawn and netlisted with a starving nfet of half the width | `spec:tap_error`, 10.82 % at ff_n40C_1v80 |
+| `half_starving_nfet` | stage 9 drawn and netlisted with a starving nfet of half the width | `spec:tap_error`, 10.00 % at ss_n40C_1v80 |
 | `short_taps` | taps 4 and 5 joined by metal 2 along the top edge | `lvs`, tap4 and tap5 shorted |
 | `cut_well_spacing` | the n-well join between stages 8 and 9 left out | `drc`, nwell.2a |
 
 `no_guard_ring` comes with the guard ring part of the layout check.
 
-The run took 37.6 CPU minutes (36.1 user, 1.5 system) and 6 min 42 s of wall time, against a budget of 50. The
-132 lock runs of the specification took 1,718 s of ngspice CPU, 13.0 s and 48.2 periods each on the mean and 91
-periods at most; the 12 range runs took 116 s, 36.5 periods each on the mean and 41 at most. On the reduced RC
-netlist a lock run took 77 to 165 s (Sizing), about eight times as much, so the run on RC would take about 4 CPU
-hours.
+The run took 70.1 CPU minutes (68.6 user, 1.6 system) and 10 min 17 s of wall time in this session, against a
+budget of 50 CPU minutes, which it misses. The 132 lock runs of the specification took 3,333 s of ngspice CPU,
+25.2 s and 47.4 periods each on the mean and 92 periods at most; the 12 range runs took 259 s, 36.6 periods each
+on the mean and 41 at most. The same run with `-j 4` took 66.7 CPU minutes and 19 min 55 s, and a run of the same
+netlist in the session before took 35.9 CPU minutes and 5 min 29 s with the same periods, 12.5 s of ngspice CPU a
+lock run. The periods are fixed by the seeds; the CPU a period is the machine's, and one lock run alone took 8.8 s
+and 11.9 s at two times of this session. At 0.5 s a period the run does not fit its budget; at 0.26 s it does. On
+the full RC netlist the twelve nominal lock runs of Sizing took 495 to 1,009 s of ngspice CPU, 738 s and 56
+periods on the mean, about 25 times as much a period as on C, so the sign-off's 132 lock runs on RC would take
+about 27 CPU hours on this machine.
 
 ### Mismatch of the whole line
 
 `tap_error_mismatch` runs the lock bench on 40 samples at each SS low-supply corner, and the stretch row
-`tap_error_mismatch_ff` on 40 more at ff_n40C_1v80, where the mismatch probe found the largest stage spread. Every
-sample locks.
+`tap_error_mismatch_ff` on 40 more at ff_n40C_1v80. Every sample locks in every run below.
 
-| corner | samples over 2 % | median of each sample's worst (%) | worst (%) |
+| line | ss_n40C_1v62, over 2 % | worst (%) | ss_125C_1v62, over 2 % | worst (%) | ff_n40C_1v80, over 2 % | worst (%) |
+|---|---|---|---|---|---|---|
+| 3459379, stage drawn for resistance | 28 of 40 | 4.28 | 40 of 40 | 4.72 | 39 of 40 | 7.47 |
+| c86b476, merged fingers carry `mult` | 13 of 40 | 3.05 | 40 of 40 | 4.12 | 37 of 40 | 4.85 |
+| de6551d, buffer three times as wide, load capacitor at half area | 4 of 40 | 3.154 | 3 of 40 | 3.172 | 14 of 40 | 3.487 |
+
+Figures of `signoff run signoff/delay_line_sky130.toml` at each commit. At de6551d the samples over 2 % are 4, 12,
+25 and 29 at ss_n40C_1v62 and 12, 25 and 29 at ss_125C_1v62, the worst sample 12 at both; at ff_n40C_1v80 the worst
+is sample 4.
+
+Until commit c86b476 the merged netlist wrote a device of eight fingers with `m=8` alone, and the sky130 models,
+which divide mismatch by sqrt(l w mult), gave it the mismatch of one finger, about 2.8 times too much. The merged
+device now carries `mult` beside `m` (Extraction). `tests/test_fingers.py` holds the two against a second
+simulation: 40 copies of a starving device of 8 fingers at ss_mm and 125 °C give a drain current sigma of 3.41 % as
+fingers, 4.08 % merged with `mult` and 11.5 % with `m` alone (`tests/cases/fingers_starving.spice`).
+
+The sizes then came from the tap error budget (Mismatch). Three attempts at the random part:
+
+| attempt | change | figures | why it falls short |
 |---|---|---|---|
-| ss_n40C_1v62 | 28 of 40 | 2.43 | 4.28 |
-| ss_125C_1v62 | 40 of 40 | 3.11 | 4.72 |
-| ff_n40C_1v80 | 39 of 40 | 3.62 | 7.47 |
+| 1 | tap buffer three times as wide, load capacitor at half area (commit de6551d) | 4 and 3 of 40 over at the SS low-supply corners, worst 3.17 %; random part 2.26 to 2.29 % in the budget; RC fast end 1.655 ns | the inverters' spread stays, 0.15 % per stage edge against about 0.07 % for a random part of 1.1 % |
+| 2 | inverter 1.5 times as wide; the same with the floor 1.5 and 2 times; the inverter 1.5 and 2 times as wide with the load capacitor back at 1.5 um | fast end 1.275 ns at ss_n40C_1v62 on C; at the bottom of that corner the range bench finds a tap that missed or added an edge; the floor twice as large takes the slow end at tt_125C_1v80 to 2.19 ns; with the full capacitor ss_n40C_1v62 gives no slow figure and tt_125C_1v80 reads 3.39 ns | the larger internal nodes share charge with the stage node at the bottom of the range, where the pulses are lost |
+| 3 | inverter 0.25 um long, with two load capacitor sizes | fast end 2.62 and 2.96 ns at ss_n40C_1v62 on C | a long inverter passes the starved current slowly; the fast end goes far past 1.7 ns |
 
-Figures of the sign-off run at commit 3459379; at commit a12352d they were 25, 40 and 35 samples over 2 %, with worst
-figures of 4.99, 5.08 and 6.33 %.
+Attempts 2 and 3 changed the devices' sizes in the merged C netlist of commit de6551d, with the wiring as drawn
+(session decks, not committed), and ran the range bench on them. By area, an inverter stage edge of 0.07 % needs
+about five times the inverter's gate area. A wider inverter adds gate load and internal node capacitance, which the
+fast end on RC cannot carry (1.655 ns against the 1.615 ns rule, Sizing) and which loses pulses at the bottom of the
+range. The next step is the internal node as shared diffusion, the starving device and the inverter finger in one
+active strip, which cuts both the internal node's capacitance and its contact resistance, and then a longer or wider
+inverter.
 
-The row is missed by a wide margin. The mismatch probe's stage spread, 0.12 to 0.25 % of the period, taken before
-the decks set `wnflag` (Sizing), would give a worst tap error near 1 %, so the probe does not describe the extracted
-line, and the cause has not been isolated by a run. At commit a12352d the figures of the worst sample, ss_125C_1v62
-sample 9, read as
-a pulse width that walks along the line: its duty rises from 51.4 % at tap 0 to 56.4 % at tap 16, and the error of
-the falling edges of the late even taps grows (3.20, 2.00 and 5.08 % at taps 12, 14 and 16), as it would if the
-rise and fall delays of each stage differed at random. That points at the starving pfets and nfets, which set the
-two edges apart, rather than at the tap buffers, whose offsets would not grow along the line. Larger starving
-devices cost gate capacitance on `vbn` and `vbp`, which slows the bias further (Settling), and stage node load,
-which the fast end and the slow end's window must then be sized for again. The duty of the taps, which the specification does not judge
-under mismatch, ranges from 45.6 to 56.4 % over the samples at ss_n40C_1v62 (commit 64d0269, the first sign-off
-run of the line). The row stays in `signoff/pending` with these figures.
+The systematic part misses its 0.6 % rule as well: the nominal tap error of the sign-off reaches 0.98 % at
+ff_n40C_1v80, 0.86 % at tt_n40C_1v80, 0.85 % at ff_125C_1v80 and 0.70 to 0.76 % at ss_n40C_1v80, ff_n40C_1v62 and
+tt_n40C_1v62. At ss_n40C_1v62 the budget puts -0.30 % of it on the rise and fall imbalance of the odd taps. The row
+stays in `signoff/pending` with the figures of commit de6551d.
 
 ## SG13G2
 
@@ -699,6 +789,9 @@ settles within the 200 periods of the study. The range bench must read settled e
 
 ### Mismatch
 
+The mismatch probe is retired (SKY130, Mismatch); its figures below stand as the run at commit c013418, and the
+tap error budget comes to SG13G2 with the lock bench.
+
     python -m bandspread.mismatch_probe --kit sg13g2 --seeds 1,2,3,4,5,6,7,8 --jobs 8 ff_n40C_1v20:0.389 ff_125C_1v20:0.256 ss_n40C_1v08:0.590 ss_125C_1v08:0.475 tt_125C_1v20:0.333    # commit c013418
 
     python -m bandspread.mismatch_probe --kit sg13g2 --nominal --seeds 1 --jobs 5 (the same points)    # commit c013418
@@ -727,5 +820,9 @@ check's MIM test does not run on SG13G2.
 | delay_stage | 9.20 × 22.92 | 210.86 | pass | pass | pass |
 | delay_bias | 10.69 × 36.06 | 385.43 | pass | pass | pass |
 
-Figures from `signoff run signoff/delay_line_sg13g2.toml` at commit 0e27194. In the extracted stage (`make wiring`,
-the same commit) `out` carries 2.253 fF and `in` 0.703 fF of wiring, 2.956 fF together, and the studies carry 3.0 fF.
+Figures from `signoff run signoff/delay_line_sg13g2.toml` at commit 0e27194; drc and lvs run again at commit
+de6551d (`--only drc,lvs`) with the same sizes. In the extracted stage (`make wiring`, commit 0e27194) `out` carried
+2.253 fF and `in` 0.703 fF of wiring, 2.956 fF together, and the studies carry 3.0 fF. Since the stage was drawn
+for resistance (commit 8e31c32) `out` carries 2.330 fF and `in` 0.716 fF, 3.046 fF together (`make wiring`,
+commit de6551d), and `make wiring` fails on SG13G2: the drawn stage is over the allowance of the schematic studies
+by 0.046 fF. Neither the studies nor the stage has been changed for it, and CI does not run `make wiring`.
