@@ -380,10 +380,10 @@ Line review
        ngspice CPU a period against 6 s unreduced and 0.24 s on C, and a lock run 77 to 165 s, so the lock runs of
        the sign-off would take about 4 CPU hours against 50 minutes; the sign-off still simulates the C extraction.
        The twelve nominal lock runs on the full RC netlist at commit de6551d took 738 s of ngspice CPU each on the
-       mean (delay line datasheet, Sizing), and the sign-off on C took 70.1 CPU minutes in one session and 35.9 in
-       the session before, with the same periods (delay line datasheet, Sign-off).
-     - open: the sign-off is not on RC, the reduction fails its check, and the sign-off on C misses its 50 CPU
-       minutes on a machine at 0.5 s a period
+       mean (delay line datasheet, Sizing), and the sign-off on C took 35.9 CPU minutes in ``.ci/run`` at commit
+       b6a9789 and 70.1 on a machine twice as slow a period, with the same periods (delay line datasheet, Sign-off).
+     - open: the sign-off is not on RC, the reduction fails its check, and the sign-off on C meets its 50 CPU
+       minutes at 0.26 s a period and misses it at 0.5 s
    * - LR-5
      - The drawn SG13G2 stage is 9.20 × 22.92 um and the bias 10.69 × 36.06 um. In one row with the bias setting
        the height the line is about 164 × 36 um, 5,928 um² against 4000 um², and about 3,700 um² with the bias at

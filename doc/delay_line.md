@@ -603,16 +603,19 @@ smaller load capacitor of commit de6551d moved it from 2.367 ns. The jitter row 
 
 `no_guard_ring` comes with the guard ring part of the layout check.
 
-The run took 70.1 CPU minutes (68.6 user, 1.6 system) and 10 min 17 s of wall time in this session, against a
-budget of 50 CPU minutes, which it misses. The 132 lock runs of the specification took 3,333 s of ngspice CPU,
-25.2 s and 47.4 periods each on the mean and 92 periods at most; the 12 range runs took 259 s, 36.6 periods each
-on the mean and 41 at most. The same run with `-j 4` took 66.7 CPU minutes and 19 min 55 s, and a run of the same
-netlist in the session before took 35.9 CPU minutes and 5 min 29 s with the same periods, 12.5 s of ngspice CPU a
-lock run. The periods are fixed by the seeds; the CPU a period is the machine's, and one lock run alone took 8.8 s
-and 11.9 s at two times of this session. At 0.5 s a period the run does not fit its budget; at 0.26 s it does. On
+| run | commit | wall | CPU (min) | against 50 |
+|---|---|---|---|---|
+| `.ci/run` on a clean clone, empty HOME | b6a9789 | 5 min 42 s | 35.9 (34.4 user, 1.5 system) | met |
+| `signoff run signoff/delay_line_sky130.toml` | de6551d | 10 min 17 s | 70.1 (68.6 user, 1.6 system) | missed |
+| the same with `-j 4` | de6551d | 19 min 55 s | 66.7 | missed |
+
+The three runs simulate the same periods, fixed by the seeds: the 132 lock runs of the specification take 47.4
+periods each on the mean and 92 at most, the 12 range runs 36.6 on the mean and 41 at most. The CPU a period is
+the machine's: the two slow runs were made on a machine where one lock run alone took 8.8 s and 11.9 s and a lock
+run in the sign-off 25.2 s of ngspice CPU, about 0.5 s a period; at 0.26 s a period the run fits its budget. On
 the full RC netlist the twelve nominal lock runs of Sizing took 495 to 1,009 s of ngspice CPU, 738 s and 56
 periods on the mean, about 25 times as much a period as on C, so the sign-off's 132 lock runs on RC would take
-about 27 CPU hours on this machine.
+about 27 CPU hours.
 
 ### Mismatch of the whole line
 
