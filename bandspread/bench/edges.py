@@ -106,19 +106,21 @@ def settled(delays, residual, first=0, runs=1):
     return None
 
 
-def tap_errors(table, rows, period):
-    """Magnitude of (t_k - t_0) - k T/16 in % of the period, for k = 1..16, the greater over `rows`."""
+def deviations(table, rows, period):
+    """(t_k - t_0) - k T/16 in % of the period, for k = 1..16, one line for each of `rows`."""
     chosen = table[list(rows)]
     ideal = np.arange(1, TAPS) * period / STAGES
-    errors = (chosen[:, 1:] - chosen[:, :1]) - ideal
-    return np.max(np.abs(errors), axis=0) / period * 100
+    return ((chosen[:, 1:] - chosen[:, :1]) - ideal) / period * 100
+
+
+def tap_errors(table, rows, period):
+    """Magnitude of the deviation of every tap, the greater over `rows`."""
+    return np.max(np.abs(deviations(table, rows, period)), axis=0)
 
 
 def signed_errors(table, rows, period):
-    """(t_k - t_0) - k T/16 in % of the period, for k = 1..16, the mean over `rows`."""
-    chosen = table[list(rows)]
-    ideal = np.arange(1, TAPS) * period / STAGES
-    return np.mean((chosen[:, 1:] - chosen[:, :1]) - ideal, axis=0) / period * 100
+    """Deviation of every tap with its sign, the mean over `rows`."""
+    return np.mean(deviations(table, rows, period), axis=0)
 
 
 def duty(rises, falls, start, stop):

@@ -74,10 +74,15 @@ def corner_settings():
     for key in ("header", "netlist"):
         if not found[key].is_file():
             raise BenchError(f"no {key} file {found[key]}")
-    found["period"] = 1 / found["fclk"]
-    found["low"] = found["ctrl_margin"]
-    found["high"] = found["vdd"] - found["ctrl_margin"]
-    return found
+    return with_control_range(found)
+
+
+def with_control_range(settings):
+    """The settings with the clock period and the control range that vdd, fclk and ctrl_margin give."""
+    settings["period"] = 1 / settings["fclk"]
+    settings["low"] = settings["ctrl_margin"]
+    settings["high"] = settings["vdd"] - settings["ctrl_margin"]
+    return settings
 
 
 def line_body(path=LINE):

@@ -133,11 +133,7 @@ def with_probe(text):
     index = fields.index(DUMP_NET, 1)
     fields[index] = f"{DUMP_NET}_probe"
     lines[number] = " ".join(fields)
-    ends = [n for n, line in enumerate(lines) if line.lower().startswith(".ends")]
-    if not ends:
-        raise BudgetError("the netlist has no .ends")
-    lines.insert(ends[-1], f"{PROBE} {DUMP_NET}_probe {DUMP_NET} 0")
-    return "\n".join(lines) + "\n"
+    return before_ends(lines, f"{PROBE} {DUMP_NET}_probe {DUMP_NET} 0")
 
 
 def with_dc_floor(text, current):
@@ -151,10 +147,15 @@ def with_dc_floor(text, current):
         if fields and fields[0][0] in "XxCcRr" and FLOOR_NET in fields[1:]:
             continue
         lines.append(line)
+    return before_ends(lines, f"ifloor vdd {DUMP_NET} dc {current:.6e}")
+
+
+def before_ends(lines, added):
+    """The netlist text with `added` as the last line of its last subcircuit."""
     ends = [n for n, line in enumerate(lines) if line.lower().startswith(".ends")]
     if not ends:
         raise BudgetError("the netlist has no .ends")
-    lines.insert(ends[-1], f"ifloor vdd {DUMP_NET} dc {current:.6e}")
+    lines.insert(ends[-1], added)
     return "\n".join(lines) + "\n"
 
 
@@ -172,12 +173,10 @@ def run(kit, corner, netlist, seed, mismatch, extra, workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "header.spice").write_text(header(kit, dict(corner, mismatch=mismatch), seed))
     (workdir / "netlist.spice").write_text(netlist)
-    settings = {"corner": corner["name"], "dir": workdir, "header": workdir / "header.spice",
-                "netlist": workdir / "netlist.spice", "vdd": corner["vdd"], "fclk": corner["params"]["fclk"],
-                "ctrl_margin": corner["params"]["ctrl_margin"]}
-    settings["period"] = 1 / settings["fclk"]
-    settings["low"] = settings["ctrl_margin"]
-    settings["high"] = settings["vdd"] - settings["ctrl_margin"]
+    settings = bench.with_control_range({"corner": corner["name"], "dir": workdir, "header": workdir / "header.spice",
+                                         "netlist": workdir / "netlist.spice", "vdd": corner["vdd"],
+                                         "fclk": corner["params"]["fclk"],
+                                         "ctrl_margin": corner["params"]["ctrl_margin"]})
     deck = workdir / "lock.sp"
     deck.write_text(bench.run_deck(settings, "delay line tap budget"))
     spice = bench.Ngspice(deck, workdir)
@@ -255,7 +254,8 @@ def systematic_terms(nominal, dc):
         for path in range(len(SENSES)):
             falling = (k % 2 == 1) == (path == 0)
             values.append(edges[path, k - 1] - np.mean(falls if falling else rises))
-        return worst(values)[0] * np.sign(values[worst(values)[1]])
+        magnitude, index = worst(values)
+        return magnitude * np.sign(values[index])
 
     floor = errors - np.concatenate([dc["signed"][sense] for sense in SENSES])
     nominal_worst, where = worst(errors)
