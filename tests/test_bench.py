@@ -361,3 +361,86 @@ def test_settled_needs_every_one_of_its_successive_agreements():
     assert edges.settled(delays, TOLERANCE, runs=2) == 6
     assert edges.settled(delays, TOLERANCE, first=3, runs=2) == 6
     assert edges.settled(delays[:6], TOLERANCE, runs=2) is None
+
+
+# the lock on both edges of tap 16
+
+def imbalanced_edges(stage, skew, periods=4):
+    """Edges of a line whose odd stages fall in stage - skew and rise in stage + skew, even stages taking stage both
+    ways, so tap 16 is 16 stage - 8 skew after a rising edge of tap 0 and 16 stage + 8 skew after a falling one."""
+    taps = []
+    for k in range(edges.TAPS):
+        odd = (k + 1) // 2
+        from_rise = np.array([0.2e-9 + n * PERIOD + k * stage - odd * skew for n in range(periods)])
+        from_fall = np.array([1.2e-9 + n * PERIOD + k * stage + odd * skew for n in range(periods)])
+        taps.append({"rise": from_rise, "fall": from_fall} if k % 2 == 0 else {"rise": from_fall, "fall": from_rise})
+    return taps
+
+
+def lock_data(taps):
+    time = np.linspace(0, 10e-9, 101)
+    return {"edges": taps, "table": edges.paired(taps, PERIOD), "time": time, "supply": np.full(101, -0.5e-3)}
+
+
+@pytest.mark.parametrize("skew, rise, fall", [(1.25e-12, -0.5, 0.5), (-1.25e-12, 0.5, -0.5)])
+def test_lock_target_splits_the_imbalance_between_the_edges(skew, rise, fall):
+    # 125 ps stages with odd stages 1.25 ps apart: tap 16 at 1990 and 2010 ps (or 2010 and 1990), D = 20 ps
+    table = edges.paired(imbalanced_edges(125e-12, skew), PERIOD)
+    assert edges.lock_delays(table) == pytest.approx(np.full(4, PERIOD), abs=1e-16)
+    assert edges.rising_delays(table) == pytest.approx(np.full(4, PERIOD - 16 * skew / 2), abs=1e-16)
+    result = bench.measure(lock_data(imbalanced_edges(125e-12, skew)), {"period": PERIOD}, [1, 2])
+    assert result["residual"] == pytest.approx(0, abs=1e-16)
+    assert result["signed"]["rise"][-1] == pytest.approx(rise)
+    assert result["signed"]["fall"][-1] == pytest.approx(fall)
+    assert result["errors"]["rise"][-1] == pytest.approx(0.5) and result["errors"]["fall"][-1] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("skew", [2.5e-12, -2.5e-12])
+def test_lock_search_on_both_edges_puts_tap_16_at_half_the_imbalance(skew):
+    # the stage delay follows the case curve; D = 16 skew = 40 ps, 2 % of the period, and the lock residual 0.1 %
+    delay = curve()
+
+    def table(v):
+        return edges.paired(imbalanced_edges(delay(v) / edges.STAGES, skew), PERIOD)
+
+    found = lock_search.search(lambda v: edges.lock_delays(table(v))[-1], 0.845, -9e-9, 0.2, 1.42, PERIOD,
+                               TOLERANCE, 5)
+    assert found.locked
+    half = 16 * skew / 2 / PERIOD * 100
+    signed = {sense: edges.signed_errors(table(found.control)[sense], [1, 2], PERIOD) for sense in edges.SENSES}
+    assert signed["rise"][-1] == pytest.approx(-half, abs=0.1)
+    assert signed["fall"][-1] == pytest.approx(half, abs=0.1)
+
+    rising = lock_search.search(lambda v: edges.rising_delays(table(v))[-1], 0.845, -9e-9, 0.2, 1.42, PERIOD,
+                                TOLERANCE, 5)
+    fall = edges.signed_errors(table(rising.control)["fall"], [1, 2], PERIOD)[-1]
+    assert rising.locked and fall == pytest.approx(2 * half, abs=0.1)
+
+
+def test_lock_without_falling_edges_of_tap_16_fails():
+    taps = imbalanced_edges(125e-12, 1.25e-12)
+    del taps[16]["fall"]
+    with pytest.raises(EdgeError, match="tap 16 has no fall edges"):
+        edges.paired(taps, PERIOD)
+    taps[16]["fall"] = np.array([])
+    with pytest.raises(EdgeError, match="has not reached tap 16"):
+        bench.measure(lock_data(taps), {"period": PERIOD}, [1, 2])
+    with pytest.raises(EdgeError, match="no fall edges"):
+        edges.lock_delays({"rise": edges.paired(imbalanced_edges(125e-12, 0), PERIOD)["rise"]})
+
+
+def test_lock_with_falling_edges_of_tap_16_one_short_fails():
+    taps = imbalanced_edges(125e-12, 1.25e-12)
+    taps[16]["fall"] = taps[16]["fall"][:-1]
+    assert len(edges.lock_delays(edges.paired(taps, PERIOD))) == 3
+    assert bench.measure(lock_data(taps), {"period": PERIOD}, [1, 2])["residual"] == pytest.approx(0, abs=1e-16)
+    with pytest.raises(EdgeError, match="edge 4 of tap 0 has not reached tap 16"):
+        bench.measure(lock_data(taps), {"period": PERIOD}, [2, 3])
+
+
+def test_lock_prints_the_signed_error_of_both_tap_16_edges(capsys):
+    result = bench.measure(lock_data(imbalanced_edges(125e-12, 1.25e-12)), {"period": PERIOD}, [1, 2])
+    bench.show_lock(result, 0.85)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if "tap16" in line)
+    assert float(printed["tap16_rise_pct"]) == pytest.approx(-0.5)
+    assert float(printed["tap16_fall_pct"]) == pytest.approx(0.5)

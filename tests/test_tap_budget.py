@@ -20,9 +20,9 @@ def run_of(rise, fall, locked=True):
 
 
 def test_prediction_of_a_hand_worked_case():
-    # 0.5 + 2.5 sqrt(32 * 0.1^2 + 2 * 0.2^2) = 0.5 + 2.5 sqrt(0.4)
-    assert tap_budget.predicted(0.5, 0.1, 0.2) == pytest.approx(0.5 + 2.5 * math.sqrt(0.4))
-    assert tap_budget.predicted(0.5, 0.1, 0.2, 0.3) == pytest.approx(0.5 + 2.5 * math.sqrt(0.49))
+    # 0.5 + 2.5 sqrt(8 * 0.1^2 + 2 * 0.2^2) = 0.5 + 2.5 sqrt(0.16) = 1.5, and with a common 0.3, 0.5 + 2.5 * 0.5
+    assert tap_budget.predicted(0.5, 0.1, 0.2) == pytest.approx(1.5)
+    assert tap_budget.predicted(0.5, 0.1, 0.2, 0.3) == pytest.approx(1.75)
 
 
 @pytest.mark.parametrize("terms", [(-0.1, 0.1, 0.1), (0.1, float("nan"), 0.1), (0.1, 0.1, float("inf"))])

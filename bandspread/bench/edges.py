@@ -79,6 +79,9 @@ def paired(edges, period):
         raise EdgeError(f"{len(edges)} taps where the line has {TAPS}")
     result = {}
     for sense in SENSES:
+        missing = [k for k in range(TAPS) if tap_sense(k, sense) not in edges[k]]
+        if missing:
+            raise EdgeError(f"tap {missing[0]} has no {tap_sense(missing[0], sense)} edges")
         columns = [np.asarray(edges[k][tap_sense(k, sense)], float) for k in range(TAPS)]
         count = min(len(column) for column in columns)
         table = np.array([column[:count] for column in columns]).T.reshape(count, TAPS)
@@ -94,6 +97,21 @@ def paired(edges, period):
 
 def line_delays(table):
     return table[:, STAGES] - table[:, 0]
+
+
+def rising_delays(table):
+    """Tap 0 to tap 16 delay of every rising edge of tap 0."""
+    return line_delays(table["rise"])
+
+
+def lock_delays(table):
+    """Mean of the rising-edge and falling-edge delays from tap 0 to tap 16, each against the tap 0 edge of its own
+    sense, for every row that both senses have reached."""
+    missing = [sense for sense in SENSES if sense not in table]
+    if missing:
+        raise EdgeError(f"no {missing[0]} edges in the table")
+    rows = min(len(table[sense]) for sense in SENSES)
+    return (line_delays(table["rise"][:rows]) + line_delays(table["fall"][:rows])) / 2
 
 
 def settled(delays, residual, first=0, runs=1):

@@ -85,6 +85,13 @@ def with_control_range(settings):
     return settings
 
 
+def corner_run(corner, workdir, header, netlist):
+    """Settings of a corner of the limits tables for a run outside signoff, in `workdir`."""
+    return with_control_range({"corner": corner["name"], "dir": Path(workdir), "header": Path(header),
+                               "netlist": Path(netlist), "vdd": corner["vdd"], "fclk": corner["params"]["fclk"],
+                               "ctrl_margin": corner["params"]["ctrl_margin"]})
+
+
 def line_body(path=LINE):
     """The test circuit without its title line and closing .end."""
     if not path.is_file():
@@ -205,18 +212,18 @@ class Transient:
         return found
 
 
-def settle(transient, since, limit, look=FIRST_LOOK):
-    """Run until successive line delays launched after `since` agree as AGREEMENTS and AGREEMENT ask; the data and
-    the row, or None at the limit."""
+def settle(transient, since, limit, look=FIRST_LOOK, target=edges.rising_delays):
+    """Run until successive delays of `target` launched after `since` agree as AGREEMENTS and AGREEMENT ask; the
+    data and the row, or None at the limit."""
     residual = AGREEMENT * transient.period
     periods = since / transient.period + look
     while True:
         more = transient.run_to(min(periods, limit))
         data = transient.read()
-        rise = data["table"]["rise"]
-        after = np.flatnonzero(rise[:, 0] > since + QUIET * transient.period)
-        index = edges.settled(edges.line_delays(rise), residual, first=after[0] + 1, runs=AGREEMENTS) \
-            if len(after) else None
+        delays = target(data["table"])
+        launched = data["table"]["rise"][:len(delays), 0]
+        after = np.flatnonzero(launched > since + QUIET * transient.period)
+        index = edges.settled(delays, residual, first=after[0] + 1, runs=AGREEMENTS) if len(after) else None
         if index is not None:
             return data, index
         if not more or periods >= limit:
@@ -224,9 +231,9 @@ def settle(transient, since, limit, look=FIRST_LOOK):
         periods += 1
 
 
-def settle_and_measure(transient, settings, since, limit):
+def settle_and_measure(transient, settings, since, limit, target=edges.lock_delays):
     """Settle after `since`, then run until two more periods have reached tap 16 on both edges."""
-    found = settle(transient, since, limit)
+    found = settle(transient, since, limit, target=target)
     if found is None:
         return None
     data, index = found
@@ -235,7 +242,7 @@ def settle_and_measure(transient, settings, since, limit):
     while True:
         table = data["table"]
         if all(len(table[sense]) > rows[-1] + 1 for sense in edges.SENSES):
-            return measure(data, settings, rows)
+            return measure(data, settings, rows, target)
         periods += 1
         if periods > limit:
             return None
@@ -243,10 +250,13 @@ def settle_and_measure(transient, settings, since, limit):
         data = transient.read()
 
 
-def measure(data, settings, rows):
+def measure(data, settings, rows, target=edges.lock_delays):
     period = settings["period"]
     rise = data["table"]["rise"]
-    delays = edges.line_delays(rise)[rows]
+    delays = target(data["table"])
+    if len(delays) <= rows[-1]:
+        raise EdgeError(f"edge {rows[-1] + 1} of tap 0 has not reached tap 16 on every edge that the lock judges")
+    delays = delays[rows]
     errors = {sense: edges.tap_errors(data["table"][sense], rows, period) for sense in edges.SENSES}
     duties = []
     for k in range(TAPS):
@@ -269,11 +279,15 @@ def top_of_range(transient):
     if found is None:
         return None
     data, index = found
-    return edges.line_delays(data["table"]["rise"])[index]
+    return edges.rising_delays(data["table"])[index]
 
 
-def lock(settings, spice, max_step, start=None, count=LOCK_TRANSIENTS, extra=()):
-    """The lock search, each control voltage set on the one running transient once the one before is measured."""
+def lock(settings, spice, max_step, start=None, count=LOCK_TRANSIENTS, extra=(), target=edges.lock_delays):
+    """The lock search, each control voltage set on the one running transient once the one before is measured.
+
+    The search holds `target` to one period, by default the mean of the two tap 16 delays, where the loop's
+    detector of both edges settles.
+    """
     period = settings["period"]
     if start is None:
         control, slope = start_point(start_row(START_TABLE, settings["corner"]), period)
@@ -289,7 +303,7 @@ def lock(settings, spice, max_step, start=None, count=LOCK_TRANSIENTS, extra=())
         since = transient.time
         transient.alter(value)
         steps["count"] += 1
-        result = settle_and_measure(transient, settings, since, since / period + LOCK_PERIODS)
+        result = settle_and_measure(transient, settings, since, since / period + LOCK_PERIODS, target)
         if result is None:
             note(f"control {steps['count']} at {value:.6f} V: not settled within {LOCK_PERIODS} periods")
             return None
@@ -300,6 +314,26 @@ def lock(settings, spice, max_step, start=None, count=LOCK_TRANSIENTS, extra=())
 
     found = search(run, control, slope, settings["low"], settings["high"], period, RESIDUAL * period, count)
     return found, measured, {"transients": steps["count"], "periods": transient.periods}
+
+
+def signed_lock(settings, title, extra=(), target=edges.lock_delays):
+    """One lock search in the settings' folder: the control, the periods and the signed error of every tap edge at
+    the lock with the extra vectors' means, or the reason why it did not lock."""
+    deck = settings["dir"] / "lock.sp"
+    deck.write_text(run_deck(settings, title))
+    spice = Ngspice(deck, settings["dir"])
+    try:
+        found, measured, used = lock(settings, spice, MAX_STEP, extra=extra, target=target)
+    finally:
+        spice.close()
+    if not found.locked:
+        return {"locked": False, "reason": found.reason}
+    result = measured[found.control]
+    if result["residual"] > RESIDUAL * settings["period"]:
+        return {"locked": False, "reason": f"the residual of the measured periods is {result['residual'] * 1e12:.2f} ps"}
+    return {"locked": True, "control": found.control, "periods": used["periods"],
+            "signed": {sense: [float(x) for x in result["signed"][sense]] for sense in edges.SENSES},
+            "means": {name: float(value) for name, value in result["means"].items()}}
 
 
 def range_bench(settings, spice, max_step):
@@ -327,7 +361,7 @@ def range_bench(settings, spice, max_step):
     if not edges.full_swing(data["time"], data["taps"][STAGES], stop - SWING_PERIODS * period, stop, settings["vdd"]):
         note(f"tap 16 does not swing to within {edges.SWING_SHARE:.0%} of each rail in the last {SWING_PERIODS} periods")
         return figures, transient.periods
-    figures["delay_slow_ns"] = edges.line_delays(data["table"]["rise"])[index] * 1e9
+    figures["delay_slow_ns"] = edges.rising_delays(data["table"])[index] * 1e9
     return figures, transient.periods
 
 
@@ -346,6 +380,8 @@ def show_lock(result, control):
     for value in result["duty"]:
         show("duty_pct", value)
     show("idd_ma", result["idd"] * 1e3)
+    for sense in edges.SENSES:
+        show(f"tap16_{sense}_pct", result["signed"][sense][-1])
     show("lock_residual_ps", result["residual"] * 1e12)
     show("vctrl_lock", control)
 

@@ -29,9 +29,10 @@ GROUPS = ("starve_n", "starve_p", "inverter", "load_cap", "buffer", "bias")
 # the groups whose mismatch each stage carries on its own; the bias moves every stage at once
 STAGE_GROUPS = ("starve_n", "starve_p", "inverter", "load_cap")
 SILENT = "1e12"
-# worst of 40 samples, in sigma, and the edges that add up on the falling edge of tap 16 and between two buffers
+# worst of 40 samples, in sigma; the lock on both edges leaves each edge of tap 16 half the walk of 32 stage edges,
+# a sigma of sqrt(8) edges, and tap error is read between two buffers
 SPREAD = 2.5
-EDGES = 32
+EDGES = 8
 BUFFERS = 2
 
 FLOOR_NET = "xbias_fx"
@@ -173,23 +174,8 @@ def run(kit, corner, netlist, seed, mismatch, extra, workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "header.spice").write_text(header(kit, dict(corner, mismatch=mismatch), seed))
     (workdir / "netlist.spice").write_text(netlist)
-    settings = bench.with_control_range({"corner": corner["name"], "dir": workdir, "header": workdir / "header.spice",
-                                         "netlist": workdir / "netlist.spice", "vdd": corner["vdd"],
-                                         "fclk": corner["params"]["fclk"],
-                                         "ctrl_margin": corner["params"]["ctrl_margin"]})
-    deck = workdir / "lock.sp"
-    deck.write_text(bench.run_deck(settings, "delay line tap budget"))
-    spice = bench.Ngspice(deck, workdir)
-    try:
-        found, measured, used = bench.lock(settings, spice, bench.MAX_STEP, extra=extra)
-    finally:
-        spice.close()
-    if not found.locked or measured[found.control]["residual"] > bench.RESIDUAL * settings["period"]:
-        return {"seed": seed, "locked": False, "reason": getattr(found, "reason", "residual")}
-    result = measured[found.control]
-    return {"seed": seed, "locked": True, "control": found.control, "periods": used["periods"],
-            "signed": {sense: [float(x) for x in result["signed"][sense]] for sense in SENSES},
-            "means": {name: float(value) for name, value in result["means"].items()}}
+    settings = bench.corner_run(corner, workdir, workdir / "header.spice", workdir / "netlist.spice")
+    return {"seed": seed, **bench.signed_lock(settings, "delay line tap budget", extra)}
 
 
 def stage_edges(signed):
