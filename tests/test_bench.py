@@ -444,3 +444,101 @@ def test_lock_prints_the_signed_error_of_both_tap_16_edges(capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if "tap16" in line)
     assert float(printed["tap16_rise_pct"]) == pytest.approx(-0.5)
     assert float(printed["tap16_fall_pct"]) == pytest.approx(0.5)
+
+
+# the start table's local partner
+
+def test_full_search_adds_a_partner_near_the_lock():
+    delay = curve()
+    spread = lock_search.NOISE * TOLERANCE
+    found = lock_search.search(delay, 0.81, None, 0.2, 1.42, PERIOD, TOLERANCE, 10, partner=True)
+    assert found.locked and found.points[-2][0] == found.control
+    near, near_delay = found.points[-1]
+    assert near > found.control and near_delay == pytest.approx(PERIOD - lock_search.PARTNER * spread, abs=TOLERANCE)
+    # the pair is local: both points within the partner's distance of the lock, the lock among them
+    pair = lock_search.bracket(found.points, PERIOD, spread)
+    assert found.control in [v for v, _ in pair]
+    assert all(abs(d - PERIOD) <= lock_search.PARTNER * spread + TOLERANCE for _, d in pair)
+
+
+def test_partner_gives_a_local_pair_where_the_search_locked_from_far_points():
+    # a straight line: the secant locks from two points 0.15 V apart, and only the partner lies near the lock
+    def delay(v):
+        return 2.3e-9 - 2e-9 * (v - 0.81)
+
+    spread = lock_search.NOISE * TOLERANCE
+    plain = lock_search.search(delay, 0.81, None, 0.2, 1.42, PERIOD, TOLERANCE, 10)
+    found = lock_search.search(delay, 0.81, None, 0.2, 1.42, PERIOD, TOLERANCE, 10, partner=True)
+    assert len(plain.points) == 3 and found.points[:-1] == plain.points
+    far = lock_search.bracket(plain.points, PERIOD, spread)
+    near = lock_search.bracket(found.points, PERIOD, spread)
+    assert max(abs(d - PERIOD) for _, d in far) > 0.1e-9
+    assert max(abs(d - PERIOD) for _, d in near) == pytest.approx(lock_search.PARTNER * spread)
+    plain = lock_search.search(delay, 0.81, None, 0.2, 1.42, PERIOD, TOLERANCE, 10)
+    assert plain.points == found.points[:-1]
+
+
+def test_partner_goes_the_other_way_at_the_top_of_the_range():
+    points = [(1.30, 2.3e-9), (1.40, 2.0e-9)]
+    spread = lock_search.NOISE * TOLERANCE
+    upward = lock_search.partner_control(points, None, 0.2, 1.42, PERIOD, spread)
+    assert upward == pytest.approx(1.40 + lock_search.PARTNER * spread / 3e-9)
+    downward = lock_search.partner_control(points, None, 0.2, 1.401, PERIOD, spread)
+    assert downward == pytest.approx(1.40 - lock_search.PARTNER * spread / 3e-9)
+    assert lock_search.partner_control([(1.40, 2.0e-9)], None, 0.2, 1.42, PERIOD, spread) is None
+
+
+def test_the_lock_steps_its_control_before_the_first_clock_edge():
+    pulse = next(line for line in bench.LINE.read_text().splitlines() if line.startswith("vclk"))
+    assert "{0.1 / fclk}" in pulse and 0 < bench.START_STEP < 0.1
+
+
+# a data file that grows between reads
+
+def grown(tmp_path, lines):
+    path = tmp_path / "taps.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def trapezoid_lines():
+    return (CASES / "taps_trapezoid.txt").read_text().splitlines()
+
+
+def test_rows_read_before_are_kept_and_only_new_rows_parsed(tmp_path):
+    lines = trapezoid_lines()
+    names = ["v(tap0)", "i(vdd)"]
+    path = grown(tmp_path, lines[:20])
+    reader = edges.Waveforms(path, names)
+    first = reader.read()
+    assert len(first["time"]) == 19
+    grown(tmp_path, lines)
+    later = reader.read()
+    fresh = edges.read_waveforms(CASES / "taps_trapezoid.txt", names)
+    for name in ("time", *names):
+        assert np.array_equal(later[name], fresh[name])
+    # a garbled row among those already read is not parsed again; the repeated last row is
+    grown(tmp_path, lines[:5] + ["garbled " * 3] + lines[6:] + lines[-1:])
+    with pytest.raises(EdgeError, match="time does not rise"):
+        reader.read()
+
+
+def test_a_file_whose_last_known_row_changed_is_read_whole(tmp_path):
+    lines = trapezoid_lines()
+    names = ["v(tap0)", "i(vdd)"]
+    reader = edges.Waveforms(grown(tmp_path, lines[:20]), names)
+    reader.read()
+    time, _, current = lines[19].split()
+    grown(tmp_path, lines[:19] + [f"{time} 9.99 {current}"] + lines[20:])
+    assert reader.read()["v(tap0)"][18] == pytest.approx(9.99)
+
+
+@pytest.mark.parametrize("added, message", [("1e-6 0.5", "fields"), ("1e-6 0.5 nan", "not finite"),
+                                            ("1e-6 0.5 abc", "not a number")])
+def test_garbled_new_rows_are_refused(tmp_path, added, message):
+    lines = trapezoid_lines()
+    reader = edges.Waveforms(grown(tmp_path, lines[:20]), ["v(tap0)", "i(vdd)"])
+    reader.read()
+    grown(tmp_path, lines + [added])
+    with pytest.raises(EdgeError, match=message):
+        reader.read()

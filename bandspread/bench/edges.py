@@ -17,33 +17,56 @@ class EdgeError(RuntimeError):
 
 def read_waveforms(path, names):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise EdgeError(f"no data file {path}")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise EdgeError(f"data file {path} is empty")
-    header = [name.lower() for name in lines[0].split()]
-    missing = [name for name in ("time", *names) if name.lower() not in header]
-    if missing:
-        raise EdgeError(f"data file {path} has no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise EdgeError(f"{path}, line {number}: {len(fields)} fields where the header names {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise EdgeError(f"{path}, line {number}: not a number in {line.strip()!r}") from None
-    if len(rows) < 2:
-        raise EdgeError(f"data file {path} holds fewer than two samples")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise EdgeError(f"data file {path} holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise EdgeError(f"data file {path}: time does not rise on every row")
-    return {name: data[:, header.index(name.lower())] for name in ("time", *names)}
+    return Waveforms(path, names).read()
+
+
+class Waveforms:
+    """A wrdata file that ngspice writes anew at every stop of one transient, read by name.
+
+    Rows already read are kept, and a later read parses only the rows after them, as long as the file still holds
+    the last of them unchanged; otherwise it reads the whole file again.
+    """
+
+    def __init__(self, path, names):
+        self.path = Path(path)
+        self.names = list(names)
+        self.header = None
+        self.last = None
+        self.data = np.empty((0, 0))
+
+    def read(self):
+        path = self.path
+        if not path.is_file():
+            raise EdgeError(f"no data file {path}")
+        lines = path.read_text().splitlines()
+        if not lines:
+            raise EdgeError(f"data file {path} is empty")
+        header = [name.lower() for name in lines[0].split()]
+        missing = [name for name in ("time", *self.names) if name.lower() not in header]
+        if missing:
+            raise EdgeError(f"data file {path} has no column {', '.join(missing)}")
+        known = len(self.data)
+        if header != self.header or not known or len(lines) <= known or lines[known] != self.last:
+            known = 0
+        rows = []
+        for number, line in enumerate(lines[1 + known:], start=2 + known):
+            fields = line.split()
+            if len(fields) != len(header):
+                raise EdgeError(f"{path}, line {number}: {len(fields)} fields where the header names {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise EdgeError(f"{path}, line {number}: not a number in {line.strip()!r}") from None
+        added = np.array(rows, dtype=float).reshape(len(rows), len(header))
+        if not np.all(np.isfinite(added)):
+            raise EdgeError(f"data file {path} holds a value that is not finite")
+        data = np.concatenate([self.data, added]) if known else added
+        if len(data) < 2:
+            raise EdgeError(f"data file {path} holds fewer than two samples")
+        if np.any(np.diff(data[max(known - 1, 0):, 0]) <= 0):
+            raise EdgeError(f"data file {path}: time does not rise on every row")
+        self.header, self.data, self.last = header, data, lines[len(data)]
+        return {name: data[:, header.index(name.lower())] for name in ("time", *self.names)}
 
 
 def crossings(time, values, level):

@@ -30,6 +30,8 @@ TOP_LOOK = 2
 TOP_PERIODS = 16
 BOTTOM_PERIODS = 80
 LOCK_PERIODS = 40
+# the lock's first control is set this far into the transient, in periods, before the clock's first edge at 0.1
+START_STEP = 0.05
 LOCK_TRANSIENTS = 5
 # the start table's search, from the middle of the range
 FULL_SEARCH = "BANDSPREAD_LOCK_SEARCH"
@@ -167,6 +169,7 @@ class Transient:
         self.started = False
         self.max_step = max_step
         self.data_file = spice.workdir / "taps.txt"
+        self.waveforms = edges.Waveforms(self.data_file, [f"v({n})" for n in TAP_NAMES] + [SUPPLY] + self.extra)
         spice.command(f"alterparam ctrl = {settings['high']:.6f}")
         spice.command("reset")
         spice.command("save " + " ".join([f"v({name})" for name in TAP_NAMES] + [SUPPLY] + self.extra))
@@ -202,9 +205,8 @@ class Transient:
     def read(self):
         if self.data_file.exists():
             self.data_file.unlink()
-        names = [f"v({n})" for n in TAP_NAMES] + [SUPPLY] + self.extra
-        self.spice.command(f"wrdata {self.data_file.name} " + " ".join(names))
-        data = edges.read_waveforms(self.data_file, names)
+        self.spice.command(f"wrdata {self.data_file.name} " + " ".join(self.waveforms.names))
+        data = self.waveforms.read()
         found = {"time": data["time"], "taps": [data[f"v({n})"] for n in TAP_NAMES], "supply": data[SUPPLY],
                  "extra": {name: data[name] for name in self.extra}}
         found["edges"] = [edges.crossings(found["time"], tap, self.vdd / 2) for tap in found["taps"]]
@@ -282,7 +284,8 @@ def top_of_range(transient):
     return edges.rising_delays(data["table"])[index]
 
 
-def lock(settings, spice, max_step, start=None, count=LOCK_TRANSIENTS, extra=(), target=edges.lock_delays):
+def lock(settings, spice, max_step, start=None, count=LOCK_TRANSIENTS, extra=(), target=edges.lock_delays,
+         partner=False):
     """The lock search, each control voltage set on the one running transient once the one before is measured.
 
     The search holds `target` to one period, by default the mean of the two tap 16 delays, where the loop's
@@ -293,9 +296,10 @@ def lock(settings, spice, max_step, start=None, count=LOCK_TRANSIENTS, extra=(),
         control, slope = start_point(start_row(START_TABLE, settings["corner"]), period)
     else:
         control, slope = start
-    transient = Transient(spice, settings, TOP_PERIODS + count * LOCK_PERIODS, max_step, extra)
-    if top_of_range(transient) is None:
-        raise BenchError(f"the line did not settle at the top of the range within {TOP_PERIODS} periods")
+    # the operating point stays at the top, where no pulse is lost, and the control steps to the start before the
+    # clock's first edge, since an alter before the first tran would move the operating point as well
+    transient = Transient(spice, settings, (count + partner) * LOCK_PERIODS, max_step, extra)
+    transient.run_to(START_STEP)
     measured = {}
     steps = {"count": 0}
 
@@ -312,7 +316,8 @@ def lock(settings, spice, max_step, start=None, count=LOCK_TRANSIENTS, extra=(),
         measured[value] = result
         return result["delay"]
 
-    found = search(run, control, slope, settings["low"], settings["high"], period, RESIDUAL * period, count)
+    found = search(run, control, slope, settings["low"], settings["high"], period, RESIDUAL * period, count,
+                   partner=partner)
     return found, measured, {"transients": steps["count"], "periods": transient.periods}
 
 
@@ -416,7 +421,7 @@ def main(argv=None):
             return 0
         if os.environ.get(FULL_SEARCH) == "full":
             start = ((settings["low"] + settings["high"]) / 2, None)
-            found, measured, used = lock(settings, spice, args.max_step, start, FULL_TRANSIENTS)
+            found, measured, used = lock(settings, spice, args.max_step, start, FULL_TRANSIENTS, partner=True)
             for name, value in zip(COLUMNS[1:], (x for point in bracket(found.points, settings["period"],
                                                                          NOISE * RESIDUAL * settings["period"])
                                                  for x in point)):

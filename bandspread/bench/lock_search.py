@@ -9,6 +9,9 @@ COLUMNS = ("corner", "vctrl_low", "delay_low_ns", "vctrl_high", "delay_high_ns")
 # settled delays at one control voltage differ by up to about the tolerance, so points closer in delay than
 # this many tolerances give no slope
 NOISE = 4
+# the start table's partner point lies this many times NOISE tolerances from the lock in delay, so that its slope is
+# the local one and not a chord to the search's first points
+PARTNER = 2
 
 
 class SearchError(RuntimeError):
@@ -75,8 +78,29 @@ def through(first, second, target):
     return v0 + (target - d0) * (v1 - v0) / (d1 - d0)
 
 
-def search(measure, start, slope, low, high, target, tolerance, count, step=None):
-    """Lock the line: measure(v) gives the settled line delay at v, or None when it did not settle."""
+def partner_control(points, slope, low, high, target, spread):
+    """A control voltage whose delay should lie PARTNER spreads from the target, along the latest slope, on the
+    faster side unless that leaves the range; None without a slope."""
+    last_v, last_d = points[-1]
+    for v, d in reversed(points[:-1]):
+        if abs(d - last_d) > spread and v != last_v:
+            slope = (last_d - d) / (last_v - v)
+            break
+    if slope is None or slope == 0 or not math.isfinite(slope):
+        return None
+    for sign in (-1, 1):
+        control = last_v + (target + sign * PARTNER * spread - last_d) / slope
+        if low <= control <= high:
+            return control
+    return None
+
+
+def search(measure, start, slope, low, high, target, tolerance, count, step=None, partner=False):
+    """Lock the line: measure(v) gives the settled line delay at v, or None when it did not settle.
+
+    With `partner`, a locked search measures one more control near the lock, so that the start table's pair gives the
+    local slope.
+    """
     step = (high - low) / 8 if step is None else step
     result = Search()
     control = clamp(start, low, high)
@@ -88,6 +112,11 @@ def search(measure, start, slope, low, high, target, tolerance, count, step=None
         result.points.append((control, delay))
         if abs(delay - target) <= tolerance:
             result.control, result.delay = control, delay
+            near = partner_control(result.points, slope, low, high, target, NOISE * tolerance) if partner else None
+            if near is not None:
+                found = measure(near)
+                if found is not None:
+                    result.points.append((near, found))
             return result
         following = next_control(result.points, slope, low, high, target, step, NOISE * tolerance)
         if following is None:
