@@ -3,7 +3,7 @@ Design review
 
 This table holds the results of the design reviews of the delay line and where each failing case stands in this
 project. The cases come from the design review of the first plan (DR), a second review of the plan and the
-specification (R2), the stage rework review (SR) and the line review (LR). Where the part that covers a case is not
+specification (R2), the stage rework review (SR), the line review (LR) and the edge and acceptance review (ER). Where the part that covers a case is not
 built yet, the row names that part with its pending row or open issue. Severity is high where a binding
 specification row, the CI budget or a sign-off verdict would be wrong or fail, medium where a figure could be wrong
 at some corners or a stretch row is lost, and low for accuracy, convenience or run time outside CI.
@@ -147,10 +147,10 @@ First review
      - The SKY130 starving devices get about four times the W·L, paid for from the margin of the fast end, and
        the 40-sample row is judged from the first issue on. They now have 4.8 um² (nfet) and 9.6 um² (pfet) of gate
        area.
-     - ``tap_error_mismatch``, 40 samples at each SS low-supply corner on the extracted line (delay line
-       datasheet, Mismatch of the whole line)
-     - missed, 5.078 % worst at ss_125C_1v62, with 25 of 40 samples over 2 % at ss_n40C_1v62 and 40 of 40 at
-       ss_125C_1v62. Carried by the pending row ``delay_line_sky130:spec:tap_error_mismatch`` and issue 17.
+     - ``tap_error_mismatch``, 40 samples at each SS low-supply corner on the extracted line, locked on both
+       edges of tap 16 (delay line datasheet, Mismatch of the whole line)
+     - met on SKY130 at commit e66b90d, 1.799 % worst (ss_n40C_1v62, sample 4) and 1.629 % at ss_125C_1v62, no
+       sample over 2 %. Not built yet on SG13G2.
    * - DR-12
      - xschem 3.4.7 writes the top cell as a commented ``**.subckt`` line unless ``top_is_subckt`` is set, so
        benches and LVS find no ``delay_line``.
@@ -186,12 +186,13 @@ Second review
        the period at ff_n40C_1v62 against 0.452 % at ss_n40C_1v62 with the first stage, and 0.252 % at
        ff_n40C_1v80 against 0.120 % at ss_n40C_1v62 with the present one.
      - medium
-     - On SKY130 the stretch row ``tap_error_mismatch_ff`` runs 40 samples at ff_n40C_1v80. It stays a stretch row
-       while the locked row is missed, since the pending list takes no new row. On SG13G2 the same is asked at
+     - On SKY130 the stretch row ``tap_error_mismatch_ff`` runs 40 samples at ff_n40C_1v80. It is a stretch row,
+       since the pending list takes no new row. On SG13G2 the same is asked at
        ff_125C_1v20, where the probe reads 0.183 %.
      - every SKY130 sign-off run prints ``tap_error_mismatch_ff`` (delay line datasheet, Sign-off). On SG13G2 not
        built yet: the lock bench (pending row ``delay_line_sg13g2:spec:tap_error_mismatch``).
-     - missed on SKY130, 6.325 % worst with 35 of 40 samples over 2 %. Not built yet on SG13G2.
+     - missed on SKY130, 2.339 % worst (sample 4) with 2 of 40 samples over 2 % at commit e66b90d. Not built yet
+       on SG13G2.
    * - R2-2
      - The jitter figure leaves out bias noise, which moves all stages together.
      - high
@@ -330,9 +331,9 @@ Line review
        (the device mismatch table) with ``tests/test_device_mismatch.py``; merged fingers carry ``mult``, with
        ``tests/test_fingers.py``; the sign-off's 40 samples at commit de6551d (delay line datasheet, Mismatch and
        Mismatch of the whole line)
-     - open: the budget is built and the tap buffer sized from it (4 and 3 of 40 samples over 2 %, worst 3.17 %);
-       the random part is 2.26 to 2.29 % against 1.1 %, set by the inverters, and the systematic part reaches
-       0.98 % at ff_n40C_1v80 against 0.6 %
+     - open: the budget is built and the tap buffer sized from it. With the lock on both edges the formula counts 8
+       stage edges (ER-W) and the random part is 1.23 to 1.25 % against 1.1 %, set by the inverters; the systematic
+       part reaches 0.96 % at ff_n40C_1v80 against 0.6 %. The row itself is met (1.799 % worst, commit e66b90d).
    * - LR-2
      - At ss_n40C_1v62 the SKY130 line reads 1.470 ns on C and 1.872 ns on RC against 1.7 ns (1.723 ns at
        ss_125C_1v62). With the internal nodes shorted it still reads 1.661 ns, over the 1.615 ns sizing rule, so
@@ -383,7 +384,9 @@ Line review
        mean (delay line datasheet, Sizing), and the sign-off on C took 35.9 CPU minutes in ``.ci/run`` at commit
        b6a9789 and 70.1 on a machine twice as slow a period, with the same periods (delay line datasheet, Sign-off).
      - open: the sign-off is not on RC, the reduction fails its check, and the sign-off on C meets its 50 CPU
-       minutes at 0.26 s a period and misses it at 0.5 s
+       minutes at 0.26 s a period and misses it at 0.5 s. At commit e66b90d a lock run takes 38.6 periods on the
+       mean (47.4 before), and the run took 51.0 CPU minutes at 0.45 to 0.48 s a period (delay line datasheet,
+       Sign-off).
    * - LR-5
      - The drawn SG13G2 stage is 9.20 × 22.92 um and the bias 10.69 × 36.06 um. In one row with the bias setting
        the height the line is about 164 × 36 um, 5,928 um² against 4000 um², and about 3,700 um² with the bias at
@@ -392,4 +395,83 @@ Line review
      - The bias is floorplanned to the height of the stage or folded beside the row, and the sizing study carries
        an area estimate of the line of each kit as a gate beside the supply current.
      - not built yet: the layout of the whole SG13G2 line (pending row ``delay_line_sg13g2:spec:area``)
+     - not built yet
+
+Edge and acceptance review
+--------------------------
+
+ER-W is the finding that opens this review: the walk of the rise and fall differences on the falling edge of tap 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 25 24 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - state
+   * - ER-W
+     - The stages invert, so the two edges of tap 16 differ by the sum D of the sixteen stages' rise and fall
+       differences. The lock held the rising edge of tap 16 to one period, so all of D lay on the falling edge, and
+       ``tap_error_mismatch`` read 3.154 and 3.172 % at the SS low-supply corners (commit b224752).
+     - high
+     - The lock holds the mean of the rising-edge and falling-edge delays of tap 16, each against the tap 0 edge of
+       its own sense, to one period, where the loop's detector of both edges settles, so each edge carries D/2. The
+       bench prints ``tap16_rise_pct`` and ``tap16_fall_pct``.
+     - ``tests/test_bench.py`` (tables of a known D of either sign, a search on both edges and on the rising edge,
+       falling edges missing or one short); ``python -m bandspread.studies.lock_edges`` on sample 4 at
+       ss_n40C_1v62, within 0.070 % of the first-order estimate from the rising-edge lock, with
+       ``tests/test_lock_edges.py``; ``signoff run signoff/delay_line_sky130.toml`` at commit e66b90d (delay line
+       datasheet, Benches and Mismatch of the whole line)
+     - covered on SKY130: 1.799 and 1.629 % worst, no sample over 2 %. Not built yet on SG13G2.
+   * - ER-1
+     - At ss_n40C_1v62 the fast end reads 1.465 ns on C and 1.655 ns on RC. A layout change that narrows the vss
+       plate or the vdd rail could take RC near 1.71 ns while C and CI pass, and a bench change moves every figure
+       without touching the layout.
+     - high
+     - ``make signoff-rc`` commits a record with a digest of the line's layout as built, and a check in
+       ``make test`` fails when the record does not match the build and no ``bandspread:rc_acceptance`` row is
+       pending.
+     - not built yet: ``make signoff-rc`` and the record check (pending row ``bandspread:rc_acceptance``)
+     - not built yet
+   * - ER-2
+     - With the lock on both edges ``tap_error_mismatch`` passes on C with 0.2 % to spare, so its pending row must
+       go, while C and RC differ by up to 0.11 % on the nominal worst tap error and by 11 to 17 % on the fast end.
+     - high
+     - The locked pending list holds ``bandspread:rc_acceptance``, narrowed to the configuration and row that the
+       RC record shows missed; the record check fails on a miss that is not listed and on a listed row that is met.
+     - not built yet: the record check. The pending row ``bandspread:rc_acceptance`` is listed whole, and
+       ``tap_error_mismatch``'s own row is gone since the row is met on C (1.799 %, commit e66b90d)
+     - not built yet
+   * - ER-3
+     - ``signoff`` passes the ``-D`` values into every fault copy, and the build of ``half_starving_nfet`` rebuilds
+       only the C netlist, so an RC run compares the old RC netlist with the patched schematic and fails a sound
+       line.
+     - high
+     - The fault's build target is a variable of the configuration, C by default, which ``make signoff-rc`` sets to
+       its RC extract-and-reduce target.
+     - not built yet: ``make signoff-rc`` (pending row ``bandspread:rc_acceptance``)
+     - not built yet
+   * - ER-4
+     - The duty cycle of tap 16 differs from tap 0's by D, which the lock on both edges does not split. A sample at
+       the 2 % tap error limit by D/2 alone has a duty of 46 %, and the duty row is judged at the plain corners only.
+     - medium
+     - A stretch row holds the duty on the 40 samples of ``tap_error_mismatch``, and the budget sizes the random
+       part of D so that 2.5 sigma of D plus the nominal duty offset stays within 3 %.
+     - the stretch row ``duty_mismatch`` in every SKY130 sign-off run; the duty of tap 16 against tap 0's plus D on
+       sample 4 at ss_n40C_1v62 (51.827 against 49.781 + 2.046 %) (delay line datasheet, Mismatch of the whole
+       line)
+     - missed on SKY130: 46.68 to 53.31 %, samples 4 and 12 at ss_n40C_1v62 and 12 at ss_125C_1v62 outside, where
+       D reaches 3.09 %; a sigma of D of about 0.8 % is needed against the stage edges' 0.9 %. Not built yet on
+       SG13G2.
+   * - ER-5
+     - A detector of both edges feeding one pump settles the mean error at -m (t_on + D/4). The pump's binding rows
+       allow m up to 40 %, and with D at 3.6 % and m at 22 % the tap error grows by 0.198 % of the period.
+     - medium
+     - The budget carries m D/4, the pump is designed for m of at most 5 % over its output range, and the loop of
+       the next release gets a binding mismatch limit.
+     - not built yet: the charge pump (pending rows ``charge_pump_sky130:*`` and ``charge_pump_sg13g2:*``); at
+       m = 5 % and the largest D of the SKY130 samples (3.09 %) the term is 0.039 % of the period
      - not built yet

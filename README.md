@@ -59,13 +59,14 @@ rather than gdstk.
 | `bandspread/netlist/spice.py` | SPICE numbers with their scale letters |
 | `bandspread/netlist/fingers.py` | the C-extracted line with each group of equal fingers as one device (`make extracted`), which the sign-off simulates |
 | `bandspread/netlist/reduce.py` | the RC-extracted line with equal fingers merged, rail resistors collapsed or opened as asked, and any group of resistors shorted (`make rc-extracted`) |
-| `bandspread/bench/line.py` | the `range` and `lock` command benches (`python3 -m bandspread.bench`), which drive one ngspice process in pipe mode |
+| `bandspread/bench/line.py` | the `range` and `lock` command benches (`python3 -m bandspread.bench`), which drive one ngspice process in pipe mode; the lock holds the mean of the two tap 16 delays to one period |
 | `bandspread/bench/edges.py` | crossings, edge pairing by edge number, settling, tap error, duty and supply current |
 | `bandspread/bench/lock_search.py` | the lock search and the start table's rows |
 | `bandspread/bench/lock_table.py` | the start table from a full search at every corner (`make lock-table`) |
 | `bandspread/studies/sizing.py` | the schematic sizing study over the specification's corners, on settled edges (`make sizing`) |
 | `bandspread/studies/floor_study.py` | floors of the bias at the bottom of the control range, the clocked floor and its alternatives |
 | `bandspread/studies/tap_budget.py` | the tap error budget of the extracted line at one corner: the systematic terms, one device group's mismatch at a time, and the predicted worst of 40 samples |
+| `bandspread/studies/lock_edges.py` | one sample of the sign-off locked on both edges of tap 16 and on the rising edge alone, the first held to a first-order estimate from the second |
 | `bandspread/studies/device_mismatch.py` | the device mismatch table of starving devices, inverter and tap buffer (`doc/device_mismatch_sky130.md`) |
 | `bandspread/studies/rc_line.py` | the shares of the RC line's resistance, and a reduced RC netlist held against the full one edge by edge (`make rc-shares`, `make rc-check`) |
 | `bandspread/studies/wiring.py` | wiring capacitance of the extracted stage against the sizing allowance (`make wiring`) |

@@ -272,9 +272,10 @@ at a time and give every other device a `mult` of 1e12, since the sky130 models 
 sqrt(l w mult) and use `mult` nowhere else. One seed draws the same numbers for every device whichever group is on,
 so the groups of one seed add up: the sum of the group runs stays within 0.04 % of the period of the run with every
 group on in the median and 0.23 % at most, against tap errors of about 1 %. The prediction of the worst of 40 samples
-is `systematic + 2.5 sqrt(32 s_edge² + 2 s_buffer²)`, with s_edge the stage groups' stage edge sigmas added in
-quadrature and s_buffer one tap buffer's; the falling edge of tap 16 passes 32 stage edges, and a tap error holds
-two buffers. `tests/test_tap_budget.py` holds the formula on a hand-worked case, the worst picks and the refusal of
+is `systematic + 2.5 sqrt(8 s_edge² + 2 s_buffer²)`, with s_edge the stage groups' stage edge sigmas added in
+quadrature and s_buffer one tap buffer's. The sum of the rise and fall differences of the 16 stages walks over 32
+stage edges, and the lock on both edges of tap 16 (Benches) leaves half of it on each edge, a sigma of sqrt(8)
+stage edges. A tap error holds two buffers. `tests/test_tap_budget.py` holds the formula on a hand-worked case, the worst picks and the refusal of
 missing and garbled runs.
 
     python -m bandspread.studies.tap_budget --corner ss_125C_1v62 --seeds 1-16,25,29 --every --jobs 4    # commit de6551d
@@ -303,11 +304,17 @@ another include than signoff's, which moves the draws, so the two agree only as 
 | bias, stage edge (largest tap) | 0.0281 (0.0523) | 0.0574 (0.065) | 0.1182 (0.1305) |
 | every group, stage edge (largest tap) | 0.2187 (1.203) | 0.2187 (1.312) | not kept |
 | s_edge | 0.1593 | 0.1576 | 0.1622 |
-| random, 2.5 sqrt(32 s_edge² + 2 s_buffer²) | 2.286 | 2.258 | 2.944 |
+| random, 2.5 sqrt(32 s_edge² + 2 s_buffer²), rising-edge lock | 2.286 | 2.258 | 2.944 |
 | predicted worst of 40 (with the bias term) | 2.493 (2.497) | 2.672 (2.678) | 3.160 (3.178) |
 | sign-off, worst of 40 samples | 3.17 | 3.15 | 3.05 |
 | floor current (uA) | 19.42 | 14.42 | not kept |
 | vbn, vbp (V) | 0.8107, 0.6412 | 0.8789, 0.3617 | not kept |
+
+These runs locked the rising edge of tap 16 alone, so the whole walk lay on its falling edge and the formula
+counted it on 32 stage edges. The study was not rerun after the lock moved to both edges (commit 1697fb5). With the
+same sigmas the random term is 1.251 % at ss_125C_1v62 and 1.226 % at ss_n40C_1v62, and with the nominal worst of
+the sign-off at commit 1697fb5 (0.185 and 0.362 %) the prediction is 1.436 and 1.588 % against the sign-off's
+worst of 1.629 and 1.800 % (Mismatch of the whole line), still about 0.2 % low.
 
 Before the redraw the tap buffer came first: 0.52 % of the period for one buffer, strongly one-sided, about 0.8 to
 1.35 % on a tap's falling edge (the buffer's input rising on the slow ramp of the stage node) against 0.25 % on its
@@ -486,18 +493,20 @@ Both benches are `command` benches of `signoff/delay_line_sky130.toml`, `python3
 `python3 -m bandspread.bench lock`. Each writes a deck from `benches/line.sp` (the line, an ideal 50 % clock at
 `{fclk}`, `{tap_load}` on every tap, `vctrl` from a parameter), with signoff's header and netlist, and drives one
 ngspice process in pipe mode, so the models load once. One transient runs in pieces: ngspice stops at a set time,
-the bench reads the taps with `wrdata`, and `alter` moves `vctrl` before the transient resumes. The transient starts
-from the operating point at the top of the range, because an operating point low in the range swallowed the first
-pulses on the schematic and spoiled the edge count. Neither bench names a kit. The test circuit solves with KLU
-(`.option klu`, commit 46c6783): on the merged C netlist of commit e3a0920 a run of 10 periods at the top at
-ss_n40C_1v62 gave the same tap 0 to tap 16 delay (1.47014 ns) with and without it, and on the RC netlist the same
-delay (1.87343 ns) in 53 s of ngspice CPU against 273 s.
+the bench reads the taps with `wrdata`, parsing only the rows added since its last read, and `alter` moves `vctrl`
+before the transient resumes. The transient starts from the operating point at the top of the range, because an
+operating point low in the range swallowed the first pulses on the schematic and spoiled the edge count. The lock
+bench steps `vctrl` to its first control 0.05 of a period into the transient, before the clock's first edge (commit
+e66b90d). An operating point at the first control itself lost the first edge at ff_n40C_1v80 on the same line.
+Neither bench names a kit. The test circuit solves with KLU (`.option klu`, commit 46c6783): on the merged C netlist
+of commit e3a0920 a run of 10 periods at the top at ss_n40C_1v62 gave the same tap 0 to tap 16 delay (1.47014 ns)
+with and without it, and on the RC netlist the same delay (1.87343 ns) in 53 s of ngspice CPU against 273 s.
 
 Edges are the crossings of half the supply. The n-th edge of tap k is paired with the n-th edge of tap 0 that it came
 from, counted from the start, odd taps inverted, and every stage must switch after the tap before it and within
 half a period of it, else the bench stops with an error rather than pair edges a period apart. The line counts as
-settled when the tap 0 to tap 16 delays of three successive periods agree within half the lock residual (0.05 % of
-the period), comparing only edges launched at least two periods after the last step of `vctrl`. The bias answers
+settled when the delays that the bench judges (the rising edges in the range bench, the lock target below in the lock
+bench) of three successive periods agree within half the lock residual (0.05 % of the period), comparing only edges launched at least two periods after the last step of `vctrl`. The bias answers
 a small step over a few periods, and the first periods after it agree only because it has not moved yet. Looser
 rules left drift as large as the residual, and the lock search then failed to meet 2 ps within four control
 voltages at some samples:
@@ -510,19 +519,31 @@ voltages at some samples:
 
 With the first rule and a 10 ps step (commit b365bd9 with the step changed) the nominal lock at ff_125C_1v80 failed as well.
 
+The lock holds the mean of the settled rising-edge and falling-edge delays of tap 16, each against the tap 0 edge of
+its own sense, to one period within the lock residual (commit 1697fb5). That is where the loop of the next release
+settles, whose detector compares each edge of tap 16 with the tap 0 edge of the same sense one period earlier and
+feeds one charge pump. The two edges of tap 16 differ by the sum D of the sixteen stages' rise and fall differences,
+and the lock puts them at -D/2 and +D/2 (printed as `tap16_rise_pct` and `tap16_fall_pct`), where a lock on the
+rising edge alone left all of D on the falling edge. `tests/test_bench.py` holds the target on tables of a known D
+of either sign and refuses a table whose falling edges of tap 16 are missing or one short.
+
 | bench | what it does | figures |
 |---|---|---|
 | `range` | settles at the top of the range, steps `vctrl` to the bottom and settles again; prints the bottom's delay only if tap 16 comes within 10 % of each rail between every two crossings in the last two periods | `delay_fast_ns`, `delay_slow_ns` |
-| `lock` | settles at the top, then at most five control voltages (four before commit 3459379), each settled and then measured over two more periods; every voltage clamped to the control range; no figure when the residual stays above 0.1 % of the period or the lock lies outside the range | `tap_error_pct` (32 values, magnitudes), `duty_pct` (17), `idd_ma`, `lock_residual_ps`, `vctrl_lock` |
+| `lock` | at most five control voltages (four before commit 3459379), each settled and then measured over two more periods; every voltage clamped to the control range; no figure when the residual stays above 0.1 % of the period or the lock lies outside the range | `tap_error_pct` (32 values, magnitudes), `duty_pct` (17), `idd_ma`, `tap16_rise_pct`, `tap16_fall_pct`, `lock_residual_ps`, `vctrl_lock`, `lock_controls`, `lock_periods` |
 
 Tap error is `(t_k - t_0) - k T/16` in % of the period for taps 1 to 16 and both edges of tap 0, the larger of the
 two measured periods. Duty and supply current are taken over the two measured periods, from the tap 0 edge on.
 
 The lock search starts from its corner's row of `benches/lock_start.csv`, the measured point nearest the lock and a
-partner whose delay differs from it by more than four lock residuals, and steps along their slope. Later steps take
-the slope of the latest two points that differ by as much, and interpolate once the lock is bracketed. `make
-lock-table` writes the table from a full search of up to ten control voltages at every corner on the extracted
-line (commit de6551d, 3 min 45 s wall and 7.0 CPU minutes). Mismatch samples start from their corner's row.
+partner whose delay differs from it by more than four lock residuals, and steps along their slope. Each delay in it
+is the lock target. Later steps take the slope of the latest two points that differ by as much, and interpolate once
+the lock is bracketed. `make lock-table` writes the table from a full search of up to ten control voltages at every
+corner on the extracted line, which then measures one more control about 16 ps of delay from the lock, so that the
+pair gives the local slope (commit e66b90d, 2 min 48 s wall and 11.3 CPU minutes with `LOCK_TABLE_FLAGS="--jobs
+6"`). Without it the partner could be one of the search's first points: at ff_n40C_1v80 it lay at 0.9 V and 0.977
+ns, a slope of -5.87 ns/V against -9.05 ns/V near the lock, so mismatch samples overshot and took a control more.
+Mismatch samples start from their corner's row.
 
 The maximum time step comes from `benches/step_study.sh`, which runs the lock bench at one fixed control voltage
 with each step. At ss_n40C_1v62 and 0.8676 V on the extracted line (commit b365bd9):
@@ -559,78 +580,127 @@ deck of the same kind agreed with the lock bench within 0.046 % on all 32 tap er
 
 ### Sign-off
 
-    signoff run signoff/delay_line_sky130.toml    # commit de6551d, in .ci/run
+    signoff run signoff/delay_line_sky130.toml    # commit e66b90d, in .ci/run
 
-The sign-off simulates the merged C extraction (Extraction). The line on RC is judged by the range and lock runs in
-Sizing, which no CI run repeats.
+The sign-off simulates the merged C extraction (Extraction) and locks on both edges of tap 16 (Benches). The line on
+RC is judged by the range and lock runs in Sizing, which no CI run repeats.
 
 | row | limit | worst figure | corner | result |
 |---|---|---|---|---|
 | delay_fast | at most 1.7 ns | 1.465 ns | ss_n40C_1v62 | met |
 | delay_slow | at least 2.3 ns | 2.491 ns | tt_125C_1v80 | met |
-| tap_error | at most 2.0 % | 0.977 % | ff_n40C_1v80 | met |
-| tap_error_mismatch | at most 2.0 %, every one of 40 samples | 3.172 % | ss_125C_1v62, sample 12 | missed, pending |
+| tap_error | at most 2.0 % | 0.970 % | ff_n40C_1v80 | met |
+| tap_error_mismatch | at most 2.0 %, every one of 40 samples | 1.799 % | ss_n40C_1v62, sample 4 | met |
 | duty | 47 to 53 % | 48.46 % | ff_n40C_1v80 | met |
 | supply_current | at most 1.0 mA | 0.683 mA | ff_125C_1v80 | met |
 | area | at most 4000 um² | 2930.3 um² | | met |
 | jitter | at most 3.0 ps | | | not built, pending |
-| tap_error_mismatch_ff (stretch) | at most 2.0 %, every one of 40 samples | 3.487 % | ff_n40C_1v80, sample 4 | missed |
+| tap_error_mismatch_ff (stretch) | at most 2.0 %, every one of 40 samples | 2.339 % | ff_n40C_1v80, sample 4 | missed |
+| duty_mismatch (stretch) | 47 to 53 %, every one of 40 samples | 46.68 % | ss_n40C_1v62, sample 12 | missed |
 | delay_slow_below_two_periods (stretch) | at most 4.0 ns | 4.251 ns | ss_n40C_1v62 | missed |
 
 | corner | fast (ns) | slow (ns) | tap error, worst (%) | duty (%) | supply (mA) |
 |---|---|---|---|---|---|
-| tt_n40C_1v80 | 0.921 | 2.860 | 0.86 | 48.8 to 49.9 | 0.548 |
-| tt_n40C_1v62 | 1.178 | 3.551 | 0.70 | 49.2 to 49.8 | 0.505 |
-| tt_125C_1v80 | 0.978 | 2.491 | 0.51 | 49.2 to 50.3 | 0.621 |
-| tt_125C_1v62 | 1.166 | 2.788 | 0.26 | 49.4 to 50.4 | 0.534 |
-| ss_n40C_1v80 | 1.121 | 2.974 | 0.76 | 49.0 to 50.0 | 0.579 |
-| ss_n40C_1v62 | 1.465 | 4.251 | 0.41 | 49.0 to 50.5 | 0.542 |
-| ss_125C_1v80 | 1.176 | 2.523 | 0.36 | 49.3 to 50.5 | 0.614 |
-| ss_125C_1v62 | 1.417 | 2.934 | 0.19 | 49.5 to 50.5 | 0.556 |
-| ff_n40C_1v80 | 0.778 | 2.822 | 0.98 | 48.5 to 50.0 | 0.534 |
+| tt_n40C_1v80 | 0.921 | 2.860 | 0.84 | 48.8 to 49.9 | 0.548 |
+| tt_n40C_1v62 | 1.178 | 3.551 | 0.68 | 49.2 to 49.8 | 0.505 |
+| tt_125C_1v80 | 0.978 | 2.491 | 0.50 | 49.2 to 50.2 | 0.621 |
+| tt_125C_1v62 | 1.166 | 2.788 | 0.26 | 49.4 to 50.3 | 0.534 |
+| ss_n40C_1v80 | 1.121 | 2.974 | 0.72 | 49.0 to 50.0 | 0.579 |
+| ss_n40C_1v62 | 1.465 | 4.251 | 0.36 | 49.0 to 50.5 | 0.542 |
+| ss_125C_1v80 | 1.176 | 2.523 | 0.32 | 49.3 to 50.5 | 0.614 |
+| ss_125C_1v62 | 1.417 | 2.934 | 0.18 | 49.5 to 50.5 | 0.556 |
+| ff_n40C_1v80 | 0.778 | 2.822 | 0.96 | 48.5 to 50.0 | 0.534 |
 | ff_n40C_1v62 | 0.970 | 3.393 | 0.76 | 48.9 to 49.7 | 0.479 |
-| ff_125C_1v80 | 0.832 | 2.658 | 0.85 | 48.8 to 50.3 | 0.683 |
-| ff_125C_1v62 | 0.979 | 2.821 | 0.46 | 49.2 to 50.3 | 0.553 |
+| ff_125C_1v80 | 0.832 | 2.658 | 0.90 | 48.8 to 50.2 | 0.683 |
+| ff_125C_1v62 | 0.979 | 2.821 | 0.44 | 49.2 to 50.3 | 0.553 |
 
-The slow end at tt_125C_1v80, 2.491 ns, meets the row and the sizing rule of 2.415 ns; the wider tap buffer and the
-smaller load capacitor of commit de6551d moved it from 2.367 ns. The jitter row waits for its bench.
+The range figures equal those of commit de6551d. The nominal worst tap error of each corner moved by 0.06 % of the
+period or less from the rising-edge lock's, because the nominal line's two tap 16 edges differ by 0.27 % at most
+(-0.211 and +0.063 % at ff_125C_1v80). The slow end at tt_125C_1v80 meets the row and the sizing rule of 2.415 ns. The jitter row
+waits for its bench.
 
 | fault | patch | caught by |
 |---|---|---|
-| `half_starving_nfet` | stage 9 drawn and netlisted with a starving nfet of half the width | `spec:tap_error`, 10.00 % at ss_n40C_1v80 |
+| `half_starving_nfet` | stage 9 drawn and netlisted with a starving nfet of half the width | `spec:tap_error`, 6.46 % at tt_n40C_1v80 |
 | `short_taps` | taps 4 and 5 joined by metal 2 along the top edge | `lvs`, tap4 and tap5 shorted |
 | `cut_well_spacing` | the n-well join between stages 8 and 9 left out | `drc`, nwell.2a |
 
-`no_guard_ring` comes with the guard ring part of the layout check.
+`no_guard_ring` comes with the guard ring part of the layout check. With the lock on both edges the halved nfet's
+error is shared by the two edges of tap 16, so the fault reads 6.46 % where the rising-edge lock read 10.00 %.
 
 | run | commit | wall | CPU (min) | against 50 |
 |---|---|---|---|---|
 | `.ci/run` on a clean clone, empty HOME | b6a9789 | 5 min 42 s | 35.9 (34.4 user, 1.5 system) | met |
 | `signoff run signoff/delay_line_sky130.toml` | de6551d | 10 min 17 s | 70.1 (68.6 user, 1.6 system) | missed |
 | the same with `-j 4` | de6551d | 19 min 55 s | 66.7 | missed |
+| `signoff run signoff/delay_line_sky130.toml`, lock on both edges | 1697fb5 | 10 min 7 s | 63.9 (62.5 user, 1.4 system) | missed |
+| the same, control stepped at the start, local start pair | e66b90d | 8 min 30 s | 51.0 (49.9 user, 1.2 system) | missed |
 
-The three runs simulate the same periods, fixed by the seeds: the 132 lock runs of the specification take 47.4
-periods each on the mean and 92 at most, the 12 range runs 36.6 on the mean and 41 at most. The CPU a period is
-the machine's: the two slow runs were made on a machine where one lock run alone took 8.8 s and 11.9 s and a lock
-run in the sign-off 25.2 s of ngspice CPU, about 0.5 s a period; at 0.26 s a period the run fits its budget. On
-the full RC netlist the twelve nominal lock runs of Sizing took 495 to 1,009 s of ngspice CPU, 738 s and 56
-periods on the mean, about 25 times as much a period as on C, so the sign-off's 132 lock runs on RC would take
-about 27 CPU hours.
+The lock on both edges left the periods as they were: the 132 lock runs of the specification took 46.6 periods each
+on the mean and 92 at most at commit 1697fb5, against 47.4 and 92 at de6551d. Commit e66b90d took them to 38.6 and
+74: the control steps to the lock search's start as the transient begins rather than after the line has settled at
+the top (about five periods a run), and the start table's local slope saves a control on many FF samples (2.70
+controls on the mean at ff_n40C_1v80 against 3.30). The CPU a period is the machine's. On the machine of these two
+runs a lock run took 0.45 to 0.48 s of ngspice CPU a period with eight runs at once and 0.37 s alone, against about
+0.26 s on the machine of the `.ci/run` at b6a9789. With `-j 4` a period cost 4 % less on the same 16 samples. The
+lock bench writes the taps with `wrdata` at every look, which on an 8,500-row transient costs 0.11 s a call.
 
 ### Mismatch of the whole line
 
 `tap_error_mismatch` runs the lock bench on 40 samples at each SS low-supply corner, and the stretch row
-`tap_error_mismatch_ff` on 40 more at ff_n40C_1v80. Every sample locks in every run below.
+`tap_error_mismatch_ff` on 40 more at ff_n40C_1v80. The stretch row `duty_mismatch` reads the duty cycle of every
+tap on the samples of `tap_error_mismatch`. Every sample locks in every run below. Up to commit de6551d the lock
+held the rising edge of tap 16 alone, so its falling edge carried the whole sum D of the stages' rise and fall
+differences; from commit 1697fb5 it holds the mean of both edges (Benches).
 
-| line | ss_n40C_1v62, over 2 % | worst (%) | ss_125C_1v62, over 2 % | worst (%) | ff_n40C_1v80, over 2 % | worst (%) |
-|---|---|---|---|---|---|---|
-| 3459379, stage drawn for resistance | 28 of 40 | 4.28 | 40 of 40 | 4.72 | 39 of 40 | 7.47 |
-| c86b476, merged fingers carry `mult` | 13 of 40 | 3.05 | 40 of 40 | 4.12 | 37 of 40 | 4.85 |
-| de6551d, buffer three times as wide, load capacitor at half area | 4 of 40 | 3.154 | 3 of 40 | 3.172 | 14 of 40 | 3.487 |
+| line | lock | ss_n40C_1v62, over 2 % | worst (%) | ss_125C_1v62, over 2 % | worst (%) | ff_n40C_1v80, over 2 % | worst (%) |
+|---|---|---|---|---|---|---|---|
+| 3459379, stage drawn for resistance | rising edge | 28 of 40 | 4.28 | 40 of 40 | 4.72 | 39 of 40 | 7.47 |
+| c86b476, merged fingers carry `mult` | rising edge | 13 of 40 | 3.05 | 40 of 40 | 4.12 | 37 of 40 | 4.85 |
+| de6551d, buffer three times as wide, load capacitor at half area | rising edge | 4 of 40 | 3.154 | 3 of 40 | 3.172 | 14 of 40 | 3.487 |
+| 1697fb5, the same line | both edges | 0 of 40 | 1.796 | 0 of 40 | 1.628 | 2 of 40 | 2.375 |
+| e66b90d, the same line | both edges | 0 of 40 | 1.799 | 0 of 40 | 1.629 | 2 of 40 | 2.339 |
 
-Figures of `signoff run signoff/delay_line_sky130.toml` at each commit. At de6551d the samples over 2 % are 4, 12,
-25 and 29 at ss_n40C_1v62 and 12, 25 and 29 at ss_125C_1v62, the worst sample 12 at both; at ff_n40C_1v80 the worst
-is sample 4.
+Figures of `signoff run signoff/delay_line_sky130.toml` at each commit. At de6551d the samples over 2 % were 4, 12,
+25 and 29 at ss_n40C_1v62 and 12, 25 and 29 at ss_125C_1v62, the worst sample 12 at both. At e66b90d the worst
+samples are 4 (1.799 %) and 12 (1.663 %) at ss_n40C_1v62, 29 (1.629 %) and 12 (1.611 %) at ss_125C_1v62, and 4
+(2.339 %) and 1 (2.099 %) at ff_n40C_1v80. Commit e66b90d changed where the search starts, not what it locks, so its
+figures differ from 1697fb5's by the lock residual.
+
+| corner, commit e66b90d | worst tap error (%) | tap 16 after a rising tap 0 (%) | after a falling tap 0 (%) | duty (%) | duty outside 47 to 53 % | lock periods, mean and most | controls, mean and most |
+|---|---|---|---|---|---|---|---|
+| ss_n40C_1v62 | 1.799, sample 4 | -1.454 to +1.154 | -1.255 to +1.546 | 46.68 to 53.25 | samples 4 and 12 | 35.2, 55 | 2.52, 4 |
+| ss_125C_1v62 | 1.629, sample 29 | -1.605 to +1.176 | -1.292 to +1.489 | 47.01 to 53.31 | sample 12 | 36.3, 60 | 2.25, 4 |
+| ff_n40C_1v80 | 2.339, sample 4 | -1.242 to +1.444 | -1.609 to +1.237 | 45.55 to 52.60 | samples 17, 25, 29 and 33 | 48.3, 74 | 2.70, 4 |
+
+The two edges of tap 16 now lie on either side of the lock, about D/2 each, and the worst tap error of a sample is
+about half its D plus the systematic error. The duty cycle does not split: tap 16 is high for D longer than tap 0
+(sample 4 at ss_n40C_1v62 reads -1.007 and +1.039 % on its tap 16 edges, D = 2.046 %, and a duty of 49.781 % on
+tap 0 and 51.827 % on tap 16), so the duty under mismatch spans 45.5 to 53.3 % with either lock, and the samples
+with the largest D miss the stretch row. At ss_n40C_1v62 and ss_125C_1v62, sample 12 has D of 3.00 and 3.09 %.
+Keeping the duty within 3 % takes a sigma of D under about 0.8 % of the period (2.5 sigma on top of a nominal duty
+offset of up to 1 %), where the line's stage edges give about 0.9 % (sqrt(32) times 0.159 %, Mismatch).
+
+The lock on both edges was held against a second simulation of one sample: `python -m bandspread.studies.lock_edges`
+locks a sample of the sign-off twice in folders of its own, from that run's header, cells and `.spiceinit`, once on
+both edges as the bench does and once on the rising edge of tap 16 alone. The first must repeat the bench's run of
+the sign-off (control within 1 uV, both tap 16 figures within 0.001 %). Moving the rising-edge lock until the mean
+of the two tap 16 errors is zero moves tap k by k/16 of that mean, to first order, and the lock on both edges must lie
+within 0.15 % of the period of that estimate on every tap edge. `tests/test_lock_edges.py` holds the estimate on a
+hand-worked case, a difference just inside and just past 0.15 %, the larger of two differences in both orders, and
+the refusal of garbled errors, a missing run file or `.spiceinit`, and a log without the bench's figures.
+
+    signoff run signoff/delay_line_sky130.toml                                                             # commit e66b90d
+    python -m bandspread.studies.lock_edges build/signoff/delay_line_sky130/spec/lock/ss_n40C_1v62_sample_4  # commit e66b90d
+
+| sample | rising-edge lock, worst (%) | estimate, worst (%) | lock on both edges, worst (%) | largest difference (%) |
+|---|---|---|---|---|
+| ss_n40C_1v62, sample 4 | 2.860, tap 15 after a falling tap 0 | 1.851 | 1.798 | 0.070, tap 15 after a rising tap 0 |
+| ss_125C_1v62, sample 12 (commit 1697fb5) | 3.169, tap 16 after a falling tap 0 | 1.573 | 1.616 | 0.113, tap 15 after a falling tap 0 |
+
+The worst figures are of the signed errors averaged over the two measured periods, where the sign-off prints the
+larger of the two, so they lie a little below the sign-off's (1.799 %). The two locks of one study took 31 s of wall
+time and 54 s of CPU.
 
 Until commit c86b476 the merged netlist wrote a device of eight fingers with `m=8` alone, and the sky130 models,
 which divide mismatch by sqrt(l w mult), gave it the mismatch of one finger, about 2.8 times too much. The merged
@@ -638,7 +708,8 @@ device now carries `mult` beside `m` (Extraction). `tests/test_fingers.py` holds
 simulation: 40 copies of a starving device of 8 fingers at ss_mm and 125 °C give a drain current sigma of 3.41 % as
 fingers, 4.08 % merged with `mult` and 11.5 % with `m` alone (`tests/cases/fingers_starving.spice`).
 
-The sizes then came from the tap error budget (Mismatch). Three attempts at the random part:
+The sizes then came from the tap error budget (Mismatch). Three attempts at the random part, all under the
+rising-edge lock:
 
 | attempt | change | figures | why it falls short |
 |---|---|---|---|
@@ -654,10 +725,13 @@ range. The next step is the internal node as shared diffusion, the starving devi
 active strip, which cuts both the internal node's capacitance and its contact resistance, and then a longer or wider
 inverter.
 
-The systematic part misses its 0.6 % rule as well: the nominal tap error of the sign-off reaches 0.98 % at
-ff_n40C_1v80, 0.86 % at tt_n40C_1v80, 0.85 % at ff_125C_1v80 and 0.70 to 0.76 % at ss_n40C_1v80, ff_n40C_1v62 and
-tt_n40C_1v62. At ss_n40C_1v62 the budget puts -0.30 % of it on the rise and fall imbalance of the odd taps. The row
-stays in `signoff/pending` with the figures of commit de6551d.
+With the lock on both edges `tap_error_mismatch` is met with 0.20 % of the period to spare. The budget's own rules
+are still missed. The systematic part exceeds 0.6 % at six corners: the nominal tap error of the sign-off at commit
+e66b90d reaches 0.96 % at ff_n40C_1v80, 0.90 % at ff_125C_1v80, 0.84 % at tt_n40C_1v80 and 0.68 to 0.76 % at
+ss_n40C_1v80, ff_n40C_1v62 and tt_n40C_1v62. At ss_n40C_1v62 the budget puts -0.30 % of it on the rise and fall
+imbalance of the odd taps (commit de6551d). The random part, 1.23 to 1.25 % with the lock on both edges (Mismatch),
+exceeds its 1.1 %. The FF stretch row is missed by two samples, and the duty under mismatch by the samples with the
+largest D.
 
 ## SG13G2
 
