@@ -34,6 +34,19 @@ def clamp(value, low, high):
     return min(max(value, low), high)
 
 
+def latest_slope(points, slope, spread):
+    """The slope from the latest point to the latest earlier one whose delay differs from it by more than `spread`,
+    or `slope` without one; None where that is flat or not finite."""
+    last_v, last_d = points[-1]
+    for v, d in reversed(points[:-1]):
+        if abs(d - last_d) > spread and v != last_v:
+            slope = (last_d - d) / (last_v - v)
+            break
+    if slope is None or slope == 0 or not math.isfinite(slope):
+        return None
+    return slope
+
+
 def next_control(points, slope, low, high, target, step, spread=0.0):
     """The next control voltage from the points measured so far, clamped to [low, high]; None if the lock lies outside.
 
@@ -44,11 +57,8 @@ def next_control(points, slope, low, high, target, step, spread=0.0):
     between them instead.
     """
     last_v, last_d = points[-1]
-    for v, d in reversed(points[:-1]):
-        if abs(d - last_d) > spread and v != last_v:
-            slope = (last_d - d) / (last_v - v)
-            break
-    if slope is None or slope == 0 or not math.isfinite(slope):
+    slope = latest_slope(points, slope, spread)
+    if slope is None:
         guess = last_v + (step if last_d > target else -step)
     else:
         guess = last_v + (target - last_d) / slope
@@ -82,11 +92,8 @@ def partner_control(points, slope, low, high, target, spread):
     """A control voltage whose delay should lie PARTNER spreads from the target, along the latest slope, on the
     faster side unless that leaves the range; None without a slope."""
     last_v, last_d = points[-1]
-    for v, d in reversed(points[:-1]):
-        if abs(d - last_d) > spread and v != last_v:
-            slope = (last_d - d) / (last_v - v)
-            break
-    if slope is None or slope == 0 or not math.isfinite(slope):
+    slope = latest_slope(points, slope, spread)
+    if slope is None:
         return None
     for sign in (-1, 1):
         control = last_v + (target + sign * PARTNER * spread - last_d) / slope
