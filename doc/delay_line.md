@@ -286,7 +286,12 @@ Each run took about 5 min 45 s of wall time and 21 to 22 CPU minutes. Figures in
 sigma is pooled over the 32 stage edges, and the figure in brackets is the largest sigma of one tap edge. Seeds 25
 and 29 were added because those samples were over the limit in the sign-off; the study's seed does not give the
 sign-off's sample of the same number, since the study's header takes the kit's resistor and capacitor models by
-another include than signoff's, which moves the draws, so the two agree only as draws of the same spread.
+another include than signoff's, which moves the draws, so the two agree only as draws of the same spread. Its runs
+also start ngspice without the `.spiceinit` that signoff writes (`ngbehavior=hsa` among others): the lock study of
+Mismatch of the whole line, run first without that file on the header and cells of sample 12 at ss_125C_1v62, locked
+at 0.7495 V with a worst signed error of 0.896 %, and with the file at 0.7432 V and 1.616 %, as the sign-off's run of
+that sample (commit 1697fb5). The study's draws may therefore differ from the sign-off's for this reason too; it was
+not rerun with the file.
 
 | term | ss_125C_1v62, de6551d | ss_n40C_1v62, de6551d | ss_n40C_1v62, 3a20e9e |
 |---|---|---|---|
