@@ -385,8 +385,8 @@ Line review
        b6a9789 and 70.1 on a machine twice as slow a period, with the same periods (delay line datasheet, Sign-off).
      - open: the sign-off is not on RC, the reduction fails its check, and the sign-off on C meets its 50 CPU
        minutes at 0.26 s a period and misses it at 0.5 s. At commit e66b90d a lock run takes 38.6 periods on the
-       mean (47.4 before), and the run took 51.0 CPU minutes at 0.45 to 0.48 s a period (delay line datasheet,
-       Sign-off).
+       mean (47.4 before), and the run took 51.0 CPU minutes alone and 50.1 and 56.3 in ``.ci/run``, at 0.45 to
+       0.53 s a period (delay line datasheet, Sign-off).
    * - LR-5
      - The drawn SG13G2 stage is 9.20 × 22.92 um and the bias 10.69 × 36.06 um. In one row with the bias setting
        the height the line is about 164 × 36 um, 5,928 um² against 4000 um², and about 3,700 um² with the bias at

@@ -594,7 +594,7 @@ RC is judged by the range and lock runs in Sizing, which no CI run repeats.
 |---|---|---|---|---|
 | delay_fast | at most 1.7 ns | 1.465 ns | ss_n40C_1v62 | met |
 | delay_slow | at least 2.3 ns | 2.491 ns | tt_125C_1v80 | met |
-| tap_error | at most 2.0 % | 0.970 % | ff_n40C_1v80 | met |
+| tap_error | at most 2.0 % | 0.958 % | ff_n40C_1v80 | met |
 | tap_error_mismatch | at most 2.0 %, every one of 40 samples | 1.799 % | ss_n40C_1v62, sample 4 | met |
 | duty | 47 to 53 % | 48.46 % | ff_n40C_1v80 | met |
 | supply_current | at most 1.0 mA | 0.683 mA | ff_125C_1v80 | met |
@@ -640,13 +640,15 @@ error is shared by the two edges of tap 16, so the fault reads 6.46 % where the 
 | the same with `-j 4` | de6551d | 19 min 55 s | 66.7 | missed |
 | `signoff run signoff/delay_line_sky130.toml`, lock on both edges | 1697fb5 | 10 min 7 s | 63.9 (62.5 user, 1.4 system) | missed |
 | the same, control stepped at the start, local start pair | e66b90d | 8 min 30 s | 51.0 (49.9 user, 1.2 system) | missed |
+| `.ci/run` on a clean clone, empty HOME: the SKY130 run | bb3a1fb | 9 min 7 s | 56.3 (55.1 user, 1.3 system) | missed |
+| the same | bb7cb47 | 7 min 59 s | 50.1 (49.0 user, 1.1 system) | missed |
 
 The lock on both edges left the periods as they were: the 132 lock runs of the specification took 46.6 periods each
 on the mean and 92 at most at commit 1697fb5, against 47.4 and 92 at de6551d. Commit e66b90d took them to 38.6 and
 74: the control steps to the lock search's start as the transient begins rather than after the line has settled at
 the top (about five periods a run), and the start table's local slope saves a control on many FF samples (2.70
-controls on the mean at ff_n40C_1v80 against 3.30). The CPU a period is the machine's. On the machine of these two
-runs a lock run took 0.45 to 0.48 s of ngspice CPU a period with eight runs at once and 0.37 s alone, against about
+controls on the mean at ff_n40C_1v80 against 3.30). The CPU a period is the machine's. On the machine of the last four
+runs a lock run took 0.45 to 0.53 s of ngspice CPU a period with eight runs at once and 0.37 s alone, against about
 0.26 s on the machine of the `.ci/run` at b6a9789. With `-j 4` a period cost 4 % less on the same 16 samples. The
 lock bench writes the taps with `wrdata` at every look, which on an 8,500-row transient costs 0.11 s a call.
 
