@@ -542,3 +542,16 @@ def test_garbled_new_rows_are_refused(tmp_path, added, message):
     grown(tmp_path, lines + [added])
     with pytest.raises(EdgeError, match=message):
         reader.read()
+
+
+@pytest.mark.parametrize("residual, locked", [(0.999 * TOLERANCE, True), (1.001 * TOLERANCE, False)])
+def test_a_lock_gives_its_figure_only_within_the_residual(residual, locked):
+    found = lock_search.Search(control=0.85, delay=PERIOD + residual)
+    result, reason = bench.lock_result(found, {0.85: {"residual": residual}}, PERIOD)
+    assert (result is not None) is locked
+    assert locked or "residual of the measured periods" in reason
+
+
+def test_a_search_without_a_lock_gives_its_reason():
+    found = lock_search.Search(reason="no lock within 5 control voltages")
+    assert bench.lock_result(found, {}, PERIOD) == (None, "no lock within 5 control voltages")

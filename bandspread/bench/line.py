@@ -321,6 +321,16 @@ def lock(settings, spice, max_step, start=None, count=LOCK_TRANSIENTS, extra=(),
     return found, measured, {"transients": steps["count"], "periods": transient.periods}
 
 
+def lock_result(found, measured, period):
+    """The measures at the lock and None, or None and the reason why the search gives no lock figure."""
+    if not found.locked:
+        return None, found.reason
+    result = measured[found.control]
+    if result["residual"] > RESIDUAL * period:
+        return None, f"the residual of the measured periods is {result['residual'] * 1e12:.2f} ps"
+    return result, None
+
+
 def signed_lock(settings, title, extra=(), target=edges.lock_delays):
     """One lock search in the settings' folder: the control, the periods and the signed error of every tap edge at
     the lock with the extra vectors' means, or the reason why it did not lock."""
@@ -331,11 +341,9 @@ def signed_lock(settings, title, extra=(), target=edges.lock_delays):
         found, measured, used = lock(settings, spice, MAX_STEP, extra=extra, target=target)
     finally:
         spice.close()
-    if not found.locked:
-        return {"locked": False, "reason": found.reason}
-    result = measured[found.control]
-    if result["residual"] > RESIDUAL * settings["period"]:
-        return {"locked": False, "reason": f"the residual of the measured periods is {result['residual'] * 1e12:.2f} ps"}
+    result, reason = lock_result(found, measured, settings["period"])
+    if result is None:
+        return {"locked": False, "reason": reason}
     return {"locked": True, "control": found.control, "periods": used["periods"],
             "signed": {sense: [float(x) for x in result["signed"][sense]] for sense in edges.SENSES},
             "means": {name: float(value) for name, value in result["means"].items()}}
@@ -430,12 +438,9 @@ def main(argv=None):
             found, measured, used = lock(settings, spice, args.max_step)
         show("lock_controls", used["transients"])
         show("lock_periods", used["periods"])
-        if not found.locked:
-            note(f"no lock figure: {found.reason}")
-            return 0
-        result = measured[found.control]
-        if result["residual"] > RESIDUAL * settings["period"]:
-            note(f"no lock figure: the residual of the measured periods is {result['residual'] * 1e12:.2f} ps")
+        result, reason = lock_result(found, measured, settings["period"])
+        if result is None:
+            note(f"no lock figure: {reason}")
             return 0
         show_lock(result, found.control)
         return 0
