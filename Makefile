@@ -6,7 +6,7 @@ NETLISTS := delay_stage delay_bias delay_line
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TIMEFORMAT := cpu %U s user, %S s sys, wall %R s
 
-.PHONY: all gds netlist extracted rc-extracted rc-shares rc-check test pytest signoff wiring sizing picture lock-table clean
+.PHONY: all gds netlist extracted rc-extracted rc-shares rc-check signoff-rc rc-record test pytest signoff wiring sizing picture lock-table clean
 
 all: gds netlist
 
@@ -60,14 +60,31 @@ LOCK_TABLE_FLAGS ?=
 lock-table: extracted
 	@time $(PYTHON) -m bandspread.bench.lock_table $(LOCK_TABLE_FLAGS)
 
-# the line as signoff's Magic extracts it with R and C, and reduced: equal fingers merged, and the rails' resistors
-# of 2 kohm or more opened where both ends keep a lower one
+# the line as signoff's Magic extracts it with R and C, and reduced: a resistor below RC_FRACTION of the conductance
+# at both its nodes dropped where the resistors kept join its ends
 RC := build/sky130/extracted-rc
+RC_FRACTION ?= 1e-3
 
 rc-extracted: all
 	signoff extract signoff/delay_line_sky130.toml delay_line -D line_extracted= -D line_parasitics=rc --to $(RC)
-	$(PYTHON) -m bandspread.netlist.reduce --kit sky130 --open vdd,vss --above 2000 $(RC)/delay_line.spice \
+	$(PYTHON) -m bandspread.netlist.reduce --kit sky130 --fraction $(RC_FRACTION) $(RC)/delay_line.spice \
 		$(RC)/delay_line.reduced.spice
+
+# the whole sign-off of the SKY130 line on its reduced RC netlist, outside CI, and its record, which make test holds
+# against the layout; the planted faults rebuild the RC netlist
+JOBS ?= $(shell nproc)
+RC_OUT := build/signoff-rc/delay_line_sky130
+RC_RECORD := signoff/rc/delay_line_sky130.toml
+
+signoff-rc: rc-extracted
+	@mkdir -p build/signoff-rc
+	@echo "== signoff run signoff/delay_line_sky130.toml on $(RC)/delay_line.reduced.spice"
+	@( time signoff run signoff/delay_line_sky130.toml -j $(JOBS) --out $(RC_OUT) -D line_parasitics=rc \
+		-D line_extracted=$(RC)/delay_line.reduced.spice -D 'fault_build=make rc-extracted' ) \
+		> build/signoff-rc/delay_line_sky130.txt 2>&1; \
+	tail -n 40 build/signoff-rc/delay_line_sky130.txt
+	$(PYTHON) -m bandspread.checks.rc_record write $(RC_OUT)/report.json build/signoff-rc/delay_line_sky130.txt \
+		build/sky130/gds/delay_line.gds $(RC_RECORD)
 
 # the three shares of the line's resistance at ss_n40C_1v62, each group of resistors shorted in the RC netlist
 rc-shares: rc-extracted

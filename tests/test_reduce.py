@@ -24,52 +24,52 @@ def resistor(found, a, b):
     return values[0] if len(values) == 1 else None
 
 
-def test_equal_fingers_become_one_device_with_their_terminal_resistors_in_parallel():
-    text, summary = reduce.reduce(LINE, MODELS)
-    found = elements(text)
-    assert [f[-1] for f in found["X"]] == ["m=2"]
-    assert summary["dummies"] == 1 and summary["devices"] == 1
-    drain = found["X"][0][1]
-    assert resistor(found, "a", drain) == pytest.approx(50.0)
-    assert resistor(found, "g", found["X"][0][2]) == pytest.approx(150.0)
-    # the two drains' capacitors follow them onto one node
-    assert [float(f[3]) for f in found["C"] if drain in f[1:3]] == [pytest.approx(2e-15)]
+def netlist(*resistors, devices=("X0 a g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15",)):
+    return "\n".join([".subckt cell a g vss", *devices, *resistors, "C0 a vss 1f", ".ends cell"]) + "\n"
 
 
-def test_a_resistor_just_below_the_collapse_value_goes_and_one_just_above_stays():
-    unmerged = LINE.replace("ps=2.28 w=2 l=0.3\nX2", "ps=2.28 w=2.5 l=0.3\nX2")
-    text, summary = reduce.reduce(unmerged, MODELS, nets=("vss",), below=1.0)
-    found = elements(text)
-    assert summary["collapsed"] == 1
-    assert resistor(found, "vss", "vss__t1") == pytest.approx(1.001)
-    assert not any("vss__t0" in f for f in found["X"] + found["R"])
+@pytest.mark.parametrize("weak, dropped", [(1000.0, True), (998.0, False)])
+def test_a_resistor_just_under_the_fraction_goes_and_one_just_over_stays(weak, dropped):
+    # at p and at q the weak resistor's share is 1 / (weak + 1) of the conductance beside a 1 ohm one
+    text, summary = reduce.prune(netlist("R0 p q 1", f"R1 p q {weak:g}"), MODELS)
+    assert ("R1" in [f[0] for f in elements(text)["R"]]) is not dropped
+    assert summary["resistors_before"] == 2 and summary["resistors"] == 2 - dropped
 
 
-def test_collapse_keeps_to_the_named_nets():
-    text, summary = reduce.reduce(LINE, MODELS, nets=("a",), below=1e9)
-    assert summary["collapsed"] == 3
-    assert resistor(elements(text), "vss", "vss__t4") == pytest.approx(40.0)
+def test_a_weak_resistor_that_is_a_nodes_only_path_is_kept():
+    # weak at p beside a 0.01 ohm one, but all that q has
+    text, summary = reduce.prune(netlist("R0 p r 0.01", "R1 p q 1e6", "R2 a p 5", "R3 r vss 5"), MODELS)
+    assert resistor(elements(text), "p", "q") == pytest.approx(1e6)
+    assert summary["resistors"] == 4
 
 
-def test_a_high_resistor_opens_only_where_lower_ones_join_its_ends():
-    text, summary = reduce.reduce(LINE, MODELS, open_nets=("vss",), above=2000.0)
-    found = elements(text)
-    # vss__n1 and the merged source are joined through vss; vss__t2 and vss__t3 hang on Rs4 alone, which stays
-    assert summary["opened"] == 1
-    assert resistor(found, "vss__n1", "vss__t0") is None
-    assert resistor(found, "vss__n1", "vss__t2") == pytest.approx(2001.0)
-    _, summary = reduce.reduce(LINE, MODELS, open_nets=("vss",), above=2002.0)
-    assert summary["opened"] == 0
+def test_a_weak_bridge_between_two_strong_parts_is_kept():
+    # weak at both ends, but the only join of the two parts
+    text, _ = reduce.prune(netlist("R0 p s 0.01", "R1 q t 0.01", "R2 p q 1e6", "R3 a s 5", "R4 t vss 5"), MODELS)
+    assert resistor(elements(text), "p", "q") == pytest.approx(1e6)
 
 
-def test_opening_keeps_to_the_named_nets():
-    _, summary = reduce.reduce(LINE, MODELS, open_nets=("g",), above=10.0)
-    assert summary["opened"] == 0
+@pytest.mark.parametrize("order", [("R1 p q 2e6", "R2 p q 1e6"), ("R2 p q 1e6", "R1 p q 2e6")])
+def test_of_two_weak_bridges_the_stronger_is_kept_in_either_order(order):
+    text, summary = reduce.prune(netlist("R0 p s 0.01", "R3 q t 0.01", *order, "R4 a s 5", "R5 t vss 5"), MODELS)
+    kept = [line.split()[0] for line in text.splitlines() if line.startswith("R")]
+    assert "R2" in kept and "R1" not in kept and summary["resistors"] == 5
+
+
+def test_every_node_device_and_capacitor_is_kept():
+    text, summary = reduce.prune(LINE, MODELS, fraction=0.5)
+    found, before = elements(text), elements(LINE)
+    assert found["X"] == before["X"] and found["C"] == before["C"]
+    assert summary["resistors"] < summary["resistors_before"]
+    nodes = {n for f in before["X"] + before["R"] + before["C"] for n in f[1:3]}
+    assert nodes <= {n for f in found["X"] + found["R"] + found["C"] for n in f[1:3]}
 
 
 @pytest.mark.parametrize("change, message", [
     (("Ra0 a a__t0 100", "Ra0 a a__t0 1oo"), "is not a number"),
     (("Ra0 a a__t0 100", "Ra0 a a__t0"), "NAME NODE NODE VALUE"),
+    (("Ra0 a a__t0 100", "Ra0 a a__t0 0"), "not a positive resistance"),
+    (("Ra1 a a__t1 100", "Ra0 a a__t1 100"), "share a name"),
     ((".subckt cell a g vss", "* no subcircuit"), "exactly one .subckt"),
     ((".ends cell", ""), "no .ends"),
     (("Ra0 a a__t0 100", "V1 a 0 1"), "does not read"),
@@ -77,13 +77,19 @@ def test_opening_keeps_to_the_named_nets():
 ])
 def test_a_garbled_netlist_is_refused(change, message):
     with pytest.raises(ReduceError, match=message):
-        reduce.reduce(LINE.replace(*change), MODELS)
+        reduce.prune(LINE.replace(*change), MODELS)
 
 
 def test_a_netlist_without_devices_is_refused():
     text = "\n".join(line for line in LINE.splitlines() if not line.startswith("X"))
     with pytest.raises(ReduceError, match="no device"):
-        reduce.reduce(text, MODELS)
+        reduce.prune(text, MODELS)
+
+
+@pytest.mark.parametrize("fraction", [0.0, 1.0])
+def test_a_fraction_outside_zero_to_one_is_refused(fraction):
+    with pytest.raises(ReduceError, match="between 0 and 1"):
+        reduce.prune(LINE, MODELS, fraction)
 
 
 def test_a_missing_netlist_fails_the_command(tmp_path, capsys):
@@ -93,17 +99,9 @@ def test_a_missing_netlist_fails_the_command(tmp_path, capsys):
 
 def test_the_command_writes_its_generator_line(tmp_path):
     target = tmp_path / "out.spice"
-    assert reduce.main(["--kit", "sky130", "--collapse", "vss", "--below", "1", str(CASES / "reduce_line.spice"),
-                        str(target)]) == 0
+    assert reduce.main(["--kit", "sky130", "--fraction", "0.01", str(CASES / "reduce_line.spice"), str(target)]) == 0
     first = target.read_text().splitlines()[0]
-    assert first.startswith("* generated by python -m bandspread.netlist.reduce") and "under 1 ohm" in first
-    assert [line.split()[-2:] for line in target.read_text().splitlines() if line.startswith("Xm")] == [["m=2", "mult=2"]]
-
-
-def test_collapse_without_a_value_is_refused(tmp_path, capsys):
-    assert reduce.main(["--kit", "sky130", "--collapse", "vss", str(CASES / "reduce_line.spice"),
-                        str(tmp_path / "out.spice")]) == 1
-    assert "--below" in capsys.readouterr().err
+    assert first.startswith("* generated by python -m bandspread.netlist.reduce --fraction 0.01")
 
 
 def test_shorting_a_group_changes_nothing_else():

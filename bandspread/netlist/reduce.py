@@ -1,30 +1,24 @@
 """Reduction of Magic's RC netlist of the line for its benches (python -m bandspread.netlist.reduce).
 
-Magic names every node of a net NET__SUFFIX and gives each finger its own terminal nodes. The reduction
-
-- merges equal fingers: fingers of one model, width and length whose four terminals lie on the same four nets
-  become one device with m, and the nodes that they join are one node, so their terminal resistors stand in
-  parallel; fingers whose drain, gate and source lie on one net (shorted dummies) are left out, since their
-  terminals lie along a rail;
-- collapses resistors of the named nets below a value into one node, where the layout has made them negligible;
-- opens resistors of the named nets at or above a value whose ends stay joined by lower ones, the high-valued
-  branches that Magic's mesh of a rail holds in parallel with its metal;
-- joins parallel resistors and capacitors, and drops those whose ends are one node.
-
-Every capacitor is kept, so the reduced netlist holds Magic's capacitance. What it costs in accuracy is measured by a
-second simulation against the unreduced netlist (delay line datasheet, Extraction).
+Magic's mesh of a wide wire holds many resistors in parallel with far stronger ones. The reduction drops a resistor
+whose conductance is below FRACTION of the total resistor conductance at each of its two nodes, and only where the
+resistors kept already join its ends: the candidates are taken from the strongest down, and one that would join two
+parts not yet joined is kept, so no node loses its path. Every node, device and capacitor is kept as Magic wrote it.
+What it costs in accuracy is measured by a second simulation against the unreduced netlist (make rc-check; delay line
+datasheet, Extraction).
 """
 
 import argparse
 import fnmatch
-import math
 import sys
-from collections import OrderedDict
+from collections import defaultdict
 from pathlib import Path
 
 from bandspread.netlist import fingers
 from bandspread.netlist.fingers import FingerError
 from bandspread.netlist.spice import format_number, spice_number
+
+FRACTION = 1e-3
 
 
 class ReduceError(ValueError):
@@ -102,84 +96,43 @@ def parse(text, models):
     return lines[:start + 1], elements, lines[ends[0]:]
 
 
-def finger_groups(elements, nodes):
-    """Joins the terminal nodes of equal fingers; the count of fingers merged and of shorted dummies left out."""
-    groups = OrderedDict()
-    dummies = 0
-    for kind, name, terminals, rest in elements:
-        if kind != "M":
-            continue
-        drain, gate, source, body = terminals
-        nets = [net(n) for n in terminals]
-        if nets[0] == nets[1] == nets[2]:
-            dummies += 1
-            continue
-        if nets[0] == nets[2]:
-            continue
-        sizes = {item.split("=", 1)[0].lower(): item.split("=", 1)[1] for item in rest[1:] if "=" in item}
-        if nets[2] < nets[0]:
-            drain, source = source, drain
-            nets[0], nets[2] = nets[2], nets[0]
-        key = (rest[0], sizes.get("w"), sizes.get("l"), tuple(nets))
-        groups.setdefault(key, []).append((drain, gate, source, body))
-    merged = 0
-    for members in groups.values():
-        if len(members) < 2:
-            continue
-        merged += len(members)
-        first = members[0]
-        for member in members[1:]:
-            for a, b in zip(first, member):
-                nodes.join(a, b)
-    return merged, dummies
-
-
-def reduce(text, models, nets=(), below=0.0, open_nets=(), above=math.inf, multipliers=("m",)):
-    """The reduced netlist and a summary of what was done."""
+def prune(text, models, fraction=FRACTION):
+    """The netlist with weak resistors dropped, and a summary of the counts before and after."""
+    if not 0 < fraction < 1:
+        raise ReduceError(f"the fraction must lie between 0 and 1, not {fraction:g}")
     header, elements, footer = parse(text, models)
     if not any(kind == "M" for kind, *_ in elements):
         raise ReduceError(f"the netlist holds no device of {', '.join(sorted(models))}")
-    nodes = Nodes()
-    merged, dummies = finger_groups(elements, nodes)
-    collapsed = 0
-    for kind, name, (a, b), rest in (e for e in elements if e[0] == "R"):
-        if named(net(a), nets) and named(net(b), nets) and rest[0] < below:
-            nodes.join(a, b)
-            collapsed += 1
-
-    opened = open_resistors(elements, nodes, open_nets, above)
-
-    pairs = OrderedDict()
-    devices = []
-    for kind, name, terminals, rest in elements:
-        ends = [nodes.find(n) for n in terminals]
-        if kind == "R" and name in opened:
-            continue
-        if kind in "RC":
-            if ends[0] == ends[1]:
-                continue
-            key = (kind, *sorted(ends))
-            pairs.setdefault(key, []).append(rest[0])
-        elif kind == "M":
-            if len({net(n) for n in terminals[:3]}) == 1:
-                continue
-            devices.append(" ".join([name, *ends, *rest]))
+    resistors = [(name, a, b, value) for kind, name, (a, b, *_), (value, *_) in
+                 (e for e in elements if e[0] == "R")]
+    names = [r[0] for r in resistors]
+    if len(set(n.lower() for n in names)) != len(names):
+        raise ReduceError("two resistors share a name")
+    total = defaultdict(float)
+    for name, a, b, value in resistors:
+        if not value > 0:
+            raise ReduceError(f"{name} is not a positive resistance: {value:g}")
+        if a != b:
+            total[a] += 1 / value
+            total[b] += 1 / value
+    weak = [r for r in resistors if r[1] != r[2] and 1 / r[3] < fraction * min(total[r[1]], total[r[2]])]
+    candidates = {r[0] for r in weak}
+    joined = Nodes()
+    for name, a, b, value in resistors:
+        if name not in candidates:
+            joined.join(a, b)
+    dropped = set()
+    for name, a, b, value in sorted(weak, key=lambda r: (r[3], r[0])):
+        if joined.find(a) == joined.find(b):
+            dropped.add(name)
         else:
-            devices.append(" ".join([name, *ends, *rest]))
-    body = list(devices)
-    counts = {"R": 0, "C": 0}
-    for (kind, a, b), values in pairs.items():
-        counts[kind] += 1
-        value = 1 / sum(1 / v for v in values) if kind == "R" else sum(values)
-        body.append(f"{kind}{counts[kind]} {a} {b} {format_number(value)}")
-    text = "\n".join(header + body + footer) + "\n"
-    try:
-        text, before, after = fingers.merge(text, models, multipliers)
-    except FingerError as error:
-        raise ReduceError(str(error)) from None
-    return text, {"fingers": before + dummies, "devices": after, "dummies": dummies, "equal_fingers": merged,
-                  "collapsed": collapsed, "opened": len(opened), "resistors": counts["R"], "capacitors": counts["C"],
-                  "resistors_before": sum(1 for e in elements if e[0] == "R")}
+            joined.join(a, b)
+    body = [line for line in text.splitlines() if not line.split() or line.split()[0] not in dropped]
+    nodes = {n for kind, name, terminals, rest in elements for n in terminals}
+    return "\n".join(body) + "\n", {
+        "nodes": len(nodes), "devices": sum(1 for e in elements if e[0] in "MX"),
+        "capacitors": sum(1 for e in elements if e[0] == "C"),
+        "resistors_before": len(resistors), "resistors": len(resistors) - len(dropped)}
 
 
 def short_nets(text, models, patterns):
@@ -205,77 +158,37 @@ def short_nets(text, models, patterns):
     return "\n".join(header + body + footer) + "\n", shorted
 
 
-def open_resistors(elements, nodes, nets, above):
-    """Names of the resistors of the named nets at `above` ohm or more whose ends stay joined by lower ones: the
-    high-valued branches that Magic's mesh of a rail holds in parallel with its metal.
-
-    Parallel resistors count as one. Pairs of nodes are taken from the lowest resistance up, and one that would
-    join two parts not yet joined is kept whatever its value, so no node loses its path to the rest of its net.
-    """
-    if not nets or above == math.inf:
-        return set()
-    pairs = {}
-    for kind, name, ends, rest in elements:
-        if kind == "R" and named(net(ends[0]), nets) and named(net(ends[1]), nets):
-            a, b = sorted((nodes.find(ends[0]), nodes.find(ends[1])))
-            if a != b:
-                conductance, names = pairs.get((a, b), (0.0, []))
-                pairs[(a, b)] = (conductance + 1 / rest[0], names + [name])
-    joined = Nodes()
-    opened = set()
-    for (a, b), (conductance, names) in sorted(pairs.items(), key=lambda item: (1 / item[1][0], item[0])):
-        if 1 / conductance >= above and joined.find(a) == joined.find(b):
-            opened.update(names)
-        joined.join(a, b)
-    return opened
-
-
-def write(kit, source, target, nets=(), below=0.0, open_nets=(), above=math.inf):
+def write(kit, source, target, fraction=FRACTION):
     source, target = Path(source), Path(target)
     if not source.is_file():
         raise ReduceError(f"no extracted netlist {source}")
     try:
         models = fingers.mos_models(kit)
-        multipliers = fingers.multipliers(kit)
     except FingerError as error:
         raise ReduceError(str(error)) from None
-    text, summary = reduce(source.read_text(), models, nets, below, open_nets, above, multipliers)
+    text, summary = prune(source.read_text(), models, fraction)
     target.parent.mkdir(parents=True, exist_ok=True)
-    collapse = f", resistors of {' '.join(nets)} under {below:g} ohm collapsed" if nets and below > 0 else ""
-    if open_nets and above < math.inf:
-        collapse += f", {summary['opened']} resistors of {' '.join(open_nets)} at {above:g} ohm or more opened"
-    target.write_text(f"* generated by python -m bandspread.netlist.reduce from {source}: {summary['fingers']} fingers "
-                      f"as {summary['devices']} devices, {summary['resistors_before']} resistors as "
-                      f"{summary['resistors']}{collapse}\n" + text)
+    target.write_text(f"* generated by python -m bandspread.netlist.reduce --fraction {fraction:g} from {source}: "
+                      f"{summary['resistors_before']} resistors as {summary['resistors']}, {summary['nodes']} nodes, "
+                      f"{summary['devices']} devices and {summary['capacitors']} capacitors kept\n" + text)
     return summary
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bandspread.netlist.reduce")
     parser.add_argument("--kit", required=True)
-    parser.add_argument("--collapse", default="", metavar="NET,NET",
-                        help="nets whose resistors under --below are collapsed")
-    parser.add_argument("--below", type=float, default=0.0, metavar="OHM")
-    parser.add_argument("--open", default="", metavar="NET,NET",
-                        help="nets whose resistors at --above or more are opened where lower ones join their ends")
-    parser.add_argument("--above", type=float, default=math.inf, metavar="OHM")
+    parser.add_argument("--fraction", type=float, default=FRACTION,
+                        help="a resistor below this share of the conductance at both its nodes is dropped")
     parser.add_argument("source")
     parser.add_argument("target")
     args = parser.parse_args(argv)
-    nets = tuple(n for n in args.collapse.split(",") if n)
-    open_nets = tuple(n for n in args.open.split(",") if n)
     try:
-        if nets and args.below <= 0:
-            raise ReduceError("--collapse needs a --below above 0 ohm")
-        if open_nets and not 0 < args.above < math.inf:
-            raise ReduceError("--open needs an --above in ohm")
-        summary = write(args.kit, args.source, args.target, nets, args.below, open_nets, args.above)
+        summary = write(args.kit, args.source, args.target, args.fraction)
     except ReduceError as error:
         print(f"bandspread.netlist.reduce: {error}", file=sys.stderr)
         return 1
-    print(f"{args.target}: {summary['fingers']} fingers as {summary['devices']} devices "
-          f"({summary['dummies']} shorted dummies left out), {summary['resistors_before']} resistors as "
-          f"{summary['resistors']}, {summary['capacitors']} capacitors")
+    print(f"{args.target}: {summary['resistors_before']} resistors as {summary['resistors']}; "
+          f"{summary['nodes']} nodes, {summary['devices']} devices and {summary['capacitors']} capacitors kept")
     return 0
 
 
