@@ -45,7 +45,8 @@ class StudyError(RuntimeError):
 
 def chains(vmid, start, label):
     """Edge times of taps 0 to 16 after the first rising (r) and falling (f) edge of tap 0 after `start`; each tap
-    at its next crossing after the tap before it."""
+    at its next crossing after the tap before it. ngspice keeps a measure to seven digits, 0.1 ps near 200 ns, so
+    each tap's edge is measured as its delay from tap 0, kept to 1 fs up to 10 ns, and printed whole."""
     lines = []
     for chain, first in (("r", "rise"), ("f", "fall")):
         lines.append(f"meas tran {label}{chain}0 when v(tap0)={vmid} {first}=1 td={start:g}")
@@ -53,7 +54,9 @@ def chains(vmid, start, label):
             odd = k % 2
             sense = ("fall" if odd else "rise") if first == "rise" else ("rise" if odd else "fall")
             lines.append(f"meas tran {label}{chain}{k} when v(tap{k})={vmid} {sense}=1 td=$&{label}{chain}{k - 1}")
-        lines.append("echo " + " ".join(f"{label}{chain}{k} = $&{label}{chain}{k}" for k in range(STAGES + 1)))
+            lines.append(f"meas tran d{chain}{k} trig v(tap0) val={vmid} {first}=1 td={start:g} "
+                         f"targ v(tap{k}) val={vmid} {sense}=1 td=$&{label}{chain}{k - 1}")
+        lines.append(f"print {label}{chain}0 " + " ".join(f"d{chain}{k}" for k in range(1, STAGES + 1)))
     return lines
 
 
@@ -73,6 +76,7 @@ def deck(corner, netlist, vctrl, periods):
         line_body(),
         ".control",
         "set num_threads=1",
+        "set numdgt=15",
         # from the operating point at the top of the range, as the benches start, the control set after one period
         f"stop when time = {period:g}",
         f"tran 2p {periods * period:g} 0 10p",
@@ -85,26 +89,35 @@ def deck(corner, netlist, vctrl, periods):
     return "\n".join(head) + "\n"
 
 
-EDGE = re.compile(r"\b(e[rf])(\d+) = (\S*)")
+EDGE = re.compile(r"(e[rf]0|d[rf]\d+) = (.*)")
 
 
 def edges(text):
-    """The two chains of 17 edge times read from ngspice's output; a missing or unread edge is an error."""
+    """The two chains of 17 edge times read from ngspice's output, each tap as tap 0's edge plus its delay; a missing
+    or unread edge is an error."""
     found = {}
-    for line in (line for line in text.splitlines() if line.startswith("er0 = ") or line.startswith("ef0 = ")):
-        for chain, k, value in EDGE.findall(line):
-            try:
-                found[(chain, int(k))] = float(value)
-            except ValueError:
-                raise StudyError(f"edge {chain}{k} was not measured: {value!r}") from None
-    missing = [f"{c}{k}" for c in ("er", "ef") for k in range(STAGES + 1) if (c, k) not in found]
+    for line in text.splitlines():
+        match = EDGE.fullmatch(line.strip())
+        if not match:
+            continue
+        try:
+            found[match[1]] = float(match[2])
+        except ValueError:
+            raise StudyError(f"edge {match[1]} was not measured: {match[2]!r}") from None
+    names = [name for c in ("r", "f") for name in [f"e{c}0"] + [f"d{c}{k}" for k in range(1, STAGES + 1)]]
+    missing = [name for name in names if name not in found]
     if missing:
         raise StudyError(f"no edge {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''} in the output")
-    return {c: [found[(c, k)] for k in range(STAGES + 1)] for c in ("er", "ef")}
+    return {f"e{c}": [found[f"e{c}0"]] + [found[f"e{c}0"] + found[f"d{c}{k}"] for k in range(1, STAGES + 1)]
+            for c in ("r", "f")}
 
 
 def run(corner, netlist, vctrl, periods):
-    """Edge times and the ngspice CPU per period of one run."""
+    """Edge times and the ngspice CPU per period of one run; ngspice works in a folder of its own, so the netlist is
+    named by its whole path."""
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise StudyError(f"no netlist {netlist}")
     with tempfile.TemporaryDirectory() as workdir:
         path = Path(workdir) / "deck.sp"
         path.write_text(deck(corner, netlist, vctrl, periods))
