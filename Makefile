@@ -16,7 +16,7 @@ gds:
 netlist:
 	$(foreach kit,$(KITS),$(PYTHON) -m bandspread netlist --kit $(kit) $(NETLISTS) &&) true
 
-test: pytest signoff
+test: pytest rc-record signoff
 
 pytest:
 	@echo "== pytest"
@@ -75,6 +75,16 @@ rc-extracted: all
 JOBS ?= $(shell nproc)
 RC_OUT := build/signoff-rc/delay_line_sky130
 RC_RECORD := signoff/rc/delay_line_sky130.toml
+
+# each line's RC record against its layout just built and the pending list (ER-1, ER-2)
+rc-record: gds
+	@echo "== RC acceptance records"
+	@status=0; \
+	for kit in $(KITS); do \
+		$(PYTHON) -m bandspread.checks.rc_record check delay_line_$$kit signoff/rc/delay_line_$$kit.toml \
+			build/$$kit/gds/delay_line.gds --pending signoff/pending || status=1; \
+	done; \
+	exit $$status
 
 signoff-rc: rc-extracted
 	@mkdir -p build/signoff-rc
