@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases"
 NAME = "delay_line_sky130"
 
 
-def gds(path, extra=False, split=False):
+def gds(path, extra=False, split=False, halves=False):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("delay_line")
@@ -22,7 +22,11 @@ def gds(path, extra=False, split=False):
         target = layout.create_cell("part")
         top.insert(db.CellInstArray(target.cell_index(), db.Trans()))
     target.shapes(poly).insert(db.Box(0, 0, 150, 2000))
-    top.shapes(metal).insert(db.Box(0, 0, 1000, 300))
+    if halves:
+        top.shapes(metal).insert(db.Box(0, 0, 600, 300))
+        top.shapes(metal).insert(db.Box(400, 0, 1000, 300))
+    else:
+        top.shapes(metal).insert(db.Box(0, 0, 1000, 300))
     top.shapes(metal).insert(db.Text("tap0", db.Trans(100, 100)))
     if extra:
         top.shapes(metal).insert(db.Box(2000, 0, 2140, 300))
@@ -56,6 +60,10 @@ def built(tmp_path):
 
 def test_equal_shapes_give_one_digest_however_the_cells_hold_them(tmp_path):
     assert rc_record.layout_digest(gds(tmp_path / "a.gds")) == rc_record.layout_digest(gds(tmp_path / "b.gds", split=True))
+
+
+def test_a_shape_drawn_as_two_overlapping_halves_gives_the_same_digest(tmp_path):
+    assert rc_record.layout_digest(gds(tmp_path / "a.gds")) == rc_record.layout_digest(gds(tmp_path / "b.gds", halves=True))
 
 
 def test_one_shape_more_changes_the_digest(tmp_path):

@@ -37,8 +37,8 @@ class RecordError(RuntimeError):
 
 
 def layout_digest(path):
-    """sha256 over the top cell's shapes, flattened and merged on each layer, and its labels: equal for equal
-    geometry however the cells, shapes and layers are ordered in the file."""
+    """sha256 over the top cell's shapes, flattened and merged on each layer as the longest outline edges, and its
+    labels: equal for equal geometry however cells, shapes and layers are ordered or split in the file."""
     import klayout.db as db
 
     path = Path(path)
@@ -57,9 +57,9 @@ def layout_digest(path):
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         layer = f"{info.layer}/{info.datatype}"
-        polygons = sorted(str(p) for p in db.Region(top.begin_shapes_rec(index)).merged().each())
-        texts = sorted(str(t) for t in db.Texts(top.begin_shapes_rec(index)).each())
-        lines += [f"{layer} polygon {p}" for p in polygons] + [f"{layer} text {t}" for t in texts]
+        edges = db.Region(top.begin_shapes_rec(index)).merged().edges().merged()
+        lines += [f"{layer} edge {e}" for e in edges.each()]
+        lines += [f"{layer} text {t}" for t in db.Texts(top.begin_shapes_rec(index)).each()]
     if len(lines) == 2:
         raise RecordError(f"{path} holds no shape")
     return "sha256:" + hashlib.sha256("\n".join(sorted(lines)).encode()).hexdigest()

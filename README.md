@@ -18,10 +18,25 @@ On a machine with the tools below and `PDK_ROOT` pointing at the process kits:
     make        # every layout (build/KIT/gds) and netlist (build/KIT/netlist)
     make test   # pytest, then signoff run on every configuration in signoff/
 
-`make test` extracts the SKY130 line first (`make extracted`). `make lock-table` renews the lock bench's start
-table and `make picture` the layout picture of the datasheet. Outside CI, `make rc-extracted` writes the line's RC
-extraction and its reduction, `make rc-shares` measures what each group of its resistors costs, and `make rc-check`
-holds the reduction against the full RC netlist.
+`make test` extracts the SKY130 line first (`make extracted`) and holds each line's RC record against its layout
+(`make rc-record`). `make lock-table` renews the lock bench's start table and `make picture` the layout picture of
+the datasheet.
+
+## Outside CI
+
+CI signs off each line on its C extraction. A period of the line's RC netlist costs about twenty times one of the
+C netlist, so the whole sign-off on RC takes hours of CPU, more than CI's budget.
+
+| command | what it does |
+|---|---|
+| `make signoff-rc` | the whole `signoff run` of the SKY130 line on its reduced RC netlist, on all cores, with its report in `build/signoff-rc/`; writes the record `signoff/rc/delay_line_sky130.toml`, which is committed |
+| `make rc-extracted` | the line's RC extraction and its reduction |
+| `make rc-check` | the reduction against the full RC netlist, every tap edge at three points |
+| `make rc-shares` | what each group of the RC netlist's resistors costs |
+
+The record holds the layout's digest. `make test` fails when the digest differs from the layout just built and
+`signoff/pending` holds no `bandspread:rc_acceptance` row for the line, and when a row missed on RC is not listed
+there as `bandspread:rc_acceptance:NAME/ROW`. A layout change is thus accepted again by `make signoff-rc`.
 
 `.ci/run` does the same from a fresh checkout and an empty `HOME`, after installing the Python packages that the
 code imports today (pytest, klayout, numpy).
@@ -58,7 +73,7 @@ rather than gdstk.
 | `bandspread/netlist/xschem.py` | xschem netlist to kit netlist |
 | `bandspread/netlist/spice.py` | SPICE numbers with their scale letters |
 | `bandspread/netlist/fingers.py` | the C-extracted line with each group of equal fingers as one device (`make extracted`), which the sign-off simulates |
-| `bandspread/netlist/reduce.py` | the RC-extracted line with equal fingers merged, rail resistors collapsed or opened as asked, and any group of resistors shorted (`make rc-extracted`) |
+| `bandspread/netlist/reduce.py` | the RC-extracted line with each resistor below 1e-3 of the conductance at both its nodes dropped where the resistors kept join its ends (`make rc-extracted`), and any group of resistors shorted |
 | `bandspread/bench/line.py` | the `range` and `lock` command benches (`python3 -m bandspread.bench`), which drive one ngspice process in pipe mode; the lock holds the mean of the two tap 16 delays to one period |
 | `bandspread/bench/edges.py` | crossings, edge pairing by edge number, settling, tap error, duty and supply current |
 | `bandspread/bench/lock_search.py` | the lock search and the start table's rows |
@@ -72,9 +87,10 @@ rather than gdstk.
 | `bandspread/studies/wiring.py` | wiring capacitance of the extracted stage against the sizing allowance (`make wiring`) |
 | `bandspread/checks/layout.py` | dummies at both ends of every device row, and the layers under the MIM (capm.10 on SKY130), read from the GDS |
 | `bandspread/checks/stretch.py` | stretch rows of a sign-off report that have no figure |
+| `bandspread/checks/rc_record.py` | the record of the RC sign-off (`make signoff-rc`) and its check against the layout and the pending list (`make rc-record`) |
 | `benches/` | the test circuit `line.sp` and the generated lock start table |
 | `xschem/` | symbols, schematics and `xschemrc` |
-| `signoff/` | configurations, locked limits and the pending list |
+| `signoff/` | configurations, locked limits, the pending list and the generated RC records (`signoff/rc/`) |
 | `doc/` | the delay line datasheet, its layout picture and the design review table (`design_review.rst`) |
 
 The generators name no kit's layers or rules. They draw on roles such as `diffusion`, `contact`, `local` (the
