@@ -82,14 +82,23 @@ def test_a_missing_or_garbled_layout_is_refused(tmp_path, content):
 def test_a_record_that_matches_and_passes(tmp_path, built):
     layout, digest = built
     path = record(tmp_path / "r.toml", digest, [("spec", "delay_fast", "met"), ("spec", "jitter", "open")])
-    lines, faults = rc_record.check(NAME, path, layout, pending(tmp_path / "p", "delay_line_sky130:spec:jitter"))
-    assert faults == [] and "matches" in lines[0]
+    rows = pending(tmp_path / "p", "delay_line_sky130:spec:jitter", "bandspread:rc_acceptance:delay_line_sky130/jitter")
+    lines, faults = rc_record.check(NAME, path, layout, rows)
+    assert faults == [] and "matches" in lines[0] and any("jitter not judged on RC" in line for line in lines)
+
+
+def test_a_row_open_on_rc_that_is_not_listed_fails(tmp_path, built):
+    layout, digest = built
+    path = record(tmp_path / "r.toml", digest, [("spec", "delay_fast", "met"), ("spec", "jitter", "open")])
+    _, faults = rc_record.check(NAME, path, layout, pending(tmp_path / "p", "delay_line_sky130:spec:jitter"))
+    assert len(faults) == 1 and "jitter is not judged on RC" in faults[0]
 
 
 def test_a_record_that_matches_with_its_missed_row_listed_passes(tmp_path, built):
     layout, digest = built
     path = record(tmp_path / "r.toml", digest, MISSED)
-    rows = pending(tmp_path / "p", "bandspread:rc_acceptance:delay_line_sky130/delay_fast")
+    rows = pending(tmp_path / "p", "bandspread:rc_acceptance:delay_line_sky130/delay_fast",
+                   "bandspread:rc_acceptance:delay_line_sky130/jitter")
     lines, faults = rc_record.check(NAME, path, layout, rows)
     assert faults == [] and any("delay_fast missed on RC" in line for line in lines)
 
@@ -114,7 +123,8 @@ def test_a_stale_record_passes_while_the_whole_row_is_listed(tmp_path, built, ke
 def test_a_missed_row_that_is_not_listed_fails(tmp_path, built):
     layout, digest = built
     path = record(tmp_path / "r.toml", digest, MISSED)
-    rows = pending(tmp_path / "p", "bandspread:rc_acceptance:delay_line_sg13g2")
+    rows = pending(tmp_path / "p", "bandspread:rc_acceptance:delay_line_sg13g2",
+                   "bandspread:rc_acceptance:delay_line_sky130/jitter")
     _, faults = rc_record.check(NAME, path, layout, rows)
     assert len(faults) == 1 and "delay_fast is missed on RC 1.75" in faults[0]
 
@@ -123,6 +133,7 @@ def test_a_listed_row_that_the_record_shows_met_fails(tmp_path, built):
     layout, digest = built
     path = record(tmp_path / "r.toml", digest, MISSED)
     rows = pending(tmp_path / "p", "bandspread:rc_acceptance:delay_line_sky130/delay_fast",
+                   "bandspread:rc_acceptance:delay_line_sky130/jitter",
                    "bandspread:rc_acceptance:delay_line_sky130/tap_error")
     _, faults = rc_record.check(NAME, path, layout, rows)
     assert len(faults) == 1 and "tap_error is listed" in faults[0]

@@ -10,7 +10,8 @@ check fails
 - on a garbled record, or one that names no digest or another configuration;
 - when the record is missing or its digest differs from the layout just built, unless a pending row
   bandspread:rc_acceptance covers the configuration whole;
-- when the record matches the build and a row that it shows missed is not listed as bandspread:rc_acceptance:NAME/ROW;
+- when the record matches the build and a row that it shows missed, or open as not judged, is not listed as
+  bandspread:rc_acceptance:NAME/ROW;
 - when the record matches the build and a listed row is met, or a whole row still stands.
 """
 
@@ -196,18 +197,19 @@ def check(name, record_path, layout, pending):
     lines = [f"{name}: the RC record of {record['commit']} matches {layout}; {record['verdict']}"]
     faults = [f"{name}: the RC record matches the build, so {key} must be narrowed to the rows it misses"
               for key in whole]
-    missed = [row for row in record["row"] if row["status"] == "missed" and row["kind"] != "stretch"]
+    missed = [row for row in record["row"] if row["status"] in ("missed", "open") and row["kind"] != "stretch"]
     for row in missed:
         keys = [key for key, item in narrowed if glob(item, f"{name}/{row['name']}")]
         worst = f" {row['worst']:.6g}" if "worst" in row else ""
+        state = "missed" if row["status"] == "missed" else "not judged"
         if keys:
-            lines.append(f"{name}/{row['name']} missed on RC{worst}, listed under {keys[0]}")
+            lines.append(f"{name}/{row['name']} {state} on RC{worst}, listed under {keys[0]}")
         else:
-            faults.append(f"{name}/{row['name']} is missed on RC{worst} and not listed as "
+            faults.append(f"{name}/{row['name']} is {state} on RC{worst} and not listed as "
                           f"bandspread:rc_acceptance:{name}/{row['name']}")
     for key, item in narrowed:
         if not any(glob(item, f"{name}/{row['name']}") for row in missed):
-            faults.append(f"{key} is listed, but the RC record shows no such row missed")
+            faults.append(f"{key} is listed, but the RC record shows no such row missed or open")
     return lines, faults
 
 
