@@ -369,24 +369,22 @@ Line review
        the RC netlist shorts real resistance (80 to 237 ps of fast end per group), and one checked only at the lock
        point would miss the top and the bottom of the range.
      - high
-     - The sign-off runs on RC. A reduction is allowed only where the layout has made the collapsed resistance
-       negligible, and it is checked against the full RC netlist at the top, the lock point and the bottom at
-       ss_n40C_1v62 within 0.1 % of the period on every tap edge. The budget is 50 CPU minutes for the SKY130 line
-       and 60 for SG13G2, and a budget is never a 'tool:' row.
-     - The 'tool:' row is gone. ``bandspread/netlist/reduce.py`` merges equal fingers and opens high rail branches,
-       with ``tests/test_reduce.py``; ``make rc-check`` holds it against the full RC netlist at the top, the lock
-       point and the bottom at ss_n40C_1v62, with ``tests/test_rc_line.py`` (delay line datasheet, Extraction). Every
-       reduction tried that collapses rail resistance moves the fast end by 26 to 33 ps. The candidate that keeps
-       the rails fails the check: single tap edges move by up to 0.9 % of the period. It costs about 1.6 s of
-       ngspice CPU a period against 6 s unreduced and 0.24 s on C, and a lock run 77 to 165 s, so the lock runs of
-       the sign-off would take about 4 CPU hours against 50 minutes; the sign-off still simulates the C extraction.
-       The twelve nominal lock runs on the full RC netlist at commit de6551d took 738 s of ngspice CPU each on the
-       mean (delay line datasheet, Sizing), and the sign-off on C took 35.9 CPU minutes in ``.ci/run`` at commit
-       b6a9789 and 70.1 on a machine twice as slow a period, with the same periods (delay line datasheet, Sign-off).
-     - open: the sign-off is not on RC, the reduction fails its check, and the sign-off on C meets its 50 CPU
-       minutes at 0.26 s a period and misses it at 0.5 s. At commit e66b90d a lock run takes 38.6 periods on the
-       mean (47.4 before), and the run took 51.0 CPU minutes alone and 50.1 and 56.3 in ``.ci/run``, at 0.45 to
-       0.53 s a period (delay line datasheet, Sign-off).
+     - CI signs off each line on its C extraction within the budget, and the same ``signoff run`` on the line's
+       RC extraction is the acceptance outside CI (``make signoff-rc``, ER-1). A reduction is allowed only where it
+       passes the check against the full RC netlist at the top, the lock point and the bottom at ss_n40C_1v62,
+       within 0.1 % of the period on every tap edge. The budget is 50 CPU minutes for the SKY130 line and 60 for
+       SG13G2, and a budget is never a 'tool:' row.
+     - ``bandspread/netlist/reduce.py`` prunes resistors below 1e-3 of the conductance at both their nodes, with
+       ``tests/test_reduce.py``; ``make rc-check`` at commit 1cc9795, 0.005, 0.006 and 0.042 % at the top, the lock
+       point and the bottom, with ``tests/test_rc_line.py`` (delay line datasheet, Extraction). The reduction before
+       it, equal fingers merged and high rail branches opened, failed the check by up to 0.9 % of the period, and
+       every reduction tried that collapses rail resistance moved the fast end by 26 to 33 ps. ``make signoff-rc``
+       at commit 1cc9795: 618.6 CPU minutes, 101 min wall on eight cores, 52.2 periods a lock run on the mean at
+       4.7 s a period (delay line datasheet, Sign-off).
+     - covered on SKY130: every built row is met on RC. The sign-off on C took 21.1 CPU minutes in ``.ci/run`` at
+       commit 36bd2ca at 0.19 s a lock period, and 50.1 to 56.3 at 0.45 to 0.53 s on the machine of the runs at
+       e66b90d to bb7cb47, with the same 38.6 periods a lock run on the mean, so it meets its 50 minutes only on
+       the faster machine (delay line datasheet, Sign-off). Not built yet on SG13G2.
    * - LR-5
      - The drawn SG13G2 stage is 9.20 × 22.92 um and the bias 10.69 × 36.06 um. In one row with the bias setting
        the height the line is about 164 × 36 um, 5,928 um² against 4000 um², and about 3,700 um² with the bias at
@@ -434,17 +432,23 @@ ER-W is the finding that opens this review: the walk of the rise and fall differ
      - ``make signoff-rc`` commits a record with a digest of the line's layout as built, and a check in
        ``make test`` fails when the record does not match the build and no ``bandspread:rc_acceptance`` row is
        pending.
-     - not built yet: ``make signoff-rc`` and the record check (pending row ``bandspread:rc_acceptance``)
-     - not built yet
+     - ``tests/test_rc_record.py`` (a record that matches, a stale one with and without the whole row listed, a
+       digest that differs by one shape, a missing or garbled record); ``make rc-record`` in ``make test``;
+       ``make signoff-rc`` at commit 1cc9795, whose record ``make test`` holds (delay line datasheet, Sign-off)
+     - covered on SKY130 for the layout: the record matches the line as built. The digest is of the layout only,
+       so a change of bench, netlist or model that leaves the layout as it is does not stale the record.
    * - ER-2
      - With the lock on both edges ``tap_error_mismatch`` passes on C with 0.2 % to spare, so its pending row must
        go, while C and RC differ by up to 0.11 % on the nominal worst tap error and by 11 to 17 % on the fast end.
      - high
      - The locked pending list holds ``bandspread:rc_acceptance``, narrowed to the configuration and row that the
        RC record shows missed; the record check fails on a miss that is not listed and on a listed row that is met.
-     - not built yet: the record check. The pending row ``bandspread:rc_acceptance`` is listed whole, and
-       ``tap_error_mismatch``'s own row is gone since the row is met on C (1.799 %, commit e66b90d)
-     - not built yet
+     - ``tests/test_rc_record.py`` (a missed row listed and not listed, a listed row that is met, a row open on RC
+       and not listed, a whole row beside a matching record, a stretch row missed); ``make signoff-rc`` at commit
+       1cc9795: ``tap_error_mismatch`` 1.346 % on RC against 1.799 % on C, every built row met (delay line
+       datasheet, Sign-off)
+     - covered on SKY130: ``bandspread:rc_acceptance`` is narrowed to the jitter row, not built, and to the SG13G2
+       line, which has no record yet
    * - ER-3
      - ``signoff`` passes the ``-D`` values into every fault copy, and the build of ``half_starving_nfet`` rebuilds
        only the C netlist, so an RC run compares the old RC netlist with the patched schematic and fails a sound
@@ -452,8 +456,11 @@ ER-W is the finding that opens this review: the walk of the rise and fall differ
      - high
      - The fault's build target is a variable of the configuration, C by default, which ``make signoff-rc`` sets to
        its RC extract-and-reduce target.
-     - not built yet: ``make signoff-rc`` (pending row ``bandspread:rc_acceptance``)
-     - not built yet
+     - ``[vars] fault_build`` of ``signoff/delay_line_sky130.toml``, ``make gds netlist extracted`` by default,
+       which ``half_starving_nfet`` runs as its build; ``make signoff-rc`` at commit 1cc9795 sets it to
+       ``make rc-extracted``, and the fault's copy rebuilt the RC netlist (22,941 resistors against 22,946) and was
+       caught by ``spec:tap_error`` at 5.896 % (delay line datasheet, Sign-off)
+     - covered on SKY130
    * - ER-4
      - The duty cycle of tap 16 differs from tap 0's by D, which the lock on both edges does not split. A sample at
        the 2 % tap error limit by D/2 alone has a duty of 46 %, and the duty row is judged at the plain corners only.

@@ -24,8 +24,9 @@ the datasheet.
 
 ## Outside CI
 
-CI signs off each line on its C extraction. A period of the line's RC netlist costs about twenty times one of the
-C netlist, so the whole sign-off on RC takes hours of CPU, more than CI's budget.
+CI signs off each line on its C extraction. A period of the line's RC netlist costs about 25 times one of the C
+netlist, so the whole sign-off on RC takes about ten hours of CPU (618.6 CPU min for `make signoff-rc` at commit
+1cc9795), against CI's budget of 120 minutes.
 
 | command | what it does |
 |---|---|
@@ -35,8 +36,10 @@ C netlist, so the whole sign-off on RC takes hours of CPU, more than CI's budget
 | `make rc-shares` | what each group of the RC netlist's resistors costs |
 
 The record holds the layout's digest. `make test` fails when the digest differs from the layout just built and
-`signoff/pending` holds no `bandspread:rc_acceptance` row for the line, and when a row missed on RC is not listed
-there as `bandspread:rc_acceptance:NAME/ROW`. A layout change is thus accepted again by `make signoff-rc`.
+`signoff/pending` holds no `bandspread:rc_acceptance` row for the line, and when a row missed or not judged on RC
+is not listed there as `bandspread:rc_acceptance:NAME/ROW`. A layout change is thus accepted again by `make signoff-rc`.
+The digest covers the layout only: a change of bench, netlist or model that leaves the layout as it is does not
+stale the record.
 
 `.ci/run` does the same from a fresh checkout and an empty `HOME`, after installing the Python packages that the
 code imports today (pytest, klayout, numpy).

@@ -424,20 +424,21 @@ configuration's `extracted` netlist, which `signoff` requires to match the schem
 Magic's capacitance, and which it simulates. `tests/test_fingers.py` holds the merge against the fingers on an
 inverter of four fingers.
 
-Magic's RC extraction of the line (`make rc-extracted`) holds 22,972 resistors, about 17,000 of them on `vdd` and
-`vss`, and gives each finger its own terminal nodes. Its resistance is measured in three shares by shorting each group
+Magic's RC extraction of the line (`make rc-extracted`) holds 22,946 resistors at commit 1cc9795, 19,410 of them on
+`vdd` and `vss`, and gives each finger its own terminal nodes. Its resistance is measured in three shares by shorting each group
 of resistors (`make rc-shares`, `python -m bandspread.studies.rc_line shares`), at the top of the range at
 ss_n40C_1v62 after 16 periods:
 
-| netlist | fast end, commit e3a0920 (ns) | share (ps) | fast end, commit 8e31c32 (ns) | share (ps) |
-|---|---|---|---|---|
-| as extracted | 1.8734 | | 1.6803 | |
-| internal nodes `np`, `nn` shorted | 1.6498 | 224 | 1.5845 | 96 |
-| stage nodes and taps shorted | 1.7918 | 82 | 1.6170 | 63 |
-| rails and bias nets shorted | 1.7773 | 96 | 1.6426 | 38 |
+| netlist | fast end, commit e3a0920 (ns) | share (ps) | fast end, commit 8e31c32 (ns) | share (ps) | fast end, commit 1cc9795 (ns) | share (ps) |
+|---|---|---|---|---|---|---|
+| as extracted | 1.8734 | | 1.6803 | | 1.6549 | |
+| internal nodes `np`, `nn` shorted | 1.6498 | 224 | 1.5845 | 96 | 1.5598 | 95 |
+| stage nodes and taps shorted | 1.7918 | 82 | 1.6170 | 63 | 1.5930 | 62 |
+| rails and bias nets shorted | 1.7773 | 96 | 1.6426 | 38 | 1.6229 | 32 |
 
-The e3a0920 column is the line before the stage was drawn for resistance, extracted at that commit; both columns
-were run with the study at commit 46c6783. The steps between them, each a run of 10 periods at the top at
+The e3a0920 column is the line before the stage was drawn for resistance, extracted at that commit; its column and
+the 8e31c32 one were run with the study at commit 46c6783. The 1cc9795 column is `make rc-shares` at that commit,
+5.0 CPU min. The steps between them, each a run of 10 periods at the top at
 ss_n40C_1v62 on the full RC netlist (session decks of the same test circuit):
 
 | step | fast end, RC (ns) |
@@ -456,41 +457,45 @@ sky130 585 ohm (p) and 185 ohm (n), and the internal node `np` still carries abo
 drains and the inverter's sources.
 
 The RC netlist costs about 6 s of ngspice CPU a period with KLU (27 s without it on the line of commit e3a0920),
-against 0.24 s for the merged C netlist. `bandspread/netlist/reduce.py` reduces it: equal fingers merged with their terminal nodes joined, shorted
-dummies left out, and the rails' resistors of 2 kohm or more opened where lower ones join their ends (`make
-rc-extracted`, 4,981 resistors and 116 devices). Tried as well, on the line of commit 8e31c32 unless named, 10
-periods at the top at ss_n40C_1v62:
+against 0.24 s for the merged C netlist. Magic's mesh of a wide wire holds many resistors in parallel with far
+stronger ones. `bandspread/netlist/reduce.py` drops a resistor whose conductance is below a fraction of the total
+resistor conductance at each of its two nodes, and only where the resistors kept already join its ends: candidates
+are taken from the strongest down, and one that would join two parts not yet joined is kept. Every node, device and
+capacitor stays as Magic wrote it. The fraction is `RC_FRACTION` of the Makefile, 1e-3.
 
-| reduction | resistors | fast end (ns) | against the full RC netlist (ps) | CPU a period (s) |
+    make rc-extracted    # commit 1cc9795
+
+| netlist | nodes | resistors | devices | capacitors |
 |---|---|---|---|---|
-| none | 22,972 | 1.6803 | | 6.0 |
-| equal fingers merged (line before the two-finger inverter) | 14,299 | 1.8035 | -2.1 | 2.3 |
-| the same and rail branches of 2 kohm or more opened (line before the two-finger inverter) | 5,137 | 1.8030 | -2.6 | 1.5 |
-| equal fingers merged, `vdd` and `vss` collapsed | 1,281 | 1.6474 | -32.9 | 0.51 |
-| the same, `vdd` and `vss` under 10 ohm collapsed (line before the two-finger inverter) | 4,165 | 1.7796 | -26.0 | 0.87 |
+| as extracted | 3,122 | 22,946 | 582 | 2,232 |
+| reduced at 1e-3 | 3,122 | 12,998 | 582 | 2,232 |
 
-Collapsing any part of the rails moves the fast end by tens of ps, so the layout has not made them negligible, and
-the reduction keeps them. `make rc-check` (`python -m bandspread.studies.rc_line check`) holds the reduced netlist
-against the full one at the top, the lock point and the bottom at ss_n40C_1v62, every edge of taps 1 to 16 after
-both edges of tap 0 three periods before the end, within 0.1 % of the period:
+`make rc-check` (`python -m bandspread.studies.rc_line check`) holds the reduced netlist against the full one at the
+top, the lock point and the bottom at ss_n40C_1v62, every edge of taps 1 to 16 after both edges of tap 0 three
+periods before the end, within 0.1 % of the period. Each edge is measured as its delay from the tap 0 edge and
+printed to 1 fs.
 
 | point | vctrl (V) | line delay, RC (ns) | reduced (ns) | largest edge move (% of period) | edge | CPU per period, RC (s) | reduced (s) |
 |---|---|---|---|---|---|---|---|
-| top | 1.4200 | 1.6803 | 1.6777 | 0.825 | tap 2 after a rising tap 0 | 6.18 | 1.56 |
-| lock | 0.8975 | 2.0084 | 2.0054 | 0.810 | tap 2 after a rising tap 0 | 6.16 | 1.61 |
-| bottom | 0.2000 | 4.6210 | 4.6240 | 0.900 | tap 2 after a rising tap 0 | 5.82 | 1.52 |
+| top | 1.4200 | 1.6549 | 1.6549 | 0.005 | tap 1 after a rising tap 0 | 5.93 | 5.12 |
+| lock | 0.8975 | 1.9765 | 1.9765 | 0.006 | tap 1 after a rising tap 0 | 5.69 | 5.05 |
+| bottom | 0.2000 | 4.5023 | 4.5031 | 0.042 | tap 16 after a rising tap 0 | 5.01 | 4.31 |
 
     python -m bandspread.studies.rc_line check build/sky130/extracted-rc/delay_line.spice \
-        build/sky130/extracted-rc/delay_line.reduced.spice --lock 0.8975 --jobs 6    # commit 3459379, 18.1 CPU min
+        build/sky130/extracted-rc/delay_line.reduced.spice --lock 0.8975 --jobs 6    # commit 1cc9795, 23.9 CPU min
 
-(run on the two netlists as `make rc-extracted` writes them, into a scratch folder)
+(`make rc-check`, beside the RC sign-off run on the same machine.) The reduced netlist passes, with the line delay
+unchanged at the top and the lock point and 0.8 ps longer at the bottom. It saves only 11 to 14 % of a period's
+CPU: the resistors it drops are the mesh's weakest, and the rails' strong ones stay.
 
-The reduced netlist fails the check, and the sign-off does not take it. Its line delay stays within 3 ps (0.15 % of
-the period) of the full netlist's at all three points, but single tap edges move by up to 0.9 %. A run of 6 periods
-at the top shows the moves tap by tap, after a rising edge of tap 0, in ps: 6.1, 16.5, 5.6, -0.8, 5.0, -1.1, ... ,
--2.5 at tap 16. They do not add up along the line, so they sit at the taps rather than in the stages, and which part
-of the reduction makes them is not found yet. The lock point is the one of the range and lock benches on the
-reduced netlist (Sizing).
+Reductions that collapsed `vdd` and `vss`, whole or under 10 ohm, moved the fast end by 26 to 33 ps on the lines of
+commit 8e31c32 and before, so no rail is collapsed. The reduction before this one merged equal fingers with their
+terminal nodes joined and opened the rails' branches of 2 kohm or more (4,981 resistors); it failed the check by up
+to 0.9 % of the period on single tap edges at commit 3459379. Scratch runs at commit b224752 traced both parts to
+the resistance in series with transistor sources: joining the sources of the eight starving fingers shorted about
+127 ohm on `vdd` and 90 ohm on `vss`, and opening rail branches raised a tap buffer's source resistance to the rail
+port from 283 to 446 ohm on `vdd`. Those runs are not repeated here. At a fraction of 1e-2 the pruning failed at the
+bottom (0.300 %, the same scratch runs).
 
 ### Benches
 
@@ -585,24 +590,33 @@ deck of the same kind agreed with the lock bench within 0.046 % on all 32 tap er
 
 ### Sign-off
 
-    signoff run signoff/delay_line_sky130.toml    # commit e66b90d, in .ci/run
+    signoff run signoff/delay_line_sky130.toml    # commit 36bd2ca, in .ci/run
+    make signoff-rc                               # commit 1cc9795, outside CI
 
-The sign-off simulates the merged C extraction (Extraction) and locks on both edges of tap 16 (Benches). The line on
-RC is judged by the range and lock runs in Sizing, which no CI run repeats.
+The sign-off in CI simulates the merged C extraction (Extraction) and locks on both edges of tap 16 (Benches).
+`make signoff-rc` runs the same sign-off on the reduced RC netlist, with `half_starving_nfet` rebuilding that netlist,
+and writes the record `signoff/rc/delay_line_sky130.toml`, which `make test` holds against the layout just built. Both
+end in SIGNOFF OPEN on the jitter row alone, which has no bench; every other check passes on both, faults included.
+The layout is the same at both commits; the commits between them change the record check and documents only.
 
-| row | limit | worst figure | corner | result |
-|---|---|---|---|---|
-| delay_fast | at most 1.7 ns | 1.465 ns | ss_n40C_1v62 | met |
-| delay_slow | at least 2.3 ns | 2.491 ns | tt_125C_1v80 | met |
-| tap_error | at most 2.0 % | 0.958 % | ff_n40C_1v80 | met |
-| tap_error_mismatch | at most 2.0 %, every one of 40 samples | 1.799 % | ss_n40C_1v62, sample 4 | met |
-| duty | 47 to 53 % | 48.46 % | ff_n40C_1v80 | met |
-| supply_current | at most 1.0 mA | 0.683 mA | ff_125C_1v80 | met |
-| area | at most 4000 um² | 2930.3 um² | | met |
-| jitter | at most 3.0 ps | | | not built, pending |
-| tap_error_mismatch_ff (stretch) | at most 2.0 %, every one of 40 samples | 2.339 % | ff_n40C_1v80, sample 4 | missed |
-| duty_mismatch (stretch) | 47 to 53 %, every one of 40 samples | 46.68 % | ss_n40C_1v62, sample 12 | missed |
-| delay_slow_below_two_periods (stretch) | at most 4.0 ns | 4.251 ns | ss_n40C_1v62 | missed |
+| row | limit | on C | corner | on RC | corner | result |
+|---|---|---|---|---|---|---|
+| delay_fast | at most 1.7 ns | 1.465 ns | ss_n40C_1v62 | 1.655 ns | ss_n40C_1v62 | met |
+| delay_slow | at least 2.3 ns | 2.491 ns | tt_125C_1v80 | 2.526 ns | tt_125C_1v80 | met |
+| tap_error | at most 2.0 % | 0.958 % | ff_n40C_1v80 | 1.080 % | ff_n40C_1v80 | met |
+| tap_error_mismatch | at most 2.0 %, every one of 40 samples | 1.799 % | ss_n40C_1v62, sample 4 | 1.346 % | ss_n40C_1v62, sample 11 | met |
+| duty | 47 to 53 % | 48.46 % | ff_n40C_1v80 | 48.60 % | ff_n40C_1v80 | met |
+| supply_current | at most 1.0 mA | 0.683 mA | ff_125C_1v80 | 0.668 mA | ff_125C_1v80 | met |
+| area | at most 4000 um² | 2930.3 um² | | 2930.3 um² | | met |
+| jitter | at most 3.0 ps | | | | | not built, pending |
+| tap_error_mismatch_ff (stretch) | at most 2.0 %, every one of 40 samples | 2.339 % | ff_n40C_1v80, sample 4 | 2.244 % | ff_n40C_1v80, sample 36 | missed |
+| duty_mismatch (stretch) | 47 to 53 %, every one of 40 samples | 46.68 % | ss_n40C_1v62, sample 12 | 46.78 % | ss_n40C_1v62, sample 36 | missed |
+| delay_slow_below_two_periods (stretch) | at most 4.0 ns | 4.251 ns | ss_n40C_1v62 | 4.505 ns | ss_n40C_1v62 | missed |
+
+On RC each finger is a device of its own with its own mismatch draw, where the merged C netlist draws once for a
+group of fingers with `mult`, so a sample's number names another draw on RC than on C. On RC no sample of the two
+SS corners is over 2 % (medians 0.819 and 0.731 %), one of 40 at ff_n40C_1v80 is, and one sample's duty (46.78 to
+52.41 % at ss_n40C_1v62) is outside 47 to 53 % against three on C.
 
 | corner | fast (ns) | slow (ns) | tap error, worst (%) | duty (%) | supply (mA) |
 |---|---|---|---|---|---|
@@ -619,16 +633,41 @@ RC is judged by the range and lock runs in Sizing, which no CI run repeats.
 | ff_125C_1v80 | 0.832 | 2.658 | 0.90 | 48.8 to 50.2 | 0.683 |
 | ff_125C_1v62 | 0.979 | 2.821 | 0.44 | 49.2 to 50.3 | 0.553 |
 
-The range figures equal those of commit de6551d. The nominal worst tap error of each corner moved by 0.06 % of the
+On C, per corner, in the `.ci/run` at commit 36bd2ca; the figures equal those of commit e66b90d, and the range
+figures those of commit de6551d: The nominal worst tap error of each corner moved by 0.06 % of the
 period or less from the rising-edge lock's, because the nominal line's two tap 16 edges differ by 0.27 % at most
 (-0.211 and +0.063 % at ff_125C_1v80). The slow end at tt_125C_1v80 meets the row and the sizing rule of 2.415 ns. The jitter row
 waits for its bench.
 
-| fault | patch | caught by |
-|---|---|---|
-| `half_starving_nfet` | stage 9 drawn and netlisted with a starving nfet of half the width | `spec:tap_error`, 6.46 % at tt_n40C_1v80 |
-| `short_taps` | taps 4 and 5 joined by metal 2 along the top edge | `lvs`, tap4 and tap5 shorted |
-| `cut_well_spacing` | the n-well join between stages 8 and 9 left out | `drc`, nwell.2a |
+On RC, per corner, in `make signoff-rc` at commit 1cc9795, with the lock's control and its periods:
+
+| corner | fast (ns) | slow (ns) | tap error, worst (%) | duty (%) | supply (mA) | lock vctrl (V) | lock periods |
+|---|---|---|---|---|---|---|---|
+| tt_n40C_1v80 | 1.066 | 2.892 | 0.95 | 48.9 to 49.8 | 0.550 | 0.7687 | 48 |
+| tt_n40C_1v62 | 1.344 | 3.610 | 0.61 | 49.1 to 49.9 | 0.509 | 0.8080 | 37 |
+| tt_125C_1v80 | 1.104 | 2.526 | 0.55 | 49.2 to 50.4 | 0.615 | 0.6530 | 54 |
+| tt_125C_1v62 | 1.303 | 2.838 | 0.25 | 49.4 to 50.5 | 0.535 | 0.6971 | 43 |
+| ss_n40C_1v80 | 1.284 | 3.028 | 0.73 | 49.0 to 50.1 | 0.583 | 0.8147 | 46 |
+| ss_n40C_1v62 | 1.655 | 4.505 | 0.36 | 48.7 to 50.8 | 0.557 | 0.8902 | 53 |
+| ss_125C_1v80 | 1.314 | 2.580 | 0.34 | 49.3 to 50.6 | 0.615 | 0.7101 | 51 |
+| ss_125C_1v62 | 1.569 | 3.010 | 0.15 | 49.4 to 50.6 | 0.565 | 0.7818 | 48 |
+| ff_n40C_1v80 | 0.908 | 2.831 | 1.08 | 48.6 to 50.0 | 0.533 | 0.7324 | 42 |
+| ff_n40C_1v62 | 1.116 | 3.420 | 0.84 | 49.1 to 49.7 | 0.481 | 0.7627 | 40 |
+| ff_125C_1v80 | 0.947 | 2.664 | 0.81 | 48.8 to 50.5 | 0.668 | 0.6247 | 66 |
+| ff_125C_1v62 | 1.104 | 2.844 | 0.43 | 49.2 to 50.5 | 0.547 | 0.6488 | 55 |
+
+Resistance slows the fast end by 11 to 17 % and the slow end by 0.2 to 6 %, and moves the nominal worst tap error by
+-0.09 to +0.12 % of the period. The 132 lock runs of the specification on RC took 52.2 periods and 3.40 controls on
+the mean, 34 to 70 periods, against 38.6 periods and 2.36 controls on C (18 to 74): the lock start table is made on
+C, and the RC lock lies 8 to 31 mV above the C one at the three nominal corners read (tt_n40C_1v80, ss_n40C_1v62,
+ff_125C_1v80). A lock run on RC took 244 s of ngspice CPU on the mean (4.7 s a period), against 0.19 s a period on
+C on the same machine.
+
+| fault | patch | caught by, on C | on RC |
+|---|---|---|---|
+| `half_starving_nfet` | stage 9 drawn and netlisted with a starving nfet of half the width | `spec:tap_error`, 6.46 % at tt_n40C_1v80 | `spec:tap_error`, 5.90 % at tt_n40C_1v80 |
+| `short_taps` | taps 4 and 5 joined by metal 2 along the top edge | `lvs`, tap4 and tap5 shorted | the same |
+| `cut_well_spacing` | the n-well join between stages 8 and 9 left out | `drc`, nwell.2a | the same |
 
 `no_guard_ring` comes with the guard ring part of the layout check. With the lock on both edges the halved nfet's
 error is shared by the two edges of tap 16, so the fault reads 6.46 % where the rising-edge lock read 10.00 %.
@@ -642,14 +681,17 @@ error is shared by the two edges of tap 16, so the fault reads 6.46 % where the 
 | the same, control stepped at the start, local start pair | e66b90d | 8 min 30 s | 51.0 (49.9 user, 1.2 system) | missed |
 | `.ci/run` on a clean clone, empty HOME: the SKY130 run | bb3a1fb | 9 min 7 s | 56.3 (55.1 user, 1.3 system) | missed |
 | the same | bb7cb47 | 7 min 59 s | 50.1 (49.0 user, 1.1 system) | missed |
+| the same, on the machine of `make signoff-rc` | 36bd2ca | 3 min 35 s | 21.1 (20.1 user, 1.0 system) | met |
+| `make signoff-rc`, outside CI, beside `make rc-check`, `make rc-shares` and pytest for its first 14 min | 1cc9795 | 100 min 56 s | 618.6 (614.8 user, 3.7 system) | outside CI |
 
 The lock on both edges left the periods as they were: the 132 lock runs of the specification took 46.6 periods each
 on the mean and 92 at most at commit 1697fb5, against 47.4 and 92 at de6551d. Commit e66b90d took them to 38.6 and
 74: the control steps to the lock search's start as the transient begins rather than after the line has settled at
 the top (about five periods a run), and the start table's local slope saves a control on many FF samples (2.70
-controls on the mean at ff_n40C_1v80 against 3.30). The CPU a period is the machine's. On the machine of the last four
-runs a lock run took 0.45 to 0.53 s of ngspice CPU a period with eight runs at once and 0.37 s alone, against about
-0.26 s on the machine of the `.ci/run` at b6a9789. With `-j 4` a period cost 4 % less on the same 16 samples. The
+controls on the mean at ff_n40C_1v80 against 3.30). The CPU a period is the machine's. On the machine of the runs at
+e66b90d to bb7cb47 a lock run took 0.45 to 0.53 s of ngspice CPU a period with eight runs at once and 0.37 s alone,
+against about 0.26 s on the machine of the `.ci/run` at b6a9789 and 0.19 s, eight at once, on the machine of the run
+at 36bd2ca, whose 132 lock runs took the same 38.6 periods on the mean. With `-j 4` a period cost 4 % less on the same 16 samples. The
 lock bench writes the taps with `wrdata` at every look, which on an 8,500-row transient costs 0.11 s a call.
 
 ### Mismatch of the whole line
