@@ -42,18 +42,13 @@ def layout_digest(path):
     labels: equal for equal geometry however cells, shapes and layers are ordered or split in the file."""
     import klayout.db as db
 
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"no layout {path}")
-    layout = db.Layout()
+    from bandspread.checks.layout import CheckError, read
+
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RecordError(f"{path} is not a readable layout: {error}") from None
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise RecordError(f"{path} holds {len(tops)} top cells, not one")
-    top = tops[0]
+        layout = read(path)
+    except CheckError as error:
+        raise RecordError(str(error)) from None
+    top = layout.top_cells()[0]
     lines = [f"cell {top.name}", f"dbu {layout.dbu:.6g}"]
     for index in layout.layer_indexes():
         info = layout.get_info(index)
