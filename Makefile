@@ -6,7 +6,7 @@ NETLISTS := delay_stage delay_bias delay_line
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TIMEFORMAT := cpu %U s user, %S s sys, wall %R s
 
-.PHONY: all gds netlist extracted rc-extracted rc-shares rc-check signoff-rc rc-record test pytest signoff wiring sizing picture lock-table clean
+.PHONY: all gds netlist extracted rc-extracted rc-shares rc-check signoff-rc rc-record test pytest signoff wiring sizing picture lock-table noise-step jitter-check clean
 
 all: gds netlist
 
@@ -60,6 +60,18 @@ LOCK_TABLE_FLAGS ?=
 lock-table: extracted
 	@time $(PYTHON) -m bandspread.bench.lock_table $(LOCK_TABLE_FLAGS)
 
+# the trnoise step of the jitter bench: the noise_static bench at every corner for each step of the study's list
+NOISE_JOBS ?= 4
+
+noise-step: extracted
+	@time $(PYTHON) -m bandspread.studies.noise_step --jobs $(NOISE_JOBS)
+
+# the jitter bench at one corner against a second simulation on a deck of its own
+JITTER_CORNER ?= tt_n40C_1v80
+
+jitter-check: extracted
+	@time $(PYTHON) -m bandspread.studies.jitter_check --corner $(JITTER_CORNER)
+
 # the line as signoff's Magic extracts it with R and C, and reduced: a resistor below RC_FRACTION of the conductance
 # at both its nodes dropped where the resistors kept join its ends
 RC := build/sky130/extracted-rc
@@ -82,7 +94,7 @@ rc-record: gds
 	@status=0; \
 	for kit in $(KITS); do \
 		$(PYTHON) -m bandspread.checks.rc_record check delay_line_$$kit signoff/rc/delay_line_$$kit.toml \
-			build/$$kit/gds/delay_line.gds --pending signoff/pending || status=1; \
+			build/$$kit/gds/delay_line.gds --pending signoff/pending --config signoff/delay_line_$$kit.toml || status=1; \
 	done; \
 	exit $$status
 

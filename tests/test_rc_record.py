@@ -219,3 +219,37 @@ def test_the_check_command_exits_one_on_a_fault(tmp_path, built):
     path = record(tmp_path / "r.toml", digest, MISSED)
     (tmp_path / "p").write_text("other:row  reason\n")
     assert rc_record.main(["check", NAME, str(path), str(layout), "--pending", str(tmp_path / "p")]) == 1
+
+
+def configuration(root):
+    (root / "signoff").mkdir(exist_ok=True)
+    (root / "signoff" / "l.toml").write_text('[[spec]]\nname = "delay_fast"\nfigure = "range.delay_fast_ns"\nmax = 1.7\n'
+                                             '[[spec]]\nname = "jitter"\nfigure = "jitter.jitter_rms_ps"\nmax = 3.0\n')
+    path = root / "signoff" / "c.toml"
+    path.write_text('include = "signoff/l.toml"\n[[spec]]\nname = "noise_static"\nfigure = "noise_static.noise_db"\n'
+                    'min = -1.0\nmax = 1.0\n[[spec]]\nname = "duty_mismatch"\nfigure = "lock.duty_pct"\nmin = 47.0\n'
+                    'stretch = true\n')
+    return path
+
+
+def test_binding_rows_of_a_configuration_and_its_include(tmp_path):
+    assert rc_record.binding_rows(configuration(tmp_path)) == ["delay_fast", "jitter", "noise_static"]
+    with pytest.raises(RecordError, match="no configuration"):
+        rc_record.binding_rows(tmp_path / "none.toml")
+    (tmp_path / "bad.toml").write_text("[[spec]\n")
+    with pytest.raises(RecordError, match="bad.toml"):
+        rc_record.binding_rows(tmp_path / "bad.toml")
+
+
+def test_a_row_added_since_the_record_must_be_listed(tmp_path, built):
+    layout, digest = built
+    rows = rc_record.binding_rows(configuration(tmp_path))
+    path = record(tmp_path / "r.toml", digest, [("spec", "delay_fast", "met"), ("spec", "jitter", "open")])
+    keys = pending(tmp_path / "p", "bandspread:rc_acceptance:delay_line_sky130/jitter")
+    _, faults = rc_record.check(NAME, path, layout, keys, rows)
+    assert faults == ["delay_line_sky130/noise_static is not in the record on RC and not listed as "
+                      "bandspread:rc_acceptance:delay_line_sky130/noise_static"]
+    keys = pending(tmp_path / "p", "bandspread:rc_acceptance:delay_line_sky130/jitter",
+                   "bandspread:rc_acceptance:delay_line_sky130/noise_static")
+    lines, faults = rc_record.check(NAME, path, layout, keys, rows)
+    assert faults == [] and any("noise_static not in the record on RC" in line for line in lines)

@@ -1,5 +1,7 @@
 import sys
 
-from bandspread.bench.line import main
+from bandspread.bench import jitter, line
 
-sys.exit(main())
+if len(sys.argv) > 1 and sys.argv[1] in ("noise_static", "jitter"):
+    sys.exit(jitter.main())
+sys.exit(line.main())

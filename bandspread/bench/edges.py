@@ -27,9 +27,10 @@ class Waveforms:
     the last of them unchanged; otherwise it reads the whole file again.
     """
 
-    def __init__(self, path, names):
+    def __init__(self, path, names, scale="time"):
         self.path = Path(path)
         self.names = list(names)
+        self.scale = scale
         self.header = None
         self.last = None
         self.data = np.empty((0, 0))
@@ -42,7 +43,7 @@ class Waveforms:
         if not lines:
             raise EdgeError(f"data file {path} is empty")
         header = [name.lower() for name in lines[0].split()]
-        missing = [name for name in ("time", *self.names) if name.lower() not in header]
+        missing = [name for name in (self.scale, *self.names) if name.lower() not in header]
         if missing:
             raise EdgeError(f"data file {path} has no column {', '.join(missing)}")
         known = len(self.data)
@@ -64,9 +65,9 @@ class Waveforms:
         if len(data) < 2:
             raise EdgeError(f"data file {path} holds fewer than two samples")
         if np.any(np.diff(data[max(known - 1, 0):, 0]) <= 0):
-            raise EdgeError(f"data file {path}: time does not rise on every row")
+            raise EdgeError(f"data file {path}: {self.scale} does not rise on every row")
         self.header, self.data, self.last = header, data, lines[len(data)]
-        return {name: data[:, header.index(name.lower())] for name in ("time", *self.names)}
+        return {name: data[:, header.index(name.lower())] for name in (self.scale, *self.names)}
 
 
 def crossings(time, values, level):

@@ -301,7 +301,7 @@ def lock(settings, spice, max_step, start=None, count=LOCK_TRANSIENTS, extra=(),
     transient = Transient(spice, settings, (count + partner) * LOCK_PERIODS, max_step, extra)
     transient.run_to(START_STEP)
     measured = {}
-    steps = {"count": 0}
+    steps = {"count": 0, "spans": []}
 
     def run(value):
         since = transient.time
@@ -311,14 +311,15 @@ def lock(settings, spice, max_step, start=None, count=LOCK_TRANSIENTS, extra=(),
         if result is None:
             note(f"control {steps['count']} at {value:.6f} V: not settled within {LOCK_PERIODS} periods")
             return None
+        steps["spans"].append(transient.periods - since / period)
         note(f"control {steps['count']} at {value:.6f} V: {result['delay'] * 1e9:.6f} ns, "
-             f"{transient.periods - since / period:.0f} periods")
+             f"{steps['spans'][-1]:.0f} periods")
         measured[value] = result
         return result["delay"]
 
     found = search(run, control, slope, settings["low"], settings["high"], period, RESIDUAL * period, count,
                    partner=partner)
-    return found, measured, {"transients": steps["count"], "periods": transient.periods}
+    return found, measured, {"transients": steps["count"], "periods": transient.periods, "spans": steps["spans"]}
 
 
 def lock_result(found, measured, period):

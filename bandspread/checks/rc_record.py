@@ -1,7 +1,7 @@
 """The record of a line's sign-off on its RC extraction, and its check against the build.
 
     python -m bandspread.checks.rc_record write REPORT LOG LAYOUT RECORD     after make signoff-rc
-    python -m bandspread.checks.rc_record check NAME RECORD LAYOUT --pending signoff/pending
+    python -m bandspread.checks.rc_record check NAME RECORD LAYOUT --pending signoff/pending [--config CONFIG]
 
 write reads signoff's report of the RC run and its timed log, and writes the record: the commit, the digest of the
 layout's shapes, the verdict, the CPU and wall time, and every check, row and stretch row with its worst figure.
@@ -10,8 +10,8 @@ check fails
 - on a garbled record, or one that names no digest or another configuration;
 - when the record is missing or its digest differs from the layout just built, unless a pending row
   bandspread:rc_acceptance covers the configuration whole;
-- when the record matches the build and a row that it shows missed, or open as not judged, is not listed as
-  bandspread:rc_acceptance:NAME/ROW;
+- when the record matches the build and a row that it shows missed, or open as not judged, or a binding row of the
+  configuration that it does not hold at all, is not listed as bandspread:rc_acceptance:NAME/ROW;
 - when the record matches the build and a listed row is met, or a whole row still stands.
 """
 
@@ -166,12 +166,34 @@ def read_record(path):
     return record
 
 
+def binding_rows(path):
+    """Names of the binding spec rows of a configuration and the files that it includes."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"no configuration {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise RecordError(f"{path}: {error}") from None
+    names = []
+    included = data.get("include", [])
+    for other in [included] if isinstance(included, str) else included:
+        names += binding_rows(Path(other) if Path(other).is_absolute() else path.parent.parent / other)
+    for row in data.get("spec", []):
+        if not isinstance(row, dict) or not isinstance(row.get("name"), str):
+            raise RecordError(f"{path}: unread spec row {row!r}")
+        if not row.get("stretch", False):
+            names.append(row["name"])
+    return names
+
+
 def covers_whole(item, name):
     return glob(item, name) or glob(item, f"{name}/*")
 
 
-def check(name, record_path, layout, pending):
-    """Lines to print and the faults found; an empty list of faults passes."""
+def check(name, record_path, layout, pending, rows=()):
+    """Lines to print and the faults found; an empty list of faults passes. `rows` are the binding rows of the
+    configuration, which the record must hold or the pending list name."""
     listed = [(key, item) for key, owner, kind, item in pending if (owner, kind) == PENDING]
     whole = [key for key, item in listed if covers_whole(item, name)]
     narrowed = [(key, item) for key, item in listed if not covers_whole(item, name) and item.startswith(f"{name}/")]
@@ -193,10 +215,12 @@ def check(name, record_path, layout, pending):
     faults = [f"{name}: the RC record matches the build, so {key} must be narrowed to the rows it misses"
               for key in whole]
     missed = [row for row in record["row"] if row["status"] in ("missed", "open") and row["kind"] != "stretch"]
+    held = {row["name"] for row in record["row"] if row["kind"] == "spec"}
+    missed += [{"name": row, "status": "absent", "kind": "spec"} for row in rows if row not in held]
     for row in missed:
         keys = [key for key, item in narrowed if glob(item, f"{name}/{row['name']}")]
         worst = f" {row['worst']:.6g}" if "worst" in row else ""
-        state = "missed" if row["status"] == "missed" else "not judged"
+        state = {"missed": "missed", "absent": "not in the record"}.get(row["status"], "not judged")
         if keys:
             lines.append(f"{name}/{row['name']} {state} on RC{worst}, listed under {keys[0]}")
         else:
@@ -218,6 +242,7 @@ def main(argv=None):
     for arg in ("name", "record", "layout"):
         held.add_argument(arg)
     held.add_argument("--pending", required=True)
+    held.add_argument("--config", help="the configuration whose binding rows the record must hold or the list name")
     args = parser.parse_args(argv)
     try:
         if args.command == "write":
@@ -226,7 +251,8 @@ def main(argv=None):
             Path(args.record).write_text(text)
             print(f"wrote {args.record}")
             return 0
-        lines, faults = check(args.name, args.record, args.layout, pending_keys(args.pending))
+        rows = binding_rows(args.config) if args.config else ()
+        lines, faults = check(args.name, args.record, args.layout, pending_keys(args.pending), rows)
     except (RecordError, StretchError) as error:
         print(f"rc_record: {error}", file=sys.stderr)
         return 2

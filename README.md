@@ -19,8 +19,9 @@ On a machine with the tools below and `PDK_ROOT` pointing at the process kits:
     make test   # pytest, then signoff run on every configuration in signoff/
 
 `make test` extracts the SKY130 line first (`make extracted`) and holds each line's RC record against its layout
-(`make rc-record`). `make lock-table` renews the lock bench's start table and `make picture` the layout picture of
-the datasheet.
+(`make rc-record`). `make lock-table` renews the lock bench's start table, `make noise-step` the trnoise step of the
+jitter bench (`doc/noise_step_sky130.md`), `make jitter-check` holds the jitter bench against a second simulation at
+one corner, and `make picture` draws the layout picture of the datasheet.
 
 ## Outside CI
 
@@ -78,6 +79,9 @@ rather than gdstk.
 | `bandspread/netlist/fingers.py` | the C-extracted line with each group of equal fingers as one device (`make extracted`), which the sign-off simulates |
 | `bandspread/netlist/reduce.py` | the RC-extracted line with each resistor below 1e-3 of the conductance at both its nodes dropped where the resistors kept join its ends (`make rc-extracted`), and any group of resistors shorted |
 | `bandspread/bench/line.py` | the `range` and `lock` command benches (`python3 -m bandspread.bench`), which drive one ngspice process in pipe mode; the lock holds the mean of the two tap 16 delays to one period |
+| `bandspread/bench/jitter.py` | the `noise_static` and `jitter` command benches: the stage and bias noise densities from `.noise` at the lock point, trnoise sources set by `alterparam`, tap 16 against the ideal clock |
+| `bandspread/bench/noise.py` | band power from `.noise` and from a sampled record, the white and 1/f fit, trnoise amplitudes, jitter in windows and its 95 % bound |
+| `bandspread/netlist/noise.py` | one stage cut out of the flat extracted line, the bias devices by role, and the line with a trnoise source on every stage output and bias role |
 | `bandspread/bench/edges.py` | crossings, edge pairing by edge number, settling, tap error, duty and supply current |
 | `bandspread/bench/lock_search.py` | the lock search and the start table's rows |
 | `bandspread/bench/lock_table.py` | the start table from a full search at every corner (`make lock-table`) |
@@ -87,6 +91,8 @@ rather than gdstk.
 | `bandspread/studies/lock_edges.py` | one sample of the sign-off locked on both edges of tap 16 and on the rising edge alone, the first held to a first-order estimate from the second |
 | `bandspread/studies/device_mismatch.py` | the device mismatch table of starving devices, inverter and tap buffer (`doc/device_mismatch_sky130.md`) |
 | `bandspread/studies/rc_line.py` | the shares of the RC line's resistance, and a reduced RC netlist held against the full one edge by edge (`make rc-shares`, `make rc-check`) |
+| `bandspread/studies/noise_step.py` | the `noise_static` bench at every corner for each trnoise step of a fixed list (`make noise-step`) |
+| `bandspread/studies/jitter_check.py` | the jitter bench against a deck written apart from it at one corner (`make jitter-check`) |
 | `bandspread/studies/wiring.py` | wiring capacitance of the extracted stage against the sizing allowance (`make wiring`) |
 | `bandspread/checks/layout.py` | dummies at both ends of every device row, and the layers under the MIM (capm.10 on SKY130), read from the GDS |
 | `bandspread/checks/stretch.py` | stretch rows of a sign-off report that have no figure |
@@ -94,7 +100,7 @@ rather than gdstk.
 | `benches/` | the test circuit `line.sp` and the generated lock start table |
 | `xschem/` | symbols, schematics and `xschemrc` |
 | `signoff/` | configurations, locked limits, the pending list and the generated RC records (`signoff/rc/`) |
-| `doc/` | the delay line datasheet, its layout picture and the design review table (`design_review.rst`) |
+| `doc/` | the delay line datasheet, its layout picture, the design review table (`design_review.rst`) and the generated tables of the studies |
 
 The generators name no kit's layers or rules. They draw on roles such as `diffusion`, `contact`, `local` (the
 first conductor over the contacts), `route1` and `cut1` up the stack, and `mim_bottom`, `mim`, `mim_cut` and
