@@ -782,6 +782,135 @@ imbalance of the odd taps (commit de6551d). The random part, 1.23 to 1.25 % with
 exceeds its 1.1 %. The FF stretch row is missed by two samples, and the duty under mismatch by the samples with the
 largest D.
 
+### Noise and jitter
+
+The `jitter` bench locks the line as the lock bench does, on both edges of tap 16, and then sizes its noise sources
+at that corner and lock point in the same ngspice process. One stage (stage 8) is cut out of the flat extracted
+line with every element on its own nets, held at its switching point by an inductor from output to input and a
+large capacitor on the input, and fed with the line's mean `vbn` and `vbp` at the lock. `.noise` at its output and an
+ac run with a current into it give the current density at a stage output, the output density divided by the
+squared impedance. Each bias role (ctrl_n, diode_p, mirror_p, diode_n and the floor's dump_d and floor_n) is taken
+out with its devices held by ideal sources at the lock point's mean voltages, and `.noise` of its drain current,
+read as a voltage through a current-controlled source, gives its density. Each density is fitted as white plus
+1/f^alpha from 10 MHz to 10 GHz. A current source then goes on every stage output (the front stage, the sixteen
+stages and the load stage) and from each role's drain net to its rail, `alterparam` switches them on and `reset`
+starts the transient. The line steps to the lock control from the top of the range, waits as many periods as the
+lock's longest settling, and then runs three windows of 100 edges of tap 16, both senses. In each window each sense is
+held against its own mean, so the figure is the jitter against an ideal clock over 50 periods. `jitter_rms_ps` is
+the upper 95 % bound `rms (1 + 2/sqrt(2N))` over all 300 edges, `jitter_rms_raw_ps` the bare rms. A second
+transient with the bias sources switched off and the same stage samples gives `jitter_stage_ps`, and
+`jitter_bias_ps` is the root of the difference of squares.
+
+Each source is a sequence drawn as ngspice's trnoise draws one, a Gaussian sample every step with its 1/f part
+filtered from a second white sequence (Kasdin's method), linear between samples. It is written from a fixed seed
+to a file that an XSPICE `filesource` reads, so a run repeats exactly. With ngspice's own trnoise, which draws anew on
+every run and cannot be seeded, the figure at ff_125C_1v80 read 2.02 to 2.60 ps raw over six runs of three windows,
+and 3.39 ps (bound) in one whole sign-off run, so the verdict changed from run to run (bench at commit be1716a with
+the session's trnoise sources, not committed). The fixed seeds give one draw per corner: the line's 24 sources take
+seeds 2 to 25 in a fixed order at every corner, and the static stage takes seed 1. A trnoise source also breaks the time step at
+every sample and doubled the bench's CPU, which the file source does not.
+
+The sample step is the largest of 100, 50, 20 and 10 ps whose static case stays within 1 dB of `.noise` in both
+parts of its band at every corner. The `noise_static` bench holds the cut stage at its switching point with the
+bias at the start table's control (the bias taken out with ctrl_n, the diodes and the mirror, floor off), puts the
+stage's source on its output, and compares the power of a 2 us record with `.noise` integrated over 50 MHz to 1
+GHz and over 1 to 10 GHz. The upper part shows the step, where the stage's own roll-off leaves little of the whole
+band. The project's row `noise_static` holds both parts within 1 dB at every corner.
+
+    make noise-step    # commit b01025a, 89.6 s wall, 8.0 CPU min; doc/noise_step_sky130.md
+
+| step (ps) | worst part over the twelve corners (dB) | result |
+|---|---|---|
+| 100 | -2.42 (ff_125C_1v62, 1 to 10 GHz) | missed |
+| 50 | -1.08 (ss_125C_1v80, 1 to 10 GHz) | missed |
+| 20 | -0.74 (tt_125C_1v80, 50 MHz to 1 GHz) | chosen |
+| 10 | -0.43 (tt_125C_1v62, 1 to 10 GHz) | |
+
+At 20 ps the lower part reads -0.11 to -0.74 dB and the upper part -0.23 to -0.55 dB. The lower part of one fixed
+draw is the less certain: the white sequence of seed 1 alone reads 0.4 dB low from 100 to 500 MHz against its own
+density.
+
+Per corner, in `signoff run signoff/delay_line_sky130.toml` at commit b01025a (periods are the lock's and the two
+jitter transients'):
+
+| corner | jitter_rms_ps | raw | stage alone | bias share | bias share of the power (%) | stage white density (pA/rtHz) | noise_db, 50 MHz to 1 GHz / 1 to 10 GHz | periods | ngspice CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_n40C_1v80 | 2.53 | 2.34 | 0.85 | 2.18 | 87 | 2.47 | -0.15 / -0.33 | 23 + 252 | 55 |
+| tt_n40C_1v62 | 1.96 | 1.81 | 0.42 | 1.76 | 95 | 1.50 | -0.16 / -0.31 | 21 + 248 | 50 |
+| tt_125C_1v80 | 2.13 | 1.97 | 1.17 | 1.58 | 64 | 4.09 | -0.74 / -0.49 | 28 + 262 | 54 |
+| tt_125C_1v62 | 1.85 | 1.71 | 1.03 | 1.36 | 64 | 3.65 | -0.11 / -0.54 | 26 + 258 | 49 |
+| ss_n40C_1v80 | 1.89 | 1.75 | 0.51 | 1.67 | 92 | 1.92 | -0.12 / -0.27 | 21 + 248 | 54 |
+| ss_n40C_1v62 | 1.16 | 1.07 | 0.22 | 1.05 | 96 | 0.92 | -0.13 / -0.23 | 18 + 242 | 49 |
+| ss_125C_1v80 | 1.80 | 1.67 | 0.98 | 1.35 | 65 | 3.81 | -0.11 / -0.55 | 25 + 256 | 50 |
+| ss_125C_1v62 | 1.45 | 1.34 | 0.84 | 1.04 | 61 | 3.34 | -0.15 / -0.34 | 22 + 250 | 50 |
+| ff_n40C_1v80 | 2.60 | 2.40 | 1.13 | 2.12 | 78 | 2.98 | -0.16 / -0.34 | 25 + 256 | 58 |
+| ff_n40C_1v62 | 2.68 | 2.48 | 0.81 | 2.34 | 89 | 2.19 | -0.15 / -0.32 | 23 + 252 | 56 |
+| ff_125C_1v80 | 2.83 | 2.62 | 1.43 | 2.19 | 70 | 4.47 | -0.35 / -0.35 | 30 + 266 | 58 |
+| ff_125C_1v62 | 2.30 | 2.13 | 1.31 | 1.68 | 62 | 3.98 | -0.14 / -0.54 | 37 + 262 | 55 |
+
+The jitter row is met at every corner, 2.83 ps at most (ff_125C_1v80) against 3.0 ps, and the `noise_static` row
+with -0.74 dB at most. The bias carries 61 to 96 % of the jitter power. Its white and 1 GHz flicker densities (pA/rtHz) at three corners:
+
+| corner | ctrl_n | diode_p | mirror_p | diode_n | dump_d | floor_n |
+|---|---|---|---|---|---|---|
+| tt_n40C_1v80 | 2.15 / 0.36 | 2.08 / 0.06 | 2.05 / 0.05 | 2.98 / 0.93 | 2.19 / 0.00 | 2.13 / 0.00 |
+| ff_125C_1v80 | 2.07 / 0.19 | 2.22 / 0.03 | 2.26 / 0.04 | 3.54 / 0.67 | 2.71 / 0.00 | 2.62 / 0.00 |
+| ss_n40C_1v62 | 2.99 / 0.66 | 2.35 / 0.08 | 2.28 / 0.07 | 3.32 / 1.15 | 2.17 / 0.00 | 2.08 / 0.00 |
+
+The margin is 0.17 ps, and it holds for these seeds only. Over the six trnoise runs at ff_125C_1v80 above the
+bound read 2.18 to 2.81 ps, and one run in a whole sign-off read 3.39 ps, so with other draws the line misses the
+row at FF in about one run in seven. With each role's sources alone at ff_125C_1v80 (one window, two trnoise
+runs each, session scripts on the bench of commit be1716a) the roles read 0.51 to 1.12 ps each, diode_n the most,
+then floor_n, dump_d, ctrl_n, mirror_p and diode_p, and the stage sources alone 1.20 and 1.28 ps. White noise
+alone left the bias share where it was (1.44 to 2.61 ps over four runs), so flicker is not what sets it. Changes of the bias were tried on copies of the extracted netlist at ff_125C_1v80 (session decks, not committed):
+
+| attempt | bias or total jitter | cost |
+|---|---|---|
+| every bias device and the floor capacitor three times as wide | bias alone 2.06 ps, one run (1.9 ps before) | about 124 uA more supply, from the bias currents at the lock |
+| 1 pF more on `vbn` | bias alone 1.40 to 1.96 ps over four runs | lock 42 periods against 30 |
+| 0.3 pF more on the floor's `fd` | bias alone 1.63 to 2.21 ps over four runs | lock 34 periods against 30 |
+| 1 pF more on `vbp` | | no lock: a control did not settle within 40 periods |
+| the bias twice as wide, with 1.5 pF on `vbp`, 1 pF on `vbn` and 0.2 pF on `fd` | total 1.88 to 2.29 ps raw over four runs (2.34 on the mean before) | lock 82 periods against 30 |
+
+The bias nodes' white noise is set by their capacitance, the starving gates' about 1.5 pF on `vbp` and 1 pF on
+`vbn`, since a wider diode lowers its impedance as much as it raises its noise current and widens the band into the
+window. Capacitance slows the bias, which the lock pays for in periods against the CPU budget. A line with margin at
+FF needs less sensitivity of the stage current to its gate voltage (longer starving devices at the same current, so
+that their gate capacitance grows as their gm over current falls) and a bias whose current grows with that
+capacitance.
+
+#### Hand checks and a second simulation
+
+At tt_n40C_1v80 (`noise_static` and `jitter` in the sign-off run above):
+
+| check | hand | simulation | ratio |
+|---|---|---|---|
+| integrated white output noise of the static stage against kT/C: C = 26.1 fF and R = 42.8 kohm from the ac run's single pole, kT/C = (351 uV)², white density W = (2.34 pA)²/Hz, so W R / 4C = kT/C × W R / 4kT with W R / 4kT = 18.0 | 1.49 mV | 1.54 mV (`.noise` white fit times the ac run's impedance, 1 MHz to 100 GHz) | 1.03 |
+| one stage's edge jitter against its output noise divided by the slew at the switching point: 2.01 mV in 10 MHz to 10 GHz at the lock point, 7.44 V/ns at stage 8's crossings | 0.271 ps | 0.206 ps, the stage-alone jitter of tap 16 over the square root of the 17 stage outputs before it | 0.76 |
+
+Over the twelve corners the first ratio is 1.00 to 1.05. The second is 0.36 to 0.88: the static stage's pole
+(R of 36 to 215 kohm) sets its output noise, while a switching edge gathers noise for about one stage delay, so the
+hand figure is high where R is large (0.36 at ss_n40C_1v62, R = 215 kohm). A factor of 2 in the sources' amplitude
+would put the second ratio at 1.52 at tt_n40C_1v80.
+
+`make jitter-check` runs the jitter bench at tt_n40C_1v80 and then a deck of its own (`bandspread/studies/jitter_check.py`):
+the line at the bench's lock control from its operating point, ngspice trnoise sources with amplitudes worked out
+in its `.param` lines from the bench's printed densities, 60 periods of settling and 400 edges in windows of 100.
+
+| figure at tt_n40C_1v80 | jitter bench | second simulation, two runs |
+|---|---|---|
+| rms, all sources (ps) | 2.338 | 1.777, 1.925 |
+| rms, stage sources alone (ps) | 0.849 | 0.734, 0.775 |
+| bias share (ps) | 2.178 | 1.619, 1.762 |
+
+    make jitter-check    # 1.777 ps: the tree just before commit b01025a, with the same code, 3 min 50 s wall, 3.9 CPU min
+    make jitter-check    # 1.925 ps: commit b01025a, 4 min 5 s wall, 4.1 CPU min
+
+The bench's fixed draw reads 21 to 32 % above the two trnoise runs, within the spread that the trnoise runs of the
+bench showed at one corner (1.41 and 2.37 ps raw for one window at tt_n40C_1v80). The line's jitter is not run on
+its RC extraction yet (Sign-off): a jitter run there would take about 25 CPU minutes a corner, some 330 periods at
+the RC lock's 4.7 s a period.
+
 ## SG13G2
 
 ### Size table
