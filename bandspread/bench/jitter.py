@@ -106,7 +106,6 @@ class Session:
     def __init__(self, spice):
         self.spice = spice
         self.noise_runs = 0
-        self.ac_runs = 0
 
     def values(self, names):
         lines = self.spice.command("print " + " ".join(names))
@@ -125,39 +124,40 @@ class Session:
             self.spice.command(f"alterparam {name} = {value:.9g}")
         self.spice.command("reset")
 
-    def read(self, name, vectors):
+    def sweep(self, command, what):
+        lines = self.spice.command(f"{command} {sweep()[0]}")
+        if not any("No. of Data Rows" in line for line in lines):
+            raise BenchError(f"{what} gave no data: {''.join(lines[-3:]).strip()}")
+
+    def read(self, name, vector, what):
+        """One vector of the current plot across the sweep, through a wrdata file."""
         path = self.spice.workdir / name
         if path.exists():
             path.unlink()
-        self.spice.command(f"wrdata {name} " + " ".join(vectors))
-        return edges.Waveforms(path, vectors, scale="frequency").read()
+        self.spice.command(f"wrdata {name} {vector}")
+        data = edges.Waveforms(path, [vector], scale="frequency").read()
+        if len(data["frequency"]) != sweep()[1]:
+            raise BenchError(f"{what}: {len(data['frequency'])} points where the sweep has {sweep()[1]}")
+        return data["frequency"], data[vector]
 
     def noise(self, output, name):
         """Output density (V^2/Hz) of a .noise run across the sweep."""
-        text, count = sweep()
-        lines = self.spice.command(f"noise v({output}) vdum {text}")
+        what = f".noise of v({output})"
+        self.sweep(f"noise v({output}) vdum", what)
         self.noise_runs += 1
-        if not any("No. of Data Rows" in line for line in lines):
-            raise BenchError(f".noise of v({output}) gave no data: {''.join(lines[-3:]).strip()}")
         self.spice.command(f"setplot noise{2 * self.noise_runs - 1}")
-        data = self.read(name, ["onoise_spectrum"])
-        if len(data["frequency"]) != count:
-            raise BenchError(f".noise of v({output}): {len(data['frequency'])} points where the sweep has {count}")
-        return data["frequency"], data["onoise_spectrum"] ** 2
+        frequency, density = self.read(name, "onoise_spectrum", what)
+        return frequency, density ** 2
 
     def impedance(self, source, output, name):
-        text, count = sweep()
+        """Magnitude of the impedance at `output` from an ac run with `source` at one ampere."""
+        what = f"ac at {output}"
         self.spice.command(f"alter {source} acmag = 1")
-        lines = self.spice.command(f"ac {text}")
-        self.ac_runs += 1
-        if not any("No. of Data Rows" in line for line in lines):
-            raise BenchError(f"ac at {output} gave no data")
+        self.sweep("ac", what)
         self.spice.command(f"let zmag = abs(v({output}))")
-        data = self.read(name, ["zmag"])
+        found = self.read(name, "zmag", what)
         self.spice.command(f"alter {source} acmag = 0")
-        if len(data["frequency"]) != count:
-            raise BenchError(f"ac at {output}: {len(data['frequency'])} points where the sweep has {count}")
-        return data["frequency"], data["zmag"]
+        return found
 
 
 def stage_density(session):
