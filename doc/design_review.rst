@@ -49,8 +49,8 @@ First review
        bound, the windows and the step study's pick. Not built on SG13G2 (pending row
        ``delay_line_sg13g2:spec:jitter``).
      - covered on SKY130. The step is 20 ps, the largest of 100, 50, 20 and 10 ps within 1 dB at every corner
-       (``make noise-step`` at commit b01025a). A jitter run takes 49 to 58 s of ngspice CPU for 300 edges of tap
-       16 and 100 more with the stage sources alone, and the whole SKY130 sign-off 32.5 CPU minutes (delay line
+       (``make noise-step`` at commit b01025a). A jitter run takes 54 to 65 s of ngspice CPU for 300 edges of tap
+       16 and 100 more with the stage sources alone, and the whole SKY130 sign-off 35.6 CPU minutes in ``.ci/run`` at commit 5cd163b (delay line
        datasheet, Noise and jitter, Sign-off). The bound assumes independent edges, and the bias noise's slow
        wander spreads the runs wider than it allows: trnoise runs at ff_125C_1v80 read 2.18 to 3.39 ps, so one
        with fixed seeds takes its place in the sign-off.
@@ -318,7 +318,7 @@ Stage rework review
        written apart with ngspice's trnoise at tt_n40C_1v80
      - covered on SKY130. The bias carries 61 to 96 % of the jitter power; the line meets 3 ps with 2.83 ps at
        ff_125C_1v80 for the fixed seeds, and the second simulation reads 1.78 and 1.93 ps against the bench's
-       2.34 ps at tt_n40C_1v80 (commit b01025a). With other draws the row is missed at FF in about one run in
+       2.34 ps at tt_n40C_1v80 (commits b01025a and 5cd163b). With other draws the row is missed at FF in about one run in
        seven; the bias noise is set by the bias nodes' capacitance, and three changes of the bias did not cut it
        within the lock's budget (delay line datasheet, Noise and jitter). Not built on SG13G2.
 

@@ -590,14 +590,16 @@ deck of the same kind agreed with the lock bench within 0.046 % on all 32 tap er
 
 ### Sign-off
 
-    signoff run signoff/delay_line_sky130.toml    # commit 36bd2ca, in .ci/run
+    signoff run signoff/delay_line_sky130.toml    # commit 5cd163b, in .ci/run
     make signoff-rc                               # commit 1cc9795, outside CI
 
 The sign-off in CI simulates the merged C extraction (Extraction) and locks on both edges of tap 16 (Benches).
 `make signoff-rc` runs the same sign-off on the reduced RC netlist, with `half_starving_nfet` rebuilding that netlist,
-and writes the record `signoff/rc/delay_line_sky130.toml`, which `make test` holds against the layout just built. Both
-end in SIGNOFF OPEN on the jitter row alone, which has no bench; every other check passes on both, faults included.
-The layout is the same at both commits; the commits between them change the record check and documents only.
+and writes the record `signoff/rc/delay_line_sky130.toml`, which `make test` holds against the layout just built. On C
+the sign-off ends in SIGNOFF PASS at commit 5cd163b, every row, check and fault included, with the jitter and
+`noise_static` benches (Noise and jitter). The RC run of commit 1cc9795 ended in SIGNOFF OPEN on the jitter row, which
+had no bench then; every other check passed, and neither the jitter row nor `noise_static` has been run on RC since
+(pending rows under `bandspread:rc_acceptance`). The layout is the same at both commits.
 
 | row | limit | on C | corner | on RC | corner | result |
 |---|---|---|---|---|---|---|
@@ -608,7 +610,8 @@ The layout is the same at both commits; the commits between them change the reco
 | duty | 47 to 53 % | 48.46 % | ff_n40C_1v80 | 48.60 % | ff_n40C_1v80 | met |
 | supply_current | at most 1.0 mA | 0.683 mA | ff_125C_1v80 | 0.668 mA | ff_125C_1v80 | met |
 | area | at most 4000 um² | 2930.3 um² | | 2930.3 um² | | met |
-| jitter | at most 3.0 ps | | | | | not built, pending |
+| jitter | at most 3.0 ps | 2.83 ps | ff_125C_1v80 | | | met on C, not run on RC |
+| noise_static (project row) | -1 to +1 dB | -0.74 dB | tt_125C_1v80 | | | met on C, not run on RC |
 | tap_error_mismatch_ff (stretch) | at most 2.0 %, every one of 40 samples | 2.339 % | ff_n40C_1v80, sample 4 | 2.244 % | ff_n40C_1v80, sample 36 | missed |
 | duty_mismatch (stretch) | 47 to 53 %, every one of 40 samples | 46.68 % | ss_n40C_1v62, sample 12 | 46.78 % | ss_n40C_1v62, sample 36 | missed |
 | delay_slow_below_two_periods (stretch) | at most 4.0 ns | 4.251 ns | ss_n40C_1v62 | 4.505 ns | ss_n40C_1v62 | missed |
@@ -633,11 +636,11 @@ SS corners is over 2 % (medians 0.819 and 0.731 %), one of 40 at ff_n40C_1v80 is
 | ff_125C_1v80 | 0.832 | 2.658 | 0.90 | 48.8 to 50.2 | 0.683 |
 | ff_125C_1v62 | 0.979 | 2.821 | 0.44 | 49.2 to 50.3 | 0.553 |
 
-On C, per corner, in the `.ci/run` at commit 36bd2ca; the figures equal those of commit e66b90d, and the range
-figures those of commit de6551d: The nominal worst tap error of each corner moved by 0.06 % of the
+On C, per corner, in the `.ci/run` at commit 36bd2ca, and the same at commit 5cd163b; the figures equal those of
+commit e66b90d, and the range figures those of commit de6551d: The nominal worst tap error of each corner moved by 0.06 % of the
 period or less from the rising-edge lock's, because the nominal line's two tap 16 edges differ by 0.27 % at most
-(-0.211 and +0.063 % at ff_125C_1v80). The slow end at tt_125C_1v80 meets the row and the sizing rule of 2.415 ns. The jitter row
-waits for its bench.
+(-0.211 and +0.063 % at ff_125C_1v80). The slow end at tt_125C_1v80 meets the row and the sizing rule of 2.415 ns. The jitter figures
+per corner are in Noise and jitter.
 
 On RC, per corner, in `make signoff-rc` at commit 1cc9795, with the lock's control and its periods:
 
@@ -683,6 +686,7 @@ error is shared by the two edges of tap 16, so the fault reads 6.46 % where the 
 | the same | bb7cb47 | 7 min 59 s | 50.1 (49.0 user, 1.1 system) | missed |
 | the same, on the machine of `make signoff-rc` | 36bd2ca | 3 min 35 s | 21.1 (20.1 user, 1.0 system) | met |
 | `make signoff-rc`, outside CI, beside `make rc-check`, `make rc-shares` and pytest for its first 14 min | 1cc9795 | 100 min 56 s | 618.6 (614.8 user, 3.7 system) | outside CI |
+| `.ci/run` on a clean clone, empty HOME: the SKY130 run with the jitter and noise_static benches | 5cd163b | 5 min 21 s | 35.6 (34.1 user, 1.5 system) | met |
 
 The lock on both edges left the periods as they were: the 132 lock runs of the specification took 46.6 periods each
 on the mean and 92 at most at commit 1697fb5, against 47.4 and 92 at de6551d. Commit e66b90d took them to 38.6 and
@@ -830,23 +834,23 @@ At 20 ps the lower part reads -0.11 to -0.74 dB and the upper part -0.23 to -0.5
 draw is the less certain: the white sequence of seed 1 alone reads 0.4 dB low from 100 to 500 MHz against its own
 density.
 
-Per corner, in `signoff run signoff/delay_line_sky130.toml` at commit b01025a (periods are the lock's and the two
-jitter transients'):
+Per corner, in `signoff run signoff/delay_line_sky130.toml` in the `.ci/run` at commit 5cd163b (periods are the
+lock's and the two jitter transients'):
 
 | corner | jitter_rms_ps | raw | stage alone | bias share | bias share of the power (%) | stage white density (pA/rtHz) | noise_db, 50 MHz to 1 GHz / 1 to 10 GHz | periods | ngspice CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_n40C_1v80 | 2.53 | 2.34 | 0.85 | 2.18 | 87 | 2.47 | -0.15 / -0.33 | 23 + 252 | 55 |
-| tt_n40C_1v62 | 1.96 | 1.81 | 0.42 | 1.76 | 95 | 1.50 | -0.16 / -0.31 | 21 + 248 | 50 |
-| tt_125C_1v80 | 2.13 | 1.97 | 1.17 | 1.58 | 64 | 4.09 | -0.74 / -0.49 | 28 + 262 | 54 |
-| tt_125C_1v62 | 1.85 | 1.71 | 1.03 | 1.36 | 64 | 3.65 | -0.11 / -0.54 | 26 + 258 | 49 |
-| ss_n40C_1v80 | 1.89 | 1.75 | 0.51 | 1.67 | 92 | 1.92 | -0.12 / -0.27 | 21 + 248 | 54 |
-| ss_n40C_1v62 | 1.16 | 1.07 | 0.22 | 1.05 | 96 | 0.92 | -0.13 / -0.23 | 18 + 242 | 49 |
-| ss_125C_1v80 | 1.80 | 1.67 | 0.98 | 1.35 | 65 | 3.81 | -0.11 / -0.55 | 25 + 256 | 50 |
-| ss_125C_1v62 | 1.45 | 1.34 | 0.84 | 1.04 | 61 | 3.34 | -0.15 / -0.34 | 22 + 250 | 50 |
-| ff_n40C_1v80 | 2.60 | 2.40 | 1.13 | 2.12 | 78 | 2.98 | -0.16 / -0.34 | 25 + 256 | 58 |
-| ff_n40C_1v62 | 2.68 | 2.48 | 0.81 | 2.34 | 89 | 2.19 | -0.15 / -0.32 | 23 + 252 | 56 |
-| ff_125C_1v80 | 2.83 | 2.62 | 1.43 | 2.19 | 70 | 4.47 | -0.35 / -0.35 | 30 + 266 | 58 |
-| ff_125C_1v62 | 2.30 | 2.13 | 1.31 | 1.68 | 62 | 3.98 | -0.14 / -0.54 | 37 + 262 | 55 |
+| tt_n40C_1v80 | 2.53 | 2.34 | 0.85 | 2.18 | 87 | 2.47 | -0.15 / -0.33 | 23 + 252 | 65 |
+| tt_n40C_1v62 | 1.96 | 1.81 | 0.42 | 1.76 | 95 | 1.50 | -0.16 / -0.31 | 21 + 248 | 58 |
+| tt_125C_1v80 | 2.13 | 1.97 | 1.17 | 1.58 | 64 | 4.09 | -0.74 / -0.49 | 28 + 262 | 58 |
+| tt_125C_1v62 | 1.85 | 1.71 | 1.03 | 1.36 | 64 | 3.65 | -0.11 / -0.54 | 26 + 258 | 54 |
+| ss_n40C_1v80 | 1.89 | 1.75 | 0.51 | 1.67 | 92 | 1.92 | -0.12 / -0.27 | 21 + 248 | 60 |
+| ss_n40C_1v62 | 1.16 | 1.07 | 0.22 | 1.05 | 96 | 0.92 | -0.13 / -0.23 | 18 + 242 | 54 |
+| ss_125C_1v80 | 1.80 | 1.67 | 0.98 | 1.35 | 65 | 3.81 | -0.11 / -0.55 | 25 + 256 | 58 |
+| ss_125C_1v62 | 1.45 | 1.34 | 0.84 | 1.04 | 61 | 3.34 | -0.15 / -0.34 | 22 + 250 | 54 |
+| ff_n40C_1v80 | 2.60 | 2.40 | 1.13 | 2.12 | 78 | 2.98 | -0.16 / -0.34 | 25 + 256 | 63 |
+| ff_n40C_1v62 | 2.68 | 2.48 | 0.81 | 2.34 | 89 | 2.19 | -0.15 / -0.32 | 23 + 252 | 55 |
+| ff_125C_1v80 | 2.83 | 2.62 | 1.43 | 2.19 | 70 | 4.47 | -0.35 / -0.35 | 30 + 266 | 61 |
+| ff_125C_1v62 | 2.30 | 2.13 | 1.31 | 1.68 | 62 | 3.98 | -0.14 / -0.54 | 37 + 262 | 60 |
 
 The jitter row is met at every corner, 2.83 ps at most (ff_125C_1v80) against 3.0 ps, and the `noise_static` row
 with -0.74 dB at most. The bias carries 61 to 96 % of the jitter power. Its white and 1 GHz flicker densities (pA/rtHz) at three corners:
@@ -909,7 +913,11 @@ in its `.param` lines from the bench's printed densities, 60 periods of settling
 The bench's fixed draw reads 21 to 32 % above the two trnoise runs, within the spread that the trnoise runs of the
 bench showed at one corner (1.41 and 2.37 ps raw for one window at tt_n40C_1v80). The line's jitter is not run on
 its RC extraction yet (Sign-off): a jitter run there would take about 25 CPU minutes a corner, some 330 periods at
-the RC lock's 4.7 s a period.
+the RC lock's 4.7 s a period. The `noise_static` bench on the reduced RC netlist at ss_n40C_1v62 (commit 72ce129,
+27 s of ngspice CPU) reads +0.15 dB from 50 MHz to 1 GHz and -1.74 dB from 1 to 10 GHz. `.noise` counts the thermal
+noise of the wire resistors on the cut stage's nets, which no source carries: with every resistor of the netlist
+made noiseless (`noisy=0`) the same run reads -0.12 and -0.28 dB. On RC the jitter bench leaves the wires' own
+noise out likewise.
 
 ## SG13G2
 
