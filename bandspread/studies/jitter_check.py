@@ -11,7 +11,6 @@ clock in windows of 100 edges, as in the bench. The jitter of this longer record
 
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
