@@ -233,7 +233,9 @@ def configuration(root):
 
 
 def test_binding_rows_of_a_configuration_and_its_include(tmp_path):
-    assert rc_record.binding_rows(configuration(tmp_path)) == ["delay_fast", "jitter", "noise_static"]
+    assert rc_record.binding_rows(configuration(tmp_path), tmp_path) == ["delay_fast", "jitter", "noise_static"]
+    with pytest.raises(RecordError, match="no configuration"):
+        rc_record.binding_rows(configuration(tmp_path), tmp_path / "signoff")
     with pytest.raises(RecordError, match="no configuration"):
         rc_record.binding_rows(tmp_path / "none.toml")
     (tmp_path / "bad.toml").write_text("[[spec]\n")
@@ -243,7 +245,7 @@ def test_binding_rows_of_a_configuration_and_its_include(tmp_path):
 
 def test_a_row_added_since_the_record_must_be_listed(tmp_path, built):
     layout, digest = built
-    rows = rc_record.binding_rows(configuration(tmp_path))
+    rows = rc_record.binding_rows(configuration(tmp_path), tmp_path)
     path = record(tmp_path / "r.toml", digest, [("spec", "delay_fast", "met"), ("spec", "jitter", "open")])
     keys = pending(tmp_path / "p", "bandspread:rc_acceptance:delay_line_sky130/jitter")
     _, faults = rc_record.check(NAME, path, layout, keys, rows)

@@ -166,8 +166,9 @@ def read_record(path):
     return record
 
 
-def binding_rows(path):
-    """Names of the binding spec rows of a configuration and the files that it includes."""
+def binding_rows(path, root="."):
+    """Names of the binding spec rows of a configuration and the files that it includes, whose paths are taken
+    from the project's root as signoff takes them."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"no configuration {path}")
@@ -178,7 +179,7 @@ def binding_rows(path):
     names = []
     included = data.get("include", [])
     for other in [included] if isinstance(included, str) else included:
-        names += binding_rows(Path(other) if Path(other).is_absolute() else path.parent.parent / other)
+        names += binding_rows(Path(root) / other, root)
     for row in data.get("spec", []):
         if not isinstance(row, dict) or not isinstance(row.get("name"), str):
             raise RecordError(f"{path}: unread spec row {row!r}")
