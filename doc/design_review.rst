@@ -217,9 +217,9 @@ Second review
        schematic with the first stage, the third rising edge at ff_n40C_1v80 crossed the line in 2.798 ns while
        the fifteenth never reached tap 16.
      - high
-     - The range bench prints no slow delay unless tap 16 comes within 10 % of each rail between every two
+     - The range bench prints no slow delay unless every tap comes within 10 % of each rail between every two
        crossings in its last two periods, and refuses edges that a stage missed.
-     - ``tests/test_bench.py`` covers a tap 16 that swings short and a tap that misses an edge. On the extracted
+     - ``tests/test_bench.py`` covers a tap 16 and an inner tap that swing short and a tap that misses an edge. On the extracted
        line with diode_n of 2.0 um the range bench printed no slow delay at ss_n40C_1v62, which led to diode_n of
        1.6 um (delay line datasheet, SKY130, Bottom of the control range).
      - covered on SKY130. The SG13G2 range bench is not built yet (pending row

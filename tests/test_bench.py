@@ -289,6 +289,23 @@ def test_range_prints_no_slow_delay_when_tap_16_swings_short(monkeypatch, capsys
         assert "does not swing" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("short", [1, 8, 15])
+def test_range_prints_no_slow_delay_when_an_inner_tap_swings_short(monkeypatch, capsys, short):
+    data = range_data("taps_full_swing.txt")
+    weak = edges.read_waveforms(CASES / "taps_short_swing.txt", ["v(tap16)"])["v(tap16)"]
+    data["taps"] = list(data["taps"])
+    data["taps"][short] = weak
+    monkeypatch.setattr(bench, "Transient", lambda *args: FakeTransient(data, PERIOD))
+    monkeypatch.setattr(bench, "TOP_PERIODS", 5)
+    monkeypatch.setattr(bench, "BOTTOM_PERIODS", 5)
+    monkeypatch.setattr(bench, "QUIET", 0)
+    monkeypatch.setattr(bench, "AGREEMENTS", 1)
+    settings = {"period": PERIOD, "vdd": 1.8, "low": 0.2, "high": 1.6}
+    figures, _ = bench.range_bench(settings, None, 5e-12)
+    assert "delay_fast_ns" in figures and "delay_slow_ns" not in figures
+    assert f"tap {short} does not swing" in capsys.readouterr().err
+
+
 def test_bench_without_signoff_settings_fails(monkeypatch, capsys):
     for name in ("CORNER", "DIR", "HEADER", "NETLIST"):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)

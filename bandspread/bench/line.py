@@ -45,7 +45,7 @@ AGREEMENTS = 2
 # successive periods agree within half the lock residual, so that what is left of the bias's drift stays well
 # inside the residual that the lock search must meet
 AGREEMENT = RESIDUAL / 2
-# the last periods of the range transient in which tap 16 must swing fully
+# the last periods of the range transient in which every tap must swing fully
 SWING_PERIODS = 2
 
 TAP_NAMES = [f"tap{k}" for k in range(TAPS)]
@@ -372,8 +372,11 @@ def range_bench(settings, spice, max_step):
         return figures, transient.periods
     data, index = found
     stop = transient.time
-    if not edges.full_swing(data["time"], data["taps"][STAGES], stop - SWING_PERIODS * period, stop, settings["vdd"]):
-        note(f"tap 16 does not swing to within {edges.SWING_SHARE:.0%} of each rail in the last {SWING_PERIODS} periods")
+    short = [k for k in range(TAPS)
+             if not edges.full_swing(data["time"], data["taps"][k], stop - SWING_PERIODS * period, stop, settings["vdd"])]
+    if short:
+        note(f"tap {short[0]} does not swing to within {edges.SWING_SHARE:.0%} of each rail in the last "
+             f"{SWING_PERIODS} periods" + (f", nor do taps {' '.join(map(str, short[1:]))}" if short[1:] else ""))
         return figures, transient.periods
     figures["delay_slow_ns"] = edges.rising_delays(data["table"])[index] * 1e9
     return figures, transient.periods

@@ -539,7 +539,7 @@ of either sign and refuses a table whose falling edges of tap 16 are missing or 
 
 | bench | what it does | figures |
 |---|---|---|
-| `range` | settles at the top of the range, steps `vctrl` to the bottom and settles again; prints the bottom's delay only if tap 16 comes within 10 % of each rail between every two crossings in the last two periods | `delay_fast_ns`, `delay_slow_ns` |
+| `range` | settles at the top of the range, steps `vctrl` to the bottom and settles again; prints the bottom's delay only if every tap comes within 10 % of each rail between every two crossings in the last two periods | `delay_fast_ns`, `delay_slow_ns` |
 | `lock` | at most five control voltages (four before commit 3459379), each settled and then measured over two more periods; every voltage clamped to the control range; no figure when the residual stays above 0.1 % of the period or the lock lies outside the range | `tap_error_pct` (32 values, magnitudes), `duty_pct` (17), `idd_ma`, `tap16_rise_pct`, `tap16_fall_pct`, `lock_residual_ps`, `vctrl_lock`, `lock_controls`, `lock_periods` |
 
 Tap error is `(t_k - t_0) - k T/16` in % of the period for taps 1 to 16 and both edges of tap 0, the larger of the
