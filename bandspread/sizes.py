@@ -26,7 +26,7 @@ SIZES = {
         "dump_n": {"w": 2.0, "l": 0.15, "nf": 1},
         "floor_cap": {"w": 1.5, "l": 1.5, "count": 4},
         "dump_d": {"w": 5.0, "l": 1.0, "nf": 2},
-        "floor_n": {"w": 5.0, "l": 1.15, "nf": 2},
+        "floor_n": {"w": 5.0, "l": 3.0, "nf": 4},
     },
     "sg13g2": {
         # stage; no load capacitor, since every fF on a stage node costs about 43 ps of fast end

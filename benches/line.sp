@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 .param ctrl = {vdd - ctrl_margin}
 vctrl vctrl 0 dc {ctrl}
-vclk clk 0 pulse(0 {vdd} {0.1 / fclk} 20p 20p {0.5 / fclk - 20p} {1 / fclk})
+vclk clk 0 pulse(0 {vdd} {0.1 / fclk} 20p 20p {clk_duty / fclk - 20p} {1 / fclk})
 ctap0 tap0 0 {tap_load}
 ctap1 tap1 0 {tap_load}
 ctap2 tap2 0 {tap_load}

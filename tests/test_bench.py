@@ -306,6 +306,32 @@ def test_range_prints_no_slow_delay_when_an_inner_tap_swings_short(monkeypatch, 
     assert f"tap {short} does not swing" in capsys.readouterr().err
 
 
+class CountingTransient(FakeTransient):
+    """The fake transient, counting its looks."""
+
+    reads = 0
+
+    def read(self):
+        self.reads += 1
+        return self.data
+
+
+@pytest.mark.parametrize("rows", [5, 12])
+def test_settle_every_few_periods_finds_the_row_of_every_period(monkeypatch, rows):
+    data = range_data("taps_full_swing.txt")
+    table = edge_case("edges_lock_long.txt")
+    data["table"] = edges.paired(table, PERIOD)
+    monkeypatch.setattr(bench, "QUIET", 0)
+    monkeypatch.setattr(bench, "AGREEMENTS", 1)
+    found = {}
+    for step in (1, 4):
+        transient = CountingTransient(data, PERIOD)
+        result = bench.settle(transient, 0.0, rows, look=1, step=step)
+        found[step] = (result[1] if result else None, transient.reads)
+    assert found[1][0] is not None and found[4][0] == found[1][0]
+    assert found[4][1] <= found[1][1]
+
+
 def test_bench_without_signoff_settings_fails(monkeypatch, capsys):
     for name in ("CORNER", "DIR", "HEADER", "NETLIST"):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
@@ -315,7 +341,9 @@ def test_bench_without_signoff_settings_fails(monkeypatch, capsys):
 
 def test_run_deck_holds_the_test_circuit_without_a_kit(tmp_path):
     settings = {"corner": "tt_n40C_1v80", "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    settings["header"].write_text("* tt_n40C_1v80\n.param vdd=1.8\n")
     text = bench.run_deck(settings, "delay line lock bench")
+    assert text.count(".param clk_duty = 0.5") == 1
     lines = text.splitlines()
     assert lines[0].startswith("* delay line lock bench")
     assert lines[1] == f'.include "{tmp_path / "header.spice"}"' and lines[-1] == ".end"
@@ -323,6 +351,19 @@ def test_run_deck_holds_the_test_circuit_without_a_kit(tmp_path):
     for kit in ("sky130", "sg13g2"):
         assert kit not in bench.LINE.read_text()
     assert math.isclose(bench.RESIDUAL, 0.001)
+
+
+def test_run_deck_takes_the_clock_duty_cycle_of_its_header(tmp_path):
+    settings = {"corner": "ss_n40C_1v62", "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    settings["header"].write_text("* ss_n40C_1v62 clk_duty=0.45\n.param vdd=1.62\n.param clk_duty=0.45\n")
+    text = bench.run_deck(settings, "delay line range bench")
+    assert "clk_duty = 0.5" not in text and "{clk_duty / fclk - 20p}" in text
+
+
+def test_run_deck_without_its_header_fails(tmp_path):
+    settings = {"corner": "ss_n40C_1v62", "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    with pytest.raises(bench.BenchError, match="no header"):
+        bench.run_deck(settings, "delay line range bench")
 
 
 def test_points_closer_than_the_noise_keep_the_start_slope():

@@ -439,7 +439,7 @@ def test_bias_low_vt_gates_lie_inside_the_low_vt_implant(built):
     (implant,) = gds_regions(built["delay_bias"], "low_vt")
     gates = [gate for row in drawing.rows for gate in row.gates]
     low = [gate for gate in gates if gate.finger.kind == "nchlvt"]
-    assert {gate.finger.device for gate in low} == {"dump_d", "floor_n", None}
+    assert {gate.finger.device for gate in low} == {"dump_n", "dump_d", "floor_n", None}
     grow, space = rule("low_vt.gate_enclosure"), rule("low_vt.gate_space")
     for gate in gates:
         box = db.Region(db.Box(gate.x1, gate.y1, gate.x2, gate.y2))

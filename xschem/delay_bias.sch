@@ -69,7 +69,7 @@ C {lab_pin.sym} 660 -120 0 1 {name=l17 lab=fx}
 C {lab_pin.sym} 540 -150 0 0 {name=l18 lab=clk}
 C {lab_pin.sym} 660 -180 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 660 -150 0 1 {name=l20 lab=vdd}
-C {nch.sym} 600 150 0 0 {name=Mdump_n w=dump_n_w l=dump_n_l nf=dump_n_nf}
+C {nchlvt.sym} 600 150 0 0 {name=Mdump_n w=dump_n_w l=dump_n_l nf=dump_n_nf}
 C {lab_pin.sym} 660 120 0 1 {name=l21 lab=fx}
 C {lab_pin.sym} 540 150 0 0 {name=l22 lab=clk}
 C {lab_pin.sym} 660 180 0 1 {name=l23 lab=fd}

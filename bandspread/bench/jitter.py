@@ -293,7 +293,7 @@ def jitter_deck(settings, text):
         values += [f"vd_{role}=0", f"vg_{role}=0", f"vs_{role}=0"]
     lines = [f"* delay line jitter bench, {settings['corner']}", f'.include "{settings["header"]}"',
              f'.include "{netlist}"', cuts.cut_stage(text), *(cuts.role_test(text, role) for role in roles),
-             no_klu(line_body()), "* the stage at its switching point", stage_circuit(),
+             no_klu(line_body(header=settings["header"])), "* the stage at its switching point", stage_circuit(),
              "* each bias role on its own sources", *(role_circuit(role) for role in roles),
              cuts.quiet_params(), ".param " + " ".join(values), ".end"]
     return "\n".join(lines) + "\n"

@@ -30,6 +30,8 @@ TOP_LOOK = 2
 TOP_PERIODS = 16
 BOTTOM_PERIODS = 80
 LOCK_PERIODS = 40
+# the bottom is looked at every few periods, since each look writes and reads the whole transient so far
+BOTTOM_STEP = 4
 # the lock's first control is set this far into the transient, in periods, before the clock's first edge at 0.1
 START_STEP = 0.05
 LOCK_TRANSIENTS = 5
@@ -47,6 +49,10 @@ AGREEMENTS = 2
 AGREEMENT = RESIDUAL / 2
 # the last periods of the range transient in which every tap must swing fully
 SWING_PERIODS = 2
+
+# the clock's share of the period spent high, where a run does not set it
+CLK_DUTY = 0.5
+CLK_DUTY_PARAM = re.compile(r"^\s*\.param\b.*\bclk_duty\s*=", re.I | re.M)
 
 TAP_NAMES = [f"tap{k}" for k in range(TAPS)]
 SUPPLY = "i(vdd)"
@@ -94,19 +100,24 @@ def corner_run(corner, workdir, header, netlist):
                                "ctrl_margin": corner["params"]["ctrl_margin"]})
 
 
-def line_body(path=LINE):
-    """The test circuit without its title line and closing .end."""
+def line_body(path=LINE, header=None):
+    """The test circuit without its title line and closing .end, with the clock's duty cycle of 50 % unless the
+    header sets clk_duty (signoff sim --at clk_duty=...)."""
     if not path.is_file():
         raise BenchError(f"no test circuit {path}")
     lines = path.read_text().splitlines()[1:]
     while lines and lines[-1].strip().lower() in ("", ".end"):
         lines.pop()
+    if header is not None and not Path(header).is_file():
+        raise BenchError(f"no header {header}")
+    if header is None or not CLK_DUTY_PARAM.search(Path(header).read_text()):
+        lines.insert(0, f".param clk_duty = {CLK_DUTY}")
     return "\n".join(lines)
 
 
 def run_deck(settings, title):
     return "\n".join([f"* {title}, {settings['corner']}", f'.include "{settings["header"]}"',
-                      f'.include "{settings["netlist"]}"', line_body(), ".end"]) + "\n"
+                      f'.include "{settings["netlist"]}"', line_body(header=settings["header"]), ".end"]) + "\n"
 
 
 class Ngspice:
@@ -214,9 +225,9 @@ class Transient:
         return found
 
 
-def settle(transient, since, limit, look=FIRST_LOOK, target=edges.rising_delays):
-    """Run until successive delays of `target` launched after `since` agree as AGREEMENTS and AGREEMENT ask; the
-    data and the row, or None at the limit."""
+def settle(transient, since, limit, look=FIRST_LOOK, target=edges.rising_delays, step=1):
+    """Run until successive delays of `target` launched after `since` agree as AGREEMENTS and AGREEMENT ask, looking
+    every `step` periods; the data and the row, or None at the limit."""
     residual = AGREEMENT * transient.period
     periods = since / transient.period + look
     while True:
@@ -230,7 +241,7 @@ def settle(transient, since, limit, look=FIRST_LOOK, target=edges.rising_delays)
             return data, index
         if not more or periods >= limit:
             return None
-        periods += 1
+        periods += step
 
 
 def settle_and_measure(transient, settings, since, limit, target=edges.lock_delays):
@@ -363,7 +374,7 @@ def range_bench(settings, spice, max_step):
     step_time = transient.time
     transient.alter(settings["low"])
     try:
-        found = settle(transient, step_time, step_time / period + BOTTOM_PERIODS)
+        found = settle(transient, step_time, step_time / period + BOTTOM_PERIODS, step=BOTTOM_STEP)
     except EdgeError as error:
         note(f"no delay_slow_ns: {error}")
         return figures, transient.periods

@@ -58,7 +58,7 @@ def delay_bias(kit, table=None, ring=True):
     ]
     n_islands = [
         [dummy("vss", ctrl_n, "nch", "above")] + fingers("ctrl_n", ctrl_n, "nch", "vctrl", "vss", "vbp", "left", "above"),
-        [Finger("clk", "fx", "fd", dump_n["w"], dump_n["l"], device="dump_n", kind="nch", pad="above")],
+        [Finger("clk", "fx", "fd", dump_n["w"], dump_n["l"], device="dump_n", kind="nchlvt", pad="above")],
         fingers("diode_n", diode_n, "nch", "vbn", "vss", "vbn", "right", "above") + [dummy("vss", diode_n, "nch", "above")],
     ]
     # the floor row's dummies take the minimum length; the mirror's outer fingers see the same poly pitch either way
@@ -128,6 +128,9 @@ def delay_bias(kit, table=None, ring=True):
     island = floor_row.bbox()
     grow = r("low_vt.gate_enclosure")
     d.box("low_vt", island.left - grow, island.bottom - grow, island.right + grow, island.top + grow)
+    # the dump switch is low-Vt, so that it empties floor_cap into dump_d at the cold low-supply corners
+    switch = nrow.islands[1]
+    d.box("low_vt", switch.left - grow, switch.bottom - grow, switch.right + grow, switch.top + grow)
 
     tap_y = cell.ntap(p_left, right - p_left, right)
     column_straps(cell, prow, "vdd", tap_y[1])

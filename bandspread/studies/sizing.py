@@ -196,7 +196,7 @@ def cells_netlist(kit, table=None):
         mos_line(kit, "mirror_p", "vbn", "vbp", "vdd", "vdd", dev["pch"], table["mirror_p"]),
         mos_line(kit, "diode_n", "vbn", "vbn", "vss", "vss", dev["nch"], table["diode_n"]),
         mos_line(kit, "charge_p", "fx", "clk", "vdd", "vdd", dev["pch"], table["charge_p"]),
-        mos_line(kit, "dump_n", "fx", "clk", "fd", "vss", dev["nch"], table["dump_n"]),
+        mos_line(kit, "dump_n", "fx", "clk", "fd", "vss", dev["nchlvt"], table["dump_n"]),
         *(cap_line(kit, f"floor_cap_{k}", "fx", "vss", cap) for k in range(cap["count"])),
         mos_line(kit, "dump_d", "fd", "fd", "vss", "vss", dev["nchlvt"], table["dump_d"]),
         mos_line(kit, "floor_n", "vbp", "fd", "vss", "vss", dev["nchlvt"], table["floor_n"]),
