@@ -203,8 +203,8 @@ Second review
        ff_125C_1v20, where the probe reads 0.183 %.
      - every SKY130 sign-off run prints ``tap_error_mismatch_ff`` (delay line datasheet, Sign-off). On SG13G2 not
        built yet: the lock bench (pending row ``delay_line_sg13g2:spec:tap_error_mismatch``).
-     - missed on SKY130, 2.339 % worst (sample 4) with 2 of 40 samples over 2 % at commit e66b90d. Not built yet
-       on SG13G2.
+     - met on SKY130 at commit f574d8b, 1.994 % worst (sample 18), with no margin to speak of; 2.339 % at commit
+       e66b90d. Not built yet on SG13G2.
    * - R2-2
      - The jitter figure leaves out bias noise, which moves all stages together.
      - high
@@ -316,8 +316,8 @@ Stage rework review
      - sources on every bias role in the ``jitter`` bench (``bandspread/netlist/noise.py``), its bias share
        printed as ``jitter_bias_ps``, and ``make jitter-check`` (``bandspread/studies/jitter_check.py``), a deck
        written apart with ngspice's trnoise at tt_n40C_1v80
-     - covered on SKY130. The bias carries 61 to 96 % of the jitter power; the line meets 3 ps with 2.83 ps at
-       ff_125C_1v80 for the fixed seeds, and the second simulation reads 1.78 and 1.93 ps against the bench's
+     - covered on SKY130. The bias carries 52 to 96 % of the jitter power; the line meets 3 ps with 2.89 ps at
+       ff_n40C_1v80 for the fixed seeds (commit f574d8b), and the second simulation reads 1.78 and 1.93 ps against the bench's
        2.34 ps at tt_n40C_1v80 (commits b01025a and 5cd163b). With other draws the row is missed at FF in about one run in
        seven; the bias noise is set by the bias nodes' capacitance, and three changes of the bias did not cut it
        within the lock's budget (delay line datasheet, Noise and jitter). Not built on SG13G2.
@@ -451,8 +451,10 @@ ER-W is the finding that opens this review: the walk of the rise and fall differ
      - ``tests/test_rc_record.py`` (a record that matches, a stale one with and without the whole row listed, a
        digest that differs by one shape, a missing or garbled record); ``make rc-record`` in ``make test``;
        ``make signoff-rc`` at commit 1cc9795, whose record ``make test`` holds (delay line datasheet, Sign-off)
-     - covered on SKY130 for the layout: the record matches the line as built. The digest is of the layout only,
-       so a change of bench, netlist or model that leaves the layout as it is does not stale the record.
+     - covered on SKY130 for the layout: the floor changed at commit f574d8b, the record of commit 1cc9795 no
+       longer matches the line, and ``bandspread:rc_acceptance:delay_line_sky130`` lists it whole. The digest is of
+       the layout only, so a change of bench, netlist or model that leaves the layout as it is does not stale the
+       record.
    * - ER-2
      - With the lock on both edges ``tap_error_mismatch`` passes on C with 0.2 % to spare, so its pending row must
        go, while C and RC differ by up to 0.11 % on the nominal worst tap error and by 11 to 17 % on the fast end.
@@ -463,8 +465,8 @@ ER-W is the finding that opens this review: the walk of the rise and fall differ
        and not listed, a whole row beside a matching record, a stretch row missed); ``make signoff-rc`` at commit
        1cc9795: ``tap_error_mismatch`` 1.346 % on RC against 1.799 % on C, every built row met (delay line
        datasheet, Sign-off)
-     - covered on SKY130: ``bandspread:rc_acceptance`` is narrowed to the jitter row, not built, and to the SG13G2
-       line, which has no record yet
+     - covered on SKY130 up to commit f574d8b, whose floor stales the record; ``bandspread:rc_acceptance`` lists
+       the SKY130 line whole and the SG13G2 line, which has no record yet
    * - ER-3
      - ``signoff`` passes the ``-D`` values into every fault copy, and the build of ``half_starving_nfet`` rebuilds
        only the C netlist, so an RC run compares the old RC netlist with the patched schematic and fails a sound
@@ -486,9 +488,14 @@ ER-W is the finding that opens this review: the walk of the rise and fall differ
      - the stretch row ``duty_mismatch`` in every SKY130 sign-off run; the duty of tap 16 against tap 0's plus D on
        sample 4 at ss_n40C_1v62 (51.827 against 49.781 + 2.046 %) (delay line datasheet, Mismatch of the whole
        line)
-     - missed on SKY130: 46.68 to 53.31 %, samples 4 and 12 at ss_n40C_1v62 and 12 at ss_125C_1v62 outside, where
-       D reaches 3.09 %; a sigma of D of about 0.8 % is needed against the stage edges' 0.9 %. Not built yet on
-       SG13G2.
+     - met on SKY130 at commit f574d8b: 47.38 to 52.49 %, sample 26 the widest at both SS low-supply corners
+       (46.68 to 53.31 % before, at commit e66b90d). Not built yet on SG13G2.
+   * - BR-1
+     - At ss_n40C_1v62, 14 of 40 mismatch samples lost their pulses at the bottom of the range.
+     - high
+     - Low-Vt dump switch; floor_n 3.0 um long.
+     - row ``delay_slow_mismatch`` (delay line datasheet, Bottom of the control range)
+     - covered on SKY130
    * - ER-5
      - A detector of both edges feeding one pump settles the mean error at -m (t_on + D/4). The pump's binding rows
        allow m up to 40 %, and with D at 3.6 % and m at 22 % the tap error grows by 0.198 % of the period.

@@ -40,8 +40,9 @@ The record holds the layout's digest. `make test` fails when the digest differs 
 `signoff/pending` holds no `bandspread:rc_acceptance` row for the line, and when a row missed or not judged on RC
 is not listed there as `bandspread:rc_acceptance:NAME/ROW`. A layout change is thus accepted again by `make signoff-rc`.
 The digest covers the layout only: a change of bench, netlist or model that leaves the layout as it is does not
-stale the record. A binding row that the configuration has and the record does not, such as `jitter` and
-`noise_static`, which came after the RC run of commit 1cc9795, must be listed the same way.
+stale the record. A binding row that the configuration has and the record does not must be listed the same way.
+The SKY130 line's floor changed after the RC run of commit 1cc9795, so its record no longer matches the layout and
+the line is listed whole.
 
 `.ci/run` does the same from a fresh checkout and an empty `HOME`, after installing the Python packages that the
 code imports today (pytest, klayout, numpy).

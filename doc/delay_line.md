@@ -30,7 +30,7 @@ While `clk` is high, dump_n empties it into the diode dump_d, and floor_n mirror
 `vbp`. The floor is then about C (VDD - Vgs) f times the mirror's ratio, where C is floor_cap and Vgs is the
 diode's, so it follows the clock and the MIM capacitance over the corners.
 
-On SKY130 dump_d and floor_n are low-Vt nfets, and a load capacitor makes the stage node heavy against the internal
+On SKY130 dump_n, dump_d and floor_n are low-Vt nfets, and a load capacitor makes the stage node heavy against the internal
 nodes between the starving devices and the inverter, so the stage does not run on charge shared with them at low
 current. It is the kit's MIM capacitor rather than a MOS capacitor, because a MOS capacitor doubles the rise and
 fall imbalance (stage rework review). SG13G2 has one thin-oxide nfet, which takes both the `nch` and the `nchlvt`
@@ -61,13 +61,16 @@ netlist are both written from it.
 | ctrl_n | 2.0 | 0.50 | 2 |
 | diode_n | 1.6 | 0.30 | 2 |
 | diode_p, mirror_p | 4.0 | 0.30 | 2 |
-| charge_p, dump_n | 2.0 | 0.15 | 1 |
+| charge_p | 2.0 | 0.15 | 1 |
+| dump_n (nfet_01v8_lvt) | 2.0 | 0.15 | 1 |
 | floor_cap (cap_mim_m3_1, four units) | 1.5 | 1.5 | |
 | dump_d (nfet_01v8_lvt) | 5.0 | 1.0 | 2 |
-| floor_n (nfet_01v8_lvt) | 5.0 | 1.15 | 2 |
+| floor_n (nfet_01v8_lvt) | 5.0 | 3.0 | 4 |
 
-floor_n is 1.15 um long against the diode's 1.0 um, so the floor is about 3.5 C (VDD - Vgs) f with C one floor
-unit. Each starving pfet is four times diode_p, and each starving nfet five times diode_n, which lets
+floor_n has two thirds of the diode's W/L, and at 3.0 um against the diode's 1.0 um it sits lower in threshold
+(the kit's reverse short-channel effect), which raises its share of the diode's current more at -40 °C than at
+125 °C. dump_n is low-Vt so that it empties floor_cap into dump_d at SS, -40 °C and 1.62 V, where a regular nfet
+with its source at the diode left 0.81 V on the capacitor (Bottom of the control range). Each starving pfet is four times diode_p, and each starving nfet five times diode_n, which lets
 the nfets carry more current than the pfets at the cold corners, where the extracted line otherwise lost its pulses
 at the bottom of the range (Bottom of the control range). One floor unit is
 5.47 fF at the nominal model and one load capacitor 2.93 fF: the model takes 25 nm off its width and its length and counts 2 fF/um²
@@ -217,10 +220,9 @@ ff_125C_1v80 in 100 periods.
 | 2 | capacitor charged to `vdd`, emptied into the low-Vt diode (`design`, and `dump:3`, `dump:5` with the mirror 1:1) | 4.456 at ss_n40C_1v62, 2.470 at tt_125C_1v80 | C (VDD - Vgs) falls at the cold corners, where the stage is already slowest; three units stop the line at four cold corners, five take the hot corners under 2.3 ns, and four with a mirror of 1:1 leave the hot corners at 2.351 ns |
 | 3 | capacitor charged from a follower held at one regular Vgs, low-Vt level shift and mirror (`follow:1`) | 3.199 at ss_n40C_1v62, 1.748 at ff_125C_1v80 | in scratch decks of the same circuit its floor rose by about a fifth from 1.62 to 1.8 V through the mirrors' drain voltages, while its reference moved by about a tenth over temperature; with regular-Vt mirrors the stack of a Vgs, a level shift and a pfet diode had no headroom at 1.62 V and -40 °C |
 
-The chosen floor meets the slow end's 2.415 ns at every corner, 2.470 ns at tt_125C_1v80, and misses the
-two-period stretch row at ss_n40C_1v62 (4.456 ns), where a loop that starts at the slow end would meet two periods
-first. A floor proportional to a threshold, as the ideal `clock:9:vgs` probe shows, is the next step, with a
-reference that holds its current over the supply and needs less headroom than attempt 3.
+At commit 0cecdd0 the chosen floor met the slow end's 2.415 ns at every corner, 2.470 ns at tt_125C_1v80, and
+missed the two-period stretch row at ss_n40C_1v62 (4.456 ns). With its low-Vt dump switch and floor_n of 3.0 um
+(Under mismatch and off a 50 % clock, below) the extracted line meets it, 2.503 to 3.270 ns.
 
 Earlier floors, on the first stage without a load capacitor (commits 77699f4 and 74699aa): the xhigh_po resistor
 alone (1.424 ns at ff_125C_1v80), the resistor in series with a long nfet (1.960 ns at ff_125C_1v80 and 5.872 ns
@@ -246,6 +248,36 @@ bottom, each with the layout and extraction rebuilt (commit 64d0269 with the tab
 A heavier node and more pfet current against the nfets both made it worse, and more floor current did not mend it,
 so the pulses were lost to the imbalance of the nfet and pfet currents. The table takes diode_n of 1.6 um. The
 sizing study repeated with the kit's model bins (above) meets every rule on this table except the two-period row.
+
+#### Under mismatch and off a 50 % clock
+
+The project's row `delay_slow_mismatch` runs the range bench on 40 mismatch samples at ss_n40C_1v62 and
+ss_125C_1v62; the bench prints no slow delay where any tap fails to come within 10 % of each rail in its last two
+periods. At the bottom the line amplifies a duty error from stage to stage: a stage node whose phase ends before
+the slow tail of its transition reaches the rail starts its next edge nearer the next stage's threshold. The gain
+grows steeply with the stage delay, so the floor is drawn to give the cold, low-supply corners the most current:
+dump_n is low-Vt and floor_n is 3.0 um long (Size table).
+
+| line | slow end, nominal (ns) | tap 16 duty at ss_n40C_1v62, `clk` at 50 and 49 % | ss_n40C_1v62, samples without a slow delay | ss_125C_1v62 |
+|---|---|---|---|---|
+| commit 6fa9704, regular dump_n, floor_n 1.15 um | 2.491 to 4.251 | 47.0, 32.8 % | 14 of 40 | none, 2.785 to 3.288 ns |
+| commit f574d8b | 2.503 to 3.270 | 49.0, 47.9 % | none, 2.942 to 3.704 ns | none, 2.675 to 3.086 ns |
+
+The slow ends are the range bench's in `signoff run signoff/delay_line_sky130.toml` at each commit (at commit 6fa9704
+the samples come from `signoff sim` with the row added, commit 65a9f67). The duty figures come from decks of the C
+extraction at the bottom, started from the settled `vbn`, `vbp` and `fd` and read over the last three of 30 to 100
+periods (session decks, not committed).
+
+The clock's duty cycle is a parameter of the test circuit (`clk_duty`, 50 % unless a run sets it):
+
+    signoff sim signoff/delay_line_sky130.toml range --samples 0 -j 8 --out build/clk_duty \
+        --at clk_duty=0.36,0.40,0.44,0.48,0.52,0.56,0.60,0.64    # commit f574d8b
+
+From 40 to 60 % every tap swings fully at the bottom at every corner. At 36 % the pulses are lost at ss_n40C_1v62,
+tt_n40C_1v62, ff_n40C_1v62, ff_125C_1v62 and ff_125C_1v80, and at 64 % at tt_n40C_1v62, ff_n40C_1v62, ff_125C_1v62
+and ff_125C_1v80. The slow end moves with the duty cycle, since the bench reads rising edges: 2.417 to 2.527 ns at
+tt_125C_1v80 from 60 to 40 %, 3.144 to 3.319 ns at ss_n40C_1v62. The run of 96 transients took 4 min 13 s of wall
+time and 28.8 CPU minutes.
 
 ### Settling
 
@@ -352,10 +384,10 @@ buffer, wholly inside the n-well, with its top plate on `out`. The bias's four f
 | cell | size (um) | area (um²) | drc | lvs | pex |
 |---|---|---|---|---|---|
 | delay_stage | 7.50 × 14.18 | 106.35 | pass | pass | pass |
-| delay_bias | 11.55 × 22.265 | 257.16 | pass | pass | pass |
+| delay_bias | 18.16 × 22.265 | 404.33 | pass | pass | pass |
 
-Figures from `signoff run signoff/delay_line_sky130.toml --only drc,lvs` at commit de6551d; pex passed in the
-whole sign-off run at the same commit.
+Figures from `signoff run signoff/delay_line_sky130.toml` at commit f574d8b. The bias's floor row holds floor_n and
+dump_d in one island under one low-Vt implant; dump_n has an implant of its own in the middle of the nfet row.
 
 The stage is drawn for resistance (commit 8e31c32). The inverter has two fingers, which share their drain column
 and put their sources on both sides of it; both source columns are strapped on metal 1 over every contact and joined
@@ -379,7 +411,7 @@ on its extraction at all twelve corners.
 
 | port | direction | function |
 |---|---|---|
-| `clk` | input | clock, 50 % duty cycle |
+| `clk` | input | clock, 50 % duty cycle; at the bottom of the control range the line passes full-swing pulses to tap 16 at every corner for 40 to 60 % (Bottom of the control range) |
 | `vctrl` | input | control voltage, 0.2 V to the supply less 0.2 V; the line is faster as it rises |
 | `tap0` to `tap16` | output | buffered stage outputs on metal 2 at the top edge, tap 0 at the clock end |
 | `vdd`, `vss` | supply | line and bias supply; `vss` is the guard ring |
@@ -400,9 +432,9 @@ isolated guard ring primitive.
 
 | cell | size (um) | area (um²) | drc | lvs | pex |
 |---|---|---|---|---|---|
-| delay_line | 131.61 × 22.265 | 2930.3 | pass | pass | pass |
+| delay_line | 138.22 × 22.265 | 3077.5 | pass | pass | pass |
 
-Figures from `signoff run signoff/delay_line_sky130.toml --only drc,lvs` at commit de6551d. The area meets the
+Figures from `signoff run signoff/delay_line_sky130.toml` at commit f574d8b. The area meets the
 4000 um² row but not the plan's target of 2000 um². The bias is 21.7 um tall, because its floor row and capacitors
 sit under the rows that it shares with the stages; the band about 7.8 um tall under the 18 stages holds the `vss`
 plate.
@@ -410,7 +442,7 @@ plate.
 ![delay_line on SKY130](delay_line_sky130.png)
 
 The picture is drawn by KLayout with the kit's layer colours (`make picture`, which runs
-`python -m bandspread.layout.picture`, commit 8e31c32).
+`python -m bandspread.layout.picture`, commit f574d8b).
 
 ### Extraction
 
@@ -590,57 +622,63 @@ deck of the same kind agreed with the lock bench within 0.046 % on all 32 tap er
 
 ### Sign-off
 
-    signoff run signoff/delay_line_sky130.toml    # commit 5cd163b, in .ci/run
-    make signoff-rc                               # commit 1cc9795, outside CI
+    signoff run signoff/delay_line_sky130.toml -j 4    # commit f574d8b
+    make signoff-rc                                    # commit 1cc9795, outside CI, the floor before f574d8b
 
 The sign-off in CI simulates the merged C extraction (Extraction) and locks on both edges of tap 16 (Benches).
 `make signoff-rc` runs the same sign-off on the reduced RC netlist, with `half_starving_nfet` rebuilding that netlist,
 and writes the record `signoff/rc/delay_line_sky130.toml`, which `make test` holds against the layout just built. On C
-the sign-off ends in SIGNOFF PASS at commit 5cd163b, every row, check and fault included, with the jitter and
-`noise_static` benches (Noise and jitter). The RC run of commit 1cc9795 ended in SIGNOFF OPEN on the jitter row, which
-had no bench then; every other check passed, and neither the jitter row nor `noise_static` has been run on RC since
-(pending rows under `bandspread:rc_acceptance`). The layout is the same at both commits.
+the sign-off ends in SIGNOFF PASS at commit f574d8b, every row, check and fault included. The RC run of commit
+1cc9795 is of the line before its floor changed (a regular dump switch, floor_n 1.15 um); it ended in SIGNOFF OPEN on
+the jitter row, which had no bench then, and met every other row. `make signoff-rc` has not been run on the present
+line, which `bandspread:rc_acceptance:delay_line_sky130` lists. The range bench alone was run on its RC netlist at
+the four SS corners (below).
 
-| row | limit | on C | corner | on RC | corner | result |
+| row | limit | on C, f574d8b | corner | result | on RC, 1cc9795 (floor before) | corner |
 |---|---|---|---|---|---|---|
-| delay_fast | at most 1.7 ns | 1.465 ns | ss_n40C_1v62 | 1.655 ns | ss_n40C_1v62 | met |
-| delay_slow | at least 2.3 ns | 2.491 ns | tt_125C_1v80 | 2.526 ns | tt_125C_1v80 | met |
-| tap_error | at most 2.0 % | 0.958 % | ff_n40C_1v80 | 1.080 % | ff_n40C_1v80 | met |
-| tap_error_mismatch | at most 2.0 %, every one of 40 samples | 1.799 % | ss_n40C_1v62, sample 4 | 1.346 % | ss_n40C_1v62, sample 11 | met |
-| duty | 47 to 53 % | 48.46 % | ff_n40C_1v80 | 48.60 % | ff_n40C_1v80 | met |
-| supply_current | at most 1.0 mA | 0.683 mA | ff_125C_1v80 | 0.668 mA | ff_125C_1v80 | met |
-| area | at most 4000 um² | 2930.3 um² | | 2930.3 um² | | met |
-| jitter | at most 3.0 ps | 2.83 ps | ff_125C_1v80 | | | met on C, not run on RC |
-| noise_static (project row) | -1 to +1 dB | -0.74 dB | tt_125C_1v80 | | | met on C, not run on RC |
-| tap_error_mismatch_ff (stretch) | at most 2.0 %, every one of 40 samples | 2.339 % | ff_n40C_1v80, sample 4 | 2.244 % | ff_n40C_1v80, sample 36 | missed |
-| duty_mismatch (stretch) | 47 to 53 %, every one of 40 samples | 46.68 % | ss_n40C_1v62, sample 12 | 46.78 % | ss_n40C_1v62, sample 36 | missed |
-| delay_slow_below_two_periods (stretch) | at most 4.0 ns | 4.251 ns | ss_n40C_1v62 | 4.505 ns | ss_n40C_1v62 | missed |
+| delay_fast | at most 1.7 ns | 1.464 ns | ss_n40C_1v62 | met | 1.655 ns | ss_n40C_1v62 |
+| delay_slow | at least 2.3 ns | 2.503 ns | tt_125C_1v80 | met | 2.526 ns | tt_125C_1v80 |
+| tap_error | at most 2.0 % | 0.866 % | ff_n40C_1v80 | met | 1.080 % | ff_n40C_1v80 |
+| tap_error_mismatch | at most 2.0 %, every one of 40 samples | 1.627 % | ss_n40C_1v62, sample 29 | met | 1.346 % | ss_n40C_1v62, sample 11 |
+| duty | 47 to 53 % | 48.27 % | ff_n40C_1v80 | met | 48.60 % | ff_n40C_1v80 |
+| supply_current | at most 1.0 mA | 0.683 mA | ff_125C_1v80 | met | 0.668 mA | ff_125C_1v80 |
+| area | at most 4000 um² | 3077.5 um² | | met | 2930.3 um² | |
+| jitter | at most 3.0 ps | 2.89 ps | ff_n40C_1v80 | met | not run | |
+| noise_static (project row) | -1 to +1 dB | -0.71 dB | tt_125C_1v80 | met | not run | |
+| delay_slow_mismatch (project row) | at least 2.3 ns, every one of 40 samples at each SS low-supply corner | 2.675 ns | ss_125C_1v62, sample 4 | met | not run | |
+| tap_error_mismatch_ff (stretch) | at most 2.0 %, every one of 40 samples | 1.994 % | ff_n40C_1v80, sample 18 | met | 2.244 % | ff_n40C_1v80, sample 36 |
+| duty_mismatch (stretch) | 47 to 53 %, every one of 40 samples | 47.38 % | ss_n40C_1v62, sample 26 | met | 46.78 % | ss_n40C_1v62, sample 36 |
+| delay_slow_below_two_periods (stretch) | at most 4.0 ns | 3.270 ns | ss_n40C_1v62 | met | 4.505 ns | ss_n40C_1v62 |
+
+The range bench on the RC netlist of commit f574d8b (`make rc-extracted`, then `signoff sim
+signoff/delay_line_sky130.toml range --samples 0 --corner` the four SS corners `-j 4 -D
+line_extracted=build/sky130/extracted-rc/delay_line.reduced.spice -D line_parasitics=rc`, 7 min 33 s wall, 27.9 CPU
+min) reads a fast end of 1.660 ns at ss_n40C_1v62, 1.574 ns at ss_125C_1v62, 1.289 ns at ss_n40C_1v80 and 1.319 ns
+at ss_125C_1v80, 5 ps slower than at commit 1cc9795, and slow ends of 3.250, 2.896, 2.668 and 2.533 ns.
 
 On RC each finger is a device of its own with its own mismatch draw, where the merged C netlist draws once for a
 group of fingers with `mult`, so a sample's number names another draw on RC than on C. On RC no sample of the two
 SS corners is over 2 % (medians 0.819 and 0.731 %), one of 40 at ff_n40C_1v80 is, and one sample's duty (46.78 to
 52.41 % at ss_n40C_1v62) is outside 47 to 53 % against three on C.
 
-| corner | fast (ns) | slow (ns) | tap error, worst (%) | duty (%) | supply (mA) |
-|---|---|---|---|---|---|
-| tt_n40C_1v80 | 0.921 | 2.860 | 0.84 | 48.8 to 49.9 | 0.548 |
-| tt_n40C_1v62 | 1.178 | 3.551 | 0.68 | 49.2 to 49.8 | 0.505 |
-| tt_125C_1v80 | 0.978 | 2.491 | 0.50 | 49.2 to 50.2 | 0.621 |
-| tt_125C_1v62 | 1.166 | 2.788 | 0.26 | 49.4 to 50.3 | 0.534 |
-| ss_n40C_1v80 | 1.121 | 2.974 | 0.72 | 49.0 to 50.0 | 0.579 |
-| ss_n40C_1v62 | 1.465 | 4.251 | 0.36 | 49.0 to 50.5 | 0.542 |
-| ss_125C_1v80 | 1.176 | 2.523 | 0.32 | 49.3 to 50.5 | 0.614 |
-| ss_125C_1v62 | 1.417 | 2.934 | 0.18 | 49.5 to 50.5 | 0.556 |
-| ff_n40C_1v80 | 0.778 | 2.822 | 0.96 | 48.5 to 50.0 | 0.534 |
-| ff_n40C_1v62 | 0.970 | 3.393 | 0.76 | 48.9 to 49.7 | 0.479 |
-| ff_125C_1v80 | 0.832 | 2.658 | 0.90 | 48.8 to 50.2 | 0.683 |
-| ff_125C_1v62 | 0.979 | 2.821 | 0.44 | 49.2 to 50.3 | 0.553 |
+| corner | fast (ns) | slow (ns) | tap error, worst (%) | duty (%) | supply (mA) | lock vctrl (V) | lock periods |
+|---|---|---|---|---|---|---|---|
+| tt_n40C_1v80 | 0.921 | 2.605 | 0.67 | 48.7 to 50.1 | 0.548 | 0.7455 | 20 |
+| tt_n40C_1v62 | 1.177 | 3.134 | 0.60 | 49.3 to 49.8 | 0.506 | 0.7844 | 20 |
+| tt_125C_1v80 | 0.979 | 2.503 | 0.47 | 49.4 to 50.1 | 0.621 | 0.6400 | 26 |
+| tt_125C_1v62 | 1.166 | 2.750 | 0.33 | 49.6 to 50.2 | 0.534 | 0.6775 | 23 |
+| ss_n40C_1v80 | 1.121 | 2.699 | 0.54 | 49.2 to 49.9 | 0.579 | 0.7880 | 17 |
+| ss_n40C_1v62 | 1.464 | 3.270 | 0.39 | 49.0 to 50.5 | 0.546 | 0.8400 | 19 |
+| ss_125C_1v80 | 1.176 | 2.531 | 0.36 | 49.6 to 50.2 | 0.614 | 0.6902 | 24 |
+| ss_125C_1v62 | 1.417 | 2.876 | 0.22 | 49.6 to 50.5 | 0.556 | 0.7459 | 19 |
+| ff_n40C_1v80 | 0.779 | 2.575 | 0.87 | 48.3 to 50.3 | 0.534 | 0.7117 | 22 |
+| ff_n40C_1v62 | 0.970 | 3.044 | 0.74 | 48.8 to 49.9 | 0.479 | 0.7440 | 20 |
+| ff_125C_1v80 | 0.832 | 2.679 | 0.78 | 49.2 to 49.9 | 0.683 | 0.6173 | 29 |
+| ff_125C_1v62 | 0.981 | 2.788 | 0.46 | 49.5 to 50.1 | 0.553 | 0.6349 | 36 |
 
-On C, per corner, in the `.ci/run` at commit 36bd2ca, and the same at commit 5cd163b; the figures equal those of
-commit e66b90d, and the range figures those of commit de6551d: The nominal worst tap error of each corner moved by 0.06 % of the
-period or less from the rising-edge lock's, because the nominal line's two tap 16 edges differ by 0.27 % at most
-(-0.211 and +0.063 % at ff_125C_1v80). The slow end at tt_125C_1v80 meets the row and the sizing rule of 2.415 ns. The jitter figures
-per corner are in Noise and jitter.
+On C, per corner, in `signoff run signoff/delay_line_sky130.toml -j 4` at commit f574d8b. The nominal line's two
+tap 16 edges differ by 0.26 % at most. The slow end at tt_125C_1v80 meets the row and the sizing rule of 2.415 ns.
+The jitter figures per corner are in Noise and jitter.
 
 On RC, per corner, in `make signoff-rc` at commit 1cc9795, with the lock's control and its periods:
 
@@ -666,14 +704,14 @@ C, and the RC lock lies 8 to 31 mV above the C one at the three nominal corners 
 ff_125C_1v80). A lock run on RC took 244 s of ngspice CPU on the mean (4.7 s a period), against 0.19 s a period on
 C on the same machine.
 
-| fault | patch | caught by, on C | on RC |
+| fault | patch | caught by, on C (f574d8b) | on RC (1cc9795) |
 |---|---|---|---|
-| `half_starving_nfet` | stage 9 drawn and netlisted with a starving nfet of half the width | `spec:tap_error`, 6.46 % at tt_n40C_1v80 | `spec:tap_error`, 5.90 % at tt_n40C_1v80 |
+| `half_starving_nfet` | stage 9 drawn and netlisted with a starving nfet of half the width | `spec:tap_error`, 6.17 % at tt_n40C_1v80 | `spec:tap_error`, 5.90 % at tt_n40C_1v80 |
 | `short_taps` | taps 4 and 5 joined by metal 2 along the top edge | `lvs`, tap4 and tap5 shorted | the same |
 | `cut_well_spacing` | the n-well join between stages 8 and 9 left out | `drc`, nwell.2a | the same |
 
 `no_guard_ring` comes with the guard ring part of the layout check. With the lock on both edges the halved nfet's
-error is shared by the two edges of tap 16, so the fault reads 6.46 % where the rising-edge lock read 10.00 %.
+error is shared by the two edges of tap 16, so the fault reads 6.17 % (6.46 % before commit f574d8b) where the rising-edge lock read 10.00 %.
 
 | run | commit | wall | CPU (min) | against 50 |
 |---|---|---|---|---|
@@ -687,6 +725,13 @@ error is shared by the two edges of tap 16, so the fault reads 6.46 % where the 
 | the same, on the machine of `make signoff-rc` | 36bd2ca | 3 min 35 s | 21.1 (20.1 user, 1.0 system) | met |
 | `make signoff-rc`, outside CI, beside `make rc-check`, `make rc-shares` and pytest for its first 14 min | 1cc9795 | 100 min 56 s | 618.6 (614.8 user, 3.7 system) | outside CI |
 | `.ci/run` on a clean clone, empty HOME: the SKY130 run with the jitter and noise_static benches | 5cd163b | 5 min 21 s | 35.6 (34.1 user, 1.5 system) | met |
+| `signoff run signoff/delay_line_sky130.toml -j 4`, with `delay_slow_mismatch`, beside an RC range run for its first 7 min | f574d8b | 31 min 40 s | 110.9 (108.1 user, 2.9 system) | missed |
+
+At commit f574d8b the machine of the runs took 0.46 s of ngspice CPU a period for one lock run alone (tt_n40C_1v80,
+20 periods, 9.3 s), two and a half times the 0.19 s of the machine of commit 36bd2ca. Of the 100.2 ngspice CPU minutes of
+that run's benches the 132 lock runs took 39.8 (37.6 periods on the mean, 66 at most), the 12 jitter runs 31.9, the 92
+range runs 23.1, of which the 80 samples of `delay_slow_mismatch` 19.5 (38.0 periods on the mean), and
+`noise_static` 5.4.
 
 The lock on both edges left the periods as they were: the 132 lock runs of the specification took 46.6 periods each
 on the mean and 92 at most at commit 1697fb5, against 47.4 and 92 at de6551d. Commit e66b90d took them to 38.6 and
@@ -713,6 +758,7 @@ differences; from commit 1697fb5 it holds the mean of both edges (Benches).
 | de6551d, buffer three times as wide, load capacitor at half area | rising edge | 4 of 40 | 3.154 | 3 of 40 | 3.172 | 14 of 40 | 3.487 |
 | 1697fb5, the same line | both edges | 0 of 40 | 1.796 | 0 of 40 | 1.628 | 2 of 40 | 2.375 |
 | e66b90d, the same line | both edges | 0 of 40 | 1.799 | 0 of 40 | 1.629 | 2 of 40 | 2.339 |
+| f574d8b, low-Vt dump switch, floor_n 3.0 um | both edges | 0 of 40 | 1.627 | 0 of 40 | 1.615 | 0 of 40 | 1.994 |
 
 Figures of `signoff run signoff/delay_line_sky130.toml` at each commit. At de6551d the samples over 2 % were 4, 12,
 25 and 29 at ss_n40C_1v62 and 12, 25 and 29 at ss_125C_1v62, the worst sample 12 at both. At e66b90d the worst
@@ -783,8 +829,9 @@ are still missed. The systematic part exceeds 0.6 % at six corners: the nominal 
 e66b90d reaches 0.96 % at ff_n40C_1v80, 0.90 % at ff_125C_1v80, 0.84 % at tt_n40C_1v80 and 0.68 to 0.76 % at
 ss_n40C_1v80, ff_n40C_1v62 and tt_n40C_1v62. At ss_n40C_1v62 the budget puts -0.30 % of it on the rise and fall
 imbalance of the odd taps (commit de6551d). The random part, 1.23 to 1.25 % with the lock on both edges (Mismatch),
-exceeds its 1.1 %. The FF stretch row is missed by two samples, and the duty under mismatch by the samples with the
-largest D.
+exceeds its 1.1 %. At commit f574d8b every sample meets the FF
+stretch row (1.994 % at sample 18) and the duty under mismatch (47.38 to 52.49 %, sample 26 at both SS low-supply
+corners; 45.40 to 53.18 % at ff_n40C_1v80, which no row judges); the budget's rules were not run again.
 
 ### Noise and jitter
 
@@ -834,26 +881,27 @@ At 20 ps the lower part reads -0.11 to -0.74 dB and the upper part -0.23 to -0.5
 draw is the less certain: the white sequence of seed 1 alone reads 0.4 dB low from 100 to 500 MHz against its own
 density.
 
-Per corner, in `signoff run signoff/delay_line_sky130.toml` in the `.ci/run` at commit 5cd163b (periods are the
-lock's and the two jitter transients'):
+Per corner, in `signoff run signoff/delay_line_sky130.toml -j 4` at commit f574d8b (periods are the lock's and the two
+jitter transients'; the CPU is of that machine, Sign-off):
 
-| corner | jitter_rms_ps | raw | stage alone | bias share | bias share of the power (%) | stage white density (pA/rtHz) | noise_db, 50 MHz to 1 GHz / 1 to 10 GHz | periods | ngspice CPU (s) |
+| corner | jitter_rms_ps | raw | stage alone | bias | bias share of the power (%) | stage white density (pA/rtHz) | noise_db, 50 MHz to 1 GHz / 1 to 10 GHz | periods | ngspice CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_n40C_1v80 | 2.53 | 2.34 | 0.85 | 2.18 | 87 | 2.47 | -0.15 / -0.33 | 23 + 252 | 65 |
-| tt_n40C_1v62 | 1.96 | 1.81 | 0.42 | 1.76 | 95 | 1.50 | -0.16 / -0.31 | 21 + 248 | 58 |
-| tt_125C_1v80 | 2.13 | 1.97 | 1.17 | 1.58 | 64 | 4.09 | -0.74 / -0.49 | 28 + 262 | 58 |
-| tt_125C_1v62 | 1.85 | 1.71 | 1.03 | 1.36 | 64 | 3.65 | -0.11 / -0.54 | 26 + 258 | 54 |
-| ss_n40C_1v80 | 1.89 | 1.75 | 0.51 | 1.67 | 92 | 1.92 | -0.12 / -0.27 | 21 + 248 | 60 |
-| ss_n40C_1v62 | 1.16 | 1.07 | 0.22 | 1.05 | 96 | 0.92 | -0.13 / -0.23 | 18 + 242 | 54 |
-| ss_125C_1v80 | 1.80 | 1.67 | 0.98 | 1.35 | 65 | 3.81 | -0.11 / -0.55 | 25 + 256 | 58 |
-| ss_125C_1v62 | 1.45 | 1.34 | 0.84 | 1.04 | 61 | 3.34 | -0.15 / -0.34 | 22 + 250 | 54 |
-| ff_n40C_1v80 | 2.60 | 2.40 | 1.13 | 2.12 | 78 | 2.98 | -0.16 / -0.34 | 25 + 256 | 63 |
-| ff_n40C_1v62 | 2.68 | 2.48 | 0.81 | 2.34 | 89 | 2.19 | -0.15 / -0.32 | 23 + 252 | 55 |
-| ff_125C_1v80 | 2.83 | 2.62 | 1.43 | 2.19 | 70 | 4.47 | -0.35 / -0.35 | 30 + 266 | 61 |
-| ff_125C_1v62 | 2.30 | 2.13 | 1.31 | 1.68 | 62 | 3.98 | -0.14 / -0.54 | 37 + 262 | 60 |
+| tt_n40C_1v80 | 2.15 | 1.99 | 0.82 | 1.81 | 83 | 2.47 | -0.14 / -0.38 | 20 + 246 | 171 |
+| tt_n40C_1v62 | 1.77 | 1.63 | 0.44 | 1.57 | 93 | 1.50 | -0.16 / -0.31 | 20 + 246 | 167 |
+| tt_125C_1v80 | 2.12 | 1.96 | 1.14 | 1.59 | 66 | 4.09 | -0.71 / -0.52 | 26 + 258 | 173 |
+| tt_125C_1v62 | 2.09 | 1.93 | 1.12 | 1.58 | 67 | 3.65 | -0.10 / -0.54 | 23 + 252 | 165 |
+| ss_n40C_1v80 | 1.92 | 1.77 | 0.59 | 1.67 | 89 | 1.92 | -0.13 / -0.27 | 17 + 240 | 126 |
+| ss_n40C_1v62 | 1.14 | 1.05 | 0.22 | 1.03 | 96 | 0.92 | -0.13 / -0.23 | 19 + 244 | 124 |
+| ss_125C_1v80 | 1.87 | 1.72 | 0.95 | 1.44 | 70 | 3.81 | -0.11 / -0.56 | 24 + 254 | 133 |
+| ss_125C_1v62 | 1.34 | 1.24 | 0.85 | 0.90 | 52 | 3.34 | -0.15 / -0.34 | 19 + 244 | 128 |
+| ff_n40C_1v80 | 2.89 | 2.67 | 1.12 | 2.42 | 82 | 2.98 | -0.16 / -0.46 | 31 + 250 | 195 |
+| ff_n40C_1v62 | 2.25 | 2.08 | 0.81 | 1.91 | 85 | 2.19 | -0.15 / -0.34 | 20 + 246 | 165 |
+| ff_125C_1v80 | 2.63 | 2.44 | 1.39 | 2.00 | 67 | 4.47 | -0.36 / -0.35 | 29 + 264 | 186 |
+| ff_125C_1v62 | 2.29 | 2.12 | 1.34 | 1.64 | 60 | 3.98 | -0.15 / -0.54 | 36 + 260 | 182 |
 
-The jitter row is met at every corner, 2.83 ps at most (ff_125C_1v80) against 3.0 ps, and the `noise_static` row
-with -0.74 dB at most. The bias carries 61 to 96 % of the jitter power. Its white and 1 GHz flicker densities (pA/rtHz) at three corners:
+The jitter row is met at every corner, 2.89 ps at most (ff_n40C_1v80) against 3.0 ps, and the `noise_static` row
+with -0.71 dB at most. The bias carries 52 to 96 % of the jitter power. Its white and 1 GHz flicker densities (pA/rtHz) at three corners,
+in the `.ci/run` at commit 5cd163b, with the floor before commit f574d8b:
 
 | corner | ctrl_n | diode_p | mirror_p | diode_n | dump_d | floor_n |
 |---|---|---|---|---|---|---|
@@ -861,7 +909,7 @@ with -0.74 dB at most. The bias carries 61 to 96 % of the jitter power. Its whit
 | ff_125C_1v80 | 2.07 / 0.19 | 2.22 / 0.03 | 2.26 / 0.04 | 3.54 / 0.67 | 2.71 / 0.00 | 2.62 / 0.00 |
 | ss_n40C_1v62 | 2.99 / 0.66 | 2.35 / 0.08 | 2.28 / 0.07 | 3.32 / 1.15 | 2.17 / 0.00 | 2.08 / 0.00 |
 
-The margin is 0.17 ps, and it holds for these seeds only. Over the six trnoise runs at ff_125C_1v80 above the
+The margin is 0.11 ps (0.17 ps at ff_125C_1v80 before commit f574d8b), and it holds for these seeds only. Over the six trnoise runs at ff_125C_1v80 above the
 bound read 2.18 to 2.81 ps, and one run in a whole sign-off read 3.39 ps, so with other draws the line misses the
 row at FF in about one run in seven. With each role's sources alone at ff_125C_1v80 (one window, two trnoise
 runs each, session scripts on the bench of commit be1716a) the roles read 0.51 to 1.12 ps each, diode_n the most,
