@@ -272,17 +272,22 @@ def range_data(case):
             "table": edges.paired(table, PERIOD)}
 
 
-@pytest.mark.parametrize("case, printed", [("taps_full_swing.txt", True), ("taps_short_swing.txt", False)])
-def test_range_prints_no_slow_delay_when_tap_16_swings_short(monkeypatch, capsys, case, printed):
-    data = range_data(case)
+def run_range(monkeypatch, data):
+    """The range bench's figures on a fake transient of `data`."""
     monkeypatch.setattr(bench, "Transient", lambda *args: FakeTransient(data, PERIOD))
     monkeypatch.setattr(bench, "TOP_PERIODS", 5)
     monkeypatch.setattr(bench, "BOTTOM_PERIODS", 5)
-    # the case holds four periods, too few for the settling rule's quiet periods, and this test is about the swing
+    # the case holds four periods, too few for the settling rule's quiet periods, and these tests are about the swing
     monkeypatch.setattr(bench, "QUIET", 0)
     monkeypatch.setattr(bench, "AGREEMENTS", 1)
     settings = {"period": PERIOD, "vdd": 1.8, "low": 0.2, "high": 1.6}
     figures, _ = bench.range_bench(settings, None, 5e-12)
+    return figures
+
+
+@pytest.mark.parametrize("case, printed", [("taps_full_swing.txt", True), ("taps_short_swing.txt", False)])
+def test_range_prints_no_slow_delay_when_tap_16_swings_short(monkeypatch, capsys, case, printed):
+    figures = run_range(monkeypatch, range_data(case))
     assert "delay_fast_ns" in figures
     assert ("delay_slow_ns" in figures) is printed
     if not printed:
@@ -295,13 +300,7 @@ def test_range_prints_no_slow_delay_when_an_inner_tap_swings_short(monkeypatch, 
     weak = edges.read_waveforms(CASES / "taps_short_swing.txt", ["v(tap16)"])["v(tap16)"]
     data["taps"] = list(data["taps"])
     data["taps"][short] = weak
-    monkeypatch.setattr(bench, "Transient", lambda *args: FakeTransient(data, PERIOD))
-    monkeypatch.setattr(bench, "TOP_PERIODS", 5)
-    monkeypatch.setattr(bench, "BOTTOM_PERIODS", 5)
-    monkeypatch.setattr(bench, "QUIET", 0)
-    monkeypatch.setattr(bench, "AGREEMENTS", 1)
-    settings = {"period": PERIOD, "vdd": 1.8, "low": 0.2, "high": 1.6}
-    figures, _ = bench.range_bench(settings, None, 5e-12)
+    figures = run_range(monkeypatch, data)
     assert "delay_fast_ns" in figures and "delay_slow_ns" not in figures
     assert f"tap {short} does not swing" in capsys.readouterr().err
 
