@@ -118,7 +118,7 @@ Tap 16 swings rail to rail at the bottom of the range at every corner, past each
 | fast end at most 1.615 ns | 1.472 ns at ss_n40C_1v62 | met |
 | slow end at least 2.415 ns | 2.724 ns at tt_125C_1v80 | met |
 | slow end below 4.0 ns | 4.580 ns at ss_n40C_1v62, 4.039 ns at tt_n40C_1v62 | missed at both |
-| line passes the clock at the bottom, full swing, settled edges | every corner | met |
+| line passes the clock at the bottom, full swing, settled edges | every corner, without mismatch and with a 50 % clock | met; under mismatch and off a 50 % clock see Bottom of the control range |
 | lock to one period inside the control range | 0.629 to 0.884 V | met at every corner |
 | supply current at most 0.9 mA | 0.554 mA at ff_125C_1v80 | met |
 | third edge within 0.1 % of the period of the settled delay, top of the range | 0.04 % at ss_125C_1v62 | met |
@@ -178,6 +178,8 @@ the inverter finger in one active strip, which no contact then interrupts.
 ### Bottom of the control range
 
 At the bottom the line must be slower than 2.3 ns, below two periods, and still pass the clock at every corner.
+On the C extraction it does so in `signoff run` at commit f574d8b at all twelve corners without mismatch, and on 40
+mismatch samples at ss_n40C_1v62 and at ss_125C_1v62, with a 50 % clock (Under mismatch and off a 50 % clock).
 A probe with an ideal floor current shows why a fixed current cannot do it with the drawn stage: at 10 uA the
 line stops at seven corners, all six at -40 °C among them. A starved stage crosses its neighbour's threshold
 rather than mid-rail, so at a given current its delay follows the thresholds, and even at a current referenced to
@@ -411,7 +413,7 @@ on its extraction at all twelve corners.
 
 | port | direction | function |
 |---|---|---|
-| `clk` | input | clock, 50 % duty cycle; at the bottom of the control range the line passes full-swing pulses to tap 16 at every corner for 40 to 60 % (Bottom of the control range) |
+| `clk` | input | clock, 50 % duty cycle; at the bottom of the control range a duty error of `clk` grows along the line; without mismatch the line passes full-swing pulses to tap 16 at every corner for 40 to 60 %, under mismatch it was run at 50 % only (Bottom of the control range) |
 | `vctrl` | input | control voltage, 0.2 V to the supply less 0.2 V; the line is faster as it rises |
 | `tap0` to `tap16` | output | buffered stage outputs on metal 2 at the top edge, tap 0 at the clock end |
 | `vdd`, `vss` | supply | line and bias supply; `vss` is the guard ring |
@@ -1032,7 +1034,7 @@ periods of the top run.
 | fast end at most 0.8075 ns | 0.793 ns at ss_125C_1v08, 0.785 ns at ss_n40C_1v08 | met |
 | slow end at least 1.2075 ns | 1.238 ns at ff_n40C_1v20, 1.278 ns at ff_125C_1v20 | met |
 | slow end below 2.0 ns | 1.969 ns at ss_n40C_1v08 | met |
-| line passes the clock at the bottom, full swing, settled edges | every corner | met |
+| line passes the clock at the bottom, full swing, settled edges | every corner, without mismatch and with a 50 % clock | met; not run under mismatch |
 | lock to one period inside the control range | 0.256 to 0.590 V | met at every corner |
 | supply current at most 0.9 mA | 0.889 mA at ff_125C_1v20 | met |
 | stage delay spread under mismatch at most 0.3 % of the period | 0.183 % at ff_125C_1v20 (Mismatch) | met |
