@@ -3,10 +3,11 @@ Design review
 
 This table holds the results of the design reviews of the delay line and where each failing case stands in this
 project. The cases come from the design review of the first plan (DR), a second review of the plan and the
-specification (R2), the stage rework review (SR), the line review (LR) and the edge and acceptance review (ER). Where the part that covers a case is not
-built yet, the row names that part with its pending row or open issue. Severity is high where a binding
-specification row, the CI budget or a sign-off verdict would be wrong or fail, medium where a figure could be wrong
-at some corners or a stretch row is lost, and low for accuracy, convenience or run time outside CI.
+specification (R2), the stage rework review (SR), the line review (LR), the edge and acceptance review (ER) and
+faults found in the project's own runs (BR). Where the part that covers a case is not built yet, the row names that
+part with its pending row or open issue. Severity is high where a binding specification row, the CI budget or a
+sign-off verdict would be wrong or fail, medium where a figure could be wrong at some corners or a stretch row is
+lost, and low for accuracy, convenience or run time outside CI.
 
 First review
 ------------
@@ -495,7 +496,7 @@ ER-W is the finding that opens this review: the walk of the rise and fall differ
      - high
      - Low-Vt dump switch; floor_n 3.0 um long.
      - row ``delay_slow_mismatch`` (delay line datasheet, Bottom of the control range)
-     - covered on SKY130
+     - covered on SKY130. Not run on SG13G2, whose range bench is not built yet.
    * - ER-5
      - A detector of both edges feeding one pump settles the mean error at -m (t_on + D/4). The pump's binding rows
        allow m up to 40 %, and with D at 3.6 % and m at 22 % the tap error grows by 0.198 % of the period.
