@@ -497,6 +497,12 @@ ER-W is the finding that opens this review: the walk of the rise and fall differ
      - Low-Vt dump switch; floor_n 3.0 um long.
      - row ``delay_slow_mismatch`` (delay line datasheet, Bottom of the control range)
      - covered on SKY130. Not run on SG13G2, whose range bench is not built yet.
+   * - BR-2
+     - A 45 % clock loses 2 of 40 mismatch samples' pulses at ff_n40C_1v62, bottom of the range.
+     - low
+     - None; specified for a 50 % clock.
+     - range bench (delay line datasheet, Bottom of the control range)
+     - open; SG13G2 not run
    * - ER-5
      - A detector of both edges feeding one pump settles the mean error at -m (t_on + D/4). The pump's binding rows
        allow m up to 40 %, and with D at 3.6 % and m at 22 % the tap error grows by 0.198 % of the period.

@@ -275,11 +275,22 @@ The clock's duty cycle is a parameter of the test circuit (`clk_duty`, 50 % unle
     signoff sim signoff/delay_line_sky130.toml range --samples 0 -j 8 --out build/clk_duty \
         --at clk_duty=0.36,0.40,0.44,0.48,0.52,0.56,0.60,0.64    # commit f574d8b
 
-From 40 to 60 % every tap swings fully at the bottom at every corner. At 36 % the pulses are lost at ss_n40C_1v62,
-tt_n40C_1v62, ff_n40C_1v62, ff_125C_1v62 and ff_125C_1v80, and at 64 % at tt_n40C_1v62, ff_n40C_1v62, ff_125C_1v62
-and ff_125C_1v80. The slow end moves with the duty cycle, since the bench reads rising edges: 2.417 to 2.527 ns at
-tt_125C_1v80 from 60 to 40 %, 3.144 to 3.319 ns at ss_n40C_1v62. The run of 96 transients took 4 min 13 s of wall
-time and 28.8 CPU minutes.
+From 40 to 60 % every tap swings fully at the bottom at every corner. This holds without mismatch only. Under
+mismatch a clock 5 % off 50 % was seen to lose the pulses of a sample at ff_n40C_1v62 (failing), so the line is
+specified for a 50 % clock. At 36 % the pulses are lost at ss_n40C_1v62, tt_n40C_1v62, ff_n40C_1v62, ff_125C_1v62
+and ff_125C_1v80, and at 64 % at tt_n40C_1v62, ff_n40C_1v62, ff_125C_1v62 and ff_125C_1v80. The slow end moves with
+the duty cycle, since the bench reads rising edges: 2.417 to 2.527 ns at tt_125C_1v80 from 60 to 40 %, 3.144 to
+3.319 ns at ss_n40C_1v62. The run of 96 transients took 4 min 13 s of wall time and 28.8 CPU minutes.
+
+Under mismatch, on 40 samples at each of three corners:
+
+    signoff sim signoff/delay_line_sky130.toml range --corner ff_n40C_1v62,ff_125C_1v62,ss_n40C_1v62 \
+        --samples 40 --at clk_duty=0.45,0.55 -j 8 --out build/clk_mm    # commit 07c8300
+
+With 45 % on `clk`, samples 9 and 15 at ff_n40C_1v62 lose their pulses: taps 0 to 15 swing fully and tap 16 stays
+at `vss`. No other sample at the three corners loses them with 45 or 55 %. Session decks of the C extraction with
+another draw of eight samples at ff_n40C_1v62 (not committed) lost one sample's pulses with 55 % on `clk`. The run
+of 246 transients took 4 min 47 s of wall time and 37.4 CPU minutes.
 
 ### Settling
 
@@ -413,7 +424,7 @@ on its extraction at all twelve corners.
 
 | port | direction | function |
 |---|---|---|
-| `clk` | input | clock, 50 % duty cycle; at the bottom of the control range a duty error of `clk` grows along the line; without mismatch the line passes full-swing pulses to tap 16 at every corner for 40 to 60 %, under mismatch it was run at 50 % only (Bottom of the control range) |
+| `clk` | input | clock, 50 % duty cycle; at the bottom of the control range a duty error of `clk` grows along the line, so 40 to 60 % holds without mismatch only, and under mismatch a clock 5 % off 50 % was seen to lose a sample's pulses at ff_n40C_1v62 (failing) (Bottom of the control range) |
 | `vctrl` | input | control voltage, 0.2 V to the supply less 0.2 V; the line is faster as it rises |
 | `tap0` to `tap16` | output | buffered stage outputs on metal 2 at the top edge, tap 0 at the clock end |
 | `vdd`, `vss` | supply | line and bias supply; `vss` is the guard ring |
