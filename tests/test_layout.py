@@ -434,6 +434,19 @@ def test_bias_capacitors_keep_other_plate_metal_and_cuts_away(built):
     assert cuts.separation_check(mim, rule("mim.cut_below_space")).is_empty()
 
 
+def test_sg13g2_bias_plates_keep_the_wide_metal_space(builds):
+    layout = db.Layout()
+    layout.read(str(builds["sg13g2"]["delay_bias"]))
+    kit = load("sg13g2")
+    top = layout.top_cell()
+    plates, mim = (db.Region(top.begin_shapes_rec(layout.layer(*kits.layer(kit, role)))).merged()
+                   for role in ("mim_bottom", "mim"))
+    wide = plates.sized(-nm(0.39) // 2).sized(nm(0.39) // 2)
+    assert wide.interacting(mim).count() == sizes("sg13g2")["floor_cap"]["count"]
+    gaps = plates.space_check(nm(kit.RULES["M5.e"]), False, db.Metrics.Projection, None, nm(1.0) + 1, None)
+    assert gaps.is_empty(), [str(pair) for pair in gaps.each()]
+
+
 def test_bias_low_vt_gates_lie_inside_the_low_vt_implant(built):
     drawing = cells.draw(KIT, "delay_bias")
     (implant,) = gds_regions(built["delay_bias"], "low_vt")

@@ -372,7 +372,9 @@ ROLES = {
     # mim capacitor; Vmim lands on the MIM as the kit's own cap_cmim draws it, and TopVia1 joins Metal5 to
     # TopMetal1 elsewhere
     "mim_bottom": "Metal5",
-    "mim_bottom.space": "M5.b",
+    # a plate is at least MIM.a + 2 MIM.c (2.34) each way, past M5.e's width of 0.39 and run of 1.0, so M5.e
+    # bounds the space between plates
+    "mim_bottom.space": "M5.e",
     "mim": "MIM",
     "mim.width": "MIM.a",
     "mim.space": "MIM.b",
