@@ -403,9 +403,10 @@ Line review
        e66b90d to bb7cb47, with the same 38.6 periods a lock run on the mean, so it meets its 50 minutes only on
        the faster machine (delay line datasheet, Sign-off). Not built yet on SG13G2.
    * - LR-5
-     - The drawn SG13G2 stage is 9.20 × 22.92 um and the bias 10.69 × 36.06 um. In one row with the bias setting
-       the height the line is about 164 × 36 um, 5,928 um² against 4000 um², and about 3,700 um² with the bias at
-       the height of the stage.
+     - The drawn SG13G2 stage is 9.20 × 22.92 um and the bias 10.78 × 36.06 um (delay line datasheet, SG13G2,
+       Layout). In one row with the bias setting the height the line is about 164 × 36 um, 5,931 um² at commit
+       ad47472 (``make gds``, the bounding box of the line's GDS) against 4000 um², and about 3,700 um² with the
+       bias at the height of the stage.
      - high
      - The bias is floorplanned to the height of the stage or folded beside the row, and the sizing study carries
        an area estimate of the line of each kit as a gate beside the supply current.

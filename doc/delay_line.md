@@ -1137,16 +1137,19 @@ is there without the mismatch models, as on SKY130.
 The cells are drawn by the same generators as on SKY130, through the kit's roles (Metal1 as the local conductor,
 Metal2 upward for routing, the floor units between Metal5 and TopMetal1). Each cell has its substrate guard ring and
 a dummy at both ends of every device row. The kit's DRC deck states no rule on what lies under a MIM, so the layout
-check's MIM test does not run on SG13G2.
+check's MIM test does not run on SG13G2. The Metal5 plates of the floor units stand M5.e (0.24 um) apart, as each
+is wider than 0.39 um over a run of more than 1.0 um. The kit's deck, which signoff runs, reports no M5.e pair
+between them even at 0.21 um, so `tests/test_layout.py` holds their gap.
 
 | cell | size (um) | area (um²) | drc | lvs | pex |
 |---|---|---|---|---|---|
 | delay_stage | 9.20 × 22.92 | 210.86 | pass | pass | pass |
-| delay_bias | 10.69 × 36.06 | 385.43 | pass | pass | pass |
+| delay_bias | 10.78 × 36.06 | 388.67 | pass | pass | pass |
 
-Figures from `signoff run signoff/delay_line_sg13g2.toml` at commit 0e27194; drc and lvs run again at commit
-de6551d (`--only drc,lvs`) with the same sizes. In the extracted stage (`make wiring`, commit 0e27194) `out` carried
-2.253 fF and `in` 0.703 fF of wiring, 2.956 fF together, and the studies carry 3.0 fF. Since the stage was drawn
-for resistance (commit 8e31c32) `out` carries 2.330 fF and `in` 0.716 fF, 3.046 fF together (`make wiring`,
-commit de6551d), and `make wiring` fails on SG13G2: the drawn stage is over the allowance of the schematic studies
-by 0.046 fF. Neither the studies nor the stage has been changed for it, and CI does not run `make wiring`.
+Figures from `signoff run signoff/delay_line_sg13g2.toml` at commit 0e27194 for the stage, with drc and lvs run
+again at commit de6551d (`--only drc,lvs`) with the same sizes, and at commit ad47472 for the bias. In the
+extracted stage (`make wiring`, commit 0e27194) `out` carried 2.253 fF and `in` 0.703 fF of wiring, 2.956 fF
+together, and the studies carry 3.0 fF. Since the stage was drawn for resistance (commit 8e31c32) `out` carries
+2.330 fF and `in` 0.716 fF, 3.046 fF together (`make wiring`, commit de6551d), and `make wiring` fails on SG13G2:
+the drawn stage is over the allowance of the schematic studies by 0.046 fF. Neither the studies nor the stage has
+been changed for it, and CI does not run `make wiring`.
