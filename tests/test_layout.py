@@ -407,11 +407,11 @@ def test_mim_capacitor_labels_its_plates_on_metal():
     assert found == {"stage": ("mim_top", True), "vss": ("mim_bottom", False)}
 
 
-def gds_regions(path, *roles):
+def gds_regions(path, *roles, kit_name=KIT):
     layout = db.Layout()
     layout.read(str(path))
     top = layout.top_cell()
-    kit = load(KIT)
+    kit = load(kit_name)
     return [db.Region(top.begin_shapes_rec(layout.layer(*kits.layer(kit, role)))).merged() for role in roles]
 
 
@@ -435,12 +435,8 @@ def test_bias_capacitors_keep_other_plate_metal_and_cuts_away(built):
 
 
 def test_sg13g2_bias_plates_keep_the_wide_metal_space(builds):
-    layout = db.Layout()
-    layout.read(str(builds["sg13g2"]["delay_bias"]))
+    plates, mim = gds_regions(builds["sg13g2"]["delay_bias"], "mim_bottom", "mim", kit_name="sg13g2")
     kit = load("sg13g2")
-    top = layout.top_cell()
-    plates, mim = (db.Region(top.begin_shapes_rec(layout.layer(*kits.layer(kit, role)))).merged()
-                   for role in ("mim_bottom", "mim"))
     wide = plates.sized(-nm(0.39) // 2).sized(nm(0.39) // 2)
     assert wide.interacting(mim).count() == sizes("sg13g2")["floor_cap"]["count"]
     gaps = plates.space_check(nm(kit.RULES["M5.e"]), False, db.Metrics.Projection, None, nm(1.0) + 1, None)
