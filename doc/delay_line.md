@@ -1138,8 +1138,8 @@ The cells are drawn by the same generators as on SKY130, through the kit's roles
 Metal2 upward for routing, the floor units between Metal5 and TopMetal1). Each cell has its substrate guard ring and
 a dummy at both ends of every device row. The kit's DRC deck states no rule on what lies under a MIM, so the layout
 check's MIM test does not run on SG13G2. The Metal5 plates of the floor units stand M5.e (0.24 um) apart, as each
-is wider than 0.39 um over a run of more than 1.0 um. The kit's deck, which signoff runs, reports no M5.e pair
-between them even at 0.21 um, so `tests/test_layout.py` holds their gap.
+is wider than 0.39 um over a run of more than 1.0 um. The kit's deck, which signoff runs, does not report plates
+closer than that, so `tests/test_layout.py` holds their gap.
 
 | cell | size (um) | area (um²) | drc | lvs | pex |
 |---|---|---|---|---|---|
